@@ -1,0 +1,5 @@
+import sys
+
+from trodequad.cli import main
+
+sys.exit(main())

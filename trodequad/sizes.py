@@ -1,0 +1,132 @@
+import math
+import os
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+KITS = ("ihp-sg13g2",)
+
+# the lv model is fitted from 0.13 to 10 um and is not binned, so ngspice would
+# extrapolate silently past this
+MAX_SIZE_UM = 10.0
+MIN_FINGER_UM = 0.3
+MIN_LENGTH_UM = 0.13
+GRID_UM = 0.01
+
+
+class SizesError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    w_um: float
+    l_um: float
+    units: int
+
+    @property
+    def finger_um(self):
+        return round(self.w_um / self.units, 6)
+
+
+@dataclass(frozen=True)
+class QuadSizes:
+    kit: str
+    cell: str
+    n: float
+    m1: Device
+    m2: Device
+    source: str = ""
+
+
+def check_kit(kit, pdk_root=None):
+    if kit not in KITS:
+        raise SizesError(f"kit {kit!r} is not supported; known kits: {', '.join(KITS)}")
+    root = pdk_root or os.environ.get("PDK_ROOT")
+    if not root:
+        raise SizesError("PDK_ROOT is not set, so the kit cannot be found")
+    if not (Path(root) / kit).is_dir():
+        raise SizesError(f"kit {kit!r} is not installed under {root}")
+
+
+def _number(table, key, where):
+    if key not in table:
+        raise SizesError(f"{where}: missing field {key!r}")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SizesError(f"{where}: {key} = {value!r} is not a number")
+    if not math.isfinite(value):
+        raise SizesError(f"{where}: {key} = {value!r} is not finite")
+    return float(value)
+
+
+def _on_grid(value):
+    return abs(value / GRID_UM - round(value / GRID_UM)) < 1e-6
+
+
+def _device(data, name, where):
+    if name not in data or not isinstance(data[name], dict):
+        raise SizesError(f"{where}: missing table [{name}]")
+    table = data[name]
+    place = f"{where} [{name}]"
+    w_um = _number(table, "w_um", place)
+    l_um = _number(table, "l_um", place)
+    units = table.get("units")
+    if units is None:
+        raise SizesError(f"{place}: missing field 'units'")
+    if isinstance(units, bool) or not isinstance(units, int) or units < 1:
+        raise SizesError(f"{place}: units = {units!r} must be a whole number of at least 1")
+    if w_um <= 0 or l_um <= 0:
+        raise SizesError(f"{place}: sizes must be positive (w_um = {w_um}, l_um = {l_um})")
+    device = Device(w_um, l_um, units)
+    finger = device.finger_um
+    if l_um > MAX_SIZE_UM:
+        raise SizesError(f"{place}: l_um = {l_um} is above {MAX_SIZE_UM} um, the range of the lv model")
+    if finger > MAX_SIZE_UM:
+        raise SizesError(f"{place}: finger width {finger} um is above {MAX_SIZE_UM} um, the range of the lv model")
+    if l_um < MIN_LENGTH_UM:
+        raise SizesError(f"{place}: l_um = {l_um} is below the minimum length {MIN_LENGTH_UM} um")
+    if finger < MIN_FINGER_UM:
+        raise SizesError(f"{place}: finger width {finger} um is below {MIN_FINGER_UM} um")
+    if not _on_grid(finger) or not _on_grid(l_um):
+        raise SizesError(f"{place}: finger width {finger} um and length {l_um} um must be multiples of 10 nm")
+    return device
+
+
+def parse_sizes(text, where="sizes"):
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise SizesError(f"{where}: not valid TOML ({error})") from None
+    kit = data.get("kit")
+    if not isinstance(kit, str):
+        raise SizesError(f"{where}: missing field 'kit'")
+    check_kit(kit)
+    cell = data.get("cell")
+    if not isinstance(cell, str) or not cell:
+        raise SizesError(f"{where}: missing field 'cell'")
+    n = _number(data, "n", where)
+    if n < 1:
+        raise SizesError(f"{where}: n = {n} is below 1; M2 must not be wider or shorter than M1")
+    m1 = _device(data, "m1", where)
+    m2 = _device(data, "m2", where)
+    for name, device in (("m1", m1), ("m2", m2)):
+        if device.units % 2:
+            raise SizesError(f"{where} [{name}]: units = {device.units} must be even for the common centroid")
+    return QuadSizes(kit, cell, n, m1, m2, where)
+
+
+def read_sizes(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SizesError(f"{path}: cannot be read ({error.strerror})") from None
+    return parse_sizes(text, str(path))
+
+
+def letter_rule(n, w1_um, l1_um):
+    """W2 and L2 in um by eqn 3 of the letter: W2 = W1/n, L2 = n*L1."""
+    if n < 1:
+        raise SizesError(f"n = {n} is below 1")
+    return w1_um / n, n * l1_um
