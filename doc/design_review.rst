@@ -1,0 +1,296 @@
+Design review
+=============
+
+The plan of ``tq_integrator`` and of the sizing tool was reviewed before any
+design work, with the specification and the plan as the only inputs. Concrete
+cases were worked through the plan at the first operating point (tt, n = 2,
+W1/L1 = 1.1, L1 = 4 um, cascode 20/0.5 um) and at the worst corner for each
+budget. Most figures below are hand calculations. Those marked as simulated come
+from ngspice 45 runs on kit devices with behavioural boosters at the first
+operating point, and the booster lag run of R1 was repeated with the same result.
+
+The plan was changed for every finding. No limit of the specification was
+changed.
+
+Findings
+--------
+
+A test or row named with its step of the plan does not exist yet. Tests named
+without a step are part of the quad cell step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A booster with a unity-gain frequency fu of 20 MHz gives 3.7 degrees of
+       lag at 2 MHz and an f1deg of 0.54 MHz (simulated). At 50 MHz the lag is
+       still 1.54 degrees. Above its pole the booster gain is in quadrature, so
+       the drain node moves in quadrature with the signal, and the triode
+       conductance of the side turns this into a lag of
+       (f/fu)·(g_side/gm_cas). The term ω·Cx/(gm_cas·(1 + A)) of the plan was
+       50 to 75 times too small.
+     - serious
+     - The lag term is carried in the equations and in the phase budget. fu
+       must be at least 150 MHz at the worst corner and below the drain-node
+       pole. Because g_side/gm_cas is at least n·UT/VDS, a larger VDS reduces
+       the lag.
+     - The equation module: tests/test_equations.py, planned. The integrator
+       benches: prediction check on the cell, planned. The integrator layout:
+       rows booster_peaking and f1deg after extraction, planned.
+   * - R2
+     - PSP gives Vth = 0.20 V and VDSSAT = 0.44 V at vcm = 0.75 V, so Vov is
+       0.55 V instead of the assumed 0.35 V. The booster noise gain
+       g_side/Gm is then 13 at tt (12.9 simulated) and 16 to 18 at ff and
+       -40 C. The quad and cascodes give 155 nV/sqrt(Hz), and with 8 uA
+       boosters the total reaches about 280 to 330 nV/sqrt(Hz) against the
+       specification's 250.
+     - serious
+     - Noise is budgeted at ff and -40 C with the calibrated Vov. The noise
+       gain is cut first, by a lower vcm (near 0.6 V), a larger VDS or
+       n = 3. The two boosters are budgeted 35 to 55 uA together.
+     - Calibration and the prediction check on the quad: spot checks of Vov,
+       planned. The integrator benches: noise row at all corners, planned.
+   * - R3
+     - The triode rule "VDS below half of Vov" caps Gm at 37 uS at ss and
+       85 C in one estimate, short of the 40 uS tuning row.
+     - minor
+     - The triode limit is the model's VDSSAT at each corner.
+     - The integrator benches: rows gm_tune_low and gm_tune_high, planned.
+   * - R4
+     - The fault booster_gain_collapsed was to be caught by the THD row. A
+       collapsed booster still gives -65 to -84 dB (-84 dB simulated at a
+       booster gain of 0.5), because the drain-node ripple adds even orders
+       that cancel in the differential output and the bench retunes Gm.
+       Where Gm can no longer reach 20 uS the run is void, which is not a
+       catch.
+     - serious
+     - The fault is kept as the specification names it and listed as a miss
+       with this analysis. A second fault, booster_gain_collapsed_drain,
+       applies the same patch and is caught by the drain_error row. Every
+       tuned bench prints the Gm its search reached and a convergence flag,
+       so a search at its bound fails a row instead of voiding the run.
+     - The integrator benches: faults booster_gain_collapsed and
+       booster_gain_collapsed_drain, planned. The flag and the reached Gm are
+       held for the quad bench now (see case 3 of the second review).
+   * - R5
+     - A five-transistor booster with a PMOS input pair reaches about 0.41 V
+       at its output. The cascode gate needs 0.32 V at vtune = 62 mV but
+       about 0.6 V at 250 mV.
+     - minor
+     - The booster output range is checked at both ends of the tuning range
+       at every corner, and the booster and cascode are chosen so that it
+       holds.
+     - The integrator benches: rows gm_tune_low and gm_tune_high, and
+       drain_error at 10 and 40 uS, planned.
+   * - R6
+     - Benches with held outputs never load the CMFB. The quad current per
+       side spans 5.6 to 21 uA over 10 to 40 uS and the corners. A pair-fed
+       CMFB balanced at half its tail is 92 to 95 % steered at 40 uS, with
+       about 74 mV of common-mode error.
+     - serious
+     - A closed-integrator bench runs at 10, 20 and 40 uS at every corner,
+       with rows for common-mode error and CMFB peaking. Part of the load
+       current follows vtune through a replica, so the CMFB only trims. The
+       load range and the loop margins are constraints of the sizing flow.
+     - The integrator benches: rows cm_error and cmfb_peaking, planned. The
+       sizing flow: constraints, planned.
+   * - R7
+     - An Optuna trial at W1/L1 = 0.40 cannot reach 20 uS at ss and 85 C
+       (18.4 uS at 250 mV). Its measure fails, the error is raised and
+       ``make size`` stops.
+     - serious
+     - Every candidate ends as converged, at bound or failed. An infeasible
+       candidate returns its measured shortfall as a constraint violation,
+       never zero. Tool errors (missing kit, ngspice crash, unparsed line)
+       still stop the run.
+     - The sizing flow: tests at W1/L1 = 0.43 and 0.45, planned.
+   * - R8
+     - n = 3 with L1 = 4 um gives L2 = 12 um. The lv model is fitted for L
+       and W from 0.13 to 10 um and is not binned, so ngspice extrapolates
+       without a warning.
+     - serious
+     - n·L1 and every finger width are held at or below 10 um, both in the
+       search space and in the sizes-file reader.
+     - tests/test_sizes.py (the reader refuses a length or finger above
+       10 um). The sizing flow: bounds of the search space, planned.
+   * - R9
+     - The tune and CMFB benches judged device regions and inner loop gains.
+       On the extracted netlist the devices are renumbered and no loop can
+       be broken inside the flat cell, so these runs would be void and the
+       binding tune rows would fail on a clean cell.
+     - serious
+     - Benches judge only labelled nets (xa, xb and the booster outputs ga,
+       gb, labelled in the top cell). The cell works at a tuning point when
+       both drain errors are at most 2 mV and both booster outputs are
+       inside their range. Loops are judged by the peaking of a closed-loop
+       response driven at a port (vtune to xa, vcm to the output mean).
+     - tests/test_layout.py (port labels of ``tq_quad`` on the GDS). The
+       integrator layout: labels of the top cell, tune and loop rows after
+       extraction, planned.
+   * - R10
+     - Offset at tt over 40 samples is about 14 mV sigma at the input, or
+       42 mV 3-sigma, against the 10 mV stretch row. The booster offset is
+       multiplied by the noise gain. Meeting the row needs about 430 um²
+       per booster input device, whose capacitance would pull the
+       drain-node pole down to 11 MHz.
+     - minor
+     - None. The booster is not sized for offset, because the added
+       capacitance would fail the phase row. The row is expected to stay
+       unmet unless the noise gain falls.
+     - The integrator benches: stretch row offset_3sigma, planned.
+   * - R11
+     - The bare quad with ideal drain bias reaches 1 degree only near 1 GHz,
+       so a sweep to 100 MHz finds no crossing and the measure fails.
+     - minor
+     - The quad bench sweeps to 10 GHz. Its own row asks at least 20 MHz,
+       the quad's share of 0.1 degree at 2 MHz.
+     - Row quad_f1deg (see below). tests/test_quad_bench.py holds the
+       bench's f1deg against gm·tan(1°)/(2π·Cgd) on the uncompensated pair.
+   * - R12
+     - In the whole cell the booster lag (0.4 degrees or more) swamps the
+       quad term (0.05 degrees), so a flipped sign of (Cgd1 - Cgd2) changes
+       nothing there.
+     - minor
+     - The sign test compares predicted and simulated phase on a bare quad
+       with L2 off the rule.
+     - The equation module: fault cgd_sign_flipped and its test, planned.
+   * - R13
+     - The fault l2_equals_l1 is caught only while L1 is about 3 um or more.
+       At L1 = 4 um it gives an f1deg of 1.08 MHz against 2 MHz.
+     - minor
+     - None to the design. If sizing picks a shorter L1, the fault is listed
+       as a miss with its figure.
+     - The integrator layout: fault l2_equals_l1 after extraction, planned.
+
+The quad bench is held by three binding rows of the project, at tt, ss_hot and
+ff_cold on the extracted quad.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - row
+     - figure
+     - limit
+   * - quad_f1deg
+     - quad.f1deg_mhz of the bare quad, drains held at VDS, secant-tuned to
+       Gm = 20 uS, AC from 10 kHz to 10 GHz
+     - at least 20 MHz
+   * - quad_converged
+     - convergence flag of the quad bench search
+     - equal to 1
+   * - quad_gm
+     - quad.gm_us reached by the search
+     - within 1 % of 20 uS
+
+Points found sound
+------------------
+
+The review checked these points and found no fault:
+
+- supply current below 100 uA, even with 20 uA boosters
+- headroom of the NMOS stack at 40 uS at ss and 85 C
+- Gm linear in VDS within 6 % from 10 to 250 mV
+- the compensated residual is a lag at every corner for L1 from 1 to 8 um
+- Cgd mismatch under the kit's mismatch model (about 0.007 degree), so the
+  quad does not limit the 1 MHz mismatch row
+- first-order non-quasi-static terms cancel for any n
+- area of about 8000 to 11000 um²
+- THD of a healthy cell of about -76 dB
+- the letter's uncompensated case at 0.29 to 0.30 MHz by hand
+- eqn 4 of the letter giving 3.47 dB at n = 2 and 0.13 dB at n = 10
+- CI time of about 30 minutes by estimate
+
+Second review
+-------------
+
+A second review of the plan raised four more cases, found by reading. Case 1
+was then checked with the short study deck benches/study_pmos_load.sp (a plain
+``sg13_lv_pmos`` load, mirror-biased at 17 uA, W = 2L, 0.45 V across it, run
+with ``trodequad deck``), and the case holds with a wider margin than the
+review assumed. Cases 2 to 4 were not simulated. Case 3 is fixed for the quad
+bench. Cases 1, 2 and 4 need the
+integrator, a bench of two cells in a loop and the twin, none of which exists
+yet. Their rules are given here, and each stands as a row of the pending list
+until its bench is built and passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - No row holds the DC gain of the integrator, and plain PMOS loads make
+       it too low. At the first point (17 uA per side, Gm = 20 uS, 3.2 pF,
+       unity gain at 1 MHz) a load output conductance of 1 uS (Early voltage
+       17 V) gives a DC gain of 20. The phase error at 1 MHz is then
+       atan(1/20) = 2.9 degrees. Staying under 1 degree needs less than
+       0.35 uS. The study deck gives 2.3 to 4.4 uS at tt and 27 C for L from
+       4 down to 0.5 um, and 3.7 uS at ss and 85 C for L = 4 um, so a plain
+       load limits the DC gain to about 5 to 9.
+     - serious
+     - The PMOS loads are cascoded. A binding row holds the differential DC
+       gain with the outputs free at 100 or more, at 10, 20 and 40 uS and at
+       every corner.
+     - Pending row trodequad:miss:dc_gain. The integrator benches: DC gain
+       row, planned.
+   * - 2
+     - Two integrators in a loop latch in common mode. A higher input common
+       mode lowers both outputs, so a loop of two cells has positive
+       common-mode feedback. Started with A high and B low, the quad of B
+       sinks about 32 uA per side at VDS = 62 mV against a load of 17 uA
+       plus trim, and the loop stays there.
+     - serious
+     - The CMFB must be able to turn off the whole load current, and its
+       transconductance must exceed gm1 + gm2 at 40 uS. A binding bench
+       closes two cells in a loop and starts them latched.
+     - Pending row trodequad:miss:loop_latch. The integrator benches:
+       two-cell loop bench, planned.
+   * - 3
+     - No row holds the reached Gm or the convergence flag of the tuned
+       benches. A secant search stopped at its bound (vtune at 250 mV with
+       Gm near 80 uS, for example) flatters the noise and the 1-degree
+       frequency.
+     - serious
+     - Every tuned bench has two binding rows, at every corner and mismatch
+       sample: the convergence flag equal to 1, and gm_us within 1 % of its
+       target. The rule carries to every later tuned bench.
+     - Rows quad_converged and quad_gm of the quad bench at tt, ss_hot and
+       ff_cold. The same two rows come with each later tuned bench.
+   * - 4
+     - The specification requires the twin to show the lower 1-degree
+       frequency, but only the stretch row twin_ratio (at least 5) measures
+       it, so sign-off still passes when the twin shows the higher one. With
+       L1 = 1 um the booster lag sets both results and the ratio can fall
+       to 1.
+     - serious
+     - A binding project row holds twin.f1deg_ratio above 1 at all three
+       corners. The stretch row at 5 is kept.
+     - Pending row trodequad:miss:twin_lower_binding. The integrator
+       benches and the twin: ratio row, planned.
+
+Coverage
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - covered in the quad cell step
+     - waiting for a later step of the plan
+   * - R8 (reader), R9 (labels of ``tq_quad``), R11, case 3 (quad bench)
+     - R1, R2, R3, R4, R5, R6, R7, R8 (search space), R9 (integrator), R10,
+       R12, R13, cases 1, 2 and 4, case 3 (later tuned benches)
+
+The pending row trodequad:study:review_table stays open until every finding and
+case above has its test or row in place.

@@ -1,0 +1,56 @@
+# TrodeQuadSizer
+
+TrodeQuadSizer sizes a Gm-C integrator built on the cross-coupled triode quad
+with gate-drain capacitance compensation, for IHP SG13G2. M2 is drawn at W1/n
+by n·L1, so that its gate-drain capacitance cancels that of M1 while its
+transconductance is n² smaller. The tool writes the netlists of the cells from
+their sizes files, lays them out with the kit's PCells, and signs them off.
+
+The first cell is the quad itself, `tq_quad` (see doc/quad.rst). The integrator
+`tq_integrator` and the sizing flow are not built yet. What is not met stands
+in signoff/pending.
+
+## Set-up and use
+
+Two commands do all the set-up on a fresh machine, from the repository's root:
+
+    make all     # builds a venv in build/, every netlist and layout, and runs the quad bench at tt
+    make test    # the tests
+
+CI runs `.ci/run`, which does both, signs off what it has just built and
+prints signoff/pending.
+
+| target | does |
+|---|---|
+| `make all` | netlists in build/cells, layouts in build/gds, quad bench on the schematic at tt |
+| `make test` | pytest |
+| `make signoff` | `signoff run signoff/tq_integrator.toml` on a fresh build |
+| `make netlist-update` | copies the built netlists to cells/, where they are committed |
+
+## What it needs
+
+| tool | use |
+|---|---|
+| Python 3.11 | the tool; its packages are pinned in pyproject.toml and installed into build/venv |
+| ngspice 45 | every simulation, with the kit's .spiceinit and cornerMOSlv.lib |
+| KLayout 0.30 | layout generators with the SG13_dev PCells |
+| IHP SG13G2 under `$PDK_ROOT` (default /opt/pdk) | models, PCells and rule decks |
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification table |
+
+`signoff` is the machine's sign-off command and is not part of this
+repository. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF
+OPEN` means that everything that failed is still listed in signoff/pending.
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| trodequad/ | the tool (`python -m trodequad netlist`, `python -m trodequad deck`) |
+| design/ | sizes files |
+| templates/ | jinja2 templates of the netlists |
+| cells/ | committed SPICE netlists, generated from design/ through templates/ |
+| layout/ | KLayout generators |
+| benches/ | sign-off benches and short study decks |
+| signoff/ | configuration, the specification's locked limits and the pending list |
+| doc/ | cell reference and design review |
+| tests/ | pytest, with own inputs in tests/cases |
