@@ -75,12 +75,15 @@ let iout = i(vdb) - i(vda)
 let phase = cph(iout) * 180 / pi
 let deviation = abs(phase - phase[0])
 meas ac f1deg when deviation=1 cross=1
+meas ac phase_100mhz find phase at=100e6
 
 let gm_us = real(iout[0]) * 1e6
 let vds_mv = $x1 * 1000
 let converged = $converged
 let f1deg_mhz = f1deg / 1e6
-print gm_us vds_mv converged f1deg_mhz
+* a lead is positive
+let lead_100mhz_deg = phase_100mhz - phase[0]
+print gm_us vds_mv converged f1deg_mhz lead_100mhz_deg
 .endc
 
 .end

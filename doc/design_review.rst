@@ -197,7 +197,6 @@ The review checked these points and found no fault:
 - supply current below 100 uA, even with 20 uA boosters
 - headroom of the NMOS stack at 40 uS at ss and 85 C
 - Gm linear in VDS within 6 % from 10 to 250 mV
-- the compensated residual is a lag at every corner for L1 from 1 to 8 um
 - Cgd mismatch under the kit's mismatch model (about 0.007 degree), so the
   quad does not limit the 1 MHz mismatch row
 - first-order non-quasi-static terms cancel for any n
@@ -206,6 +205,15 @@ The review checked these points and found no fault:
 - the letter's uncompensated case at 0.29 to 0.30 MHz by hand
 - eqn 4 of the letter giving 3.47 dB at n = 2 and 0.13 dB at n = 10
 - CI time of about 30 minutes by estimate
+
+One point of that list does not hold as stated. The review found the
+compensated residual to be a lag at every corner for L1 from 1 to 8 um. The
+quad bench on ``tq_quad`` at the first estimate (L1 = 4 um, n = 2) shows a lead
+at all three corners, +0.59 degree at 100 MHz at tt on the schematic and
++1.44 degree on the extracted cell (see the cell reference of ``tq_quad``).
+The sign test of the equation module against a bare quad settles which sign
+the equations give. Nothing in the plan depends on the sign yet, because
+quad_f1deg reads the magnitude of the departure.
 
 Second review
 -------------

@@ -1,0 +1,154 @@
+Triode quad tq_quad
+===================
+
+``tq_quad`` is the cross-coupled triode quad at the centre of the integrator.
+M1a and M2a share the drain ``xa``, M1b and M2b share ``xb``, and each M2 is
+driven from the opposite input. M2 is drawn at W1/n by n·L1 (eqn 3 of the
+letter), so that its gate-drain capacitance cancels that of M1 while its
+transconductance is n² smaller. Every source and the substrate are on ``vss``.
+The drains are held at VDS by the cascodes of the integrator, and VDS sets Gm.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - port
+     - layer
+     - function
+   * - inp, inn
+     - Metal3
+     - balanced gate inputs, around vcm = 0.75 V
+   * - xa, xb
+     - Metal3
+     - drains, to be held at VDS (10 to 250 mV)
+   * - vss
+     - Metal1
+     - sources and the substrate guard ring
+
+Sizes
+-----
+
+The sizes come from design/tq_quad.sizes.toml, and ``trodequad netlist``
+writes cells/tq_quad.spice from it. The present sizes are the first estimate
+of the plan.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - W per side
+     - L
+     - units per side
+     - finger
+   * - M1a, M1b
+     - 4.4 um
+     - 4 um
+     - 2
+     - 2.2 um
+   * - M2a, M2b
+     - 2.2 um
+     - 8 um
+     - 2
+     - 1.1 um
+
+Every unit is a separate ``sg13_lv_nmos`` with one gate. Lengths and finger
+widths are held at or below 10 um, the fitted range of the lv model, and
+fingers at or above 0.3 um on a 10 nm grid, where the PCell draws contacts.
+
+Layout
+------
+
+layout/quad.py draws the cell with the SG13_dev PCells into
+build/gds/tq_quad.gds. Three rows are placed, each ended by a dummy of its
+own row's size with every terminal on ``vss``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - row
+     - gates
+     - units, left to right
+   * - top
+     - up
+     - dummy, M2a, M2b, dummy
+   * - middle
+     - down
+     - dummy, M1a, M1b, M1b, M1a, dummy
+   * - bottom
+     - up
+     - dummy, M2b, M2a, dummy
+
+The centroids of M1a and M1b, and of M2a and M2b, coincide at the centre of
+the middle row. Gate wires and drain wires never cross. The gate tracks
+(Metal2) run in the channels above the top row and between the middle and
+bottom rows, and are joined by Metal3 trunks at the left. The drain tracks run
+in the channels between the top and middle rows and below the bottom row, and
+are joined by Metal3 trunks at the right. A ``vss`` track lies between each
+row and the drain tracks of its channel, so that the ends of the gate poly face
+``vss`` and not a drain. A closed ring of Activ, pSD, contacts and Metal1 ties
+the substrate around the cell, and every ``vss`` track ends on it.
+
+The cell measures 43.34 um by 16.77 um (726.8 um²) and has 75.3 fF of wiring
+capacitance in all, as signoff's extraction reports. The drain-to-gate
+couplings that it extracts are 0.25 fF (xa to inp), 0.22 fF (xb to inn),
+0.15 fF (xa to inn) and 0.16 fF (xb to inp).
+
+Quad bench
+----------
+
+benches/quad.sp holds both drains at VDS with sources and drives the gates
+with balanced inputs around vcm = 0.75 V. A bounded secant search on VDS (5 to
+300 mV, 12 steps) sets Gm = (i_out1 - i_out2)/v_id to 20 uS within 0.1 %. The
+bench then sweeps AC from 10 kHz to 10 GHz and prints the frequency where the
+phase departs 1 degree from its 10 kHz value, and the signed phase at 100 MHz
+(a lead is positive). A search that ends outside its tolerance prints
+``converged = 0``.
+
+Results of ``signoff sim signoff/tq_integrator.toml quad`` at each corner, on
+the schematic (``--schematic``) and on signoff's extracted netlist, with the
+layout of this revision:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VDS
+     - f1deg, schematic
+     - f1deg, extracted
+     - phase at 100 MHz, schematic
+     - phase at 100 MHz, extracted
+   * - tt, 27 C
+     - 62.7 mV
+     - 169.7 MHz
+     - 69.5 MHz
+     - +0.59 degree
+     - +1.44 degree
+   * - ss, 85 C
+     - 88.3 mV
+     - 158.4 MHz
+     - 70.1 MHz
+     - +0.63 degree
+     - +1.43 degree
+   * - ff, -40 C
+     - 41.6 mV
+     - 179.2 MHz
+     - 68.2 MHz
+     - +0.56 degree
+     - +1.47 degree
+
+The row quad_f1deg asks at least 20 MHz, the quad's 0.1 degree share of the
+phase budget at 2 MHz, and is met at all three corners.
+
+The residual of the compensated quad is a lead at every corner. Most of the
+drop after extraction comes from the device model and not from the wiring.
+Extracted devices carry ``pre_layout=0``, which shortens the modelled gate
+overlap by 9 nm. The overlap capacitance grows with W and so favours M1, whose
+gate-drain capacitance gives a lag, and less of it leaves a larger lead. The
+schematic with ``pre_layout=0`` on every device gives 63.5 MHz at tt, the same
+as the extracted netlist with its wiring capacitors removed. The extracted
+couplings then add 0.15 fF more on the M1 pairs (xa to inp, xb to inn) than on
+the M2 pairs, a small lag that brings the figure back to 69.5 MHz.
