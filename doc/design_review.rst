@@ -16,7 +16,7 @@ Findings
 --------
 
 A test or row named with its step of the plan does not exist yet. Tests named
-without a step are part of the quad cell step.
+without a step exist and run in ``make test``.
 
 .. list-table::
    :header-rows: 1
@@ -40,9 +40,10 @@ without a step are part of the quad cell step.
        must be at least 150 MHz at the worst corner and below the drain-node
        pole. Because g_side/gm_cas is at least n·UT/VDS, a larger VDS reduces
        the lag.
-     - The equation module: tests/test_equations.py, planned. The integrator
-       benches: prediction check on the cell, planned. The integrator layout:
-       rows booster_peaking and f1deg after extraction, planned.
+     - tests/test_equations.py holds the lag term of the equation module to
+       the two simulated points within 15 %. The integrator benches:
+       prediction check on the cell, planned. The integrator layout: rows
+       booster_peaking and f1deg after extraction, planned.
    * - R2
      - PSP gives Vth = 0.20 V and VDSSAT = 0.44 V at vcm = 0.75 V, so Vov is
        0.55 V instead of the assumed 0.35 V. The booster noise gain
@@ -54,8 +55,11 @@ without a step are part of the quad cell step.
      - Noise is budgeted at ff and -40 C with the calibrated Vov. The noise
        gain is cut first, by a lower vcm (near 0.6 V), a larger VDS or
        n = 3. The two boosters are budgeted 35 to 55 uA together.
-     - Calibration and the prediction check on the quad: spot checks of Vov,
-       planned. The integrator benches: noise row at all corners, planned.
+     - tests/test_equations.py holds the noise gain of the equation module
+       to g_side/Gm from eqns 2a and 3 and to 13 at the first point, and the
+       quad's own noise to 155 nV/sqrt(Hz) within 15 %. Calibration and the
+       prediction check on the quad: spot checks of Vov, planned. The
+       integrator benches: noise row at all corners, planned.
    * - R3
      - The triode rule "VDS below half of Vov" caps Gm at 37 uS at ss and
        85 C in one estimate, short of the 40 uS tuning row.
@@ -159,7 +163,10 @@ without a step are part of the quad cell step.
      - minor
      - The sign test compares predicted and simulated phase on a bare quad
        with L2 off the rule.
-     - The equation module: fault cgd_sign_flipped and its test, planned.
+     - tests/test_phase_sign.py compares the signed phase of the equation
+       module with an ngspice AC run of a bare quad, once with L2 longer and
+       once shorter than the rule. The fault cgd_sign_flipped plants the
+       flipped sign and must make that test fail.
    * - R13
      - The fault l2_equals_l1 is caught only while L1 is about 3 um or more.
        At L1 = 4 um it gives an f1deg of 1.08 MHz against 2 MHz.
@@ -294,11 +301,13 @@ Coverage
    :header-rows: 1
    :widths: 30 70
 
-   * - covered in the quad cell step
+   * - covered now
      - waiting for a later step of the plan
-   * - R8 (reader), R9 (labels of ``tq_quad``), R11, case 3 (quad bench)
-     - R1, R2, R3, R4, R5, R6, R7, R8 (search space), R9 (integrator), R10,
-       R12, R13, cases 1, 2 and 4, case 3 (later tuned benches)
+   * - R1 (lag term), R2 (noise gain), R8 (reader), R9 (labels of
+       ``tq_quad``), R11, R12, case 3 (quad bench)
+     - R1 (cell), R2 (calibration and noise row), R3, R4, R5, R6, R7, R8
+       (search space), R9 (integrator), R10, R13, cases 1, 2 and 4, case 3
+       (later tuned benches)
 
 The pending row trodequad:study:review_table stays open until every finding and
 case above has its test or row in place.

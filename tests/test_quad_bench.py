@@ -11,12 +11,13 @@ CASES = ROOT / "tests" / "cases"
 UNCOMPENSATED = CASES / "tq_quad_uncompensated.spice"
 BENCH_BODY = (ROOT / "benches" / "quad.sp").read_text().split("\n", 1)[1]
 
+# the drain current sees -dQd/dVg (cdg) plus the overlap (cgdol), which PSP keeps apart
 OPERATING_POINT = """
 .control
 set num_threads=1
 op
 let gm_unit = @n.xdut.xm1a_1.nsg13_lv_nmos[gm]
-let cgd_unit = @n.xdut.xm1a_1.nsg13_lv_nmos[cgd]
+let cgd_unit = @n.xdut.xm1a_1.nsg13_lv_nmos[cdg] + @n.xdut.xm1a_1.nsg13_lv_nmos[cgdol]
 print gm_unit cgd_unit
 .endc
 

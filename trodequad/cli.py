@@ -25,6 +25,20 @@ def _deck(args):
         print(f"{name} = {value:.6g}")
 
 
+LETTER_SN_DB = {2: 3.2, 3: 1.4, 5: 0.4, 10: 0.2}
+
+
+def _equations(args):
+    from trodequad import equations
+
+    print(equations.derived_eqn1_text())
+    print()
+    print("S/N loss by eqn 4 beside Table 2 of the letter")
+    print(f"{'n':>4} {'eqn 4 (dB)':>11} {'Table 2 (dB)':>13} {'bias factor':>12}")
+    for n, table in LETTER_SN_DB.items():
+        print(f"{n:>4} {equations.sn_loss_db(n):>11.2f} {table:>13.1f} {equations.bias_current_factor(n):>12.3f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="trodequad")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -41,6 +55,9 @@ def main(argv=None):
     deck.add_argument("--vdd", type=float, default=1.2)
     deck.add_argument("--folder")
     deck.set_defaults(run=_deck)
+
+    show = commands.add_parser("equations", help="print eqn 1 as derived and the S/N loss beside the letter's Table 2")
+    show.set_defaults(run=_equations)
 
     args = parser.parse_args(argv)
     try:

@@ -1,0 +1,149 @@
+import math
+
+import pytest
+import sympy
+
+from trodequad import equations
+from trodequad.equations import EquationError
+
+# letter, Table 1: M1 of the simulations
+W, L, LD, WD, TOX, KP, CGDO = 50e-6, 10e-6, 227e-9, 696e-9, 25e-9, 69.3e-6, 120e-12
+
+
+def test_eqn1_is_derived_from_the_small_signal_circuit():
+    transfer, symbols = equations.quad_small_signal()
+    assert sympy.simplify(transfer - equations.eqn1_letter(symbols)) == 0
+    assert "C_gd1 - C_gd2" in equations.derived_eqn1_text()
+
+
+def test_eqn1_at_one_point():
+    transfer, symbols = equations.quad_small_signal()
+    values = {symbols["gm1"]: 25e-6, symbols["gm2"]: 5e-6, symbols["cgd1"]: 60e-15,
+              symbols["cgd2"]: 50e-15, symbols["s"]: 2j * math.pi * 1e6}
+    value = complex(transfer.subs(values))
+    assert value.real == pytest.approx(20e-6)
+    assert value.imag == pytest.approx(-2 * math.pi * 1e6 * 10e-15)
+
+
+def test_sn_loss_beside_the_letter():
+    assert equations.sn_loss_db(2) == pytest.approx(3.5, abs=0.05)
+    assert equations.sn_loss_db(10) == pytest.approx(0.13, abs=0.05)
+
+
+def test_letter_uncompensated_case_against_hand_calculation():
+    # hand calculation: Weff = 48.608 um, Leff = 9.546 um, Cox = 1.381 mF/m2,
+    # gm = 35.29 uS at VDS = 0.1 V; VDSSAT = 2.5 - 0.627 V gives alpha = 0.9465 and
+    # Cgd = 314.5 fF intrinsic plus 6.0 fF overlap, so f1deg = 0.306 MHz
+    weff, leff = W - 2 * WD, L - 2 * LD
+    cox = equations.cox_f_per_m2(TOX)
+    gm = equations.gm_triode_s(weff, leff, KP, 0.1)
+    cgd = equations.cgd_triode_f(weff, leff, cox, 0.1, 2.5 - 0.627) + equations.cgd_overlap_f(CGDO, W)
+    assert gm == pytest.approx(35.29e-6, rel=0.005)
+    assert cgd == pytest.approx(320.5e-15, rel=0.005)
+    frequency, sense = equations.quad_f1deg_hz(gm, 0.0, cgd, 0.0)
+    assert frequency / 1e6 == pytest.approx(0.30, rel=0.05)
+    assert sense == "lag"
+
+
+def test_triode_limit():
+    cox = equations.cox_f_per_m2(TOX)
+    assert equations.cgd_triode_f(1e-6, 1e-6, cox, 0.4995, 0.5) > 0
+    with pytest.raises(EquationError, match="not below VDSSAT"):
+        equations.cgd_triode_f(1e-6, 1e-6, cox, 0.5005, 0.5)
+    with pytest.raises(EquationError, match="not below VDSSAT"):
+        equations.alpha(0.5, 0.5)
+
+
+def test_cgd_from_half_the_gate_to_zero_at_saturation():
+    cox = equations.cox_f_per_m2(TOX)
+    gate = 1e-6 * 1e-6 * cox
+    assert equations.cgd_triode_f(1e-6, 1e-6, cox, 0.0, 0.5) == pytest.approx(gate / 2)
+    assert equations.cgd_triode_f(1e-6, 1e-6, cox, 0.49999, 0.5) == pytest.approx(0.0, abs=gate * 1e-4)
+
+
+def test_n_limit():
+    assert equations.letter_rule_m(1, 4.4, 4.0) == (4.4, 4.0)
+    assert equations.letter_rule_m(2, 4.4, 4.0) == (2.2, 8.0)
+    assert equations.bias_current_factor(1) == 2
+    assert equations.bias_current_factor(2) == 1.25
+    for call in (lambda: equations.letter_rule_m(0.999, 4.4, 4.0),
+                 lambda: equations.bias_current_factor(0.999),
+                 lambda: equations.sn_loss_db(0.999)):
+        with pytest.raises(EquationError, match="below 1"):
+            call()
+    with pytest.raises(EquationError, match="unbounded"):
+        equations.sn_loss_db(1)
+
+
+def test_phase_sign_both_orders():
+    lag = equations.quad_phase_deg(10e6, 25e-6, 5e-6, 60e-15, 50e-15)
+    lead = equations.quad_phase_deg(10e6, 25e-6, 5e-6, 50e-15, 60e-15)
+    assert lag < 0 < lead
+    assert lag == pytest.approx(-math.degrees(math.atan(2 * math.pi * 10e6 * 10e-15 / 20e-6)))
+    assert equations.quad_f1deg_hz(25e-6, 5e-6, 60e-15, 50e-15)[1] == "lag"
+    assert equations.quad_f1deg_hz(25e-6, 5e-6, 50e-15, 60e-15)[1] == "lead"
+    frequency, _ = equations.quad_f1deg_hz(25e-6, 5e-6, 60e-15, 50e-15)
+    assert abs(equations.quad_phase_deg(frequency, 25e-6, 5e-6, 60e-15, 50e-15)) == pytest.approx(1.0)
+    assert equations.quad_f1deg_hz(25e-6, 5e-6, 50e-15, 50e-15) == (math.inf, "none")
+
+
+def test_quad_needs_gm1_above_gm2():
+    with pytest.raises(EquationError, match="gm1 must exceed gm2"):
+        equations.quad_phase_deg(1e6, 5e-6, 5e-6, 60e-15, 50e-15)
+
+
+@pytest.mark.parametrize("bad", [-1e-6, float("nan"), "wide", None])
+def test_garbled_width_refused(bad):
+    cox = equations.cox_f_per_m2(TOX)
+    with pytest.raises(EquationError):
+        equations.cgd_triode_f(bad, 1e-6, cox, 0.1, 0.5)
+    with pytest.raises(EquationError):
+        equations.gm_triode_s(bad, 1e-6, KP, 0.1)
+
+
+def test_overlap_share_and_cancelling_length():
+    assert equations.delta_cgd_overlap_f(0.3e-9, 4.4e-6, 2.2e-6) == pytest.approx(0.66e-15)
+    assert equations.delta_cgd_overlap_f(0.3e-9, 2.2e-6, 4.4e-6) == pytest.approx(-0.66e-15)
+    cox = equations.cox_f_per_m2(3e-9)
+    rule = equations.l2_cancelling_overlap_m(4.4e-6, 4e-6, 2.2e-6, cox, 0.0, 0.06, 0.44)
+    assert rule == pytest.approx(8e-6)
+    longer = equations.l2_cancelling_overlap_m(4.4e-6, 4e-6, 2.2e-6, cox, 0.3e-9, 0.06, 0.44)
+    total1 = equations.cgd_triode_f(4.4e-6, 4e-6, cox, 0.06, 0.44) + equations.cgd_overlap_f(0.3e-9, 4.4e-6)
+    total2 = equations.cgd_triode_f(2.2e-6, longer, cox, 0.06, 0.44) + equations.cgd_overlap_f(0.3e-9, 2.2e-6)
+    assert longer > 8e-6
+    assert total2 == pytest.approx(total1)
+
+
+def test_booster_lag_against_the_review_points():
+    # simulated in the design review at 2 MHz, g_side = 257 uS, gm_cas = 387 uS
+    assert equations.booster_lag_deg(2e6, 100e6, 257e-6, 387e-6) == pytest.approx(0.81, rel=0.15)
+    assert equations.booster_lag_deg(2e6, 200e6, 257e-6, 387e-6) == pytest.approx(0.44, rel=0.15)
+
+
+def test_noise_gain_from_the_device_equations():
+    n, vov, vds, w1, l1 = 2, 0.55, 0.062, 4.4e-6, 4e-6
+    w2, l2 = equations.letter_rule_m(n, w1, l1)
+    g_side = equations.gds_triode_s(w1, l1, KP, vov, vds) + equations.gds_triode_s(w2, l2, KP, vov, vds)
+    gm = equations.gm_triode_s(w1, l1, KP, vds) - equations.gm_triode_s(w2, l2, KP, vds)
+    assert equations.noise_gain(n, vov, vds) == pytest.approx(g_side / gm)
+    assert equations.noise_gain(n, vov, vds) == pytest.approx(13, rel=0.03)
+    with pytest.raises(EquationError, match="not below VDSSAT"):
+        equations.noise_gain(n, 0.05, 0.062)
+
+
+def test_quad_noise_near_the_review_figure():
+    # the review simulated 155 nV/sqrt(Hz) for the quad with its cascodes at the first point
+    noise = equations.quad_noise_v_per_rthz(20e-6, 257e-6, 0.062, 0.44)
+    assert noise * 1e9 == pytest.approx(155, rel=0.15)
+    assert noise < 155e-9
+
+
+def test_noise_parts_add_in_power():
+    quad = equations.quad_noise_v_per_rthz(20e-6, 257e-6, 0.062, 0.44)
+    boosters = equations.booster_noise_v_per_rthz(20e-6, 257e-6, 10e-9)
+    assert boosters == pytest.approx(math.sqrt(2) * 12.85 * 10e-9)
+    loads = equations.load_noise_v_per_rthz(20e-6, 60e-6)
+    total = equations.total_noise_v_per_rthz(quad, boosters, loads)
+    assert total == pytest.approx(math.sqrt(quad**2 + boosters**2 + loads**2))
+    with pytest.raises(EquationError):
+        equations.total_noise_v_per_rthz(quad, float("nan"))

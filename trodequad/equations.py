@@ -1,0 +1,267 @@
+import math
+
+import numpy as np
+import sympy
+
+BOLTZMANN = 1.380649e-23
+EPSILON_OX = 3.9 * 8.8541878128e-12
+
+
+class EquationError(ValueError):
+    pass
+
+
+def _finite(name, value, positive=True, allow_zero=False):
+    try:
+        array = np.asarray(value, dtype=float)
+    except (TypeError, ValueError):
+        raise EquationError(f"{name} = {value!r} is not a number") from None
+    if not np.all(np.isfinite(array)):
+        raise EquationError(f"{name} = {value!r} is not finite")
+    if positive and (np.any(array < 0) or (not allow_zero and np.any(array == 0))):
+        raise EquationError(f"{name} = {value!r} must be {'at least 0' if allow_zero else 'positive'}")
+    return array if array.ndim else float(array)
+
+
+# eqn 1, derived from the small-signal circuit of Fig. 2
+
+def quad_small_signal():
+    """Solve Fig. 2 by nodal analysis and return (i_out1 - i_out2)/v_in and its symbols.
+
+    Every transistor is a gm from its gate to its drain and a Cgd between them. The
+    drains are held at AC ground by sources whose currents are the outputs, and the
+    gates are driven by +v_in/2 and -v_in/2.
+    """
+    s, v_in = sympy.symbols("s v_in")
+    gm1, gm2, cgd1, cgd2 = sympy.symbols("g_m1 g_m2 C_gd1 C_gd2", positive=True)
+    v_xa, v_xb, i_out1, i_out2 = sympy.symbols("v_xa v_xb i_out1 i_out2")
+    gates = {"inp": v_in / 2, "inn": -v_in / 2}
+    drains = {"xa": v_xa, "xb": v_xb}
+    devices = [
+        ("inp", "xa", gm1, cgd1),
+        ("inn", "xb", gm1, cgd1),
+        ("inn", "xa", gm2, cgd2),
+        ("inp", "xb", gm2, cgd2),
+    ]
+
+    def leaving(node):
+        # current from the node into every device drain and gate-drain capacitor
+        total = 0
+        for gate, drain, gm, cgd in devices:
+            if drain == node:
+                total += gm * gates[gate] + s * cgd * (drains[drain] - gates[gate])
+        return total
+
+    equations = [
+        sympy.Eq(i_out1, leaving("xa")),
+        sympy.Eq(i_out2, leaving("xb")),
+        sympy.Eq(v_xa, 0),
+        sympy.Eq(v_xb, 0),
+    ]
+    solution = sympy.solve(equations, [i_out1, i_out2, v_xa, v_xb], dict=True)[0]
+    transfer = sympy.simplify((solution[i_out1] - solution[i_out2]) / v_in)
+    return transfer, {"s": s, "gm1": gm1, "gm2": gm2, "cgd1": cgd1, "cgd2": cgd2}
+
+
+def eqn1_letter(symbols):
+    """Eqn 1 as the letter prints it, in the symbols of quad_small_signal (s = j*omega)."""
+    gm1, gm2, cgd1, cgd2 = (symbols[name] for name in ("gm1", "gm2", "cgd1", "cgd2"))
+    return (gm1 - gm2) * (1 - symbols["s"] * (cgd1 - cgd2) / (gm1 - gm2))
+
+
+def derived_eqn1_text():
+    transfer, symbols = quad_small_signal()
+    omega = sympy.symbols("omega", positive=True)
+    response = sympy.expand(transfer.subs(symbols["s"], sympy.I * omega))
+    real = sympy.factor(sympy.re(response))
+    imaginary = sympy.factor(sympy.im(response))
+    return f"(i_out1 - i_out2)/v_in = {sympy.sstr(real)} + j*({sympy.sstr(imaginary)})"
+
+
+# device equations 2a and 2b
+
+def alpha(vds_v, vdssat_v):
+    """alpha = 1 - VDS/VDSSAT, defined only in the triode region (0 <= VDS < VDSSAT)."""
+    vds = np.asarray(_finite("vds_v", vds_v, allow_zero=True))
+    vdssat = np.asarray(_finite("vdssat_v", vdssat_v))
+    if np.any(vds >= vdssat):
+        raise EquationError(f"VDS = {vds_v} V is not below VDSSAT = {vdssat_v} V, so the device is not in triode")
+    result = 1 - vds / vdssat
+    return result if result.ndim else float(result)
+
+
+def cox_f_per_m2(tox_m):
+    return EPSILON_OX / _finite("tox_m", tox_m)
+
+
+def cgd_triode_f(w_m, l_m, cox, vds_v, vdssat_v):
+    """Intrinsic gate-drain capacitance in triode in F (eqn 2b); cox in F/m2."""
+    w_m = _finite("w_m", w_m)
+    l_m = _finite("l_m", l_m)
+    cox = _finite("cox", cox)
+    a = alpha(vds_v, vdssat_v)
+    return 2 / 3 * w_m * l_m * cox * (a**2 + 2 * a) / (a + 1) ** 2
+
+
+def gm_triode_s(w_m, l_m, mu_cox_a_per_v2, vds_v):
+    """Transconductance in triode in S (eqn 2a)."""
+    w_m = _finite("w_m", w_m)
+    l_m = _finite("l_m", l_m)
+    mu_cox_a_per_v2 = _finite("mu_cox_a_per_v2", mu_cox_a_per_v2)
+    vds_v = _finite("vds_v", vds_v, allow_zero=True)
+    return w_m / l_m * mu_cox_a_per_v2 * vds_v
+
+
+def gds_triode_s(w_m, l_m, mu_cox_a_per_v2, vov_v, vds_v):
+    """Channel conductance in triode in S, d(Id)/d(VDS) = (W/L) muCox (Vov - VDS)."""
+    w_m = _finite("w_m", w_m)
+    l_m = _finite("l_m", l_m)
+    alpha(vds_v, vov_v)
+    return w_m / l_m * _finite("mu_cox_a_per_v2", mu_cox_a_per_v2) * (vov_v - vds_v)
+
+
+# sizing rule and its costs (eqns 3 and 4)
+
+def check_n(n):
+    n = _finite("n", n)
+    if n < 1:
+        raise EquationError(f"n = {n} is below 1; M2 must not be wider or shorter than M1")
+    return n
+
+
+def letter_rule_m(n, w1_m, l1_m):
+    """W2 and L2 by eqn 3: W2 = W1/n, L2 = n*L1 (any length unit, returned in the same)."""
+    n = check_n(n)
+    return _finite("w1_m", w1_m) / n, n * _finite("l1_m", l1_m)
+
+
+def bias_current_factor(n):
+    """Bias current of the compensated quad over the uncompensated one, 1 + 1/n^2."""
+    n = check_n(n)
+    return 1 + 1 / n**2
+
+
+def sn_ratio(n):
+    """S/N of the compensated quad over the uncompensated one, (n^2-1)^2/((n^2+1)n^2) (eqn 4)."""
+    n = check_n(n)
+    return (n**2 - 1) ** 2 / ((n**2 + 1) * n**2)
+
+
+def sn_loss_db(n):
+    """Loss of S/N in dB by eqn 4; n = 1 loses all signal and is refused."""
+    n = check_n(n)
+    if n == 1:
+        raise EquationError("n = 1 gives gm1 = gm2 and no output, so the S/N loss is unbounded")
+    return -10 * math.log10(sn_ratio(n))
+
+
+# gate-drain overlap and fringe
+
+def cgd_overlap_f(cov_f_per_m, w_m):
+    """Overlap and fringe part of Cgd in F, Cov' * W."""
+    return _finite("cov_f_per_m", cov_f_per_m, allow_zero=True) * _finite("w_m", w_m)
+
+
+def delta_cgd_overlap_f(cov_f_per_m, w1_m, w2_m):
+    """Overlap share of Cgd1 - Cgd2 in F, Cov' * (W1 - W2); positive when M1 is wider."""
+    return cgd_overlap_f(cov_f_per_m, w1_m) - cgd_overlap_f(cov_f_per_m, w2_m)
+
+
+def l2_cancelling_overlap_m(w1_m, l1_m, w2_m, cox, cov_f_per_m, vds_v, vdssat_v):
+    """L2 in m for which Cgd2 with its overlap equals Cgd1 with its overlap, for a given W2.
+
+    The letter's rule (L2 = n*L1) equalises the intrinsic parts only; the wider M1 keeps
+    Cov' * (W1 - W2) more, which a longer M2 takes up.
+    """
+    cgd1 = cgd_triode_f(w1_m, l1_m, cox, vds_v, vdssat_v) + cgd_overlap_f(cov_f_per_m, w1_m)
+    per_length = cgd_triode_f(w2_m, 1.0, cox, vds_v, vdssat_v)
+    l2 = (cgd1 - cgd_overlap_f(cov_f_per_m, w2_m)) / per_length
+    if l2 <= 0:
+        raise EquationError("no positive L2 cancels the overlap for these sizes")
+    return l2
+
+
+# phase of the quad's output current
+
+def quad_phase_deg(frequency_hz, gm1_s, gm2_s, cgd1_f, cgd2_f):
+    """Signed phase of (i_out1 - i_out2)/v_in in degrees from eqn 1; a lag is negative."""
+    frequency_hz = _finite("frequency_hz", frequency_hz, allow_zero=True)
+    gm1_s, gm2_s = _finite("gm1_s", gm1_s), _finite("gm2_s", gm2_s, allow_zero=True)
+    cgd1_f = _finite("cgd1_f", cgd1_f, allow_zero=True)
+    cgd2_f = _finite("cgd2_f", cgd2_f, allow_zero=True)
+    if np.any(np.asarray(gm1_s) <= np.asarray(gm2_s)):
+        raise EquationError("gm1 must exceed gm2, or the quad has no output")
+    omega = 2 * math.pi * np.asarray(frequency_hz)
+    response = (gm1_s - gm2_s) - 1j * omega * (cgd1_f - cgd2_f)
+    phase = np.degrees(np.angle(response))
+    return phase if np.ndim(phase) else float(phase)
+
+
+def quad_f1deg_hz(gm1_s, gm2_s, cgd1_f, cgd2_f):
+    """Frequency where the signed phase reaches 1 degree, and whether it is a lag or a lead.
+
+    Returns (frequency in Hz, "lag" or "lead"); the frequency is infinite and the sense
+    "none" when Cgd1 equals Cgd2.
+    """
+    delta = _finite("cgd1_f", cgd1_f, allow_zero=True) - _finite("cgd2_f", cgd2_f, allow_zero=True)
+    if delta == 0:
+        quad_phase_deg(0.0, gm1_s, gm2_s, cgd1_f, cgd2_f)
+        return math.inf, "none"
+    frequency = (gm1_s - gm2_s) * math.tan(math.radians(1)) / (2 * math.pi * abs(delta))
+    phase = quad_phase_deg(frequency, gm1_s, gm2_s, cgd1_f, cgd2_f)
+    return frequency, "lag" if phase < 0 else "lead"
+
+
+# cell terms of the integrator
+
+def booster_lag_deg(frequency_hz, booster_unity_hz, g_side_s, gm_cascode_s):
+    """Lag from a booster of finite bandwidth, (f/fu)(g_side/gm_cas), in degrees (positive)."""
+    frequency_hz = _finite("frequency_hz", frequency_hz, allow_zero=True)
+    ratio = frequency_hz / _finite("booster_unity_hz", booster_unity_hz)
+    return math.degrees(ratio * _finite("g_side_s", g_side_s) / _finite("gm_cascode_s", gm_cascode_s))
+
+
+def drain_node_loss_deg(frequency_hz, drain_node_f, gm_cascode_s, g_side_s):
+    """Phase lost at the drain node, omega*Cx/(gm_cas + g_side), in degrees (positive)."""
+    omega = 2 * math.pi * _finite("frequency_hz", frequency_hz, allow_zero=True)
+    conductance = _finite("gm_cascode_s", gm_cascode_s) + _finite("g_side_s", g_side_s)
+    return math.degrees(omega * _finite("drain_node_f", drain_node_f, allow_zero=True) / conductance)
+
+
+def noise_gain(n, vov_v, vds_v):
+    """g_side/Gm = ((n^2+1)/(n^2-1)) (Vov - VDS)/VDS, the gain from a booster input to the input."""
+    n = check_n(n)
+    if n == 1:
+        raise EquationError("n = 1 gives Gm = 0, so the noise gain is unbounded")
+    alpha(vds_v, vov_v)
+    return (n**2 + 1) / (n**2 - 1) * (vov_v - vds_v) / _finite("vds_v", vds_v)
+
+
+def triode_noise_factor(vds_v, vdssat_v):
+    """Channel noise over 4kT*gds0 in triode, (2/3)(1 + a + a^2)/(1 + a); 1 at VDS = 0."""
+    a = alpha(vds_v, vdssat_v)
+    return 2 / 3 * (1 + a + a**2) / (1 + a)
+
+
+def quad_noise_v_per_rthz(gm_s, g_side_s, vds_v, vdssat_v, temp_c=27.0):
+    """Input-referred noise of the quad in V/sqrt(Hz): two sides of 4kT*g_side*factor over Gm^2."""
+    kelvin = temp_c + 273.15
+    side = 4 * BOLTZMANN * kelvin * _finite("g_side_s", g_side_s) * triode_noise_factor(vds_v, vdssat_v)
+    return math.sqrt(2 * side) / _finite("gm_s", gm_s)
+
+
+def booster_noise_v_per_rthz(gm_s, g_side_s, booster_v_per_rthz):
+    """Input-referred noise of the two boosters in V/sqrt(Hz), each scaled by g_side/Gm."""
+    gain = _finite("g_side_s", g_side_s) / _finite("gm_s", gm_s)
+    return math.sqrt(2) * gain * _finite("booster_v_per_rthz", booster_v_per_rthz, allow_zero=True)
+
+
+def load_noise_v_per_rthz(gm_s, gm_load_s, gamma=2 / 3, temp_c=27.0):
+    """Input-referred noise of the two current-source loads in V/sqrt(Hz)."""
+    kelvin = temp_c + 273.15
+    side = 4 * BOLTZMANN * kelvin * _finite("gamma", gamma) * _finite("gm_load_s", gm_load_s, allow_zero=True)
+    return math.sqrt(2 * side) / _finite("gm_s", gm_s)
+
+
+def total_noise_v_per_rthz(*parts):
+    return math.sqrt(sum(_finite("noise part", part, allow_zero=True) ** 2 for part in parts))

@@ -6,9 +6,10 @@ by n·L1, so that its gate-drain capacitance cancels that of M1 while its
 transconductance is n² smaller. The tool writes the netlists of the cells from
 their sizes files, lays them out with the kit's PCells, and signs them off.
 
-The first cell is the quad itself, `tq_quad` (see doc/quad.rst). The integrator
-`tq_integrator` and the sizing flow are not built yet. What is not met stands
-in signoff/pending.
+The first cell is the quad itself, `tq_quad` (see doc/quad.rst). The hand
+equations of the quad and of the cell are in trodequad/equations.py (see
+doc/equations.rst). The integrator `tq_integrator` and the sizing flow are not
+built yet. What is not met stands in signoff/pending.
 
 ## Set-up and use
 
@@ -45,12 +46,12 @@ OPEN` means that everything that failed is still listed in signoff/pending.
 
 | folder | holds |
 |---|---|
-| trodequad/ | the tool (`python -m trodequad netlist`, `python -m trodequad deck`) |
+| trodequad/ | the tool (`python -m trodequad netlist`, `deck` and `equations`) |
 | design/ | sizes files |
 | templates/ | jinja2 templates of the netlists |
 | cells/ | committed SPICE netlists, generated from design/ through templates/ |
 | layout/ | KLayout generators |
 | benches/ | sign-off benches and short study decks |
 | signoff/ | configuration, the specification's locked limits and the pending list |
-| doc/ | cell reference and design review |
+| doc/ | cell reference, equation module and design review |
 | tests/ | pytest, with own inputs in tests/cases |
