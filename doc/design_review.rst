@@ -209,7 +209,8 @@ The review checked these points and found no fault:
 - first-order non-quasi-static terms cancel for any n
 - area of about 8000 to 11000 um²
 - THD of a healthy cell of about -76 dB
-- the letter's uncompensated case at 0.29 to 0.30 MHz by hand
+- the letter's uncompensated case at 0.29 to 0.30 MHz from eqns 2a and 2b (the
+  equation module gives 0.306 MHz, tests/test_equations.py)
 - eqn 4 of the letter giving 3.47 dB at n = 2 and 0.13 dB at n = 10
 - CI time of about 30 minutes by estimate
 

@@ -93,7 +93,7 @@ row and the drain tracks of its channel, so that the ends of the gate poly face
 the substrate around the cell, and every ``vss`` track ends on it.
 
 The cell measures 43.34 um by 16.77 um (726.8 um²) and has 75.3 fF of wiring
-capacitance in all, as signoff's extraction reports. The drain-to-gate
+capacitance in all, as the ``signoff run`` of 2026-12-24 reports. The drain-to-gate
 couplings that it extracts are 0.25 fF (xa to inp), 0.22 fF (xb to inn),
 0.15 fF (xa to inn) and 0.16 fF (xb to inp).
 
@@ -108,9 +108,11 @@ phase departs 1 degree from its 10 kHz value, and the signed phase at 100 MHz
 (a lead is positive). A search that ends outside its tolerance prints
 ``converged = 0``.
 
-Results of ``signoff sim signoff/tq_integrator.toml quad`` at each corner, on
-the schematic (``--schematic``) and on signoff's extracted netlist, with the
-layout of this revision:
+Results of ``signoff sim signoff/tq_integrator.toml quad --corner CORNER``,
+run on 2026-12-24 at each corner on the schematic (``--schematic``) and on
+signoff's extracted netlist of the present layout. The extracted figures
+agree with the quad_f1deg row of the ``signoff run`` in CI on a clean clone
+the same day (68.19 MHz worst, at ff_cold).
 
 .. list-table::
    :header-rows: 1
@@ -149,6 +151,7 @@ Extracted devices carry ``pre_layout=0``, which shortens the modelled gate
 overlap by 9 nm. The overlap capacitance grows with W and so favours M1, whose
 gate-drain capacitance gives a lag, and less of it leaves a larger lead. The
 schematic with ``pre_layout=0`` on every device gives 63.5 MHz at tt, the same
-as the extracted netlist with its wiring capacitors removed. The extracted
+as the extracted netlist with its wiring capacitors removed (two runs of the
+quad bench through ``trodequad.spice`` on 2026-12-24). The extracted
 couplings then add 0.15 fF more on the M1 pairs (xa to inp, xb to inn) than on
 the M2 pairs, a small lag that brings the figure back to 69.5 MHz.

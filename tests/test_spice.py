@@ -1,7 +1,9 @@
+from concurrent.futures import ThreadPoolExecutor
+
 import pytest
 
 from trodequad.sizes import SizesError
-from trodequad.spice import SpiceError, figures, header, run
+from trodequad.spice import SpiceError, figures, header, read_raw, render, run, run_batch, worker_folder
 
 OPERATING_POINT = """resistor divider
 {header}vin in 0 1.2
@@ -57,3 +59,86 @@ def test_deck_command_refuses_a_missing_deck(tmp_path, capsys):
 
     assert main(["deck", str(tmp_path / "absent.sp"), "--folder", str(tmp_path)]) == 1
     assert "cannot be read" in capsys.readouterr().err
+
+
+# runner on decks without the kit
+
+DIVIDER = """divider batch
+.param ratio=1
+vin in 0 1.2
+r1 in out 1k
+r2 out 0 {1k*ratio}
+"""
+
+DIVIDER_MEASURE = """op
+let vout = v(out)
+print vout
+"""
+
+
+def test_batch_returns_each_set_in_order(tmp_path):
+    results = run_batch(DIVIDER, [{"ratio": 1.0}, {"ratio": 3.0}, {"ratio": 0.5}], DIVIDER_MEASURE, tmp_path, kit=None)
+    assert [result["vout"] for result in results] == pytest.approx([0.6, 0.9, 0.4])
+
+
+def test_batch_needs_a_set(tmp_path):
+    with pytest.raises(SpiceError, match="at least one parameter set"):
+        run_batch(DIVIDER, [], DIVIDER_MEASURE, tmp_path, kit=None)
+
+
+def test_syntax_error_names_the_deck(tmp_path):
+    deck = DIVIDER.replace("r2 out 0", "r2 out") + ".control\nop\nprint v(out)\n.endc\n.end\n"
+    with pytest.raises(SpiceError) as error:
+        run(deck, tmp_path, name="broken", kit=None)
+    assert "broken.sp" in str(error.value)
+
+
+def test_failed_measure_names_the_deck(tmp_path):
+    measure = "ac dec 10 1k 1meg\nmeas ac never when vm(out)=5\nprint never\n"
+    deck = DIVIDER.replace("vin in 0 1.2", "vin in 0 dc 1.2 ac 1")
+    with pytest.raises(SpiceError) as error:
+        run_batch(deck, [{"ratio": 1.0}], measure, tmp_path, name="nomeasure", kit=None)
+    assert "nomeasure.sp" in str(error.value)
+
+
+def test_missing_model_names_the_deck(tmp_path):
+    deck = DIVIDER + "m1 out in 0 0 nomodel w=1u l=1u\n.control\nop\nprint v(out)\n.endc\n.end\n"
+    with pytest.raises(SpiceError) as error:
+        run(deck, tmp_path, name="nomodel_deck", kit=None)
+    assert "nomodel_deck.sp" in str(error.value)
+
+
+def test_workers_never_share_a_folder(tmp_path):
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        folders = list(pool.map(lambda index: worker_folder("letter", base=tmp_path), range(8)))
+    assert len(set(folders)) == 8
+    assert all(folder.is_dir() and folder.parent == tmp_path for folder in folders)
+
+
+def test_parallel_batches_keep_their_results(tmp_path):
+    def one(ratio):
+        folder = worker_folder("divider", base=tmp_path)
+        return folder, run_batch(DIVIDER, [{"ratio": ratio}], DIVIDER_MEASURE, folder, kit=None)[0]["vout"]
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        outcomes = list(pool.map(one, [1.0, 3.0]))
+    assert outcomes[0][0] != outcomes[1][0]
+    assert [vout for _, vout in outcomes] == pytest.approx([0.6, 0.9])
+
+
+def test_render_refuses_a_missing_value():
+    with pytest.raises(SpiceError, match="undefined"):
+        render("tq_quad.spice.j2")
+
+
+def test_raw_file_read_and_refused(tmp_path):
+    deck = DIVIDER + ".control\nop\nwrite divider.raw v(out)\n.endc\n.end\n"
+    run(deck, tmp_path, kit=None)
+    assert read_raw(tmp_path / "divider.raw", "v(out)")["v(out)"][0] == pytest.approx(0.6)
+    with pytest.raises(SpiceError, match="no trace"):
+        read_raw(tmp_path / "divider.raw", "v(nowhere)")
+    with pytest.raises(SpiceError, match="no raw file"):
+        read_raw(tmp_path / "absent.raw", "v(out)")
+    (tmp_path / "garbled.raw").write_text("not a raw file\n")
+    with pytest.raises(SpiceError, match="cannot be read"):
+        read_raw(tmp_path / "garbled.raw", "v(out)")

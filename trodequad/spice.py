@@ -1,15 +1,27 @@
+import itertools
 import os
 import re
 import shutil
 import subprocess
+import tempfile
 from pathlib import Path
+
+import jinja2
 
 from trodequad.sizes import check_kit
 
+ROOT = Path(__file__).resolve().parent.parent
 KIT = "ihp-sg13g2"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+SEED = 20261224
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
-ERROR = re.compile(r"^\s*(error|fatal)\b|\berror\b.*:|measure.*failed|no such vector|could not find", re.IGNORECASE)
+# ngspice drops a malformed instance with only a warning and simulates the rest, so those count too
+ERROR = re.compile(
+    r"^\s*(error|fatal)\b|\berror\b.*:|measure.*failed|no such vector|could not find|unknown model"
+    r"|instance line, ignored|can't find model|unknown parameter",
+    re.IGNORECASE,
+)
+SET_MARK = "batch_set"
 
 
 class SpiceError(RuntimeError):
@@ -32,19 +44,50 @@ def header(process="tt", temp=27.0, vdd=1.2, kit=KIT):
     )
 
 
+def render(template, **values):
+    """Render a deck from templates/; a value the template names but is not given is an error."""
+    environment = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(ROOT / "templates"),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+    )
+    try:
+        return environment.get_template(template).render(**values)
+    except jinja2.TemplateError as error:
+        raise SpiceError(f"templates/{template}: {error}") from None
+
+
+_counter = itertools.count()
+
+
+def worker_folder(tag="run", base=None):
+    """A new run folder under build/runs that no other worker is given."""
+    base = Path(base or ROOT / "build" / "runs")
+    base.mkdir(parents=True, exist_ok=True)
+    return Path(tempfile.mkdtemp(prefix=f"{tag}-{os.getpid()}-{next(_counter)}-", dir=base))
+
+
 def _prepare(folder, kit):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit_root(kit) / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    if kit is not None:
+        shutil.copy(kit_root(kit) / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     return folder
 
 
-def run(deck, folder, name="run", kit=KIT, timeout=600):
-    """Run a deck in batch ngspice in its own folder and return the figures it printed."""
+def _seeded(deck):
+    title, _, body = deck.partition("\n")
+    return f"{title}\n.options seed={SEED}\n{body}"
+
+
+def run_log(deck, folder, name="run", kit=KIT, timeout=600):
+    """Run a deck in batch ngspice in its own folder and return its log, after checking it."""
     folder = _prepare(folder, kit)
     path = folder / f"{name}.sp"
-    path.write_text(deck)
-    environment = dict(os.environ, PDK=kit)
+    path.write_text(_seeded(deck))
+    environment = dict(os.environ)
+    if kit is not None:
+        environment["PDK"] = kit
     if shutil.which("ngspice") is None:
         raise SpiceError(f"{path}: ngspice is not on PATH")
     try:
@@ -61,7 +104,54 @@ def run(deck, folder, name="run", kit=KIT, timeout=600):
             raise SpiceError(f"{path}: {line.strip()}")
     if result.returncode != 0:
         raise SpiceError(f"{path}: ngspice exited with {result.returncode}")
-    return figures(log, str(path))
+    return log
+
+
+def run(deck, folder, name="run", kit=KIT, timeout=600):
+    """Run a deck and return the figures it printed as 'name = value'."""
+    log = run_log(deck, folder, name, kit, timeout)
+    return figures(log, str(Path(folder) / f"{name}.sp"))
+
+
+def batch_deck(circuit, sets, measure):
+    """A deck that runs measure once for each parameter set, with alterparam and reset.
+
+    circuit holds the title line, models, .param defaults and netlist; measure is the
+    control text of one set and prints its figures.
+    """
+    if not sets:
+        raise SpiceError("a batch needs at least one parameter set")
+    lines = [circuit.rstrip("\n"), ".control", "set num_threads=1"]
+    for index, values in enumerate(sets):
+        for parameter, value in values.items():
+            lines.append(f"alterparam {parameter} = {value:.9g}" if isinstance(value, float)
+                         else f"alterparam {parameter} = {value}")
+        lines += ["reset", f"echo {SET_MARK} = {index}", measure.strip("\n"), "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_batch(circuit, sets, measure, folder, name="batch", kit=KIT, timeout=600):
+    """Run a batch in one ngspice process and return one figures dict per set, in order."""
+    log = run_log(batch_deck(circuit, sets, measure), folder, name, kit, timeout)
+    where = str(Path(folder) / f"{name}.sp")
+    results = []
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) == SET_MARK:
+            if int(float(match.group(2))) != len(results):
+                raise SpiceError(f"{where}: parameter sets out of order at {line.strip()!r}")
+            results.append({})
+        elif match:
+            if not results:
+                raise SpiceError(f"{where}: figure before the first parameter set: {line.strip()!r}")
+            results[-1].update(figures(line, where))
+    if len(results) != len(sets):
+        raise SpiceError(f"{where}: {len(results)} of {len(sets)} parameter sets ran")
+    for index, result in enumerate(results):
+        if not result:
+            raise SpiceError(f"{where}: parameter set {index} printed no figure")
+    return results
 
 
 def figures(log, where="log"):
@@ -76,4 +166,27 @@ def figures(log, where="log"):
         except ValueError:
             raise SpiceError(f"{where}: cannot read {text!r} in line {line.strip()!r}") from None
         values[name] = value
+    return values
+
+
+def read_raw(path, *traces):
+    """Traces of an ngspice raw file as numpy arrays, through spicelib."""
+    from spicelib import RawRead
+
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"{path}: no raw file")
+    try:
+        raw = RawRead(str(path), verbose=False)
+        trace_names = raw.get_trace_names()
+    except Exception as error:
+        raise SpiceError(f"{path}: cannot be read as a raw file ({error})") from None
+    if not trace_names:
+        raise SpiceError(f"{path}: cannot be read as a raw file (no traces)")
+    names = {name.lower(): name for name in trace_names}
+    values = {}
+    for trace in traces:
+        if trace.lower() not in names:
+            raise SpiceError(f"{path}: no trace {trace!r}")
+        values[trace] = raw.get_trace(names[trace.lower()]).get_wave(0)
     return values
