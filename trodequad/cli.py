@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from trodequad.cell import write_quad
+from trodequad.equations import EquationError
 from trodequad.sizes import SizesError
 from trodequad.spice import SpiceError, header, run
 
@@ -39,6 +40,45 @@ def _equations(args):
         print(f"{n:>4} {equations.sn_loss_db(n):>11.2f} {table:>13.1f} {equations.bias_current_factor(n):>12.3f}")
 
 
+def _reproduce(args):
+    from trodequad import letter
+    from trodequad.spice import worker_folder
+
+    folder = worker_folder("letter")
+    rows = letter.reproduce(folder=folder)
+    print("1-degree frequency in MHz on the level-3 card of Table 1, beside Table 2 of the letter")
+    print("(* limited by non-quasi-static effects in the letter; compensated rows take the worse of TOX2 at +1 % and -1 %)")
+    print(f"{'':<14}" + "".join(f"{f'VDS = {vds:g} V':^28}" for vds in letter.VDS_V))
+    print(f"{'':<14}" + f"{'ngspice':>10}{'letter':>9}{'ratio':>9}" * len(letter.VDS_V))
+    for row in rows:
+        cells = ""
+        for vds, value, table, ratio in zip(letter.VDS_V, row.f1deg_mhz, row.letter_mhz, row.ratios):
+            mark = "*" if vds == 1.0 else " "
+            cells += f"{value:>10.3g}{table:>8.3g}{mark}{ratio:>9.2f}"
+        print(f"{row.name:<14}{cells}")
+
+    point = rows[0].runs[letter.VDS_V.index(0.1)]
+    predicted = letter.predicted_uncompensated_hz(0.1, point["vdsat1"]) / 1e6
+    print()
+    print(f"uncompensated at VDS = 0.1 V: {point['f1deg'] / 1e6:.4g} MHz in ngspice, {predicted:.4g} MHz by eqns 2a and 2b "
+          f"(VDSSAT = {point['vdsat1']:.4g} V), ratio {point['f1deg'] / 1e6 / predicted:.3f}")
+
+    print()
+    print("Cgd1 - Cgd2 over Cgd1 at VDS = 0.1 V, by cause")
+    print(f"{'n':>4}{'LD, WD':>10}{'overlap':>10}{'TOX 1 %':>10}")
+    for n in letter.N_VALUES:
+        shares = letter.cgd_shares(n, 0.1, point["vdsat1"])
+        print(f"{n:>4}" + "".join(f"{100 * shares[key]:>9.2f}%" for key in ("area", "overlap", "tox")))
+    print(f"runs in {folder}")
+
+    if args.timing:
+        timing = letter.timing(folder=folder / "timing")
+        print()
+        print(f"{timing.sets} parameter sets: {timing.one_process_s * 1e3:.1f} ms in one ngspice process, "
+              f"{timing.separate_s * 1e3:.1f} ms in {timing.sets} processes "
+              f"(best of 3, results differ by {timing.largest_difference:.1e} at most)")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="trodequad")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -59,10 +99,14 @@ def main(argv=None):
     show = commands.add_parser("equations", help="print eqn 1 as derived and the S/N loss beside the letter's Table 2")
     show.set_defaults(run=_equations)
 
+    reproduce = commands.add_parser("reproduce", help="reproduce Table 2 of the letter on its level-3 card and print it beside the letter")
+    reproduce.add_argument("--timing", action="store_true", help="also time eight parameter sets in one process against eight processes")
+    reproduce.set_defaults(run=_reproduce)
+
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (SizesError, SpiceError) as error:
+    except (SizesError, SpiceError, EquationError) as error:
         print(f"trodequad: {error}", file=sys.stderr)
         return 1
     return 0
