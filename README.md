@@ -46,12 +46,12 @@ OPEN` means that everything that failed is still listed in signoff/pending.
 
 | folder | holds |
 |---|---|
-| trodequad/ | the tool (`python -m trodequad netlist`, `deck` and `equations`) |
+| trodequad/ | the tool (`python -m trodequad netlist`, `deck`, `equations` and `reproduce`) |
 | design/ | sizes files |
 | templates/ | jinja2 templates of the netlists |
 | cells/ | committed SPICE netlists, generated from design/ through templates/ |
 | layout/ | KLayout generators |
 | benches/ | sign-off benches and short study decks |
 | signoff/ | configuration, the specification's locked limits and the pending list |
-| doc/ | cell reference, equation module and design review |
+| doc/ | cell reference, equation module, reproduction of the letter and design review |
 | tests/ | pytest, with own inputs in tests/cases |
