@@ -79,6 +79,17 @@ def _reproduce(args):
               f"(best of 3, results differ by {timing.largest_difference:.1e} at most)")
 
 
+def _calibrate(args):
+    from trodequad.calibrate import CalibrationError, command
+    from trodequad.corners import CornerError
+
+    try:
+        command(args.out, args.corner, args.jobs)
+    except (CalibrationError, CornerError) as error:
+        print(f"trodequad: {error}", file=sys.stderr)
+        raise SystemExit(1) from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="trodequad")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -102,6 +113,12 @@ def main(argv=None):
     reproduce = commands.add_parser("reproduce", help="reproduce Table 2 of the letter on its level-3 card and print it beside the letter")
     reproduce.add_argument("--timing", action="store_true", help="also time eight parameter sets in one process against eight processes")
     reproduce.set_defaults(run=_reproduce)
+
+    calibrate = commands.add_parser("calibrate", help="fit the lv device parameters of the equations at every corner and write the fit file")
+    calibrate.add_argument("--out", default="design/sg13g2_lv_fit.toml")
+    calibrate.add_argument("--corner", action="append", help="calibrate only this corner of the limits file (repeatable)")
+    calibrate.add_argument("--jobs", type=int, default=3, help="ngspice processes at once, 1 to 3")
+    calibrate.set_defaults(run=_calibrate)
 
     args = parser.parse_args(argv)
     try:

@@ -1,0 +1,14 @@
+kind = "analog"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[[corner]]
+name = "xx_hot"
+process = "xx"
+vdd = 1.2
+temp = 85

@@ -1,0 +1,914 @@
+import datetime
+import math
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import minimize_scalar
+
+from trodequad import equations
+from trodequad.corners import corners as locked_corners
+from trodequad.sizes import KITS, MAX_SIZE_UM
+from trodequad.spice import KIT, ROOT, header, render, run_batch, worker_folder
+
+FIT = ROOT / "design" / "sg13g2_lv_fit.toml"
+COMMAND = "python -m trodequad calibrate"
+TEMPLATE = "calibrate_device.sp.j2"
+POLARITIES = ("nmos", "pmos")
+MAX_JOBS = 3
+
+# sweep conditions
+VGS_V = 0.75
+WIDTH_UM = 2.0
+LENGTHS_UM = (1.0, 2.0, 4.0, 6.0, 8.0, 10.0)
+VDS_MV = (0.0, 10.0, 25.0, 50.0, 100.0, 150.0, 200.0, 250.0)
+POINT_VDS_MV = 100.0
+WIDTH_LENGTH_UM = 4.0
+WIDTHS_UM = (1.0, 2.0, 4.4, 10.0)
+SATURATION_VDS_MV = 450.0
+NOISE_HZ = (1e3, 1e4, 1e5, 1e6)
+AC_HZ = 1e5
+MIN_LENGTH_UM = 1.0
+
+# drain geometries of the junction sweep, (AD in um2, PD in um) at WIDTH_UM; one is mostly
+# area and the other mostly perimeter, so that the split into the two is well conditioned
+JUNCTIONS = ((10.0, 4.0), (0.5, 22.0))
+
+# kit default drain of one finger: AD = W*z1, PD = 2*(W + z1)
+KIT_Z1_UM = 0.34
+
+# spot checks, at a length, width and VDS that no sweep uses
+SPOT_LENGTH_UM = 3.0
+SPOT_WIDTH_UM = 5.0
+SPOT_VDS_MV = 120.0
+SPOT_AREA_STEP_UM2 = 1.7
+SPOT_PERIMETER_STEP_UM = 20.0
+SPOT_FLICKER_HZ = NOISE_HZ[0]
+
+# relative tolerance of each spot check, except vth in volts
+TOLERANCES = {
+    "mu_cox": 0.05,
+    "gds": 0.05,
+    "vth": 0.010,
+    "vdssat": 0.03,
+    "cox": 0.03,
+    "cgd": 0.05,
+    "cov": 0.03,
+    "junction_area": 0.03,
+    "junction_sidewall": 0.05,
+    "junction_total": 0.03,
+    "noise_factor": 0.05,
+    "flicker": 0.15,
+    "gamma_saturation": 0.05,
+}
+
+BOLTZMANN = equations.BOLTZMANN
+
+OP_QUANTITIES = ("gm", "gds", "vth", "vdss", "cgg", "cdg", "cgd", "cgdol", "ids")
+JUNCTION_QUANTITIES = ("cjd", "cjdbot", "cjdsti", "cjdgat")
+SPOT_QUANTITIES = ("gm", "gds", "vth", "vdss", "cdg", "cgdol", "cdd", "cjd")
+
+
+class CalibrationError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Sweep:
+    lengths_um: tuple = LENGTHS_UM
+    vds_mv: tuple = VDS_MV
+    widths_um: tuple = WIDTHS_UM
+
+    @property
+    def noise_vds_mv(self):
+        return tuple(vds for vds in self.vds_mv if vds > 0)
+
+    def check(self):
+        lengths = np.asarray(self.lengths_um, dtype=float)
+        widths = np.asarray(self.widths_um, dtype=float)
+        for name, values in (("length", lengths), ("width", widths)):
+            if values.size < 2 or np.any(np.diff(values) <= 0):
+                raise CalibrationError(f"{name}s {values.tolist()} um must be at least two, rising")
+            if values.max() > MAX_SIZE_UM:
+                raise CalibrationError(f"{name} {values.max():g} um is above {MAX_SIZE_UM:g} um, the range of the lv model")
+        if lengths.min() < MIN_LENGTH_UM:
+            raise CalibrationError(f"length {lengths.min():g} um is below {MIN_LENGTH_UM:g} um, the shortest the design uses")
+        if WIDTH_LENGTH_UM not in self.lengths_um or WIDTH_UM not in self.widths_um:
+            raise CalibrationError(f"the sweep must hold L = {WIDTH_LENGTH_UM:g} um and W = {WIDTH_UM:g} um")
+        vds = list(self.vds_mv)
+        if vds != sorted(set(vds)) or 0.0 not in vds or POINT_VDS_MV not in vds or len(vds) < 4:
+            raise CalibrationError(f"VDS {vds} mV must rise and hold 0 and {POINT_VDS_MV:g} mV")
+        return self
+
+
+# decks and measures
+
+def device_circuit(corner, polarity, junction=False):
+    title = f"calibration of one sg13_lv_{polarity} at {corner.name}"
+    return render(
+        TEMPLATE, title=title, header=header(corner.process, corner.temp, corner.vdd).rstrip("\n"),
+        width=f"{WIDTH_UM}u", length=f"{WIDTH_LENGTH_UM}u", vgs=VGS_V, polarity=polarity[0], junction=junction,
+    )
+
+
+def _readings(polarity, quantities):
+    lines = [f"let op_{name} = @n.xdut.nsg13_lv_{polarity}[{name}]" for name in quantities]
+    return lines + ["print " + " ".join(f"op_{name}" for name in quantities)]
+
+
+def op_measure(polarity, quantities):
+    return "\n".join(["op", *_readings(polarity, quantities)])
+
+
+def _noise_lines():
+    # noise and ac share the plot counter, so the noise must run before any ac in a set
+    count = len(NOISE_HZ)
+    lines = [f"noise v(sense) vgate dec 1 {NOISE_HZ[0]:g} {NOISE_HZ[-1]:g}", "setplot noise1"]
+    for index in range(count):
+        lines += [f"let noise_{index} = onoise_spectrum[{index}]^2", f"let hz_{index} = frequency[{index}]"]
+    lines.append("print " + " ".join(f"noise_{index} hz_{index}" for index in range(count)))
+    return lines
+
+
+def noise_measure(polarity):
+    return "\n".join(["op", *_readings(polarity, ("gm", "gds")), *_noise_lines()])
+
+
+def spot_measure(polarity):
+    omega = 2 * math.pi * AC_HZ
+    return "\n".join([
+        "op", *_readings(polarity, SPOT_QUANTITIES), *_noise_lines(),
+        f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
+        "let ac_gm = abs(real(i(vdrain)))",
+        f"let ac_cdg = abs(imag(i(vdrain))) / {omega:.9g}",
+        f"let ac_cgg = abs(imag(i(vgate))) / {omega:.9g}",
+        "print ac_gm ac_cdg ac_cgg",
+        "alter vgate ac = 0",
+        "alter vdrain ac = 1",
+        f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
+        "let ac_gds = abs(real(i(vdrain)))",
+        f"let ac_cdd = abs(imag(i(vdrain))) / {omega:.9g}",
+        "print ac_gds ac_cdd",
+    ])
+
+
+def _set(length_um, width_um, vds_mv, **extra):
+    values = {"l": length_um * 1e-6, "w": width_um * 1e-6, "vds": vds_mv * 1e-3}
+    values.update(extra)
+    return values
+
+
+def _noise(result, where):
+    frequencies = [result[f"hz_{index}"] for index in range(len(NOISE_HZ))]
+    for frequency, expected in zip(frequencies, NOISE_HZ):
+        if not math.isclose(frequency, expected, rel_tol=1e-6):
+            raise CalibrationError(f"{where}: noise point at {frequency:g} Hz, expected {expected:g} Hz")
+    return split_noise(NOISE_HZ, [result[f"noise_{index}"] for index in range(len(NOISE_HZ))], where)
+
+
+def split_noise(frequencies, spectrum, where="noise"):
+    """White level, flicker level at 1 Hz and flicker exponent of S(f) = a/f^ef + b.
+
+    The two lowest points give the flicker part and the highest the white part; the
+    split is repeated until the white level settles.
+    """
+    spectrum = [float(value) for value in spectrum]
+    if any(not math.isfinite(value) or value <= 0 for value in spectrum):
+        raise CalibrationError(f"{where}: noise spectrum {spectrum} is not positive")
+    low, high, top = frequencies[0], frequencies[1], frequencies[-1]
+    white = spectrum[-1]
+    for _ in range(50):
+        flicker_low, flicker_high = spectrum[0] - white, spectrum[1] - white
+        if flicker_low <= 0 or flicker_high <= 0:
+            raise CalibrationError(f"{where}: no flicker noise above the white level {white:.3e} at {low:g} and {high:g} Hz")
+        exponent = math.log(flicker_low / flicker_high) / math.log(high / low)
+        level = flicker_low * low**exponent
+        settled = spectrum[-1] - level / top**exponent
+        if settled <= 0:
+            raise CalibrationError(f"{where}: flicker noise covers the white level at {top:g} Hz")
+        if abs(settled - white) <= 1e-12 * white:
+            return settled, level, exponent
+        white = settled
+    raise CalibrationError(f"{where}: white and flicker noise did not separate")
+
+
+NOISE_FIGURES = tuple(f"{kind}_{index}" for index in range(len(NOISE_HZ)) for kind in ("noise", "hz"))
+SPOT_FIGURES = (
+    tuple(f"op_{name}" for name in SPOT_QUANTITIES) + NOISE_FIGURES + ("ac_gm", "ac_cdg", "ac_cgg", "ac_gds", "ac_cdd")
+)
+
+
+def _batch(circuit, sets, measure, folder, name, figures):
+    """run_batch, then a check that every set printed every figure that the fit reads."""
+    results = run_batch(circuit, sets, measure, folder, name)
+    for index, result in enumerate(results):
+        missing = [figure for figure in figures if figure not in result]
+        if missing:
+            raise CalibrationError(f"{Path(folder) / name}.sp: parameter set {index} printed no {', '.join(missing)}")
+    return results
+
+
+def measure_device(corner, polarity, sweep, folder):
+    """Run every sweep of one device type at one corner and return the raw results."""
+    folder = Path(folder)
+    circuit = device_circuit(corner, polarity)
+    op = op_measure(polarity, OP_QUANTITIES)
+    op_figures = tuple(f"op_{name}" for name in OP_QUANTITIES)
+
+    triode_sets = [_set(length, WIDTH_UM, vds) for length in sweep.lengths_um for vds in sweep.vds_mv]
+    width_sets = [_set(WIDTH_LENGTH_UM, width, vds) for width in sweep.widths_um for vds in (0.0, POINT_VDS_MV)]
+    junction_sets = [
+        _set(WIDTH_LENGTH_UM, WIDTH_UM, vds, area=area * 1e-12, perimeter=perimeter * 1e-6)
+        for area, perimeter in JUNCTIONS for vds in sweep.vds_mv
+    ]
+    noise_sets = [_set(length, WIDTH_UM, vds) for length in sweep.lengths_um for vds in sweep.noise_vds_mv]
+    noise_sets += [_set(length, WIDTH_UM, SATURATION_VDS_MV) for length in sweep.lengths_um]
+    noise_sets += [_set(WIDTH_LENGTH_UM, width, POINT_VDS_MV) for width in sweep.widths_um]
+
+    return {
+        "triode": _batch(circuit, triode_sets, op, folder, "triode", op_figures),
+        "width": _batch(circuit, width_sets, op, folder, "width", op_figures),
+        "junction": _batch(
+            device_circuit(corner, polarity, junction=True), junction_sets, op_measure(polarity, JUNCTION_QUANTITIES),
+            folder, "junction", tuple(f"op_{name}" for name in JUNCTION_QUANTITIES),
+        ),
+        "noise": _batch(circuit, noise_sets, noise_measure(polarity), folder, "noise", ("op_gm", "op_gds") + NOISE_FIGURES),
+    }
+
+
+def measure_spot(corner, polarity, folder):
+    """Direct simulations at the spot point: the kit geometry at VDS = 0, the spot VDS and saturation, and three explicit drains."""
+    folder = Path(folder)
+    sets = [_set(SPOT_LENGTH_UM, SPOT_WIDTH_UM, vds) for vds in (0.0, SPOT_VDS_MV, SATURATION_VDS_MV)]
+    kit = _batch(device_circuit(corner, polarity), sets, spot_measure(polarity), folder, "spot", SPOT_FIGURES)
+
+    area, perimeter = kit_drain_um(SPOT_WIDTH_UM)
+    drains = [
+        (area, perimeter),
+        (area + SPOT_AREA_STEP_UM2, perimeter),
+        (area, perimeter + SPOT_PERIMETER_STEP_UM),
+    ]
+    sets = [
+        _set(SPOT_LENGTH_UM, SPOT_WIDTH_UM, SPOT_VDS_MV, area=a * 1e-12, perimeter=p * 1e-6) for a, p in drains
+    ]
+    explicit = _batch(
+        device_circuit(corner, polarity, junction=True), sets, spot_measure(polarity), folder, "spot_junction", SPOT_FIGURES
+    )
+    return {"zero": kit[0], "triode": kit[1], "saturation": kit[2], "drains": explicit}
+
+
+def kit_drain_um(width_um):
+    return width_um * KIT_Z1_UM, 2 * (width_um + KIT_Z1_UM)
+
+
+# fits
+
+def _finite_all(name, values):
+    array = np.asarray(values, dtype=float)
+    if not np.all(np.isfinite(array)):
+        raise CalibrationError(f"{name}: fit gave a value that is not finite ({array.tolist()})")
+    return array
+
+
+def fit_device(corner, polarity, sweep, raw):
+    """Fitted parameters of one device type at one corner, as plain numbers and lists."""
+    where = f"{corner.name} {polarity}"
+    lengths = np.asarray(sweep.lengths_um)
+    vds = np.asarray(sweep.vds_mv) * 1e-3
+    noise_vds = np.asarray(sweep.noise_vds_mv) * 1e-3
+    widths = np.asarray(sweep.widths_um)
+    kt4 = 4 * BOLTZMANN * (corner.temp + 273.15)
+
+    triode = np.asarray(raw["triode"], dtype=object).reshape(len(lengths), len(vds))
+
+    def table(rows, key):
+        return np.array([[result[f"op_{key}"] for result in row] for row in rows])
+
+    gm, gds = table(triode, "gm"), table(triode, "gds")
+    cgg, cdg, cgd = table(triode, "cgg"), table(triode, "cdg"), table(triode, "cgd")
+    on = vds > 0
+    point = list(sweep.vds_mv).index(POINT_VDS_MV)
+
+    # mu cox per length, the mean of gm / ((W/L) VDS) over the sweep, so that its relative error is least
+    mu_cox, mu_residual = [], []
+    for row, length in zip(gm, lengths):
+        ratios = row[on] / (WIDTH_UM / length * vds[on])
+        mu_cox.append(float(np.mean(ratios)))
+        mu_residual.append(float(np.max(np.abs(ratios / np.mean(ratios) - 1))))
+
+    # gds = (W/L) mu cox (vov - slope VDS)
+    vov, gds_slope, gds_residual = [], [], []
+    for row, length, kp in zip(gds, lengths, mu_cox):
+        scaled = row / (WIDTH_UM / length * kp)
+        slope, intercept = np.polyfit(vds, scaled, 1)
+        vov.append(float(intercept))
+        gds_slope.append(float(-slope))
+        gds_residual.append(float(np.max(np.abs((intercept + slope * vds) / scaled - 1))))
+
+    # cox and length offset from cgg at VDS = 0
+    cgg_zero = cgg[:, 0]
+    slope, intercept = np.polyfit(lengths * 1e-6, cgg_zero, 1)
+    cox = slope / (WIDTH_UM * 1e-6)
+    dl_um = -intercept / slope * 1e6
+    cox_residual = float(np.max(np.abs(cox * WIDTH_UM * 1e-6 * (lengths - dl_um) * 1e-6 / cgg_zero - 1)))
+
+    vth = table(triode, "vth")[:, point]
+    vdssat = table(triode, "vdss")[:, point]
+
+    # eqn 2b holds for cgd (gate charge), while the drain current sees cdg, which falls
+    # more slowly with VDS; a second VDSSAT fits eqn 2b to cdg for the phase of the quad
+    vdssat_cdg, cdg_residual, cdg_model_residual, cgd_model_residual = [], [], [], []
+    for index, (length, model_vdssat) in enumerate(zip(lengths, vdssat)):
+        effective = (length - dl_um) * 1e-6
+        if model_vdssat <= vds.max():
+            raise CalibrationError(f"{where}: VDSSAT {model_vdssat:.3f} V at L = {length:g} um is inside the VDS sweep")
+
+        def mismatch(candidate, row, effective=effective):
+            predicted = equations.cgd_triode_f(WIDTH_UM * 1e-6, effective, cox, vds[on], candidate)
+            return predicted / row[on] - 1
+
+        best = minimize_scalar(
+            lambda v: float(np.sum(mismatch(v, cdg[index]) ** 2)), bounds=(vds.max() * 1.01, 5.0),
+            method="bounded", options={"xatol": 1e-6},
+        )
+        if not best.success or best.x > 4.9:
+            raise CalibrationError(f"{where}: no VDSSAT fits eqn 2b to cdg at L = {length:g} um")
+        vdssat_cdg.append(float(best.x))
+        cdg_residual.append(float(np.max(np.abs(mismatch(best.x, cdg[index])))))
+        cdg_model_residual.append(float(np.max(np.abs(mismatch(model_vdssat, cdg[index])))))
+        cgd_model_residual.append(float(np.max(np.abs(mismatch(model_vdssat, cgd[index])))))
+
+    # width dependence at WIDTH_LENGTH_UM
+    width_rows = np.asarray(raw["width"], dtype=object).reshape(len(widths), 2)
+    width_mu_cox = [row[1]["op_gm"] / (width / WIDTH_LENGTH_UM * POINT_VDS_MV * 1e-3) for row, width in zip(width_rows, widths)]
+    width_vth = [row[1]["op_vth"] for row in width_rows]
+    width_vdssat = [row[1]["op_vdss"] for row in width_rows]
+    width_cov = [row[1]["op_cgdol"] / (width * 1e-6) for row, width in zip(width_rows, widths)]
+    width_cox = [
+        row[0]["op_cgg"] / (width * 1e-6 * (WIDTH_LENGTH_UM - dl_um) * 1e-6) for row, width in zip(width_rows, widths)
+    ]
+    cov = triode[list(lengths).index(WIDTH_LENGTH_UM), point]["op_cgdol"] / (WIDTH_UM * 1e-6)
+
+    # junction per area, per STI perimeter (PD - W) and per gate edge (W), from two drains
+    junctions = np.asarray(raw["junction"], dtype=object).reshape(len(JUNCTIONS), len(vds))
+    system = np.array([[area * 1e-12, (perimeter - WIDTH_UM) * 1e-6] for area, perimeter in JUNCTIONS])
+    junction_area, junction_sidewall, junction_gate = [], [], []
+    for column in range(len(vds)):
+        results = junctions[:, column]
+        gate = [result["op_cjdgat"] / (WIDTH_UM * 1e-6) for result in results]
+        rest = [result["op_cjd"] - result["op_cjdgat"] for result in results]
+        area, sidewall = np.linalg.solve(system, rest)
+        junction_area.append(float(area))
+        junction_sidewall.append(float(sidewall))
+        junction_gate.append(float(np.mean(gate)))
+
+    # noise
+    noise = raw["noise"]
+    count = len(lengths) * len(noise_vds)
+    triode_noise = np.asarray(noise[:count], dtype=object).reshape(len(lengths), len(noise_vds))
+    saturation_noise = noise[count:count + len(lengths)]
+    width_noise = noise[count + len(lengths):]
+
+    noise_factor, noise_factor_gds0, kf, exponent, corner_hz = [], [], [], [], []
+    for index, length in enumerate(lengths):
+        rows = [[], [], [], [], []]
+        for column, drain in enumerate(noise_vds):
+            result = triode_noise[index, column]
+            white, level, slope = _noise(result, f"{where} noise at L = {length:g} um, VDS = {drain * 1e3:g} mV")
+            rows[0].append(white / (kt4 * result["op_gds"]))
+            rows[1].append(white / (kt4 * gds[index, 0]))
+            rows[2].append(level * WIDTH_UM * length * 1e-12 / result["op_gm"] ** 2)
+            rows[3].append(slope)
+            rows[4].append((level / white) ** (1 / slope))
+        for target, row in zip((noise_factor, noise_factor_gds0, kf, exponent, corner_hz), rows):
+            target.append(row)
+
+    gamma = []
+    for result, length in zip(saturation_noise, lengths):
+        white, _, _ = _noise(result, f"{where} noise at L = {length:g} um in saturation")
+        gamma.append(white / (kt4 * result["op_gm"]))
+
+    width_kf = []
+    for result, width in zip(width_noise, widths):
+        _, level, _ = _noise(result, f"{where} noise at W = {width:g} um")
+        width_kf.append(level * width * WIDTH_LENGTH_UM * 1e-12 / result["op_gm"] ** 2)
+
+    fields = {
+        "mu_cox_a_per_v2": mu_cox,
+        "mu_cox_residual": mu_residual,
+        "vth_v": vth,
+        "vdssat_v": vdssat,
+        "vov_v": vov,
+        "gds_slope": gds_slope,
+        "gds_residual": gds_residual,
+        "vdssat_cdg_v": vdssat_cdg,
+        "cdg_residual": cdg_residual,
+        "cdg_model_vdssat_residual": cdg_model_residual,
+        "cgd_model_vdssat_residual": cgd_model_residual,
+        "cox_f_per_m2": cox,
+        "cox_dl_um": dl_um,
+        "cox_residual": cox_residual,
+        "cov_f_per_m": cov,
+        "width_mu_cox_a_per_v2": width_mu_cox,
+        "width_vth_v": width_vth,
+        "width_vdssat_v": width_vdssat,
+        "width_cov_f_per_m": width_cov,
+        "width_cox_f_per_m2": width_cox,
+        "width_flicker_kf_v2_m2": width_kf,
+        "junction_area_f_per_m2": junction_area,
+        "junction_sidewall_f_per_m": junction_sidewall,
+        "junction_gate_f_per_m": junction_gate,
+        "noise_factor": noise_factor,
+        "noise_factor_gds0": noise_factor_gds0,
+        "flicker_kf_v2_m2": kf,
+        "flicker_exponent": exponent,
+        "flicker_corner_hz": corner_hz,
+        "gamma_saturation": gamma,
+    }
+    return {name: _plain(name, value, where) for name, value in fields.items()}
+
+
+def _plain(name, value, where):
+    array = _finite_all(f"{where} {name}", value)
+    return float(array) if array.ndim == 0 else array.tolist()
+
+
+# reading a fit
+
+SCALARS = ("cox_f_per_m2", "cox_dl_um", "cox_residual", "cov_f_per_m")
+PER_LENGTH = (
+    "mu_cox_a_per_v2", "mu_cox_residual", "vth_v", "vdssat_v", "vov_v", "gds_slope", "gds_residual",
+    "vdssat_cdg_v", "cdg_residual", "cdg_model_vdssat_residual", "cgd_model_vdssat_residual", "gamma_saturation",
+)
+PER_WIDTH = (
+    "width_mu_cox_a_per_v2", "width_vth_v", "width_vdssat_v", "width_cov_f_per_m", "width_cox_f_per_m2",
+    "width_flicker_kf_v2_m2",
+)
+PER_VDS = ("junction_area_f_per_m2", "junction_sidewall_f_per_m", "junction_gate_f_per_m")
+PER_LENGTH_AND_VDS = ("noise_factor", "noise_factor_gds0", "flicker_kf_v2_m2", "flicker_exponent", "flicker_corner_hz")
+DEVICE_FIELDS = SCALARS + PER_LENGTH + PER_WIDTH + PER_VDS + PER_LENGTH_AND_VDS
+FIELD_GROUPS = (
+    ("gate and overlap capacitance", SCALARS),
+    ("per length", PER_LENGTH),
+    ("per width", PER_WIDTH),
+    ("drain junction per VDS", PER_VDS),
+    ("noise per length (rows) and VDS above 0 (columns)", PER_LENGTH_AND_VDS),
+)
+# fields that may be zero or negative; every other field must be positive
+SIGNED = ("vth_v", "width_vth_v", "gds_slope", "cox_dl_um")
+
+
+def _inside(name, value, axis, unit):
+    if not axis[0] <= value <= axis[-1]:
+        raise CalibrationError(f"{name} = {value:g} {unit} is outside the fitted range {axis[0]:g} to {axis[-1]:g} {unit}")
+    return value
+
+
+@dataclass(frozen=True)
+class DeviceFit:
+    corner: str
+    polarity: str
+    temp_c: float
+    lengths_um: tuple
+    vds_mv: tuple
+    widths_um: tuple
+    fields: dict
+
+    def __getitem__(self, name):
+        return self.fields[name]
+
+    @property
+    def noise_vds_mv(self):
+        return tuple(vds for vds in self.vds_mv if vds > 0)
+
+    def _along_length(self, name, l_um):
+        _inside("L", l_um, self.lengths_um, "um")
+        inverse = 1 / np.asarray(self.lengths_um)[::-1]
+        return float(np.interp(1 / l_um, inverse, np.asarray(self.fields[name])[::-1]))
+
+    def _along_width(self, name, w_um):
+        _inside("W", w_um, self.widths_um, "um")
+        values = np.asarray(self.fields[name])
+        return float(np.interp(w_um, self.widths_um, values)), float(values[list(self.widths_um).index(WIDTH_UM)])
+
+    def _across(self, name, l_um, vds_v):
+        """Bilinear in 1/L and VDS over a length by noise-VDS table."""
+        vds_mv = _inside("VDS", vds_v * 1e3, self.noise_vds_mv, "mV")
+        _inside("L", l_um, self.lengths_um, "um")
+        rows = np.asarray(self.fields[name])
+        by_length = [float(np.interp(vds_mv, self.noise_vds_mv, row)) for row in rows]
+        inverse = 1 / np.asarray(self.lengths_um)[::-1]
+        return float(np.interp(1 / l_um, inverse, by_length[::-1]))
+
+    def mu_cox(self, l_um, w_um=WIDTH_UM):
+        value, base = self._along_width("width_mu_cox_a_per_v2", w_um)
+        return self._along_length("mu_cox_a_per_v2", l_um) * value / base
+
+    def _width_shift(self, name, w_um):
+        value, base = self._along_width(name, w_um)
+        return value - base
+
+    def vth(self, l_um, w_um=WIDTH_UM):
+        return self._along_length("vth_v", l_um) + self._width_shift("width_vth_v", w_um)
+
+    def vdssat(self, l_um, w_um=WIDTH_UM):
+        return self._along_length("vdssat_v", l_um) + self._width_shift("width_vdssat_v", w_um)
+
+    def vdssat_cdg(self, l_um, w_um=WIDTH_UM):
+        return self._along_length("vdssat_cdg_v", l_um) + self._width_shift("width_vdssat_v", w_um)
+
+    def vov(self, l_um, w_um=WIDTH_UM):
+        return self._along_length("vov_v", l_um) - self._width_shift("width_vth_v", w_um)
+
+    def gm_s(self, w_um, l_um, vds_v):
+        return equations.gm_triode_s(w_um * 1e-6, l_um * 1e-6, self.mu_cox(l_um, w_um), vds_v)
+
+    def gds_s(self, w_um, l_um, vds_v):
+        slope = self._along_length("gds_slope", l_um)
+        return w_um / l_um * self.mu_cox(l_um, w_um) * (self.vov(l_um, w_um) - slope * vds_v)
+
+    def cgg_zero_f(self, w_um, l_um):
+        """Gate capacitance at VDS = 0 with both overlaps."""
+        intrinsic = self["cox_f_per_m2"] * w_um * (l_um - self["cox_dl_um"]) * 1e-12
+        return intrinsic + 2 * equations.cgd_overlap_f(self["cov_f_per_m"], w_um * 1e-6)
+
+    def cgd_f(self, w_um, l_um, vds_v):
+        """Gate-drain capacitance seen by the drain current, eqn 2b with the VDSSAT fitted to cdg, and the overlap."""
+        intrinsic = equations.cgd_triode_f(
+            w_um * 1e-6, (l_um - self["cox_dl_um"]) * 1e-6, self["cox_f_per_m2"], vds_v, self.vdssat_cdg(l_um, w_um)
+        )
+        return intrinsic + equations.cgd_overlap_f(self["cov_f_per_m"], w_um * 1e-6)
+
+    def junction(self, vds_v):
+        """Drain junction per area (F/m2), per STI perimeter PD - W (F/m) and per gate edge W (F/m)."""
+        vds_mv = _inside("VDS", vds_v * 1e3, self.vds_mv, "mV")
+        return tuple(float(np.interp(vds_mv, self.vds_mv, self.fields[name])) for name in PER_VDS)
+
+    def drain_junction_f(self, w_um, ad_um2, pd_um, vds_v):
+        area, sidewall, gate = self.junction(vds_v)
+        return area * ad_um2 * 1e-12 + sidewall * (pd_um - w_um) * 1e-6 + gate * w_um * 1e-6
+
+    def noise_factor(self, l_um, vds_v):
+        """Channel white noise over 4kT gds in triode."""
+        return self._across("noise_factor", l_um, vds_v)
+
+    def flicker_kf(self, l_um, vds_v, w_um=WIDTH_UM):
+        """Input-referred flicker noise at 1 Hz times W*L, in V2 m2."""
+        value, base = self._along_width("width_flicker_kf_v2_m2", w_um)
+        return self._across("flicker_kf_v2_m2", l_um, vds_v) * value / base
+
+    def flicker_a2_per_hz(self, w_um, l_um, vds_v, frequency_hz):
+        exponent = self._across("flicker_exponent", l_um, vds_v)
+        gm = self.gm_s(w_um, l_um, vds_v)
+        return self.flicker_kf(l_um, vds_v, w_um) * gm**2 / (w_um * l_um * 1e-12 * frequency_hz**exponent)
+
+    def gamma_saturation(self, l_um):
+        return self._along_length("gamma_saturation", l_um)
+
+
+@dataclass(frozen=True)
+class Fit:
+    path: str
+    kit: str
+    vgs_v: float
+    corners: dict
+
+    def device(self, corner, polarity):
+        if corner not in self.corners:
+            raise CalibrationError(f"{self.path}: no fit for corner {corner!r}")
+        if polarity not in POLARITIES:
+            raise CalibrationError(f"device {polarity!r} is not one of {', '.join(POLARITIES)}")
+        return self.corners[corner]["devices"][polarity]
+
+
+def _field(table, key, where):
+    if not isinstance(table, dict) or key not in table:
+        raise CalibrationError(f"{where}: missing field {key!r}")
+    return table[key]
+
+
+def _numbers(value, shape, name, where, positive):
+    try:
+        array = np.asarray(value, dtype=float)
+    except (TypeError, ValueError):
+        raise CalibrationError(f"{where}: {name} = {value!r} is not a number or a table of numbers") from None
+    if isinstance(value, bool) or array.shape != shape:
+        raise CalibrationError(f"{where}: {name} has shape {array.shape}, expected {shape}")
+    if not np.all(np.isfinite(array)):
+        raise CalibrationError(f"{where}: {name} holds a value that is not finite")
+    if positive and np.any(array <= 0):
+        raise CalibrationError(f"{where}: {name} holds a value that is not positive")
+    return array.tolist() if array.ndim else float(array)
+
+
+def _axis(data, key, where):
+    values = _field(data, key, where)
+    if not isinstance(values, list) or len(values) < 2:
+        raise CalibrationError(f"{where}: {key} must be a list of at least two numbers")
+    values = _numbers(values, (len(values),), key, where, False)
+    if any(b <= a for a, b in zip(values, values[1:])):
+        raise CalibrationError(f"{where}: {key} must rise")
+    return tuple(values)
+
+
+def parse_fit(text, where="fit", required=None):
+    """Read a fit file and check every corner, device and field; required defaults to the locked corners."""
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise CalibrationError(f"{where}: not valid TOML ({error})") from None
+
+    kit = _field(data, "kit", where)
+    if kit not in KITS:
+        raise CalibrationError(f"{where}: kit {kit!r} is not one of {', '.join(KITS)}")
+    vgs = _numbers(_field(data, "vgs_v", where), (), "vgs_v", where, True)
+    lengths = _axis(data, "lengths_um", where)
+    vds = _axis(data, "vds_mv", where)
+    widths = _axis(data, "widths_um", where)
+    if max(lengths + widths) > MAX_SIZE_UM:
+        raise CalibrationError(f"{where}: a length or width above {MAX_SIZE_UM:g} um, the range of the lv model")
+    if WIDTH_UM not in widths:
+        raise CalibrationError(f"{where}: widths_um must hold the base width {WIDTH_UM:g} um")
+    noise = tuple(value for value in vds if value > 0)
+    shapes = {
+        **{name: () for name in SCALARS},
+        **{name: (len(lengths),) for name in PER_LENGTH},
+        **{name: (len(widths),) for name in PER_WIDTH},
+        **{name: (len(vds),) for name in PER_VDS},
+        **{name: (len(lengths), len(noise)) for name in PER_LENGTH_AND_VDS},
+    }
+
+    tables = _field(data, "corner", where)
+    if not isinstance(tables, dict) or not tables:
+        raise CalibrationError(f"{where}: no [corner] tables")
+    if required is None:
+        required = locked_corners()
+    result = {}
+    for corner in required:
+        name = corner.name
+        if name not in tables:
+            raise CalibrationError(f"{where}: no fit for corner {name!r}")
+        table = tables[name]
+        place = f"{where} [corner.{name}]"
+        stated = (_field(table, "process", place), _field(table, "temp_c", place), _field(table, "vdd_v", place))
+        if stated != (corner.process, corner.temp, corner.vdd):
+            raise CalibrationError(
+                f"{place}: fitted at {stated[0]}, {stated[1]} C, {stated[2]} V, but the corner is "
+                f"{corner.process}, {corner.temp:g} C, {corner.vdd:g} V"
+            )
+        devices = {}
+        for polarity in POLARITIES:
+            device_place = f"{place[:-1]}.{polarity}]"
+            device = _field(table, polarity, place)
+            fields = {
+                field: _numbers(_field(device, field, device_place), shapes[field], field, device_place, field not in SIGNED)
+                for field in DEVICE_FIELDS
+            }
+            devices[polarity] = DeviceFit(name, polarity, corner.temp, lengths, vds, widths, fields)
+        result[name] = {"corner": corner, "devices": devices}
+    return Fit(where, kit, vgs, result)
+
+
+def read_fit(path=FIT, required=None):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise CalibrationError(f"{path}: cannot be read ({error.strerror})") from None
+    return parse_fit(text, str(path), required)
+
+
+# spot checks
+
+@dataclass(frozen=True)
+class Spot:
+    name: str
+    predicted: float
+    simulated: float
+    tolerance: float
+    absolute: bool = False
+
+    @property
+    def deviation(self):
+        if self.absolute:
+            return self.predicted - self.simulated
+        return self.predicted / self.simulated - 1
+
+    @property
+    def share(self):
+        """Deviation as a share of its tolerance; above 1 fails."""
+        return abs(self.deviation) / self.tolerance
+
+    @property
+    def passed(self):
+        return math.isfinite(self.share) and self.share <= 1
+
+
+def _spot(name, predicted, simulated):
+    for label, value in (("predicted", predicted), ("simulated", simulated)):
+        if not math.isfinite(value) or (name != "vth" and value <= 0):
+            raise CalibrationError(f"spot check {name}: {label} value {value!r} is not usable")
+    return Spot(name, float(predicted), float(simulated), TOLERANCES[name], absolute=name == "vth")
+
+
+def spot_checks(device, raw, temp_c):
+    """Compare the fit with the direct simulations of measure_spot."""
+    w, l, vds = SPOT_WIDTH_UM, SPOT_LENGTH_UM, SPOT_VDS_MV * 1e-3
+    kt4 = 4 * BOLTZMANN * (temp_c + 273.15)
+    zero, triode, saturation = raw["zero"], raw["triode"], raw["saturation"]
+    base, wider, longer = raw["drains"]
+    where = f"{device.corner} {device.polarity} spot"
+
+    white, _, _ = _noise(triode, where)
+    saturation_white, _, _ = _noise(saturation, f"{where} in saturation")
+    area, perimeter = kit_drain_um(w)
+    junction_simulated = triode["ac_cdd"] - triode["op_cdd"] - triode["op_cgdol"]
+    flicker_predicted = (
+        device.flicker_a2_per_hz(w, l, vds, SPOT_FLICKER_HZ) + device.noise_factor(l, vds) * kt4 * device.gds_s(w, l, vds)
+    )
+
+    return [
+        _spot("mu_cox", device.gm_s(w, l, vds), triode["ac_gm"]),
+        _spot("gds", device.gds_s(w, l, vds), triode["ac_gds"]),
+        _spot("vth", device.vth(l, w), triode["op_vth"]),
+        _spot("vdssat", device.vdssat(l, w), triode["op_vdss"]),
+        _spot("cox", device.cgg_zero_f(w, l), zero["ac_cgg"]),
+        _spot("cgd", device.cgd_f(w, l, vds), triode["ac_cdg"]),
+        _spot("cov", equations.cgd_overlap_f(device["cov_f_per_m"], w * 1e-6), triode["ac_cdg"] - triode["op_cdg"]),
+        _spot("junction_area", device.junction(vds)[0] * SPOT_AREA_STEP_UM2 * 1e-12, wider["ac_cdd"] - base["ac_cdd"]),
+        _spot("junction_sidewall", device.junction(vds)[1] * SPOT_PERIMETER_STEP_UM * 1e-6, longer["ac_cdd"] - base["ac_cdd"]),
+        _spot("junction_total", device.drain_junction_f(w, area, perimeter, vds), junction_simulated),
+        _spot("noise_factor", device.noise_factor(l, vds), white / (kt4 * triode["op_gds"])),
+        _spot("flicker", flicker_predicted, triode["noise_0"]),
+        _spot("gamma_saturation", device.gamma_saturation(l), saturation_white / (kt4 * saturation["op_gm"])),
+    ]
+
+
+def worst_spot(spots):
+    """The spot check that uses the largest share of its tolerance."""
+    if not spots:
+        raise CalibrationError("no spot checks to judge")
+    return max(spots, key=lambda spot: spot.share)
+
+
+# the whole calibration
+
+def calibrate_device(corner, polarity, sweep=None, folder=None):
+    """Measure, fit and spot-check one device type at one corner; returns (DeviceFit, spots)."""
+    sweep = (sweep or Sweep()).check()
+    folder = Path(folder) if folder else worker_folder(f"calibrate-{corner.name}-{polarity}")
+    fields = fit_device(corner, polarity, sweep, measure_device(corner, polarity, sweep, folder))
+    device = DeviceFit(corner.name, polarity, corner.temp, sweep.lengths_um, sweep.vds_mv, sweep.widths_um, fields)
+    return device, spot_checks(device, measure_spot(corner, polarity, folder), corner.temp)
+
+
+def _toml_number(value):
+    if not math.isfinite(value):
+        raise CalibrationError(f"cannot write {value!r} to a fit file")
+    text = f"{value:.7g}"
+    return text if any(mark in text for mark in ".en") else text + ".0"
+
+
+def _toml_value(value):
+    if isinstance(value, str):
+        return f'"{value}"'
+    if isinstance(value, (list, tuple)):
+        return "[" + ", ".join(_toml_value(item) for item in value) + "]"
+    return _toml_number(float(value))
+
+
+def format_fit(results, sweep, date, elapsed_s):
+    """Text of the fit file; results pairs each corner with {polarity: (DeviceFit, spots)}."""
+    lines = [
+        f"# written by {COMMAND} on {date}, in {elapsed_s:.0f} s; regenerate it rather than edit it",
+        f"# single sg13_lv devices at |VGS| = {VGS_V:g} V, nmos source and bulk at ground, pmos source and bulk at vdd",
+        f"# per-length tables at W = {WIDTH_UM:g} um, per-width tables at L = {WIDTH_LENGTH_UM:g} um and VDS = {POINT_VDS_MV:g} mV",
+        "",
+        f'kit = "{KIT}"',
+        f"vgs_v = {_toml_number(VGS_V)}",
+        f"width_um = {_toml_number(WIDTH_UM)}",
+        f"width_length_um = {_toml_number(WIDTH_LENGTH_UM)}",
+        f"point_vds_mv = {_toml_number(POINT_VDS_MV)}",
+        f"saturation_vds_mv = {_toml_number(SATURATION_VDS_MV)}",
+        f"lengths_um = {_toml_value(sweep.lengths_um)}",
+        f"vds_mv = {_toml_value(sweep.vds_mv)}",
+        f"widths_um = {_toml_value(sweep.widths_um)}",
+    ]
+    for (corner, devices) in results:
+        lines += [
+            "",
+            f"[corner.{corner.name}]",
+            f'process = "{corner.process}"',
+            f"temp_c = {_toml_number(corner.temp)}",
+            f"vdd_v = {_toml_number(corner.vdd)}",
+        ]
+        for polarity in POLARITIES:
+            device, spots = devices[polarity]
+            lines += ["", f"[corner.{corner.name}.{polarity}]"]
+            for label, names in FIELD_GROUPS:
+                lines.append(f"# {label}")
+                for name in names:
+                    value = device[name]
+                    if isinstance(value, list) and value and isinstance(value[0], list):
+                        rows = "".join(f"    {_toml_value(row)},\n" for row in value)
+                        lines.append(f"{name} = [\n{rows}]")
+                    else:
+                        lines.append(f"{name} = {_toml_value(value)}")
+            for spot in spots:
+                lines += [
+                    "",
+                    f"[[corner.{corner.name}.{polarity}.spot]]",
+                    f'name = "{spot.name}"',
+                    f"predicted = {_toml_number(spot.predicted)}",
+                    f"simulated = {_toml_number(spot.simulated)}",
+                    f"deviation = {_toml_number(spot.deviation)}",
+                    f"tolerance = {_toml_number(spot.tolerance)}",
+                ]
+    return "\n".join(lines) + "\n"
+
+
+def run_calibration(selected, sweep=None, jobs=MAX_JOBS):
+    """Calibrate both device types at each selected corner, at most MAX_JOBS ngspice processes at once."""
+    if not 1 <= jobs <= MAX_JOBS:
+        raise CalibrationError(f"jobs = {jobs} must be 1 to {MAX_JOBS}")
+    sweep = (sweep or Sweep()).check()
+    tasks = [(corner, polarity) for corner in selected for polarity in POLARITIES]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(calibrate_device, corner, polarity, sweep) for corner, polarity in tasks]
+        outcomes = [future.result() for future in futures]
+    results = []
+    for corner in selected:
+        devices = {polarity: outcome for (task, polarity), outcome in zip(tasks, outcomes) if task == corner}
+        results.append((corner, devices))
+    return results
+
+
+def summary(results):
+    """Markdown tables of the main figures and the spot checks."""
+    lines = [
+        "| corner | device | µCox at 4 um (uA/V2) | Vth (V) | VDSSAT (V) | Cox (fF/um2) | Cov' (fF/um) "
+        "| Cj (fF/um2) | Cjsw (fF/um) | Cj gate (fF/um) | noise factor | KF (1e-22 V2 m2) | gamma sat |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for corner, devices in results:
+        for polarity in POLARITIES:
+            device, _ = devices[polarity]
+            point = POINT_VDS_MV * 1e-3
+            area, sidewall, gate = device.junction(point)
+            lines.append(
+                f"| {corner.name} | {polarity} | {device.mu_cox(4.0) * 1e6:.1f} | {device.vth(4.0):.3f} "
+                f"| {device.vdssat(4.0):.3f} | {device['cox_f_per_m2'] * 1e3:.2f} | {device['cov_f_per_m'] * 1e9:.3f} "
+                f"| {area * 1e3:.3f} | {sidewall * 1e9:.4f} | {gate * 1e9:.4f} | {device.noise_factor(4.0, point):.3f} "
+                f"| {device.flicker_kf(4.0, point) * 1e22:.2f} | {device.gamma_saturation(4.0):.3f} |"
+            )
+    lines += ["", "| corner | device | spot check | predicted | simulated | deviation | tolerance |", "|---|---|---|---|---|---|---|"]
+    for corner, devices in results:
+        for polarity in POLARITIES:
+            for spot in devices[polarity][1]:
+                unit = " V" if spot.absolute else ""
+                deviation = f"{spot.deviation * 1e3:+.1f} mV" if spot.absolute else f"{spot.deviation * 100:+.2f} %"
+                tolerance = f"{spot.tolerance * 1e3:.0f} mV" if spot.absolute else f"{spot.tolerance * 100:.0f} %"
+                lines.append(
+                    f"| {corner.name} | {polarity} | {spot.name} | {spot.predicted:.4g}{unit} | {spot.simulated:.4g}{unit} "
+                    f"| {deviation} | {tolerance} |"
+                )
+    return "\n".join(lines)
+
+
+def command(out=FIT, names=None, jobs=MAX_JOBS):
+    """Run the calibration, print its tables and write the fit when every spot check passes."""
+    available = locked_corners()
+    if names:
+        known = {corner.name: corner for corner in available}
+        missing = [name for name in names if name not in known]
+        if missing:
+            raise CalibrationError(f"corner {', '.join(missing)} is not in the limits file ({', '.join(known)})")
+        selected = [known[name] for name in names]
+    else:
+        selected = available
+
+    start = time.perf_counter()
+    results = run_calibration(selected, jobs=jobs)
+    elapsed = time.perf_counter() - start
+    print(summary(results))
+    processes = "1 ngspice process" if jobs == 1 else f"{jobs} ngspice processes at most"
+    print(f"\n{len(selected)} corners, 2 device types, {processes}: {elapsed:.1f} s")
+    worst = [(corner.name, polarity, worst_spot(devices[polarity][1])) for corner, devices in results for polarity in POLARITIES]
+    name, polarity, spot = max(worst, key=lambda entry: entry[2].share)
+    print(f"closest spot check: {name} {polarity} {spot.name}, {100 * spot.share:.0f} % of its tolerance")
+
+    failed = [
+        f"{corner.name} {polarity} {spot.name}"
+        for corner, devices in results for polarity in POLARITIES for spot in devices[polarity][1] if not spot.passed
+    ]
+    if failed:
+        raise CalibrationError(f"spot checks outside their tolerance, fit not written: {', '.join(failed)}")
+    text = format_fit(results, Sweep(), datetime.date.today().isoformat(), elapsed)
+    parse_fit(text, str(out), selected)
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text(text)
+    print(f"wrote {out}")
+    return results

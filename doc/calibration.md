@@ -1,0 +1,175 @@
+# Device calibration
+
+The hand equations of the quad and of the cell around it take their device
+parameters from single-device ngspice runs of `sg13_lv_nmos` and
+`sg13_lv_pmos`, one set for every corner of the specification. The command
+
+    python -m trodequad calibrate
+
+reads the corners from the locked limits file, runs the sweeps below with one
+model load of `cornerMOSlv.lib` per batch (at most three ngspice processes at
+once, each in its own folder under build/runs), fits the parameters, checks
+every fitted quantity against a direct simulation at a point it was not fitted
+on, and writes design/sg13g2_lv_fit.toml only when every such spot check
+passes. The file names its command and date in its first line and is read with
+`trodequad.calibrate.read_fit`, which refuses a missing corner, a corner whose
+process, temperature or supply differs from the limits file, a missing or
+misshapen field, a value that is not finite, and a length or width above
+10 um. A `DeviceFit` interpolates the tables in 1/L and in VDS and refuses to
+extrapolate past them.
+
+The fit in the repository was written by that command on 2026-12-24. The three
+corners took 4.9 s in three processes, and 11.3 s in one.
+
+## Sweep conditions
+
+Both device types are biased at |VGS| = 0.75 V, the common mode `vcm` of the
+first operating point. The NMOS has its source and bulk at ground. The PMOS has
+its source and bulk at `vdd`, its gate 0.75 V below `vdd` and its drain VDS
+below `vdd`, so that it mirrors the NMOS conditions. The saturation point at
+|VDS| = 450 mV is the drain of a PMOS load whose output sits at `vcm`. The
+booster input pair, whose source sits about 0.6 V below its bulk, is not
+covered.
+
+| sweep | lengths (um) | widths (um) | VDS (mV) | reads |
+|---|---|---|---|---|
+| triode | 1, 2, 4, 6, 8, 10 | 2 | 0, 10, 25, 50, 100, 150, 200, 250 | gm, gds, vth, vdss, cgg, cdg, cgd, cgdol |
+| width | 4 | 1, 2, 4.4, 10 | 0, 100 | the same |
+| junction | 4 | 2, with AD = 10 um² and PD = 4 um, and AD = 0.5 um² and PD = 22 um | as triode | cjd, cjdbot, cjdsti, cjdgat |
+| noise | 1, 2, 4, 6, 8, 10, and 4 | 2, and 1, 2, 4.4, 10 at L = 4 um | 10 to 250 and 450 (100 for the widths) | .noise of the drain current at 1, 10, 100 kHz and 1 MHz |
+
+The drain current is read through a 1 ohm current-controlled source, so the
+output noise of `.noise` is S_id in A²/Hz. The noise at 1 and 10 kHz and at
+1 MHz is split into a white level and a flicker term a/f^ef, repeating the
+split until the white level settles.
+
+## Fitted quantities
+
+| field | fit |
+|---|---|
+| `mu_cox_a_per_v2` | mean of gm / ((W/L)·VDS) over VDS = 10 to 250 mV, per drawn length (eqn 2a of the letter); `mu_cox_residual` is the largest departure of one point |
+| `vth_v`, `vdssat_v` | model threshold and VDSSAT at VDS = 100 mV, per length (both change by less than 0.1 mV over the VDS range at tt) |
+| `vov_v`, `gds_slope` | gds = (W/L)·µCox·(Vov - m·VDS), a straight line through the triode points, per length |
+| `cox_f_per_m2`, `cox_dl_um` | cgg at VDS = 0 against L, as Cox·W·(L - ΔL), intrinsic only |
+| `vdssat_cdg_v` | the VDSSAT that makes eqn 2b fit cdg over the VDS range, per length (see below) |
+| `cov_f_per_m` | cgdol / W at L = 4 um and VDS = 100 mV, overlap and fringe together |
+| `junction_*` | drain junction per area, per STI perimeter (PD - W) and per gate edge (W), per VDS, from the two drains of the junction sweep |
+| `noise_factor`, `noise_factor_gds0` | white S_id over 4kT·gds and over 4kT·gds0 (gds at VDS = 0), per length and VDS |
+| `flicker_kf_v2_m2`, `flicker_exponent`, `flicker_corner_hz` | input-referred flicker at 1 Hz times W·L (S_id·W·L/gm²), its exponent, and the frequency where it equals the white level |
+| `gamma_saturation` | white S_id over 4kT·gm at \|VDS\| = 450 mV, per length |
+| `width_*` | µCox, Vth, VDSSAT, Cov', Cox and the flicker coefficient against W at L = 4 um; µCox, Vth, VDSSAT, Vov and the flicker coefficient are corrected for W from these |
+
+## Results
+
+Values at L = 4 um and W = 2 um, junction and noise at VDS = 100 mV.
+
+| corner | device | µCox (uA/V²) | Vth (V) | VDSSAT (V) | Cox (fF/um²) | Cov' (fF/um) | Cj (fF/um²) | Cjsw (fF/um) | Cj gate edge (fF/um) | S_id / 4kT·gds | KF (1e-22 V²m²) | gamma in saturation |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | nmos | 389.7 | 0.212 | 0.430 | 12.15 | 0.634 | 0.955 | 0.0249 | 0.0298 | 1.177 | 4.24 | 0.856 |
+| tt | pmos | 98.0 | 0.344 | 0.337 | 11.87 | 0.519 | 0.845 | 0.0320 | 0.0264 | 2.323 | 23.1 | 1.549 |
+| ss_hot | nmos | 274.0 | 0.207 | 0.442 | 11.57 | 0.614 | 1.077 | 0.0282 | 0.0311 | 1.183 | 5.15 | 0.863 |
+| ss_hot | pmos | 81.8 | 0.358 | 0.338 | 11.31 | 0.498 | 0.958 | 0.0338 | 0.0295 | 2.365 | 24.4 | 1.531 |
+| ff_cold | nmos | 597.9 | 0.218 | 0.416 | 12.83 | 0.657 | 0.843 | 0.0219 | 0.0287 | 1.171 | 3.26 | 0.848 |
+| ff_cold | pmos | 119.4 | 0.325 | 0.338 | 12.50 | 0.542 | 0.741 | 0.0302 | 0.0235 | 2.272 | 22.0 | 1.592 |
+
+At the first operating point (W = 4.4 um, L = 4 um, tt) the fit gives
+Vth = 0.201 V and VDSSAT = 0.439 V, which reproduces the 0.20 V and 0.44 V
+given for that point. NMOS
+mobility at ff and -40 C is 1.53 times that at tt, and 0.70 times at ss and
+85 C.
+
+NMOS µCox per drawn length:
+
+| corner | 1 um | 2 um | 4 um | 6 um | 8 um | 10 um | largest residual |
+|---|---|---|---|---|---|---|---|
+| tt | 385.9 | 389.2 | 389.7 | 389.3 | 388.8 | 388.3 | 3.3 % |
+| ss_hot | 275.2 | 274.8 | 274.0 | 273.4 | 272.9 | 272.5 | 1.9 % |
+| ff_cold | 571.6 | 589.9 | 597.9 | 599.6 | 599.9 | 599.8 | 5.6 % |
+
+The effective NMOS Cox is about 79 % of εox/tox of the model's oxide
+(15.4 fF/um² for 2.24 nm), because cgg includes the poly depletion and
+inversion-layer capacitance. Cov' changes by less than 0.9 % between W = 1
+and 10 um for both device types.
+
+## Spot checks
+
+Each check compares the fit with a direct simulation at L = 3 um, W = 5 um and
+VDS = 120 mV, none of which the sweeps use. The direct simulation is an AC run
+at 100 kHz for gm, gds and the capacitances, an operating point for Vth and
+VDSSAT, the drain capacitance of two explicit drains that differ by 1.7 um² of
+area or 20 um of perimeter for the junction terms, and a `.noise` run for the
+noise terms. The Cox check is the AC gate capacitance at VDS = 0 against
+Cox·W·(L - ΔL) plus two overlaps, the Cov' check is the AC gate-to-drain
+transcapacitance less the operating-point cdg, and the total junction check is
+the AC drain capacitance less cdd and cgdol against the fit for the kit's
+default drain (AD = 0.34 um·W, PD = 2·(W + 0.34 um)). Every tolerance rejects a
+fit off by a factor of 2. The tests in tests/test_calibrate.py repeat the tt
+checks against the committed fit.
+
+| spot check | tolerance | tt nmos | tt pmos | ss_hot nmos | ss_hot pmos | ff_cold nmos | ff_cold pmos |
+|---|---|---|---|---|---|---|---|
+| µCox (gm) | 5 % | -0.76 % | -0.56 % | -0.61 % | -0.59 % | -1.03 % | -0.52 % |
+| Vov and slope (gds) | 5 % | -0.99 % | +0.29 % | -0.13 % | +0.99 % | -2.24 % | -0.25 % |
+| Vth | 10 mV | -0.3 mV | -0.1 mV | -0.6 mV | -0.0 mV | -0.2 mV | -0.1 mV |
+| VDSSAT | 3 % | +0.06 % | +0.01 % | +0.09 % | +0.01 % | +0.03 % | +0.02 % |
+| Cox (cgg at VDS = 0) | 3 % | +0.26 % | -0.52 % | +0.23 % | -0.53 % | +0.29 % | -0.50 % |
+| eqn 2b with `vdssat_cdg_v` (cdg + cgdol) | 5 % | -0.05 % | -1.37 % | +0.02 % | -0.96 % | -0.13 % | -1.61 % |
+| Cov' | 3 % | -0.19 % | -0.16 % | -0.07 % | -0.14 % | -0.40 % | -0.18 % |
+| junction area | 3 % | +0.02 % | +0.03 % | +0.02 % | +0.04 % | +0.01 % | +0.03 % |
+| junction perimeter | 5 % | -0.08 % | +0.15 % | -0.07 % | +0.15 % | -0.08 % | +0.15 % |
+| junction total | 3 % | -0.20 % | -0.08 % | -0.09 % | -0.07 % | -0.44 % | -0.09 % |
+| noise factor | 5 % | +1.14 % | +0.94 % | +1.16 % | +1.10 % | +1.18 % | +0.68 % |
+| S_id at 1 kHz | 15 % | -1.36 % | -0.72 % | -1.00 % | -0.74 % | -1.93 % | -0.65 % |
+| gamma in saturation | 5 % | -1.05 % | -0.09 % | -1.24 % | -0.11 % | -0.89 % | -0.05 % |
+
+The NMOS noise factor over gds0 follows the triode formula
+(2/3)(1 + α + α²)/(1 + α) of the equation module within 4.6 % at L = 4 um over
+the whole VDS range at all three corners (0.920 against 0.889 at 100 mV, tt).
+
+## Where the equations and the model part
+
+Eqn 2b with the model's VDSSAT matches the gate-charge capacitance cgd of the
+NMOS within 4.1 % at tt for L of 2 um and more (8.0 % at 1 um, and up to 6.7 %
+and 10.8 % at ss and 85 C). It matches the PMOS cgd only within 7 to 33 %. The
+drain current of the quad, however, sees cdg, which falls more slowly with VDS.
+With the model's VDSSAT, eqn 2b is 5 % low at 100 mV and 24 % low at 250 mV
+against the NMOS cdg (L = 4 um, tt), and up to 29 % (NMOS) and 40 % (PMOS) low
+over all lengths and corners. The fit therefore carries `vdssat_cdg_v` (0.81 to
+0.97 V for the NMOS at tt), which brings eqn 2b within 2.2 % of cdg for the NMOS
+and 3.8 % for the PMOS. Phase predictions of the quad should use it, while the
+triode limit stays the model's VDSSAT.
+
+The triode gds falls with a slope m of 1.16 to 1.27 (NMOS) and 1.23 to 1.34
+(PMOS) times (W/L)·µCox rather than 1, the body factor of the charge model.
+With m = 1, as in `gds_triode_s` and `noise_gain` of the equation module, the
+NMOS gds at L = 4 um and tt is 2.6 % high at 62 mV and 20 % high at 250 mV.
+
+µCox rises with VDS, so a single value per length leaves residuals of up to
+3.3 % at tt and 5.6 % at ff and -40 C, largest at 10 and 250 mV. The NMOS
+threshold falls with width (0.215 V at 1 um to 0.181 V at 10 um, L = 4 um, tt),
+and the PMOS µCox falls with width (104 to 92 uA/V² over the same range); both
+are corrected for W from the width tables, which the spot checks at W = 5 um
+cover.
+
+The kit's PMOS card sets its thermal-noise coefficient to 1.85 (1.0 for the
+NMOS), so the PMOS white noise near VDS = 0 is 1.86 times 4kT·gds0 instead of
+1, and gamma in saturation is 1.52 to 1.61 against 0.85 to 0.88 for the NMOS.
+Both are well above the 2/3 that the load-noise term of the equation module
+assumes by default.
+
+The quad-noise term of the equation module multiplies the operating side
+conductance by the triode formula, which is normalised to gds0. Against the
+operating gds the NMOS white noise is 1.18 times 4kT·gds at 100 mV and 1.76
+times at 250 mV (`noise_factor`, tt, L = 4 um), where the formula gives 0.89
+and 0.75. That term is therefore low by 25 % and 57 % in power. With gds0 in
+place of the operating conductance the formula holds within 4.6 %.
+
+Flicker noise is at its largest at short length and large VDS. For the NMOS
+at L = 1 um and 250 mV the flicker corner is 1.3 MHz at tt and 1.9 MHz at ff
+and -40 C, so the 1 MHz noise row is not white there. At L = 4 um and 100 mV
+it is 12.6 kHz (tt). Over the VDS range the flicker coefficient per W·L falls
+by about 20 % for the NMOS and by half for the PMOS, which the table carries.
+It changes by 8 % at most between W = 1 and 10 um.
+
+Not covered: the PMOS at the bias of the booster input pair, saturation at any
+VDS other than 450 mV, and the non-quasi-static behaviour of the long channels.
