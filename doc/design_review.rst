@@ -57,9 +57,15 @@ without a step exist and run in ``make test``.
        n = 3. The two boosters are budgeted 35 to 55 uA together.
      - tests/test_equations.py holds the noise gain of the equation module
        to g_side/Gm from eqns 2a and 3 and to 13 at the first point, and the
-       quad's own noise to 155 nV/sqrt(Hz) within 15 %. Calibration and the
-       prediction check on the quad: spot checks of Vov, planned. The
-       integrator benches: noise row at all corners, planned.
+       quad's own noise to 155 nV/sqrt(Hz) within 15 %.
+       tests/test_calibrate.py holds the fitted Vth and VDSSAT to the first
+       operating point (0.20 V and 0.44 V at L = 4 um, tt), and the spot
+       checks hold Vth within 10 mV and VDSSAT within 3 % of a direct
+       simulation at L = 3 um, W = 5 um at every corner. The fitted Vov
+       at L = 4 um is 0.537 V at tt. tests/test_prediction.py holds the
+       quad's noise at 1 MHz, predicted from the fit, to ngspice within
+       30 % at every corner. The integrator benches: noise row at all
+       corners, planned.
    * - R3
      - The triode rule "VDS below half of Vov" caps Gm at 37 uS at ss and
        85 C in one estimate, short of the 40 uS tuning row.
@@ -121,8 +127,12 @@ without a step exist and run in ``make test``.
      - serious
      - n·L1 and every finger width are held at or below 10 um, both in the
        search space and in the sizes-file reader.
-     - tests/test_sizes.py (the reader refuses a length or finger above
-       10 um). The sizing flow: bounds of the search space, planned.
+     - tests/test_sizes.py and tests/test_start.py: the reader accepts
+       L2 = 10.00 um and refuses 10.01 um, and so does the starting point
+       (n = 2.5 with L1 = 4 and 4.004 um). The calibration refuses a sweep
+       past 10 um and the fit refuses to extrapolate (tests/test_calibrate.py).
+       The sizing flow: bounds of the Optuna and NSGA-II search spaces,
+       planned.
    * - R9
      - The tune and CMFB benches judged device regions and inner loop gains.
        On the extracted netlist the devices are renumbered and no loop can
@@ -304,9 +314,10 @@ Coverage
 
    * - covered now
      - waiting for a later step of the plan
-   * - R1 (lag term), R2 (noise gain), R8 (reader), R9 (labels of
-       ``tq_quad``), R11, R12, case 3 (quad bench)
-     - R1 (cell), R2 (calibration and noise row), R3, R4, R5, R6, R7, R8
+   * - R1 (lag term), R2 (noise gain, calibrated Vov), R8 (reader,
+       calibration and starting point), R9 (labels of ``tq_quad``), R11,
+       R12, case 3 (quad bench)
+     - R1 (cell), R2 (noise row of the integrator), R3, R4, R5, R6, R7, R8
        (search space), R9 (integrator), R10, R13, cases 1, 2 and 4, case 3
        (later tuned benches)
 

@@ -31,9 +31,13 @@ Ports
 Sizes
 -----
 
-The sizes come from design/tq_quad.sizes.toml, and ``trodequad netlist``
-writes cells/tq_quad.spice from it. The present sizes are the first estimate
-of the plan.
+The sizes come from design/tq_quad.sizes.toml, which ``trodequad size
+--start`` writes from the device fit and the equations (doc/prediction.md
+tells how), and ``trodequad netlist`` writes cells/tq_quad.spice from it.
+The starting point keeps n = 2 and L1 = 4 um of the plan and takes the
+narrowest M1 on the 10 nm grid that still reaches 40 uS below VDS = 200 mV and
+below VDSSAT at the weakest corner (ss, 85 C). It replaces the first estimate
+of the plan (W1 = 4.4 um per side).
 
 .. list-table::
    :header-rows: 1
@@ -44,15 +48,15 @@ of the plan.
      - units per side
      - finger
    * - M1a, M1b
-     - 4.4 um
+     - 3.92 um
      - 4 um
      - 2
-     - 2.2 um
+     - 1.96 um
    * - M2a, M2b
-     - 2.2 um
+     - 1.96 um
      - 8 um
      - 2
-     - 1.1 um
+     - 0.98 um
 
 Every unit is a separate ``sg13_lv_nmos`` with one gate. Lengths and finger
 widths are held at or below 10 um, the fitted range of the lv model, and
@@ -92,10 +96,12 @@ row and the drain tracks of its channel, so that the ends of the gate poly face
 ``vss`` and not a drain. A closed ring of Activ, pSD, contacts and Metal1 ties
 the substrate around the cell, and every ``vss`` track ends on it.
 
-The cell measures 43.34 um by 16.77 um (726.8 um²) and has 75.3 fF of wiring
-capacitance in all, as the ``signoff run`` of 2026-12-24 reports. The drain-to-gate
-couplings that it extracts are 0.25 fF (xa to inp), 0.22 fF (xb to inn),
-0.15 fF (xa to inn) and 0.16 fF (xb to inp).
+The cell measures 43.34 um by 16.29 um (706.0 um²) and has 74.25 fF of wiring
+capacitance in all, as the ``signoff run`` of 2026-12-24 on the started sizes
+reports. The drain-to-gate couplings that it extracts are 0.23 fF (xa to inp),
+0.20 fF (xb to inn), 0.14 fF (xa to inn) and 0.15 fF (xb to inp). The drains
+see 14.14 fF (xa) and 9.88 fF (xb) of wiring to ``vss``: the two drain nodes
+are not matched to ground, which the integrator's drain-node pole will see.
 
 Quad bench
 ----------
@@ -110,9 +116,9 @@ phase departs 1 degree from its 10 kHz value, and the signed phase at 100 MHz
 
 Results of ``signoff sim signoff/tq_integrator.toml quad --corner CORNER``,
 run on 2026-12-24 at each corner on the schematic (``--schematic``) and on
-signoff's extracted netlist of the present layout. The extracted figures
-agree with the quad_f1deg row of the ``signoff run`` in CI on a clean clone
-the same day (68.19 MHz worst, at ff_cold).
+signoff's extracted netlist of the started layout. The extracted figures
+agree with the quad_f1deg row of a ``signoff run`` of the same layout that day
+(68.79 MHz worst, at ff_cold).
 
 .. list-table::
    :header-rows: 1
@@ -124,23 +130,23 @@ the same day (68.19 MHz worst, at ff_cold).
      - phase at 100 MHz, schematic
      - phase at 100 MHz, extracted
    * - tt, 27 C
-     - 62.7 mV
-     - 169.7 MHz
-     - 69.5 MHz
-     - +0.59 degree
-     - +1.44 degree
-   * - ss, 85 C
-     - 88.3 mV
-     - 158.4 MHz
+     - 70.2 mV
+     - 149.2 MHz
      - 70.1 MHz
-     - +0.63 degree
+     - +0.67 degree
      - +1.43 degree
+   * - ss, 85 C
+     - 98.9 mV
+     - 141.6 MHz
+     - 70.7 MHz
+     - +0.71 degree
+     - +1.41 degree
    * - ff, -40 C
-     - 41.6 mV
-     - 179.2 MHz
-     - 68.2 MHz
-     - +0.56 degree
-     - +1.47 degree
+     - 46.7 mV
+     - 155.1 MHz
+     - 68.8 MHz
+     - +0.64 degree
+     - +1.45 degree
 
 The row quad_f1deg asks at least 20 MHz, the quad's 0.1 degree share of the
 phase budget at 2 MHz, and is met at all three corners.
@@ -150,8 +156,10 @@ drop after extraction comes from the device model and not from the wiring.
 Extracted devices carry ``pre_layout=0``, which shortens the modelled gate
 overlap by 9 nm. The overlap capacitance grows with W and so favours M1, whose
 gate-drain capacitance gives a lag, and less of it leaves a larger lead. The
-schematic with ``pre_layout=0`` on every device gives 63.5 MHz at tt, the same
+schematic with ``pre_layout=0`` on every device gave 63.5 MHz at tt, the same
 as the extracted netlist with its wiring capacitors removed (two runs of the
-quad bench through ``trodequad.spice`` on 2026-12-24). The extracted
-couplings then add 0.15 fF more on the M1 pairs (xa to inp, xb to inn) than on
-the M2 pairs, a small lag that brings the figure back to 69.5 MHz.
+quad bench through ``trodequad.spice`` on 2026-12-24, on the first estimate of
+the plan, W1 = 4.4 um, where the extracted figure was 69.5 MHz). The
+extracted couplings add about 0.13 fF more on the M1 pairs (xa to inp, xb to
+inn) than on the M2 pairs, a small lag that raises the figure again. These
+two runs were not repeated on the started sizes.

@@ -27,7 +27,7 @@ LENGTHS_UM = (1.0, 2.0, 4.0, 6.0, 8.0, 10.0)
 VDS_MV = (0.0, 10.0, 25.0, 50.0, 100.0, 150.0, 200.0, 250.0)
 POINT_VDS_MV = 100.0
 WIDTH_LENGTH_UM = 4.0
-WIDTHS_UM = (1.0, 2.0, 4.4, 10.0)
+WIDTHS_UM = (0.3, 0.5, 1.0, 2.0, 4.4, 10.0)
 SATURATION_VDS_MV = 450.0
 NOISE_HZ = (1e3, 1e4, 1e5, 1e6)
 AC_HZ = 1e5
@@ -530,15 +530,20 @@ class DeviceFit:
         slope = self._along_length("gds_slope", l_um)
         return w_um / l_um * self.mu_cox(l_um, w_um) * (self.vov(l_um, w_um) - slope * vds_v)
 
+    def cox(self, w_um):
+        """Gate capacitance per area in F/m2 at a width: the edge fringe of a narrow gate adds to it."""
+        value, base = self._along_width("width_cox_f_per_m2", w_um)
+        return self["cox_f_per_m2"] * value / base
+
     def cgg_zero_f(self, w_um, l_um):
         """Gate capacitance at VDS = 0 with both overlaps."""
-        intrinsic = self["cox_f_per_m2"] * w_um * (l_um - self["cox_dl_um"]) * 1e-12
+        intrinsic = self.cox(w_um) * w_um * (l_um - self["cox_dl_um"]) * 1e-12
         return intrinsic + 2 * equations.cgd_overlap_f(self["cov_f_per_m"], w_um * 1e-6)
 
     def cgd_f(self, w_um, l_um, vds_v):
         """Gate-drain capacitance seen by the drain current, eqn 2b with the VDSSAT fitted to cdg, and the overlap."""
         intrinsic = equations.cgd_triode_f(
-            w_um * 1e-6, (l_um - self["cox_dl_um"]) * 1e-6, self["cox_f_per_m2"], vds_v, self.vdssat_cdg(l_um, w_um)
+            w_um * 1e-6, (l_um - self["cox_dl_um"]) * 1e-6, self.cox(w_um), vds_v, self.vdssat_cdg(l_um, w_um)
         )
         return intrinsic + equations.cgd_overlap_f(self["cov_f_per_m"], w_um * 1e-6)
 

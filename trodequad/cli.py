@@ -4,7 +4,9 @@ import sys
 from pathlib import Path
 
 from trodequad.cell import write_quad
+from trodequad.calibrate import CalibrationError
 from trodequad.equations import EquationError
+from trodequad.predict import PredictionError
 from trodequad.sizes import SizesError
 from trodequad.spice import SpiceError, header, run
 
@@ -90,6 +92,38 @@ def _calibrate(args):
         raise SystemExit(1) from None
 
 
+def _size(args):
+    from trodequad.sizing.start import StartError, write_start
+
+    if not args.start:
+        raise SizesError("only the starting point is built: use --start")
+    command = "python -m trodequad size --start" + (f" --n {args.n:g} --l1 {args.l1:g}" if (args.n, args.l1) != (2.0, 4.0) else "")
+    try:
+        start = write_start(args.out, args.fit, args.n, args.l1, args.units, command)
+    except StartError as error:
+        raise SizesError(str(error)) from None
+    print(f"wrote {args.out}: n = {start.n:g}, M1 {start.w1_um:g}/{start.l1_um:g} um, M2 {start.w2_um:g}/{start.l2_um:g} um, "
+          f"{start.units} units a side")
+    for name, points in start.vds_v.items():
+        print(f"  {name}: VDS " + ", ".join(f"{gm * 1e6:g} uS at {vds * 1e3:.1f} mV" for gm, vds in points.items()))
+
+
+def _predict(args):
+    import time
+
+    from trodequad.calibrate import read_fit
+    from trodequad.corners import corners
+    from trodequad.predict import LIMIT, prediction_check, table, worst_row
+
+    began = time.monotonic()
+    rows, parts = prediction_check(read_fit(), corners(), Path(args.folder))
+    print(table(rows, parts))
+    worst = worst_row(rows)
+    misses = [row for row in rows if abs(row["deviation"]) > LIMIT]
+    print(f"\n{len(rows)} comparisons in {time.monotonic() - began:.1f} s; furthest: {worst['quad']} {worst['corner']} "
+          f"{worst['figure']} {worst['deviation'] * 100:+.1f} %; {len(misses)} beyond {LIMIT * 100:.0f} %")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="trodequad")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -120,10 +154,23 @@ def main(argv=None):
     calibrate.add_argument("--jobs", type=int, default=3, help="ngspice processes at once, 1 to 3")
     calibrate.set_defaults(run=_calibrate)
 
+    size = commands.add_parser("size", help="size the quad; --start writes the starting point from the fit and the equations")
+    size.add_argument("--start", action="store_true")
+    size.add_argument("--n", type=float, default=2.0)
+    size.add_argument("--l1", type=float, default=4.0, help="L1 in um")
+    size.add_argument("--units", type=int, default=2, help="units a side")
+    size.add_argument("--fit", default=None, help="fit file; design/sg13g2_lv_fit.toml when not given")
+    size.add_argument("--out", default="design/tq_quad.sizes.toml")
+    size.set_defaults(run=_size)
+
+    predict = commands.add_parser("predict", help="predict gm, 1-degree frequency and noise of the sized and the off-optimum quad and simulate them")
+    predict.add_argument("--folder", default="build/runs/predict")
+    predict.set_defaults(run=_predict)
+
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (SizesError, SpiceError, EquationError) as error:
+    except (SizesError, SpiceError, EquationError, CalibrationError, PredictionError) as error:
         print(f"trodequad: {error}", file=sys.stderr)
         return 1
     return 0

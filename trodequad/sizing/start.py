@@ -1,0 +1,157 @@
+import datetime
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from trodequad.calibrate import read_fit
+from trodequad.corners import corners as locked_corners
+from trodequad.sizes import GRID_UM, MAX_SIZE_UM, MIN_FINGER_UM, SizesError, parse_sizes
+
+GM_TARGET_S = 20e-6
+GM_LOW_S = 10e-6
+GM_HIGH_S = 40e-6
+# tuning input range, and the VDS that the NMOS stack can give up at 1.2 V
+VDS_LOW_V = 0.010
+VDS_HIGH_V = 0.200
+
+
+class StartError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Start:
+    n: float
+    l1_um: float
+    l2_um: float
+    units: int
+    finger1_um: float
+    finger2_um: float
+    vds_v: dict
+
+    @property
+    def w1_um(self):
+        return round(self.finger1_um * self.units, 6)
+
+    @property
+    def w2_um(self):
+        return round(self.finger2_um * self.units, 6)
+
+
+def _grid_up(value_um):
+    return round(math.ceil(value_um / GRID_UM - 1e-9) * GRID_UM, 6)
+
+
+def fitted_width(device, w_um):
+    """A width inside the fitted range; the width terms are small corrections, held at the range's edge."""
+    return min(max(w_um, device.widths_um[0]), device.widths_um[-1])
+
+
+def gm_per_volt(fit, corner, n, l1_um, w1_um, w2_um, l2_um):
+    """Gm/VDS of one unit pair in S/V by eqn 2a, with the fitted muCox of each length and width."""
+    device = fit.device(corner, "nmos")
+    return (w1_um / l1_um * device.mu_cox(l1_um, fitted_width(device, w1_um))
+            - w2_um / l2_um * device.mu_cox(l2_um, fitted_width(device, w2_um)))
+
+
+def vds_for(fit, corner, start, gm_s):
+    slope = gm_per_volt(fit, corner, start.n, start.l1_um, start.finger1_um, start.finger2_um, start.l2_um)
+    return gm_s / (slope * start.units)
+
+
+def start_point(fit, corners, n=2.0, l1_um=4.0, units=2):
+    """Quad sizes for Gm = 20 uS with 10 to 40 uS inside the VDS range and triode at every corner.
+
+    The smallest W1/L1 that reaches 40 uS at the weakest corner is taken, because a larger
+    VDS at the same Gm lowers the noise gain of the boosters.
+    """
+    if n < 1 or n == 1:
+        raise StartError(f"n = {n} must be above 1")
+    if units < 2 or units % 2:
+        raise StartError(f"units = {units} must be even for the common centroid")
+    l2_um = round(n * l1_um, 6)
+    if l2_um > MAX_SIZE_UM:
+        raise StartError(f"L2 = n*L1 = {l2_um} um is above {MAX_SIZE_UM} um, the range of the lv model")
+
+    names = [corner.name for corner in corners]
+    if not names:
+        raise StartError("no corner to size for")
+
+    # width that reaches 40 uS at VDS_HIGH_V (or VDSSAT) at every corner
+    finger1 = 2.0 * n
+    for _ in range(20):
+        finger2 = finger1 / n
+        needed = []
+        for name in names:
+            device = fit.device(name, "nmos")
+            ceiling = min(VDS_HIGH_V, device.vdssat(l1_um, fitted_width(device, finger1)),
+                          device.vdssat(l2_um, fitted_width(device, finger2)))
+            slope = gm_per_volt(fit, name, n, l1_um, finger1, finger2, l2_um) / finger1
+            needed.append(GM_HIGH_S / (units * slope * ceiling))
+        updated = max(needed)
+        if abs(updated - finger1) < 1e-4:
+            break
+        finger1 = updated
+    else:
+        raise StartError("the width for 40 uS did not settle in 20 steps")
+
+    finger1 = _grid_up(max(finger1, MIN_FINGER_UM * n))
+    finger2 = round(finger1 / n, 6)
+    if abs(finger2 / GRID_UM - round(finger2 / GRID_UM)) > 1e-6:
+        finger2 = _grid_up(finger2)
+        finger1 = round(finger2 * n, 6)
+    if finger1 > MAX_SIZE_UM:
+        raise StartError(f"finger width {finger1} um is above {MAX_SIZE_UM} um")
+
+    start = Start(n, l1_um, l2_um, units, finger1, finger2, {})
+    vds = {name: {gm: vds_for(fit, name, start, gm) for gm in (GM_LOW_S, GM_TARGET_S, GM_HIGH_S)} for name in names}
+    for name, points in vds.items():
+        if points[GM_LOW_S] < VDS_LOW_V:
+            raise StartError(f"{name}: 10 uS needs VDS = {points[GM_LOW_S] * 1e3:.1f} mV, below the tuning range")
+        device = fit.device(name, "nmos")
+        ceiling = min(VDS_HIGH_V, device.vdssat(l1_um, fitted_width(device, finger1)))
+        if points[GM_HIGH_S] > ceiling * (1 + 1e-9):
+            raise StartError(f"{name}: 40 uS needs VDS = {points[GM_HIGH_S] * 1e3:.1f} mV, above {ceiling * 1e3:.0f} mV")
+    return Start(n, l1_um, l2_um, units, finger1, finger2, vds)
+
+
+def sizes_text(start, fit_path, command, cell="tq_quad", kit="ihp-sg13g2"):
+    worst = ", ".join(
+        f"{name} {points[GM_TARGET_S] * 1e3:.1f} mV" for name, points in start.vds_v.items()
+    )
+    text = (
+        f"# written by {command} from {fit_path} on {datetime.date.today().isoformat()}; regenerate it rather than edit it\n"
+        f"# predicted VDS for 20 uS: {worst}\n"
+        f'kit = "{kit}"\n'
+        f'cell = "{cell}"\n'
+        f"n = {start.n:g}\n"
+        "\n"
+        "# each side of the quad repeats its unit `units` times; the finger width is w_um / units\n"
+        "[m1]\n"
+        f"w_um = {start.w1_um:g}\n"
+        f"l_um = {start.l1_um:g}\n"
+        f"units = {start.units}\n"
+        "\n"
+        "[m2]\n"
+        f"w_um = {start.w2_um:g}\n"
+        f"l_um = {start.l2_um:g}\n"
+        f"units = {start.units}\n"
+    )
+    try:
+        parse_sizes(text, "start point")
+    except SizesError as error:
+        raise StartError(str(error)) from None
+    return text
+
+
+def write_start(out, fit_path=None, n=2.0, l1_um=4.0, units=2, command="python -m trodequad size --start"):
+    fit = read_fit(fit_path) if fit_path else read_fit()
+    start = start_point(fit, locked_corners(), n, l1_um, units)
+    shown = Path(fit.path)
+    try:
+        shown = shown.resolve().relative_to(Path(__file__).resolve().parents[2])
+    except ValueError:
+        pass
+    text = sizes_text(start, shown, command)
+    Path(out).write_text(text)
+    return start

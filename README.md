@@ -8,8 +8,12 @@ their sizes files, lays them out with the kit's PCells, and signs them off.
 
 The first cell is the quad itself, `tq_quad` (see doc/quad.rst). The hand
 equations of the quad and of the cell are in trodequad/equations.py (see
-doc/equations.rst). The integrator `tq_integrator` and the sizing flow are not
-built yet. What is not met stands in signoff/pending.
+doc/equations.rst), and take their device parameters from a fit of the kit's
+lv devices at every corner (doc/calibration.md). The quad's sizes are the
+starting point that the fit and the equations give, and its predicted Gm,
+1-degree frequency and noise are held to ngspice (doc/prediction.md). The
+integrator `tq_integrator` and the Optuna and NSGA-II sizing are not built
+yet. What is not met stands in signoff/pending.
 
 ## Set-up and use
 
@@ -27,6 +31,16 @@ prints signoff/pending.
 | `make test` | pytest |
 | `make signoff` | `signoff run signoff/tq_integrator.toml` on a fresh build |
 | `make netlist-update` | copies the built netlists to cells/, where they are committed |
+
+The steps before the netlists are run by hand, in this order, with
+`build/venv/bin/python -m trodequad`:
+
+| command | writes |
+|---|---|
+| `calibrate` | design/sg13g2_lv_fit.toml, the device fit at every corner, with spot checks |
+| `size --start` | design/tq_quad.sizes.toml, the quad's starting point (`--n 3 --l1 2` gives the off-optimum case in tests/cases) |
+| `predict` | the prediction table of doc/prediction.md, on standard output |
+| `reproduce` | the letter's Table 2 on its level-3 card (doc/letter_reproduction.md) |
 
 ## What it needs
 
@@ -46,12 +60,12 @@ OPEN` means that everything that failed is still listed in signoff/pending.
 
 | folder | holds |
 |---|---|
-| trodequad/ | the tool (`python -m trodequad netlist`, `deck`, `equations` and `reproduce`) |
-| design/ | sizes files |
+| trodequad/ | the tool (`python -m trodequad netlist`, `deck`, `equations`, `reproduce`, `calibrate`, `size` and `predict`) |
+| design/ | sizes files and the device fit |
 | templates/ | jinja2 templates of the netlists |
 | cells/ | committed SPICE netlists, generated from design/ through templates/ |
 | layout/ | KLayout generators |
 | benches/ | sign-off benches and short study decks |
 | signoff/ | configuration, the specification's locked limits and the pending list |
-| doc/ | cell reference, equation module, reproduction of the letter and design review |
+| doc/ | cell reference, equation module, reproduction of the letter, calibration, prediction check and design review |
 | tests/ | pytest, with own inputs in tests/cases |

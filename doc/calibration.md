@@ -18,8 +18,10 @@ misshapen field, a value that is not finite, and a length or width above
 10 um. A `DeviceFit` interpolates the tables in 1/L and in VDS and refuses to
 extrapolate past them.
 
-The fit in the repository was written by that command on 2026-12-24. The three
-corners took 4.9 s in three processes, and 11.3 s in one.
+The fit in the repository was written by that command on 2026-12-24; the three
+corners took 3.9 s in three processes. An earlier run, with widths from 1 um
+only, took 4.9 s in three processes and 11.3 s in one; the one-process time
+was not measured again.
 
 ## Sweep conditions
 
@@ -34,9 +36,9 @@ covered.
 | sweep | lengths (um) | widths (um) | VDS (mV) | reads |
 |---|---|---|---|---|
 | triode | 1, 2, 4, 6, 8, 10 | 2 | 0, 10, 25, 50, 100, 150, 200, 250 | gm, gds, vth, vdss, cgg, cdg, cgd, cgdol |
-| width | 4 | 1, 2, 4.4, 10 | 0, 100 | the same |
+| width | 4 | 0.3, 0.5, 1, 2, 4.4, 10 | 0, 100 | the same |
 | junction | 4 | 2, with AD = 10 um² and PD = 4 um, and AD = 0.5 um² and PD = 22 um | as triode | cjd, cjdbot, cjdsti, cjdgat |
-| noise | 1, 2, 4, 6, 8, 10, and 4 | 2, and 1, 2, 4.4, 10 at L = 4 um | 10 to 250 and 450 (100 for the widths) | .noise of the drain current at 1, 10, 100 kHz and 1 MHz |
+| noise | 1, 2, 4, 6, 8, 10, and 4 | 2, and 0.3, 0.5, 1, 2, 4.4, 10 at L = 4 um | 10 to 250 and 450 (100 for the widths) | .noise of the drain current at 1, 10, 100 kHz and 1 MHz |
 
 The drain current is read through a 1 ohm current-controlled source, so the
 output noise of `.noise` is S_id in A²/Hz. The noise at 1 and 10 kHz and at
@@ -57,7 +59,7 @@ split until the white level settles.
 | `noise_factor`, `noise_factor_gds0` | white S_id over 4kT·gds and over 4kT·gds0 (gds at VDS = 0), per length and VDS |
 | `flicker_kf_v2_m2`, `flicker_exponent`, `flicker_corner_hz` | input-referred flicker at 1 Hz times W·L (S_id·W·L/gm²), its exponent, and the frequency where it equals the white level |
 | `gamma_saturation` | white S_id over 4kT·gm at \|VDS\| = 450 mV, per length |
-| `width_*` | µCox, Vth, VDSSAT, Cov', Cox and the flicker coefficient against W at L = 4 um; µCox, Vth, VDSSAT, Vov and the flicker coefficient are corrected for W from these |
+| `width_*` | µCox, Vth, VDSSAT, Cov', Cox and the flicker coefficient against W at L = 4 um; µCox, Vth, VDSSAT, Vov, Cox and the flicker coefficient are corrected for W from these |
 
 ## Results
 
@@ -150,6 +152,16 @@ threshold falls with width (0.215 V at 1 um to 0.181 V at 10 um, L = 4 um, tt),
 and the PMOS µCox falls with width (104 to 92 uA/V² over the same range); both
 are corrected for W from the width tables, which the spot checks at W = 5 um
 cover.
+
+Gate capacitance per area rises as the gate narrows: the NMOS Cox read from
+Cgg at VDS = 0 and L = 4 um is 12.54 fF/um² at W = 0.3 um, 12.21 at 1 um and
+12.14 at 2 um (tt), the fringe along the gate's edges. The quad's M2 is the
+narrower device, so this term sets the sign of its residual (doc/prediction.md).
+`DeviceFit.cox` corrects Cox for W from the width table, and both `cgd_f` and
+`cgg_zero_f` use it. tests/test_prediction.py compares `cgd_f` at W = 0.3 um,
+L = 6 um with the cdg + cgdol that ngspice reports for that finger in the
+off-optimum quad (a length and VDS the width table does not hold) within 1 %;
+without the width term it is more than 2 % low.
 
 The kit's PMOS card sets its thermal-noise coefficient to 1.85 (1.0 for the
 NMOS), so the PMOS white noise near VDS = 0 is 1.86 times 4kT·gds0 instead of
