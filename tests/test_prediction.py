@@ -142,3 +142,19 @@ def test_bench_that_does_not_reach_20_us_fails(tmp_path):
     assert cell.read_text() != text
     with pytest.raises(SpiceError, match="did not reach 20 uS"):
         simulate_quad(cell, CORNERS[0], tmp_path / "run")
+
+
+def test_wrong_sense_is_a_miss_not_a_match(monkeypatch, fit, tmp_path):
+    """A predicted lag against a simulated lead of the same size must be far beyond 30 %."""
+    import trodequad.predict as predict
+
+    real = predict.predict_quad
+
+    def flipped(*args, **kwargs):
+        found = real(*args, **kwargs)
+        return dict(found, sense="lag" if found["sense"] == "lead" else "lead")
+
+    monkeypatch.setattr(predict, "predict_quad", flipped)
+    rows, _, _ = compare("sized", QUADS[0][1], read_sizes(ROOT / QUADS[0][2]), fit, CORNERS[0], tmp_path)
+    row = next(row for row in rows if row["figure"] == "f1deg")
+    assert row["deviation"] < -1

@@ -94,13 +94,17 @@ def cox_f_per_m2(tox_m):
     return EPSILON_OX / _finite("tox_m", tox_m)
 
 
+def cgd_shape(a):
+    """The alpha factor of eqn 2b, Cgd / (W L Cox): 1/2 at alpha = 1, 0 at alpha = 0."""
+    return 2 / 3 * (a**2 + 2 * a) / (a + 1) ** 2
+
+
 def cgd_triode_f(w_m, l_m, cox, vds_v, vdssat_v):
     """Intrinsic gate-drain capacitance in triode in F (eqn 2b); cox in F/m2."""
     w_m = _finite("w_m", w_m)
     l_m = _finite("l_m", l_m)
     cox = _finite("cox", cox)
-    a = alpha(vds_v, vdssat_v)
-    return 2 / 3 * w_m * l_m * cox * (a**2 + 2 * a) / (a + 1) ** 2
+    return w_m * l_m * cox * cgd_shape(alpha(vds_v, vdssat_v))
 
 
 def gm_triode_s(w_m, l_m, mu_cox_a_per_v2, vds_v):

@@ -61,11 +61,6 @@ def deviation(predicted, simulated):
 
 # predictions from the fit and the equations
 
-def _shape(alpha):
-    """The alpha factor of eqn 2b: Cgd over W L Cox."""
-    return 2 / 3 * (alpha**2 + 2 * alpha) / (alpha + 1) ** 2
-
-
 def predict_quad(sizes, fit, corner, vds_v, temp_c):
     """Gm, signed residual, 1-degree frequency and input noise at 1 MHz of a quad at a VDS."""
     device = fit.device(corner, "nmos")
@@ -79,8 +74,8 @@ def predict_quad(sizes, fit, corner, vds_v, temp_c):
     # gate area after the fitted length loss, the alpha of each length, the fringe of the
     # narrower gate, and the overlap that the wider M1 keeps; the parts sum to the residual
     cox, dl = device["cox_f_per_m2"], device["cox_dl_um"]
-    s1 = _shape(equations.alpha(vds_v, device.vdssat_cdg(l1, w1)))
-    s2 = _shape(equations.alpha(vds_v, device.vdssat_cdg(l2, w2)))
+    s1 = equations.cgd_shape(equations.alpha(vds_v, device.vdssat_cdg(l1, w1)))
+    s2 = equations.cgd_shape(equations.alpha(vds_v, device.vdssat_cdg(l2, w2)))
     a1, a2 = u1 * f1 * (l1 - dl) * 1e-12, u2 * f2 * (l2 - dl) * 1e-12
     parts = {
         "area": cox * s1 * (a1 - a2),
@@ -120,7 +115,7 @@ def predict_quad(sizes, fit, corner, vds_v, temp_c):
 LIMIT = 0.30
 FIGURES = (
     ("gm", "gm_s", 1e6, "uS"),
-    ("f1deg", "f1deg_hz", 1e-6, "MHz"),
+    ("f1deg", "f1deg_hz", 1e-6, "MHz, a lead positive"),
     ("noise", "noise_v_per_rthz", 1e9, "nV/rtHz"),
 )
 QUADS = (
@@ -133,14 +128,17 @@ def compare(name, cell, sizes, fit, corner, folder):
     """Rows (quad, corner, figure, predicted, simulated, deviation) of one quad at one corner."""
     simulated = simulate_quad(ROOT / cell, corner, folder)
     predicted = predict_quad(sizes, fit, corner.name, simulated["vds_v"], corner.temp)
-    if predicted["sense"] != ("lead" if simulated["lead_deg"] > 0 else "lag"):
-        raise PredictionError(f"{name} at {corner.name}: predicted a {predicted['sense']}, simulated {simulated['lead_deg']:+.4f} degree")
+    # the 1-degree frequency is compared signed, a lead positive, so that a residual of the
+    # wrong sense is a deviation beyond -100 % and not a match
+    sign = {"predicted": 1 if predicted["sense"] == "lead" else -1, "simulated": 1 if simulated["lead_deg"] > 0 else -1}
     rows = []
     for figure, key, scale, unit in FIGURES:
+        values = {side: found[key] * (sign[side] if figure == "f1deg" else 1)
+                  for side, found in (("predicted", predicted), ("simulated", simulated))}
         rows.append({
             "quad": name, "corner": corner.name, "figure": figure, "unit": unit,
-            "predicted": predicted[key] * scale, "simulated": simulated[key] * scale,
-            "deviation": deviation(predicted[key], simulated[key]),
+            "predicted": values["predicted"] * scale, "simulated": values["simulated"] * scale,
+            "deviation": deviation(values["predicted"], values["simulated"]),
         })
     return rows, predicted, simulated
 

@@ -65,7 +65,7 @@ def start_point(fit, corners, n=2.0, l1_um=4.0, units=2):
     The smallest W1/L1 that reaches 40 uS at the weakest corner is taken, because a larger
     VDS at the same Gm lowers the noise gain of the boosters.
     """
-    if n < 1 or n == 1:
+    if n <= 1:
         raise StartError(f"n = {n} must be above 1")
     if units < 2 or units % 2:
         raise StartError(f"units = {units} must be even for the common centroid")

@@ -32,8 +32,11 @@ prints signoff/pending.
 | `make signoff` | `signoff run signoff/tq_integrator.toml` on a fresh build |
 | `make netlist-update` | copies the built netlists to cells/, where they are committed |
 
-The steps before the netlists are run by hand, in this order, with
-`build/venv/bin/python -m trodequad`:
+The steps before the netlists are not part of `make all`, since their outputs
+are committed; they run in this order as `build/venv/bin/python -m trodequad`
+commands. tests/test_calibrate.py repeats part of the calibration at tt against
+the committed fit, and tests/test_start.py checks that the committed sizes
+files are what `size --start` writes:
 
 | command | writes |
 |---|---|

@@ -12,7 +12,7 @@ stay open for it.
 
 writes the tables below. The ones here are from its run of 2026-12-24 on the
 committed fit (design/sg13g2_lv_fit.toml), sizes and netlists; the 18
-comparisons took 2.1 s. tests/test_prediction.py runs the same comparisons
+comparisons took 3.3 s. tests/test_prediction.py runs the same comparisons
 and requires each within 30 %.
 
 ## The two quads
@@ -65,26 +65,28 @@ The prediction takes that VDS and uses the fit and the equations only:
 | quad | corner | VDS mV | figure | predicted | simulated | deviation |
 |---|---|---|---|---|---|---|
 | sized | tt | 70.20 | gm (uS) | 20.16 | 20 | +0.8 % |
-| sized | tt | 70.20 | f1deg (MHz) | 141.3 | 149.2 | -5.3 % |
+| sized | tt | 70.20 | f1deg (MHz, a lead positive) | 141.3 | 149.2 | -5.3 % |
 | sized | tt | 70.20 | noise (nV/rtHz) | 141.6 | 142.6 | -0.7 % |
 | sized | ss_hot | 98.90 | gm (uS) | 19.96 | 20 | -0.2 % |
-| sized | ss_hot | 98.90 | f1deg (MHz) | 128.1 | 141.6 | -9.5 % |
+| sized | ss_hot | 98.90 | f1deg (MHz, a lead positive) | 128.1 | 141.6 | -9.5 % |
 | sized | ss_hot | 98.90 | noise (nV/rtHz) | 128.1 | 127.8 | +0.2 % |
 | sized | ff_cold | 46.67 | gm (uS) | 20.55 | 20 | +2.8 % |
-| sized | ff_cold | 46.67 | f1deg (MHz) | 151.2 | 155.1 | -2.5 % |
+| sized | ff_cold | 46.67 | f1deg (MHz, a lead positive) | 151.2 | 155.1 | -2.5 % |
 | sized | ff_cold | 46.67 | noise (nV/rtHz) | 154.8 | 159.2 | -2.8 % |
 | off_optimum | tt | 65.05 | gm (uS) | 20.15 | 20 | +0.8 % |
-| off_optimum | tt | 65.05 | f1deg (MHz) | 128.1 | 122.7 | +4.5 % |
+| off_optimum | tt | 65.05 | f1deg (MHz, a lead positive) | 128.1 | 122.7 | +4.5 % |
 | off_optimum | tt | 65.05 | noise (nV/rtHz) | 125.7 | 126.3 | -0.5 % |
 | off_optimum | ss_hot | 91.12 | gm (uS) | 19.99 | 20.01 | -0.1 % |
-| off_optimum | ss_hot | 91.12 | f1deg (MHz) | 133 | 130.9 | +1.6 % |
+| off_optimum | ss_hot | 91.12 | f1deg (MHz, a lead positive) | 133 | 130.9 | +1.6 % |
 | off_optimum | ss_hot | 91.12 | noise (nV/rtHz) | 113.4 | 113.1 | +0.3 % |
 | off_optimum | ff_cold | 43.94 | gm (uS) | 20.5 | 20 | +2.5 % |
-| off_optimum | ff_cold | 43.94 | f1deg (MHz) | 126.9 | 117.8 | +7.7 % |
+| off_optimum | ff_cold | 43.94 | f1deg (MHz, a lead positive) | 126.9 | 117.8 | +7.7 % |
 | off_optimum | ff_cold | 43.94 | noise (nV/rtHz) | 137.2 | 140.2 | -2.2 % |
 
 Every figure agrees within 10 %; the furthest is the 1-degree frequency of the
 sized quad at ss and 85 C, 9.5 % low. Every residual is a lead, as simulated.
+The 1-degree frequency is compared signed (a lead positive), so that a
+residual of the wrong sense would show as a deviation beyond -100 %.
 
 ## Which terms set the 1-degree frequency
 
