@@ -106,7 +106,11 @@ transcapacitance less the operating-point cdg, and the total junction check is
 the AC drain capacitance less cdd and cgdol against the fit for the kit's
 default drain (AD = 0.34 um·W, PD = 2·(W + 0.34 um)). Every tolerance rejects a
 fit off by a factor of 2. The tests in tests/test_calibrate.py repeat the tt
-checks against the committed fit.
+checks against the committed fit. The table is read from the committed fit
+(its spot records), written by the calibration run of 2026-12-24 with the
+width sweep from 0.3 um; Cox is corrected for width there, which moved the Cox
+and eqn 2b rows from those of the earlier run (for example the tt NMOS Cox
+check from +0.26 % to +0.05 %).
 
 | spot check | tolerance | tt nmos | tt pmos | ss_hot nmos | ss_hot pmos | ff_cold nmos | ff_cold pmos |
 |---|---|---|---|---|---|---|---|
@@ -114,8 +118,8 @@ checks against the committed fit.
 | Vov and slope (gds) | 5 % | -0.99 % | +0.29 % | -0.13 % | +0.99 % | -2.24 % | -0.25 % |
 | Vth | 10 mV | -0.3 mV | -0.1 mV | -0.6 mV | -0.0 mV | -0.2 mV | -0.1 mV |
 | VDSSAT | 3 % | +0.06 % | +0.01 % | +0.09 % | +0.01 % | +0.03 % | +0.02 % |
-| Cox (cgg at VDS = 0) | 3 % | +0.26 % | -0.52 % | +0.23 % | -0.53 % | +0.29 % | -0.50 % |
-| eqn 2b with `vdssat_cdg_v` (cdg + cgdol) | 5 % | -0.05 % | -1.37 % | +0.02 % | -0.96 % | -0.13 % | -1.61 % |
+| Cox (cgg at VDS = 0) | 3 % | +0.05 % | -0.10 % | +0.08 % | -0.11 % | +0.04 % | -0.10 % |
+| eqn 2b with `vdssat_cdg_v` (cdg + cgdol) | 5 % | -0.26 % | -0.95 % | -0.14 % | -0.53 % | -0.39 % | -1.21 % |
 | Cov' | 3 % | -0.19 % | -0.16 % | -0.07 % | -0.14 % | -0.40 % | -0.18 % |
 | junction area | 3 % | +0.02 % | +0.03 % | +0.02 % | +0.04 % | +0.01 % | +0.03 % |
 | junction perimeter | 5 % | -0.08 % | +0.15 % | -0.07 % | +0.15 % | -0.08 % | +0.15 % |
