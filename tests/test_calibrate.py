@@ -219,6 +219,9 @@ def test_fit_is_not_extrapolated(fit):
         nmos.mu_cox(0.99)
     with pytest.raises(CalibrationError, match="outside the fitted range"):
         nmos.vth(4.0, 10.01)
+    assert nmos.cox(0.3) > nmos.cox(2.0) > nmos.cox(10.0)
+    with pytest.raises(CalibrationError, match="outside the fitted range"):
+        nmos.cox(0.29)
     nmos.junction(0.25)
     with pytest.raises(CalibrationError, match="outside the fitted range"):
         nmos.junction(0.251)

@@ -135,13 +135,18 @@ def test_prediction_outside_the_fit_fails(fit):
 
 
 def test_bench_that_does_not_reach_20_us_fails(tmp_path):
-    """M1 at 0.6 um fingers, so that Gm at the largest VDS is about 6 uS: the search stops at its bound."""
-    cell = tmp_path / "weak.spice"
-    text = (ROOT / "cells" / "tq_quad.spice").read_text()
-    cell.write_text(text.replace("w=1.96u l=4u", "w=0.6u l=4u"))
-    assert cell.read_text() != text
+    """The weak quad of the bench's own tests cannot reach 20 uS: the search stops at its bound."""
     with pytest.raises(SpiceError, match="did not reach 20 uS"):
-        simulate_quad(cell, CORNERS[0], tmp_path / "run")
+        simulate_quad(ROOT / "tests" / "cases" / "tq_quad_weak.spice", CORNERS[0], tmp_path / "run")
+
+
+def test_command_prints_every_comparison(tmp_path, capsys):
+    from trodequad.cli import main
+
+    assert main(["predict", "--folder", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert f"{len(QUADS) * len(CORNERS) * len(FIGURES)} comparisons" in out
+    assert out.count("| sized |") == len(CORNERS) * (len(FIGURES) + 1)
 
 
 def test_wrong_sense_is_a_miss_not_a_match(monkeypatch, fit, tmp_path):

@@ -159,7 +159,8 @@ cover.
 
 Gate capacitance per area rises as the gate narrows: the NMOS Cox read from
 Cgg at VDS = 0 and L = 4 um is 12.54 fF/um² at W = 0.3 um, 12.21 at 1 um and
-12.14 at 2 um (tt), the fringe along the gate's edges. The quad's M2 is the
+12.14 at 2 um (tt, the committed fit of 2026-12-24), the fringe along the
+gate's edges. The quad's M2 is the
 narrower device, so this term sets the sign of its residual (doc/prediction.md).
 `DeviceFit.cox` corrects Cox for W from the width table, and both `cgd_f` and
 `cgg_zero_f` use it. tests/test_prediction.py compares `cgd_f` at W = 0.3 um,

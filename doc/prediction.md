@@ -33,8 +33,9 @@ bench's search finds (tests/test_prediction.py holds it to 5 %).
 
 "Off-optimum" means off the plan's starting point. On the bare quad it is not
 worse on every figure: it reaches 20 uS at a lower VDS with 11 % less noise at
-tt, since with n = 3 M2 cancels less of the transconductance of M1 (1 - 1/n²
-is 0.89 against 0.75) while adding less channel noise. It has a
+tt. By the noise equation of the prediction, the channel noise of a side over
+Gm² goes as (1 + 1/n²)/(1 - 1/n²) at a given VDS, 1.25 for n = 3 against 1.67
+for n = 2. It has a
 quarter of the gate area of M1 of the sized quad, so its random mismatch, which
 the row f1deg_mismatch will judge, and its flicker share are larger.
 
@@ -121,8 +122,10 @@ within 30 % needs each device's Cgd to about 0.1 %.
 
 ## Earlier attempts, kept as a record
 
-Three attempts were run on 2026-12-24, each with `trodequad predict`'s
-comparison at every corner:
+Three attempts were run on 2026-12-24. The first two came before `trodequad
+predict` existed, from a short script (not kept) that called the same
+`simulate_quad` and `predict_quad` at every corner; the third is the command's
+run above:
 
 1. Eqn 2b with one Cox for every width, the fitted dL, the cdg VDSSAT and the
    overlap, on the fit of widths 1 to 10 um: Gm and noise agreed within 3 %,
