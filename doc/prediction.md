@@ -35,9 +35,9 @@ bench's search finds (tests/test_prediction.py holds it to 5 %).
 worse on every figure: it reaches 20 uS at a lower VDS with 11 % less noise at
 tt. By the noise equation of the prediction, the channel noise of a side over
 Gm² goes as (1 + 1/n²)/(1 - 1/n²) at a given VDS, 1.25 for n = 3 against 1.67
-for n = 2. It has a
-quarter of the gate area of M1 of the sized quad, so its random mismatch, which
-the row f1deg_mismatch will judge, and its flicker share are larger.
+for n = 2. It has a quarter of the gate area of M1 of the sized quad, so its
+random mismatch, which the row f1deg_mismatch will judge, and its flicker
+share are larger.
 
 ## Conditions
 
