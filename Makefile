@@ -25,7 +25,7 @@ $(VENV)/installed: pyproject.toml
 
 netlists: $(NETLISTS)
 
-build/cells/%.spice: design/%.sizes.toml templates/%.spice.j2 $(VENV)/installed
+build/cells/%.spice: design/%.sizes.toml templates/%.spice.j2 trodequad/cell.py trodequad/sizes.py $(VENV)/installed
 	$(PY) -m trodequad netlist --sizes $< --out $@
 
 # the committed netlist is what signoff reads; signoff compares it with the built one
@@ -34,7 +34,7 @@ netlist-update: $(NETLISTS)
 
 layouts: $(LAYOUTS)
 
-build/gds/tq_quad.gds: layout/quad.py layout/guard.py design/tq_quad.sizes.toml
+build/gds/tq_quad.gds: layout/quad.py layout/guard.py design/tq_quad.sizes.toml trodequad/sizes.py
 	mkdir -p build/gds
 	$(KLAYOUT) -rd sizes=design/tq_quad.sizes.toml -rd out=$@ -r layout/quad.py
 

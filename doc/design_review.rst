@@ -5,9 +5,11 @@ The plan of ``tq_integrator`` and of the sizing tool was reviewed before any
 design work, with the specification and the plan as the only inputs. Concrete
 cases were worked through the plan at the first operating point (tt, n = 2,
 W1/L1 = 1.1, L1 = 4 um, cascode 20/0.5 um) and at the worst corner for each
-budget. Most figures below are hand calculations. Those marked as simulated come
-from ngspice 45 runs on kit devices with behavioural boosters at the first
-operating point, and the booster lag run of R1 was repeated with the same result.
+budget. Most figures below are hand calculations. Those marked as simulated are
+taken from the document "Design review of the first plan", which reports
+ngspice 45 runs on kit devices with behavioural boosters at the first operating
+point and one repeat of the booster lag run of R1 with the same result. None of
+those runs was repeated for this document.
 
 The plan was changed for every finding. No limit of the specification was
 changed.
@@ -220,18 +222,20 @@ The review checked these points and found no fault:
 - area of about 8000 to 11000 um²
 - THD of a healthy cell of about -76 dB
 - the letter's uncompensated case at 0.29 to 0.30 MHz from eqns 2a and 2b (the
-  equation module gives 0.306 MHz, tests/test_equations.py)
+  equation module gives 0.306 MHz, and tests/test_equations.py holds it to
+  0.30 MHz within 5 %)
 - eqn 4 of the letter giving 3.47 dB at n = 2 and 0.13 dB at n = 10
 - CI time of about 30 minutes by estimate
 
 One point of that list does not hold as stated. The review found the
 compensated residual to be a lag at every corner for L1 from 1 to 8 um. The
-quad bench on ``tq_quad`` at the first estimate (L1 = 4 um, n = 2) shows a lead
-at all three corners, +0.59 degree at 100 MHz at tt on the schematic and
-+1.44 degree on the extracted cell (see the cell reference of ``tq_quad``).
-The sign test of the equation module against a bare quad settles which sign
-the equations give. Nothing in the plan depends on the sign yet, because
-quad_f1deg reads the magnitude of the departure.
+quad bench on ``tq_quad`` at the started sizes (L1 = 4 um, n = 2) shows a lead
+at all three corners, +0.67 degree at 100 MHz at tt on the schematic and
++1.43 degree on the extracted cell, in the runs of ``signoff sim`` of
+2026-12-24 given in the section Quad bench of the cell reference "Triode quad
+tq_quad". The sign test of the equation module against a bare quad settles
+which sign the equations give. Nothing in the plan depends on the sign yet,
+because quad_f1deg reads the magnitude of the departure.
 
 Second review
 -------------
@@ -261,9 +265,11 @@ until its bench is built and passes.
        unity gain at 1 MHz) a load output conductance of 1 uS (Early voltage
        17 V) gives a DC gain of 20. The phase error at 1 MHz is then
        atan(1/20) = 2.9 degrees. Staying under 1 degree needs less than
-       0.35 uS. The study deck gives 2.3 to 4.4 uS at tt and 27 C for L from
-       4 down to 0.5 um, and 3.7 uS at ss and 85 C for L = 4 um, so a plain
-       load limits the DC gain to about 5 to 9.
+       0.35 uS. The study deck gives 2.30 to 4.43 uS at tt and 27 C for L
+       from 4 down to 0.5 um, and 3.73 uS at ss and 85 C for L = 4 um, so a
+       plain load limits the DC gain to about 5 to 9. These are the figures
+       printed by ``trodequad deck benches/study_pmos_load.sp`` and by the
+       same command with ``--process ss --temp 85``, both run on 2026-12-24.
      - serious
      - The PMOS loads are cascoded. A binding row holds the differential DC
        gain with the outputs free at 100 or more, at 10, 20 and 40 uS and at

@@ -11,7 +11,8 @@ Inputs are in SI units, named in each argument (``w_m``, ``vds_v``,
 Eqn 1 of the letter is derived, not typed. ``quad_small_signal`` builds the
 circuit of Fig. 2 (each transistor a gm from gate to drain and a Cgd between
 them, drains held at AC ground, gates at +v_in/2 and -v_in/2) and solves it
-with sympy. ``python -m trodequad equations`` prints the result::
+with sympy. ``python -m trodequad equations`` prints the result (run of
+2026-12-24)::
 
     (i_out1 - i_out2)/v_in = g_m1 - g_m2 + j*(-omega*(C_gd1 - C_gd2))
 
@@ -66,7 +67,7 @@ Checks against the letter
 -------------------------
 
 The S/N loss of eqn 4 beside the S/N column of Table 2, as printed by
-``python -m trodequad equations``:
+``python -m trodequad equations`` in the same run of 2026-12-24:
 
 .. list-table::
    :header-rows: 1
@@ -93,15 +94,16 @@ The S/N loss of eqn 4 beside the S/N column of Table 2, as printed by
      - 1.010
 
 The letter's own text gives 3.5 dB at n = 2 and 0.13 dB at n = 10, which eqn 4
-meets. Table 2 was simulated with mismatch and differs by up to 0.3 dB.
+meets. Table 2 differs from eqn 4 by up to 0.3 dB.
 
 For the uncompensated M1 of Table 1 (W = 50 um, L = 10 um, LD = 227 nm,
 WD = 696 nm, TOX = 25 nm, KP = 69.3 uA/V², CGDO = 120 pF/m) at VDS = 0.1 V and
 VDSSAT = 2.5 - 0.627 V, a hand calculation gives Weff = 48.608 um,
 Leff = 9.546 um, gm = 35.29 uS, Cgd = 314.5 fF intrinsic plus 6.0 fF of
-overlap, and f1deg = 0.306 MHz. The module gives the same gm and Cgd within
-0.5 % and 0.306 MHz (tests/test_equations.py). Table 2 gives 0.27 MHz, which the level-3
-reproduction of the next step is held to.
+overlap, and f1deg = 0.306 MHz. The module gave the same figures in a probe
+of 2026-12-24. tests/test_equations.py holds its gm and Cgd to the hand
+calculation within 0.5 % and its f1deg to 0.30 MHz within 5 %. Table 2 gives
+0.27 MHz, which the level-3 reproduction of the next step is held to.
 
 The sign of the phase is held to ngspice in tests/test_phase_sign.py, on bare
 SG13G2 quads with L2 off the rule in both directions.

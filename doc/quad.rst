@@ -86,15 +86,20 @@ own row's size with every terminal on ``vss``.
      - up
      - dummy, M2b, M2a, dummy
 
-The centroids of M1a and M1b, and of M2a and M2b, coincide at the centre of
-the middle row. Gate wires and drain wires never cross. The gate tracks
-(Metal2) run in the channels above the top row and between the middle and
-bottom rows, and are joined by Metal3 trunks at the left. The drain tracks run
-in the channels between the top and middle rows and below the bottom row, and
-are joined by Metal3 trunks at the right. A ``vss`` track lies between each
-row and the drain tracks of its channel, so that the ends of the gate poly face
-``vss`` and not a drain. A closed ring of Activ, pSD, contacts and Metal1 ties
-the substrate around the cell, and every ``vss`` track ends on it.
+The centroids of M1a and M1b coincide at the centre of the middle row. The
+centroids of M2a and M2b coincide with each other on the same vertical line,
+0.15 um above that centre, because the gates of the two M2 rows sit at
+y = -2.14 and -10.78 um (mean -6.46 um) and those of the middle row at
+-6.61 um. These positions were read from the gate areas of the layout that
+layout/quad.py drew from the started sizes on 2026-12-24. Gate wires and drain
+wires never cross. The gate tracks (Metal2) run in the channels above the top
+row and between the middle and bottom rows, and are joined by Metal3 trunks at
+the left. The drain tracks run in the channels between the top and middle rows
+and below the bottom row, and are joined by Metal3 trunks at the right. A
+``vss`` track lies between each row and the drain tracks of its channel, so
+that the ends of the gate poly face ``vss`` and not a drain. A closed ring of
+Activ, pSD, contacts and Metal1 ties the substrate around the cell, and every
+``vss`` track ends on it.
 
 The cell measures 43.34 um by 16.29 um (706.0 um²) and has 74.25 fF of wiring
 capacitance in all, as the ``signoff run`` of 2026-12-24 on the started sizes
@@ -161,5 +166,6 @@ as the extracted netlist with its wiring capacitors removed (two runs of the
 quad bench through ``trodequad.spice`` on 2026-12-24, on the first estimate of
 the plan, W1 = 4.4 um, where the extracted figure was 69.5 MHz). The
 extracted couplings add about 0.13 fF more on the M1 pairs (xa to inp, xb to
-inn) than on the M2 pairs, a small lag that raises the figure again. These
-two runs were not repeated on the started sizes.
+inn) than on the M2 pairs, a small lag that raises the figure again. The two
+modified decks of those runs were not kept, so the runs cannot be repeated as
+written, and they were not repeated on the started sizes.

@@ -7,7 +7,7 @@ root = os.path.abspath(globals().get("root") or os.getcwd())
 sys.path.insert(0, os.path.join(root, "layout"))
 sys.path.insert(0, root)
 
-from guard import guard_ring
+from guard import ACTIV_WIDTH, guard_ring
 from trodequad.sizes import SizesError, read_sizes
 
 LAYERS = {
@@ -244,10 +244,9 @@ class Quad:
         half = TRACK_WIDTH / 2
         for net, y in self.tracks:
             if net == "vss":
-                ring = 0.36
-                left, right = self.ring_inner.left - ring, self.ring_inner.right + ring
-                self.shapes("via1").insert(square(self.ring_inner.left - ring / 2, y, VIA_SIZE))
-                self.shapes("via1").insert(square(self.ring_inner.right + ring / 2, y, VIA_SIZE))
+                left, right = self.ring_inner.left - ACTIV_WIDTH, self.ring_inner.right + ACTIV_WIDTH
+                self.shapes("via1").insert(square(self.ring_inner.left - ACTIV_WIDTH / 2, y, VIA_SIZE))
+                self.shapes("via1").insert(square(self.ring_inner.right + ACTIV_WIDTH / 2, y, VIA_SIZE))
             elif net in ("inp", "inn"):
                 left, right = trunks[net] - half, edge
             else:

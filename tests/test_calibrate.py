@@ -4,6 +4,7 @@ import tomllib
 
 import pytest
 
+from misses import check
 from trodequad import calibrate
 from trodequad.calibrate import (
     FIT, TOLERANCES, CalibrationError, Spot, Sweep, parse_fit, read_fit, split_noise, worst_spot,
@@ -319,3 +320,179 @@ def test_tolerances_catch_a_factor_of_two():
     for name, tolerance in TOLERANCES.items():
         assert 0 < tolerance < (0.1 if name == "vth" else 0.5), name
     assert not math.isclose(TOLERANCES["vth"], 0)
+
+
+# sweep checks
+
+def test_sweep_sizes_must_rise():
+    Sweep(widths_um=(1.0, 2.0)).check()
+    for widths in ((2.0, 1.0), (1.0, 2.0, 2.0), (2.0,)):
+        with pytest.raises(CalibrationError, match="widths .* must be at least two, rising"):
+            Sweep(widths_um=widths).check()
+    with pytest.raises(CalibrationError, match="lengths .* must be at least two, rising"):
+        Sweep(lengths_um=(1.0, 4.0, 2.0)).check()
+
+
+def test_sweep_needs_the_base_width():
+    with pytest.raises(CalibrationError, match="W = 2 um"):
+        Sweep(widths_um=(1.0, 4.4)).check()
+
+
+def test_sweep_vds_must_rise_from_zero():
+    with pytest.raises(CalibrationError, match="hold 0 and 100 mV"):
+        Sweep(vds_mv=(10.0, 25.0, 50.0, 100.0)).check()
+    with pytest.raises(CalibrationError, match="hold 0 and 100 mV"):
+        Sweep(vds_mv=(0.0, 10.0, 10.0, 100.0)).check()
+
+
+def test_sweep_vds_count_limit():
+    Sweep(vds_mv=(0.0, 10.0, 50.0, 100.0)).check()
+    with pytest.raises(CalibrationError, match="must rise"):
+        Sweep(vds_mv=(0.0, 50.0, 100.0)).check()
+
+
+def test_sweep_refuses_a_width_not_positive():
+    try:
+        Sweep(widths_um=(0.0, 2.0)).check()
+    except CalibrationError:
+        return
+    check("sweep_width_positive", False, "a sweep with W = 0 um (widths 0 and 2 um) passes Sweep.check")
+
+
+# fit file checks
+
+def test_fit_of_another_process_fails():
+    text = TEXT.replace('[corner.ss_hot]\nprocess = "ss"', '[corner.ss_hot]\nprocess = "ff"', 1)
+    assert text != TEXT
+    with pytest.raises(CalibrationError, match="ss_hot.*fitted at ff.*corner is ss"):
+        parse_fit(text)
+
+
+def test_fit_of_another_supply_fails():
+    text = TEXT.replace("[corner.ff_cold]\nprocess = \"ff\"\ntemp_c = -40.0\nvdd_v = 1.2", "[corner.ff_cold]\nprocess = \"ff\"\ntemp_c = -40.0\nvdd_v = 1.08", 1)
+    assert text != TEXT
+    with pytest.raises(CalibrationError, match="ff_cold.*1.08 V.*1.2 V"):
+        parse_fit(text)
+
+
+@pytest.mark.parametrize("axis, value", [("widths_um", "[2.0]"), ("lengths_um", "4.0"), ("vds_mv", "[]")])
+def test_axis_of_fewer_than_two_points_fails(axis, value):
+    text = re.sub(rf"^{axis} = .*$", f"{axis} = {value}", TEXT, count=1, flags=re.MULTILINE)
+    with pytest.raises(CalibrationError, match=f"{axis} must be a list of at least two numbers"):
+        parse_fit(text)
+
+
+@pytest.mark.parametrize("axis, old, new", [
+    ("vds_mv", "100.0, 150.0", "150.0, 100.0"),
+    ("lengths_um", "4.0, 6.0", "4.0, 4.0"),
+    ("widths_um", "0.3, 0.5", "0.5, 0.3"),
+])
+def test_axis_that_does_not_rise_fails(axis, old, new):
+    line = re.search(rf"^{axis} = .*$", TEXT, flags=re.MULTILINE).group(0)
+    text = TEXT.replace(line, line.replace(old, new), 1)
+    assert text != TEXT
+    with pytest.raises(CalibrationError, match=f"{axis} must rise"):
+        parse_fit(text)
+
+
+@pytest.mark.parametrize("axis", ["lengths_um", "widths_um"])
+def test_fit_size_limit(axis):
+    line = re.search(rf"^{axis} = .*$", TEXT, flags=re.MULTILINE).group(0)
+    assert line.endswith("10.0]")
+    parse_fit(TEXT.replace(line, line.replace("10.0]", "9.99]"), 1))
+    with pytest.raises(CalibrationError, match="above 10 um"):
+        parse_fit(TEXT.replace(line, line.replace("10.0]", "10.01]"), 1))
+
+
+def test_fit_refuses_a_length_not_positive():
+    text = TEXT.replace("lengths_um = [1.0, 2.0,", "lengths_um = [0.0, 2.0,", 1)
+    assert text != TEXT
+    try:
+        parse_fit(text)
+    except CalibrationError:
+        return
+    check("fit_length_positive", False, "a fit file with lengths_um from 0 um (0, 2, 4, 6, 8, 10) is read without an error")
+
+
+def test_fit_without_the_base_width_fails():
+    text = TEXT.replace("widths_um = [0.3, 0.5, 1.0, 2.0, 4.4,", "widths_um = [0.3, 0.5, 1.0, 2.1, 4.4,", 1)
+    assert text != TEXT
+    with pytest.raises(CalibrationError, match="base width 2 um"):
+        parse_fit(text)
+
+
+def test_fit_without_corner_tables_fails():
+    head = TEXT[: TEXT.index("[corner.tt]\n")]
+    with pytest.raises(CalibrationError, match="missing field 'corner'"):
+        parse_fit(head)
+    with pytest.raises(CalibrationError, match=r"no \[corner\] tables"):
+        parse_fit(head + "corner = {}\n")
+    with pytest.raises(CalibrationError, match=r"no \[corner\] tables"):
+        parse_fit(head + "corner = 3\n")
+
+
+def test_fit_device_of_an_unknown_kind_fails(fit):
+    with pytest.raises(CalibrationError, match="device 'cmos' is not one of nmos, pmos"):
+        fit.device("tt", "cmos")
+    with pytest.raises(CalibrationError, match="no fit for corner 'nocorner'"):
+        fit.device("nocorner", "nmos")
+
+
+def test_number_that_is_not_a_number_fails():
+    with pytest.raises(CalibrationError, match="vgs_v holds a value that is not finite"):
+        parse_fit(TEXT.replace("vgs_v = 0.75", "vgs_v = nan", 1))
+    with pytest.raises(CalibrationError, match="vds_mv holds a value that is not finite"):
+        parse_fit(TEXT.replace("vds_mv = [0.0, 10.0,", "vds_mv = [0.0, nan,", 1))
+    with pytest.raises(CalibrationError, match=r"\[corner.ss_hot.pmos\]: vth_v holds a value that is not finite"):
+        parse_fit(replaced(TEXT, "ss_hot", "pmos", "vth_v", "[0.3, 0.3, nan, 0.3, 0.3, 0.3]"))
+    with pytest.raises(CalibrationError, match="vgs_v = 'abc' is not a number"):
+        parse_fit(TEXT.replace("vgs_v = 0.75", 'vgs_v = "abc"', 1))
+
+
+# saturation noise point
+
+def test_saturation_noise_point_is_in_saturation(fit):
+    saturation_v = calibrate.SATURATION_VDS_MV * 1e-3
+    inside = []
+    for corner in sorted(fit.corners):
+        for polarity in calibrate.POLARITIES:
+            device = fit.device(corner, polarity)
+            points = [(length, calibrate.WIDTH_UM, value) for length, value in zip(device.lengths_um, device["vdssat_v"])]
+            spot = device.vdssat(calibrate.SPOT_LENGTH_UM, calibrate.SPOT_WIDTH_UM)
+            points.append((calibrate.SPOT_LENGTH_UM, calibrate.SPOT_WIDTH_UM, spot))
+            inside += [
+                f"{corner} {polarity} L = {length:g} um, W = {width:g} um: VDSSAT {value:.4f} V"
+                for length, width, value in points if value >= saturation_v
+            ]
+    check("saturation_noise_point", not inside, f"VDSSAT not below the saturation VDS {saturation_v:g} V at " + "; ".join(inside))
+
+
+# spot-check guard of the command
+
+def command_with_spots(monkeypatch, tmp_path, fit, nmos_share, pmos_share):
+    cox, cov = TOLERANCES["cox"], TOLERANCES["cov"]
+    results = [(TT, {
+        "nmos": (fit.device("tt", "nmos"), [Spot("cox", 1.0 + nmos_share * cox, 1.0, cox)]),
+        "pmos": (fit.device("tt", "pmos"), [Spot("cov", 1.0 + pmos_share * cov, 1.0, cov)]),
+    })]
+    monkeypatch.setattr(calibrate, "run_calibration", lambda selected, jobs: results)
+    out = tmp_path / "fit.toml"
+    return out, lambda: calibrate.command(out, ["tt"], 1)
+
+
+@pytest.mark.parametrize("nmos_share, pmos_share", [(1.01, 0.5), (0.5, 1.01)])
+def test_command_writes_no_fit_past_a_spot_tolerance(monkeypatch, tmp_path, fit, nmos_share, pmos_share):
+    out, run = command_with_spots(monkeypatch, tmp_path, fit, nmos_share, pmos_share)
+    failed = "tt nmos cox" if nmos_share > 1 else "tt pmos cov"
+    with pytest.raises(CalibrationError, match=f"fit not written: {failed}$"):
+        run()
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("nmos_share, pmos_share", [(0.99, 0.5), (0.5, 0.99)])
+def test_command_writes_the_fit_inside_every_tolerance(monkeypatch, tmp_path, capsys, fit, nmos_share, pmos_share):
+    out, run = command_with_spots(monkeypatch, tmp_path, fit, nmos_share, pmos_share)
+    run()
+    closest = "tt nmos cox" if nmos_share > pmos_share else "tt pmos cov"
+    assert f"closest spot check: {closest}, 99 % of its tolerance" in capsys.readouterr().out
+    assert sorted(read_fit(out, [TT]).corners) == ["tt"]

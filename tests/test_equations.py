@@ -2,6 +2,7 @@ import math
 
 import pytest
 import sympy
+from misses import check
 
 from trodequad import equations
 from trodequad.equations import EquationError
@@ -75,6 +76,14 @@ def test_n_limit():
         equations.sn_loss_db(1)
 
 
+def test_noise_gain_n_limit():
+    assert equations.noise_gain(1.001, 0.55, 0.062) > 1000
+    with pytest.raises(EquationError, match="n = 1 gives Gm = 0"):
+        equations.noise_gain(1, 0.55, 0.062)
+    with pytest.raises(EquationError, match="below 1"):
+        equations.noise_gain(0.999, 0.55, 0.062)
+
+
 def test_phase_sign_both_orders():
     lag = equations.quad_phase_deg(10e6, 25e-6, 5e-6, 60e-15, 50e-15)
     lead = equations.quad_phase_deg(10e6, 25e-6, 5e-6, 50e-15, 60e-15)
@@ -90,6 +99,21 @@ def test_phase_sign_both_orders():
 def test_quad_needs_gm1_above_gm2():
     with pytest.raises(EquationError, match="gm1 must exceed gm2"):
         equations.quad_phase_deg(1e6, 5e-6, 5e-6, 60e-15, 50e-15)
+
+
+def test_gm1_just_above_gm2_accepted_and_just_below_refused():
+    assert equations.quad_phase_deg(1e6, 5.001e-6, 5e-6, 60e-15, 50e-15) < 0
+    with pytest.raises(EquationError, match="gm1 must exceed gm2"):
+        equations.quad_phase_deg(1e6, 4.999e-6, 5e-6, 60e-15, 50e-15)
+
+
+@pytest.mark.parametrize("cgd1, cgd2", [(60e-15, 50e-15), (50e-15, 60e-15), (50e-15, 50e-15)],
+                         ids=["lag", "lead", "none"])
+def test_f1deg_with_gm1_below_gm2_blames_gm(cgd1, cgd2):
+    with pytest.raises(EquationError) as error:
+        equations.quad_f1deg_hz(5e-6, 25e-6, cgd1, cgd2)
+    check("f1deg_gm_order", "gm1 must exceed gm2" in str(error.value),
+          f"gm1 = 5 uS below gm2 = 25 uS is refused as {str(error.value)!r}")
 
 
 @pytest.mark.parametrize("bad", [-1e-6, float("nan"), "wide", None])
@@ -114,10 +138,46 @@ def test_overlap_share_and_cancelling_length():
     assert total2 == pytest.approx(total1)
 
 
+def test_no_positive_cancelling_length_refused():
+    # M2 twice as wide, so its overlap alone can exceed Cgd1
+    cox = equations.cox_f_per_m2(3e-9)
+    intrinsic1 = equations.cgd_triode_f(2.2e-6, 4e-6, cox, 0.06, 0.44)
+    edge = intrinsic1 / 2.2e-6
+    assert equations.l2_cancelling_overlap_m(2.2e-6, 4e-6, 4.4e-6, cox, 0.99 * edge, 0.06, 0.44) > 0
+    with pytest.raises(EquationError, match="no positive L2"):
+        equations.l2_cancelling_overlap_m(2.2e-6, 4e-6, 4.4e-6, cox, 1.01 * edge, 0.06, 0.44)
+
+
 def test_booster_lag_against_the_review_points():
     # simulated in the design review at 2 MHz, g_side = 257 uS, gm_cas = 387 uS
     assert equations.booster_lag_deg(2e6, 100e6, 257e-6, 387e-6) == pytest.approx(0.81, rel=0.15)
     assert equations.booster_lag_deg(2e6, 200e6, 257e-6, 387e-6) == pytest.approx(0.44, rel=0.15)
+
+
+def test_booster_lag_against_the_review_r1_points():
+    # the design review, R1: 20 MHz and 50 MHz boosters at 2 MHz, g_side = 257 uS, gm_cas = 387 uS
+    assert equations.booster_lag_deg(2e6, 20e6, 257e-6, 387e-6) == pytest.approx(3.7, rel=0.15)
+    assert equations.booster_lag_deg(2e6, 50e6, 257e-6, 387e-6) == pytest.approx(1.54, rel=0.15)
+
+
+def test_drain_node_loss_against_hand_value():
+    # omega*Cx = 2*pi * 1 MHz * 50 fF = 0.314 uS; over 400 + 100 uS is 0.628 mrad,
+    # atan(0.628e-3) = 0.0360 degree
+    hand = math.degrees(math.atan(2 * math.pi * 1e6 * 50e-15 / (400e-6 + 100e-6)))
+    loss = equations.drain_node_loss_deg(1e6, 50e-15, 400e-6, 100e-6)
+    assert hand == pytest.approx(0.0360, rel=1e-3)
+    assert loss == pytest.approx(hand, rel=1e-6)
+
+
+@pytest.mark.parametrize("call", [
+    lambda: equations.drain_node_loss_deg(1e6, "wide", 400e-6, 100e-6),
+    lambda: equations.drain_node_loss_deg(1e6, 50e-15, 0.0, 100e-6),
+    lambda: equations.booster_lag_deg(2e6, 0.0, 257e-6, 387e-6),
+    lambda: equations.booster_lag_deg(2e6, 20e6, float("nan"), 387e-6),
+], ids=["text_node", "no_cascode", "no_booster", "nan_side"])
+def test_garbled_cell_terms_refused(call):
+    with pytest.raises(EquationError, match="is not a number|must be positive|is not finite"):
+        call()
 
 
 def test_noise_gain_from_the_device_equations():
@@ -132,7 +192,7 @@ def test_noise_gain_from_the_device_equations():
 
 
 def test_quad_noise_near_the_review_figure():
-    # the review simulated 155 nV/sqrt(Hz) for the quad with its cascodes at the first point
+    # the review's figure, 155 nV/sqrt(Hz) for the quad with its cascodes at the first point
     noise = equations.quad_noise_v_per_rthz(20e-6, 257e-6, 0.062, 0.44)
     assert noise * 1e9 == pytest.approx(155, rel=0.15)
     assert noise < 155e-9

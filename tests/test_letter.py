@@ -1,4 +1,7 @@
+import math
+
 import pytest
+from misses import check
 
 from trodequad import letter
 from trodequad.equations import EquationError
@@ -47,6 +50,44 @@ def test_compensated_rows_take_the_worse_tox(rows, capsys):
         with capsys.disabled():
             print(f"\n{row.name}: " + ", ".join(
                 f"{value:.3g} MHz (letter {table:g})" for value, table in zip(row.f1deg_mhz, row.letter_mhz)))
+
+
+def test_every_departure_is_a_lag(rows):
+    for row in rows:
+        for index, run in enumerate(row.runs):
+            check("letter_departure_lag", run["shift_deg"] < 0,
+                  f"{row.name}, run {index}: shift {run['shift_deg']:+.3f} degree at {run['f1deg'] / 1e6:.3g} MHz")
+
+
+def test_thicker_oxide_is_the_worse_set(rows):
+    for row in rows[1:]:
+        for column, vds in enumerate(letter.VDS_V):
+            high, low = row.runs[2 * column], row.runs[2 * column + 1]
+            check("letter_thicker_oxide_worse", high["f1deg"] < low["f1deg"],
+                  f"{row.name}, VDS = {vds} V: TOX2 +1 % at {high['f1deg'] / 1e6:.4g} MHz, "
+                  f"-1 % at {low['f1deg'] / 1e6:.4g} MHz")
+
+
+def test_worse_f1deg_is_the_lower_in_both_orders():
+    assert letter.worse_f1deg({"f1deg": 2e6}, {"f1deg": 3e6}) == 2e6
+    assert letter.worse_f1deg({"f1deg": 3e6}, {"f1deg": 2e6}) == 2e6
+
+
+def test_worse_f1deg_without_a_frequency_fails():
+    with pytest.raises(KeyError, match="f1deg"):
+        letter.worse_f1deg({"f1deg": 2e6}, {})
+
+
+@pytest.mark.parametrize("first", [True, False], ids=["nan_high", "nan_low"])
+def test_worse_f1deg_of_a_garbled_frequency_fails(first):
+    garbled, good = {"f1deg": math.nan}, {"f1deg": 2e6}
+    high, low = (garbled, good) if first else (good, garbled)
+    try:
+        picked = letter.worse_f1deg(high, low)
+    except ValueError as error:
+        assert "f1deg" in str(error)
+        return
+    check("letter_worse_f1deg_nan", False, f"NaN against 2 MHz returns {picked} instead of an error")
 
 
 def test_model_card_holds_table1(tmp_path):

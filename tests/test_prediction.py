@@ -70,7 +70,7 @@ def test_residual_parts_sum_and_the_narrow_gate_sets_the_sign(results):
 
 def test_narrow_gate_capacitance_against_the_device(results, fit):
     """cdg + cgdol of the 0.3 um M2 finger of the off-optimum quad (L = 6 um, at the tuned VDS, a
-    point the fit did not use) against the fit; without the width term it is 3 % low."""
+    point the fit did not use) against the fit; without the width term it is more than 2 % low."""
     _, _, simulated = results[("off_optimum", "tt")]
     point = simulated["operating_point"]
     device = fit.device("tt", "nmos")

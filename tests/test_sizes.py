@@ -88,7 +88,13 @@ def test_missing_file_refused(tmp_path):
     (dict(w1=1.16, w2=0.58), "finger width 0.29 um is below 0.3 um"),
     (dict(w1=6.6, units1=3, w2=3.3, units2=3), "units = 3 must be even"),
     (dict(l1=4.005, l2=8.01), "must be multiples of 10 nm"),
-], ids=["negative", "nan", "n_below_one", "nokit", "too_long", "too_narrow", "odd_units", "off_grid"])
+    (dict(w1=20.02, w2=10.0), "finger width 10.01 um is above 10.0 um"),
+    (dict(l1=0.12, l2=0.24), "l_um = 0.12 is below the minimum length 0.13 um"),
+    (dict(units1=0), "units = 0 must be a whole number of at least 1"),
+    (dict(units1=2.5), "units = 2.5 must be a whole number of at least 1"),
+    (dict(units1='"two"'), "units = 'two' must be a whole number of at least 1"),
+], ids=["negative", "nan", "n_below_one", "nokit", "too_long", "too_narrow", "odd_units", "off_grid",
+        "too_wide", "too_short", "no_units", "fraction_units", "text_units"])
 def test_bad_sizes_refused(changes, phrase):
     with pytest.raises(SizesError, match=re.escape(phrase)):
         parse_sizes(sizes_text(**changes))
@@ -113,6 +119,14 @@ def test_longest_length_accepted():
 
 def test_narrowest_finger_accepted():
     assert parse_sizes(sizes_text(w1=1.2, w2=0.6)).m2.finger_um == 0.3
+
+
+def test_widest_finger_accepted():
+    assert parse_sizes(sizes_text(w1=20.0, w2=10.0)).m1.finger_um == 10.0
+
+
+def test_shortest_length_accepted():
+    assert parse_sizes(sizes_text(l1=0.13, l2=0.26)).m1.l_um == 0.13
 
 
 # command line

@@ -2,6 +2,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
+from misses import check
+from trodequad import spice
 from trodequad.sizes import SizesError
 from trodequad.spice import SpiceError, figures, header, read_raw, render, run, run_batch, worker_folder
 
@@ -142,3 +144,71 @@ def test_raw_file_read_and_refused(tmp_path):
     (tmp_path / "garbled.raw").write_text("not a raw file\n")
     with pytest.raises(SpiceError, match="cannot be read"):
         read_raw(tmp_path / "garbled.raw", "v(out)")
+
+
+# runner failure paths
+
+def test_missing_ngspice_refused(tmp_path, monkeypatch):
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    deck = DIVIDER + ".control\n" + DIVIDER_MEASURE + ".endc\n.end\n"
+    with pytest.raises(SpiceError, match="ngspice is not on PATH"):
+        run(deck, tmp_path / "run", kit=None)
+
+
+def test_nonzero_exit_refused(tmp_path):
+    deck = DIVIDER + ".control\nop\nlet vout = v(out)\nprint vout\nquit 1\n.endc\n.end\n"
+    with pytest.raises(SpiceError, match="quits.sp: ngspice exited with 1"):
+        run(deck, tmp_path, name="quits", kit=None)
+
+
+def canned(monkeypatch, log):
+    monkeypatch.setattr(spice, "run_log", lambda *arguments, **options: log)
+
+
+def test_batch_set_without_a_figure_refused(tmp_path, monkeypatch):
+    canned(monkeypatch, "batch_set = 0\nvout = 0.6\nbatch_set = 1\nbatch_set = 2\nvout = 0.4\n")
+    with pytest.raises(SpiceError, match="parameter set 1 printed no figure"):
+        run_batch(DIVIDER, [{"ratio": 1.0}, {"ratio": 3.0}, {"ratio": 0.5}], DIVIDER_MEASURE, tmp_path, kit=None)
+
+
+def test_batch_with_fewer_sets_run_refused(tmp_path, monkeypatch):
+    canned(monkeypatch, "batch_set = 0\nvout = 0.6\nbatch_set = 1\nvout = 0.9\n")
+    with pytest.raises(SpiceError, match="2 of 3 parameter sets ran"):
+        run_batch(DIVIDER, [{"ratio": 1.0}, {"ratio": 3.0}, {"ratio": 0.5}], DIVIDER_MEASURE, tmp_path, kit=None)
+
+
+def test_batch_with_more_sets_run_refused(tmp_path, monkeypatch):
+    canned(monkeypatch, "batch_set = 0\nvout = 0.6\nbatch_set = 1\nvout = 0.9\n")
+    with pytest.raises(SpiceError, match="2 of 1 parameter sets ran"):
+        run_batch(DIVIDER, [{"ratio": 1.0}], DIVIDER_MEASURE, tmp_path, kit=None)
+
+
+def test_batch_sets_out_of_order_refused(tmp_path, monkeypatch):
+    canned(monkeypatch, "batch_set = 1\nvout = 0.9\nbatch_set = 0\nvout = 0.6\n")
+    with pytest.raises(SpiceError, match="out of order"):
+        run_batch(DIVIDER, [{"ratio": 1.0}, {"ratio": 3.0}], DIVIDER_MEASURE, tmp_path, kit=None)
+
+
+def test_batch_figure_before_the_first_set_refused(tmp_path, monkeypatch):
+    canned(monkeypatch, "vout = 0.6\nbatch_set = 0\nvout = 0.6\n")
+    with pytest.raises(SpiceError, match="figure before the first parameter set"):
+        run_batch(DIVIDER, [{"ratio": 1.0}], DIVIDER_MEASURE, tmp_path, kit=None)
+
+
+def test_repeated_figure_refused():
+    try:
+        values = figures("gm_us = 19.9\nvds_mv = 47.3\ngm_us = 21.4\n")
+    except SpiceError:
+        return
+    check("repeated_figure", False, f"gm_us printed twice (19.9 and 21.4) was read as {values['gm_us']:g} without an error")
+
+
+def test_repeated_figure_in_a_batch_set_refused(tmp_path, monkeypatch):
+    canned(monkeypatch, "batch_set = 0\nvout = 0.6\nvout = 0.9\n")
+    try:
+        results = run_batch(DIVIDER, [{"ratio": 1.0}], DIVIDER_MEASURE, tmp_path, kit=None)
+    except SpiceError:
+        return
+    check("repeated_batch_figure", False, f"vout printed twice in set 0 (0.6 and 0.9) was read as {results[0]['vout']:g} without an error")

@@ -2,11 +2,12 @@
 import re
 
 import pytest
+from misses import check
 
 from trodequad.calibrate import CalibrationError, read_fit
 from trodequad.cli import main
 from trodequad.corners import corners
-from trodequad.sizes import SizesError, parse_sizes, read_sizes
+from trodequad.sizes import GRID_UM, SizesError, parse_sizes, read_sizes
 from trodequad.sizing.start import (
     GM_HIGH_S, GM_LOW_S, GM_TARGET_S, VDS_HIGH_V, VDS_LOW_V, StartError, start_point, sizes_text, write_start,
 )
@@ -76,6 +77,41 @@ def test_n_just_below_one_and_at_one_refused(fit):
 def test_odd_units_refused(fit):
     with pytest.raises(StartError, match="even"):
         start_point(fit, CORNERS, units=3)
+
+
+def test_ten_microsiemens_inside_the_tuning_range_at_fourteen_units(fit):
+    start = start_point(fit, CORNERS, units=14)
+    assert start.vds_v["ff_cold"][GM_LOW_S] >= VDS_LOW_V
+
+
+@pytest.mark.parametrize("units", [16, 20])
+def test_ten_microsiemens_below_the_tuning_range_refused(fit, units):
+    # wider quads tune 10 uS below 10 mV at ff_cold first
+    with pytest.raises(StartError, match="ff_cold: 10 uS needs VDS = .* mV, below the tuning range"):
+        start_point(fit, CORNERS, units=units)
+
+
+def on_grid(value_um):
+    return abs(value_um / GRID_UM - round(value_um / GRID_UM)) < 1e-6
+
+
+def test_n_off_the_grid_gives_grid_fingers_or_a_refusal(fit):
+    # M1 = M2*n with n = 2.2 can land between grid steps
+    try:
+        start = start_point(fit, CORNERS, n=2.2)
+    except (StartError, SizesError) as error:
+        assert re.search("grid|10 nm", str(error))
+        return
+    off = [f"{name} {finger} um" for name, finger in (("M1", start.finger1_um), ("M2", start.finger2_um))
+           if not on_grid(finger)]
+    check("start_off_grid_finger", not off, f"n = 2.2 returns fingers off the 10 nm grid: {', '.join(off)}")
+
+
+def test_n_off_the_grid_not_written(tmp_path):
+    out = tmp_path / "out.toml"
+    with pytest.raises(StartError, match="10 nm"):
+        write_start(out, n=2.2)
+    assert not out.exists()
 
 
 def test_l2_at_10_um_accepted_and_just_past_refused(fit):

@@ -153,6 +153,11 @@ def compensated(n_values=N_VALUES, vds_values=VDS_V, folder=None):
     return run_batch(deck(True), sets, measure, folder, "compensated", kit=None)
 
 
+def worse_f1deg(high, low):
+    """The lower 1-degree frequency in Hz of the runs at TOX2 +1 % and -1 %."""
+    return min(high["f1deg"], low["f1deg"])
+
+
 def reproduce(n_values=N_VALUES, vds_values=VDS_V, folder=None):
     """Table 2 on the level-3 card of Table 1, one Row per line; a compensated entry is the
     lower 1-degree frequency of TOX2 at +1 % and -1 %."""
@@ -174,7 +179,7 @@ def reproduce(n_values=N_VALUES, vds_values=VDS_V, folder=None):
     size = 2 * len(vds_values)
     for position, n in enumerate(n_values):
         kept = runs[position * size:(position + 1) * size]
-        worst = tuple(min(high["f1deg"], low["f1deg"]) / 1e6 for high, low in zip(kept[0::2], kept[1::2]))
+        worst = tuple(worse_f1deg(high, low) / 1e6 for high, low in zip(kept[0::2], kept[1::2]))
         rows.append(Row(n, worst, tuple(LETTER_MHZ[n][index] for index in column), tuple(kept)))
     return rows
 

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from trodequad.calibrate import read_fit
-from trodequad.corners import corners as locked_corners
+from trodequad.corners import corners as locked_corners, worst
 from trodequad.sizes import GRID_UM, MAX_SIZE_UM, MIN_FINGER_UM, SizesError, parse_sizes
 
 GM_TARGET_S = 20e-6
@@ -81,14 +81,14 @@ def start_point(fit, corners, n=2.0, l1_um=4.0, units=2):
     finger1 = 2.0 * n
     for _ in range(20):
         finger2 = finger1 / n
-        needed = []
+        needed = {}
         for name in names:
             device = fit.device(name, "nmos")
             ceiling = min(VDS_HIGH_V, device.vdssat(l1_um, fitted_width(device, finger1)),
                           device.vdssat(l2_um, fitted_width(device, finger2)))
             slope = gm_per_volt(fit, name, n, l1_um, finger1, finger2, l2_um) / finger1
-            needed.append(GM_HIGH_S / (units * slope * ceiling))
-        updated = max(needed)
+            needed[name] = GM_HIGH_S / (units * slope * ceiling)
+        updated = worst(needed, "max")[1]
         if abs(updated - finger1) < 1e-4:
             break
         finger1 = updated

@@ -29,7 +29,7 @@ prints signoff/pending.
 |---|---|
 | `make all` | netlists in build/cells, layouts in build/gds, quad bench on the schematic at tt |
 | `make test` | pytest |
-| `make signoff` | `signoff run signoff/tq_integrator.toml` on a fresh build |
+| `make signoff` | `signoff run signoff/tq_integrator.toml` on an up-to-date build |
 | `make netlist-update` | copies the built netlists to cells/, where they are committed |
 
 The steps before the netlists are not part of `make all`, since their outputs

@@ -19,9 +19,8 @@ misshapen field, a value that is not finite, and a length or width above
 extrapolate past them.
 
 The fit in the repository was written by that command on 2026-12-24; the three
-corners took 3.9 s in three processes. An earlier run, with widths from 1 um
-only, took 4.9 s in three processes and 11.3 s in one; the one-process time
-was not measured again.
+corners took 3.9 s in three processes. The time in one process (`--jobs 1`)
+was not measured for this sweep.
 
 ## Sweep conditions
 
@@ -140,10 +139,15 @@ and 10.8 % at ss and 85 C). It matches the PMOS cgd only within 7 to 33 %. The
 drain current of the quad, however, sees cdg, which falls more slowly with VDS.
 With the model's VDSSAT, eqn 2b is 5 % low at 100 mV and 24 % low at 250 mV
 against the NMOS cdg (L = 4 um, tt), and up to 29 % (NMOS) and 40 % (PMOS) low
-over all lengths and corners. The fit therefore carries `vdssat_cdg_v` (0.81 to
-0.97 V for the NMOS at tt), which brings eqn 2b within 2.2 % of cdg for the NMOS
-and 3.8 % for the PMOS. Phase predictions of the quad should use it, while the
-triode limit stays the model's VDSSAT.
+over all lengths and corners. The fit keeps only the largest departure of each
+length (`cdg_model_vdssat_residual`). The figures per VDS come from a probe of
+2026-12-24, which repeated the triode sweep with the calibration's own deck and
+held eqn 2b, with the fit's Cox, ΔL and VDSSAT, against every point. It
+reproduced the fit's largest departures and was not kept. The fit therefore
+carries `vdssat_cdg_v` (0.81 to 0.97 V for the NMOS at tt), which brings
+eqn 2b within 2.2 % of cdg for the NMOS and 3.8 % for the PMOS. Phase
+predictions of the quad should use it, while the triode limit stays the
+model's VDSSAT.
 
 The triode gds falls with a slope m of 1.16 to 1.27 (NMOS) and 1.23 to 1.34
 (PMOS) times (W/L)·µCox rather than 1, the body factor of the charge model.
@@ -154,8 +158,8 @@ NMOS gds at L = 4 um and tt is 2.6 % high at 62 mV and 20 % high at 250 mV.
 3.3 % at tt and 5.6 % at ff and -40 C, largest at 10 and 250 mV. The NMOS
 threshold falls with width (0.215 V at 1 um to 0.181 V at 10 um, L = 4 um, tt),
 and the PMOS µCox falls with width (104 to 92 uA/V² over the same range); both
-are corrected for W from the width tables, which the spot checks at W = 5 um
-cover.
+are corrected for W from the width tables. The spot checks test that
+correction at their one point (W = 5 um) only.
 
 Gate capacitance per area rises as the gate narrows: the NMOS Cox read from
 Cgg at VDS = 0 and L = 4 um is 12.54 fF/um² at W = 0.3 um, 12.21 at 1 um and
@@ -165,14 +169,19 @@ narrower device, so this term sets the sign of its residual (doc/prediction.md).
 `DeviceFit.cox` corrects Cox for W from the width table, and both `cgd_f` and
 `cgg_zero_f` use it. tests/test_prediction.py compares `cgd_f` at W = 0.3 um,
 L = 6 um with the cdg + cgdol that ngspice reports for that finger in the
-off-optimum quad (a length and VDS the width table does not hold) within 1 %;
-without the width term it is more than 2 % low.
+off-optimum quad (a length and VDS the width table does not hold) within 1 %.
+Without the width term it is 2.5 % low at tt in the run of `trodequad predict`
+of 2026-12-24, and the test requires it to be more than 2 % off.
 
 The kit's PMOS card sets its thermal-noise coefficient to 1.85 (1.0 for the
 NMOS), so the PMOS white noise near VDS = 0 is 1.86 times 4kT·gds0 instead of
 1, and gamma in saturation is 1.52 to 1.61 against 0.85 to 0.88 for the NMOS.
 Both are well above the 2/3 that the load-noise term of the equation module
-assumes by default.
+assumes by default. Not every `gamma_saturation` point is in saturation. At ss
+and 85 C the NMOS VDSSAT of the fit is 0.4545 V at L = 8 um and 0.4583 V at
+10 um, above the 450 mV point, so those two points are in triode, and the 6 um
+point (0.4494 V) lies at the edge. A probe of 2026-12-24 found the model's
+VDSSAT at 450 mV equal to the fit's within 0.1 mV.
 
 The quad-noise term of the equation module multiplies the operating side
 conductance by the triode formula, which is normalised to gds0. Against the
@@ -184,9 +193,13 @@ place of the operating conductance the formula holds within 4.6 %.
 Flicker noise is at its largest at short length and large VDS. For the NMOS
 at L = 1 um and 250 mV the flicker corner is 1.3 MHz at tt and 1.9 MHz at ff
 and -40 C, so the 1 MHz noise row is not white there. At L = 4 um and 100 mV
-it is 12.6 kHz (tt). Over the VDS range the flicker coefficient per W·L falls
-by about 20 % for the NMOS and by half for the PMOS, which the table carries.
-It changes by 8 % at most between W = 1 and 10 um.
+it is 12.6 kHz (tt). The flicker coefficient per W·L falls over the VDS
+range, and the table carries it per length and VDS. For the NMOS it falls by
+15 to 27 %. For the PMOS it falls to 0.44 to 0.52 of its value at 10 mV for L
+up to 6 um, to 0.35 to 0.40 at 8 um, and at 10 um to between 0.065 (ss and
+85 C) and 0.30 (ff and -40 C), with 0.19 at tt. Between W = 1 and 10 um
+(L = 4 um, 100 mV) it rises by 7.5 to 10.6 % for the NMOS, most at ff and
+-40 C, and falls by 3.3 to 6.8 % for the PMOS.
 
 Not covered: the PMOS at the bias of the booster input pair, saturation at any
 VDS other than 450 mV, and the non-quasi-static behaviour of the long channels.

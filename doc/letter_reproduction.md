@@ -13,11 +13,11 @@ The deck is rendered from templates/letter_quad.sp.j2 by `trodequad.letter`. M1a
 
 M2 follows eqn 3. Its drain and source diffusions keep the 15 µm length of M1 (AD/W) in a rectangular layout, so the areas and perimeters scale with W2 and the number of squares grows by n. The uncompensated pair is M1a and M1b alone.
 
-M2 has its own model card whose TOX is the parameter `tox2`. It is set 1 % above and 1 % below 25 nm, which is the letter's random TOX mismatch (DTOX in Table 1), and the lower of the two 1-degree frequencies is reported. KP is given on the card, so TOX2 moves the capacitances of M2 and leaves its gm alone. The thicker oxide on M2 was the worse case in every row.
+M2 has its own model card whose TOX is the parameter `tox2`. It is set 1 % above and 1 % below 25 nm, which is the letter's random TOX mismatch (DTOX in Table 1), and the lower of the two 1-degree frequencies is reported. KP is given on the card, so TOX2 moves the capacitances of M2 and leaves its gm alone. In a probe of 2026-12-24, which read the runs that `trodequad.letter.reproduce` returns, the thicker oxide on M2 was the worse case at every n and VDS. The probe was not kept.
 
 ## Model parameters
 
-Every model parameter of Table 1 has a level-3 equivalent in ngspice-45 and is on both cards with the letter's value. WD is not part of the original Berkeley level-3 model, but ngspice accepts it and applies it as Weff = W - 2·WD. The test reads each parameter back from the loaded model, so a parameter that ngspice ignored would be caught. ngspice keeps the given DELTA as `input_delta` and reports a scaled value under `delta`.
+Every model parameter of Table 1 has a level-3 equivalent in ngspice-45 and is on both cards with the letter's value. WD is not part of the original Berkeley level-3 model, but ngspice accepts it and applies it as Weff = W - 2·WD. The test reads each parameter back from the loaded model, so a parameter that ngspice dropped or renamed would be caught. Reading a value back shows that ngspice stored it, not that the model uses it. ngspice keeps the given DELTA as `input_delta` and reports a scaled value under `delta`.
 
 | Table 1 | in the deck |
 | --- | --- |
@@ -28,7 +28,7 @@ Every model parameter of Table 1 has a level-3 equivalent in ngspice-45 and is o
 
 ## Measurement
 
-An AC sweep from 100 Hz to 10 GHz at 100 points per decade is run for each parameter set. The phase of i_out1 - i_out2 is unwrapped, and the 1-degree frequency is the first crossing of 1 degree of its departure from the value at 100 Hz. A sweep that never reaches 1 degree fails the run. Every departure found was a lag.
+An AC sweep from 100 Hz to 10 GHz at 100 points per decade is run for each parameter set. The phase of i_out1 - i_out2 is unwrapped, and the 1-degree frequency is the first crossing of 1 degree of its departure from the value at 100 Hz. A sweep that never reaches 1 degree fails the run. In the probe of 2026-12-24 named above, all 27 departures (`shift_deg` of every run) were lags.
 
 The parameter sets are run by `trodequad.spice.run_batch` with `alterparam` and `reset`, in two ngspice processes: the uncompensated pair at three VDS, and the quad at 24 sets (n, VDS and TOX2, with W2, L2, AD2, PD2 and NRD2 as parameters). Between TOX2 at +1 % and -1 % the operating-point Cgd of M2 moves by 2 %, which shows that the model-card parameter is re-read on `reset`.
 
@@ -47,7 +47,7 @@ The results come from `trodequad reproduce --timing`, run on 2026-12-24, and giv
 
 \* limited by non-quasi-static effects in the letter.
 
-The uncompensated pair at VDS = 0.1 V lands on the letter's 0.27 MHz, and the test holds it within 20 %. Eqns 2a and 2b with Weff = W - 2·WD, Leff = L - 2·LD, KP, the level-3 VDSSAT of 1.487 V and CGDO·W predict 0.307 MHz for the same pair, so ngspice gives 0.880 of the prediction (the test allows 25 %). Cgd agrees within 0.1 % (318.7 fF in ngspice against 318.9 fF), and the difference is all in gm (31.05 µS against 35.29 µS). Eqn 2a has no mobility reduction, while THETA in level 3 lowers the triode gm by 1/(1 + THETA·(VGS - VT))², which is 0.884 at the 1.84 V overdrive of this bias.
+The uncompensated pair at VDS = 0.1 V lands on the letter's 0.27 MHz, and the test holds it within 20 %. Eqns 2a and 2b with Weff = W - 2·WD, Leff = L - 2·LD, KP, the level-3 VDSSAT of 1.487 V and CGDO·W predict 0.307 MHz for the same pair, so ngspice gives 0.880 of the prediction (the test allows 25 %). Cgd agrees within 0.1 % (318.7 fF in ngspice against 318.9 fF), and the difference is all in gm (31.05 µS against 35.29 µS). The ngspice values are the `cgd1` and `gm1` of that run, read in the same probe. Eqn 2a has no mobility reduction, while THETA in level 3 lowers the triode gm by 1/(1 + THETA·(VGS - VT))², which is 0.884 at the 1.84 V overdrive of this bias.
 
 All rows at VDS = 0.01 V and 0.1 V are within a factor of 1.41 of the letter. The compensated rows at VDS = 1 V are 2.95 to 4.67 times the letter's values. These are the entries marked as limited by non-quasi-static behaviour, and the level-3 model is quasi-static, so ngspice sees only the residual Cgd difference there and reports a higher frequency.
 

@@ -10,10 +10,10 @@ stay open for it.
 
     python -m trodequad predict
 
-writes the tables below. The ones here are from its run of 2026-12-24 on the
-committed fit (design/sg13g2_lv_fit.toml), sizes and netlists; the 18
-comparisons took 3.3 s. tests/test_prediction.py runs the same comparisons
-and requires each within 30 %.
+prints the tables below on standard output. The ones here are from its run
+of 2026-12-24 on the committed fit (design/sg13g2_lv_fit.toml), sizes and
+netlists; the 18 comparisons took 3.4 s. tests/test_prediction.py runs the
+same comparisons and requires each within 30 %.
 
 ## The two quads
 
@@ -28,8 +28,10 @@ point takes the narrowest M1 on the 10 nm grid for which 40 uS needs no more
 than 200 mV of VDS and stays below VDSSAT at every corner; the weakest corner,
 ss at 85 C, binds (198.2 mV at 40 uS for the sized quad). 10 uS then needs
 34.8 mV at tt and 22.7 mV at ff and -40 C, above the 10 mV floor of the
-tuning range. The predicted VDS for 20 uS is within 3 % of the VDS that the
-bench's search finds (tests/test_prediction.py holds it to 5 %).
+tuning range. These VDS are printed by `trodequad size --start`, run on
+2026-12-24 on the committed fit. The predicted VDS for 20 uS is within 3 % of
+the VDS that the bench's search finds (tests/test_prediction.py holds it to
+5 %).
 
 "Off-optimum" means off the plan's starting point. On the bare quad it is not
 worse on every figure: it reaches 20 uS at a lower VDS with 11 % less noise at
@@ -91,10 +93,11 @@ residual of the wrong sense would show as a deviation beyond -100 %.
 
 ## Which terms set the 1-degree frequency
 
-The residual Cgd1 - Cgd2, split into its parts (fF, both sides of a quad
-counted by units; a negative residual is a lead):
+The residual Cgd1 - Cgd2, split into its parts (both sides of a quad counted
+by units; a negative residual is a lead), with the flicker share of the noise
+power at 1 MHz:
 
-| quad | corner | area | alpha | narrow gate | overlap | residual | sense | flicker share of noise power at 1 MHz |
+| quad | corner | area fF | alpha fF | width fF | overlap fF | residual fF | sense | flicker share of noise power |
 |---|---|---|---|---|---|---|---|---|
 | sized | tt | -1.004 | -0.115 | -0.520 | +1.242 | -0.396 | lead | 1 % |
 | sized | ss_hot | -1.000 | -0.199 | -0.436 | +1.202 | -0.433 | lead | 1 % |
@@ -107,25 +110,29 @@ counted by units; a negative residual is a lead):
   drawn areas equal; the fitted 87 nm lost at the gate edges (tt) is a larger
   share of the shorter M1, so M2 keeps more gate (-1.0 fF for the sized quad).
 - alpha: M2 is longer, so its VDSSAT is higher and its alpha closer to 1
-  (-0.06 to -0.20 fF, largest at ss and 85 C where VDS is largest).
-- narrow gate: Cox per area rises as the gate narrows, and M2 is the narrower
-  device (-0.44 to -0.59 fF).
+  (-0.06 to -0.20 fF for the sized quad and -0.03 to -0.08 fF for the
+  off-optimum one, largest at ss and 85 C where VDS is largest).
+- width: the narrow-gate term. Cox per area rises as the gate narrows, and M2
+  is the narrower device (-0.44 to -0.59 fF).
 - overlap: Cov'·(W1 - W2), the term that the letter names and does not size
-  for; M1 is the wider device (+1.2 to +1.3 fF).
+  for; M1 is the wider device (+1.20 to +1.29 fF for the sized quad and
+  +0.74 to +0.79 fF for the off-optimum one).
 
 At the started point the overlap and the area terms are the two largest and
 nearly cancel (+1.24 against -1.00 fF at tt). The narrow-gate term, about
 half their size, sets the sign: without it the residual at tt would be a lag
 of 0.12 fF. The alpha mismatch adds 0.06 to 0.20 fF of lead. The residual is
-about 0.4 fF, under 1 % of the 92 fF of Cgd of each device, so a prediction
-within 30 % needs each device's Cgd to about 0.1 %.
+about 0.4 fF, under 1 % of the Cgd of each side (93.2 fF for M1 and 93.6 fF
+for M2 at tt and 70.20 mV, from `DeviceFit.cgd_f` as `predict_quad` calls it,
+read in a probe of 2026-12-24 that was not kept), so a prediction within 30 %
+needs each side's Cgd to about 0.1 %.
 
 ## Earlier attempts, kept as a record
 
 Three attempts were run on 2026-12-24. The first two came before `trodequad
-predict` existed, from a short script (not kept) that called the same
-`simulate_quad` and `predict_quad` at every corner; the third is the command's
-run above:
+predict` existed, from a short script that called the same `simulate_quad`
+and `predict_quad` at every corner. That script was not kept, so attempts 1
+and 2 cannot be repeated. The third is the command's run above:
 
 1. Eqn 2b with one Cox for every width, the fitted dL, the cdg VDSSAT and the
    overlap, on the fit of widths 1 to 10 um: Gm and noise agreed within 3 %,
