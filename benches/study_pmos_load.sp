@@ -8,7 +8,7 @@ xload1 d1 g vdd vdd sg13_lv_pmos w={w} l={l} ng=1
 xload2 d2 g vdd vdd sg13_lv_pmos w={w} l={l} ng=1
 .ends load_pair
 
-vdd vdd 0 1.2
+vdd vdd 0 {vdd}
 x05 a05 b05 vdd load_pair w=1u l=0.5u
 x1 a1 b1 vdd load_pair w=2u l=1u
 x2 a2 b2 vdd load_pair w=4u l=2u

@@ -62,6 +62,34 @@ Every unit is a separate ``sg13_lv_nmos`` with one gate. Lengths and finger
 widths are held at or below 10 um, the fitted range of the lv model, and
 fingers at or above 0.3 um on a 10 nm grid, where the PCell draws contacts.
 
+The sizes file states both devices in full, as they are drawn, together with
+n. The reader (``trodequad.sizes.read_sizes``) checks the one against the
+other and refuses the file unless W2 = W1/n within half a grid step a finger
+and L2 = n·L1 within half a grid step. n must be above 1. A deliberate offset
+of L2 from the letter's rule is stated with the optional key ``l2_ratio``
+(L2 = l2_ratio·n·L1, 1 when absent), so that an off-rule quad, such as the
+one that the sizing flow may choose later or a planted fault, always says so
+in its sizes file. The reader also refuses an unknown key, a cell other than
+``tq_quad``, an odd unit count and a file that is not text.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - key
+     - meaning
+   * - kit
+     - ``ihp-sg13g2``
+   * - cell
+     - ``tq_quad``
+   * - n
+     - the letter's ratio, above 1
+   * - l2_ratio
+     - L2 over n·L1, optional, 1 by default
+   * - [m1], [m2]
+     - ``w_um`` (width per side), ``l_um`` and ``units`` (even); the finger
+       width is w_um/units
+
 Layout
 ------
 
@@ -89,24 +117,32 @@ own row's size with every terminal on ``vss``.
 The centroids of M1a and M1b coincide at the centre of the middle row. The
 centroids of M2a and M2b coincide with each other on the same vertical line,
 0.15 um above that centre, because the gates of the two M2 rows sit at
-y = -2.14 and -10.78 um (mean -6.46 um) and those of the middle row at
--6.61 um. These positions were read from the gate areas of the layout that
-layout/quad.py drew from the started sizes on 2026-12-24. Gate wires and drain
-wires never cross. The gate tracks (Metal2) run in the channels above the top
-row and between the middle and bottom rows, and are joined by Metal3 trunks at
-the left. The drain tracks run in the channels between the top and middle rows
-and below the bottom row, and are joined by Metal3 trunks at the right. A
-``vss`` track lies between each row and the drain tracks of its channel, so
-that the ends of the gate poly face ``vss`` and not a drain. A closed ring of
-Activ, pSD, contacts and Metal1 ties the substrate around the cell, and every
-``vss`` track ends on it.
+y = -2.14 and -13.18 um (mean -7.66 um) and those of the middle row at
+-7.81 um. Gate wires and drain wires never cross. The gate tracks (Metal2) run
+in the channels above the top row and between the middle and bottom rows, and
+are joined by Metal3 trunks at the left. The drain tracks run in the channels
+between the top and middle rows and below the bottom row, and are joined by
+Metal3 trunks at the right. A ``vss`` track lies between each row and the
+drain tracks of its channel, so that the ends of the gate poly face ``vss``
+and not a drain. A channel shared by two rows gives each row its own pair of
+tracks (``vss xa xb xa xb vss`` for the drains, ``inp inn inn inp`` for the
+gates), so that the risers of the two rows never run side by side, wherever
+their units fall. The generator draws every even unit count from 2 to 8 this
+way, clean in DRC and LVS. A closed ring of Activ, pSD, contacts and Metal1
+ties the substrate around the cell, and every ``vss`` track ends on it.
+tests/test_layout.py checks the ring on the built GDS of the committed sizes
+and of two start points (4 and 8 units): it must be closed, enclose every
+device, and hold contacts of the kit size at a 0.40 um pitch inside its Activ
+and Metal1.
 
-The cell measures 43.34 um by 16.29 um (706.0 um²) and has 74.25 fF of wiring
-capacitance in all, as the ``signoff run`` of 2026-12-24 on the started sizes
-reports. The drain-to-gate couplings that it extracts are 0.23 fF (xa to inp),
-0.20 fF (xb to inn), 0.14 fF (xa to inn) and 0.15 fF (xb to inp). The drains
-see 14.14 fF (xa) and 9.88 fF (xb) of wiring to ``vss``: the two drain nodes
-are not matched to ground, which the integrator's drain-node pole will see.
+The figures below are from a ``signoff run`` of 2026-12-25 on the started
+sizes. The cell measures 43.34 um by 18.69 um (810.0 um²) and has 94.85 fF of
+wiring capacitance in all. The drain-to-gate couplings are 0.26 fF (xa to
+inp), 0.20 fF (xb to inn), 0.15 fF (xa to inn) and 0.17 fF (xb to inp). The
+drains see 14.67 fF (xa) and 10.46 fF (xb) of wiring to ``vss`` and 25.06 fF
+between each other, and the gates 19.81 fF between each other. The two drain
+nodes are not matched to ground, which the integrator's drain-node pole will
+see.
 
 Quad bench
 ----------
@@ -119,11 +155,12 @@ phase departs 1 degree from its 10 kHz value, and the signed phase at 100 MHz
 (a lead is positive). A search that ends outside its tolerance prints
 ``converged = 0``.
 
-Results of ``signoff sim signoff/tq_integrator.toml quad --corner CORNER``,
-run on 2026-12-24 at each corner on the schematic (``--schematic``) and on
-signoff's extracted netlist of the started layout. The extracted figures
-agree with the quad_f1deg row of a ``signoff run`` of the same layout that day
-(68.79 MHz worst, at ff_cold).
+The schematic figures below are from ``signoff sim signoff/tq_integrator.toml
+quad --schematic --corner CORNER``, run on 2026-12-24 at each corner. The
+extracted figures are the quad bench runs of the ``signoff run`` of
+2026-12-25 on the layout with the shared channels described above (69.08 MHz
+worst, at ff_cold). The layout drawn before, with one track pair a channel,
+gave 68.79 MHz worst in the ``signoff run`` of 2026-12-24.
 
 .. list-table::
    :header-rows: 1
@@ -137,19 +174,19 @@ agree with the quad_f1deg row of a ``signoff run`` of the same layout that day
    * - tt, 27 C
      - 70.2 mV
      - 149.2 MHz
-     - 70.1 MHz
+     - 70.4 MHz
      - +0.67 degree
-     - +1.43 degree
+     - +1.42 degree
    * - ss, 85 C
      - 98.9 mV
      - 141.6 MHz
-     - 70.7 MHz
+     - 71.0 MHz
      - +0.71 degree
      - +1.41 degree
    * - ff, -40 C
      - 46.7 mV
      - 155.1 MHz
-     - 68.8 MHz
+     - 69.1 MHz
      - +0.64 degree
      - +1.45 degree
 

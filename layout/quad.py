@@ -3,12 +3,18 @@ import sys
 
 import pya
 
-root = os.path.abspath(globals().get("root") or os.getcwd())
-sys.path.insert(0, os.path.join(root, "layout"))
+# klayout -r sets __file__ to the path as given on its command line, relative to the folder it was run in
+here = os.path.dirname(os.path.abspath(__file__))
+root = os.path.dirname(here)
+sys.path.insert(0, here)
 sys.path.insert(0, root)
 
-from guard import ACTIV_WIDTH, guard_ring
-from trodequad.sizes import SizesError, read_sizes
+try:
+    from guard import ACTIV_WIDTH, guard_ring
+    from trodequad.sizes import SizesError, read_sizes
+except ImportError as error:
+    sys.stderr.write(f"quad.py: {error}\n")
+    sys.exit(1)
 
 LAYERS = {
     "activ": (1, 0),
@@ -62,12 +68,14 @@ def row_pattern(kind, units, flipped=False):
 
 def placement(sizes):
     """Rows and channels from the top down: (kind, gate side, roles) or (channel, nets)."""
+    # a channel between two rows gives each row its own pair of tracks, so that the risers
+    # of the two rows never run side by side, wherever their units fall
     return [
         ("channel", ["inn", "inp"]),
         ("row", "m2", "up", row_pattern("m2", sizes.m2.units)),
-        ("channel", ["vss", "xa", "xb", "vss"]),
+        ("channel", ["vss", "xa", "xb", "xa", "xb", "vss"]),
         ("row", "m1", "down", row_pattern("m1", sizes.m1.units)),
-        ("channel", ["inp", "inn"]),
+        ("channel", ["inp", "inn", "inn", "inp"]),
         ("row", "m2", "up", row_pattern("m2", sizes.m2.units, flipped=True)),
         ("channel", ["vss", "xa", "xb"]),
     ]
@@ -91,7 +99,6 @@ class Quad:
         self.devices = {}
         self.units = []
         self.tracks = []
-        self.risers = []
 
     def shapes(self, name):
         return self.top.shapes(self.layers[name])
@@ -148,7 +155,6 @@ class Quad:
 
         for unit in self.units:
             self.wire_unit(unit)
-        self.check_risers()
         self.draw_tracks_and_trunks()
         self.draw_ring()
         return self.top
@@ -182,7 +188,6 @@ class Quad:
         end = track + (RISER_WIDTH / 2 if side == "up" else -RISER_WIDTH / 2)
         self.shapes("metal1").insert(box(x - RISER_WIDTH / 2, start, x + RISER_WIDTH / 2, end))
         self.shapes("via1").insert(square(x, track, VIA_SIZE))
-        self.risers.append((net, box(x - RISER_WIDTH / 2, start, x + RISER_WIDTH / 2, end)))
 
     def wire_unit(self, unit):
         kind, role, gate_side, x, y = unit
@@ -216,13 +221,6 @@ class Quad:
         self.riser(gate_net, centre, pad_near, gate_side)
         self.riser("vss", source_x, edge_drain, drain_side)
         self.riser(drain_net, drain_x, edge_drain, drain_side)
-
-    def check_risers(self):
-        spacing = 0.18
-        for index, (net, first) in enumerate(self.risers):
-            for other_net, second in self.risers[index + 1:]:
-                if net != other_net and first.enlarged(spacing - 0.001, spacing - 0.001).overlaps(second):
-                    raise RuntimeError(f"risers of {net} and {other_net} collide near {first.center()}")
 
     # tracks, trunks and ring
 

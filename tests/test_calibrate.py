@@ -65,7 +65,7 @@ def test_nmos_noise_factor_follows_the_triode_formula(fit):
     row = rows[list(nmos.lengths_um).index(4.0)]
     for vds_mv, measured in zip(nmos.noise_vds_mv, row):
         expected = triode_noise_factor(vds_mv * 1e-3, nmos.vdssat(4.0))
-        assert measured == pytest.approx(expected, rel=0.06), f"VDS = {vds_mv} mV"
+        assert measured == pytest.approx(expected, rel=0.06, abs=0), f"VDS = {vds_mv} mV"
 
 
 def test_pmos_white_noise_carries_the_kit_thermal_noise_factor(fit):
@@ -74,7 +74,7 @@ def test_pmos_white_noise_carries_the_kit_thermal_noise_factor(fit):
         device = fit.device("tt", polarity)
         measured = device["noise_factor_gds0"][0][0]
         expected = factor * triode_noise_factor(device.noise_vds_mv[0] * 1e-3, device.vdssat(device.lengths_um[0]))
-        assert measured == pytest.approx(expected, rel=0.05), polarity
+        assert measured == pytest.approx(expected, rel=0.05, abs=0), polarity
 
 
 def test_reduced_calibration_matches_the_committed_fit(fit, tmp_path):
@@ -84,21 +84,22 @@ def test_reduced_calibration_matches_the_committed_fit(fit, tmp_path):
     committed = fit.device("tt", "nmos")
     full = list(committed.lengths_um).index(4.0)
     reduced = list(sweep.lengths_um).index(4.0)
-    for name in ("mu_cox_a_per_v2", "vth_v", "vdssat_v", "vov_v", "gamma_saturation"):
-        assert fields[name][reduced] == pytest.approx(committed[name][full], rel=1e-5), name
+    for name in ("mu_cox_a_per_v2", "vth_v", "vdssat_v", "vov_v", "gamma_saturation", "saturation_vds_v"):
+        assert fields[name][reduced] == pytest.approx(committed[name][full], rel=1e-5, abs=0), name
     for name in ("noise_factor", "flicker_kf_v2_m2"):
-        assert fields[name][reduced] == pytest.approx(committed[name][full], rel=1e-5), name
+        assert fields[name][reduced] == pytest.approx(committed[name][full], rel=1e-5, abs=0), name
     for name in calibrate.PER_VDS:
-        assert fields[name] == pytest.approx(committed[name], rel=1e-5), name
-    assert fields["cov_f_per_m"] == pytest.approx(committed["cov_f_per_m"], rel=1e-5)
+        assert fields[name] == pytest.approx(committed[name], rel=1e-5, abs=0), name
+    assert fields["cov_f_per_m"] == pytest.approx(committed["cov_f_per_m"], rel=1e-5, abs=0)
 
 
 # spot checks: direct simulations at L = 3 um, W = 5 um, VDS = 120 mV, none of them fitted
 
 @pytest.fixture(scope="module", params=calibrate.POLARITIES)
 def spots(request, fit, tmp_path_factory):
-    raw = calibrate.measure_spot(TT, request.param, tmp_path_factory.mktemp(f"spot_{request.param}"))
-    checks = calibrate.spot_checks(fit.device("tt", request.param), raw, TT.temp)
+    device = fit.device("tt", request.param)
+    raw = calibrate.measure_spot(TT, request.param, tmp_path_factory.mktemp(f"spot_{request.param}"), device)
+    checks = calibrate.spot_checks(device, raw, TT.temp)
     return request.param, {check.name: check for check in checks}
 
 
@@ -128,7 +129,7 @@ def test_committed_spot_checks_match_a_fresh_run(fit, spots):
     }
     assert sorted(committed) == sorted(checks)
     for name, check in checks.items():
-        assert check.simulated == pytest.approx(committed[name]["simulated"], rel=1e-5), name
+        assert check.simulated == pytest.approx(committed[name]["simulated"], rel=1e-5, abs=0), name
 
 
 # spot judgement
@@ -172,9 +173,9 @@ def test_split_noise_recovers_flicker_and_white():
     frequencies = calibrate.NOISE_HZ
     spectrum = [3e-20 / f**0.9 + 2e-24 for f in frequencies]
     white, level, exponent = split_noise(frequencies, spectrum)
-    assert white == pytest.approx(2e-24, rel=1e-9)
-    assert level == pytest.approx(3e-20, rel=1e-6)
-    assert exponent == pytest.approx(0.9, rel=1e-6)
+    assert white == pytest.approx(2e-24, rel=1e-9, abs=0)
+    assert level == pytest.approx(3e-20, rel=1e-6, abs=0)
+    assert exponent == pytest.approx(0.9, rel=1e-6, abs=0)
 
 
 def test_split_noise_refuses_a_flat_spectrum():
@@ -259,7 +260,9 @@ def test_missing_corner_fails():
         parse_fit(TEXT[:start] + TEXT[end:])
 
 
-@pytest.mark.parametrize("field", ["cov_f_per_m", "mu_cox_a_per_v2", "junction_area_f_per_m2", "noise_factor"])
+@pytest.mark.parametrize("field", [
+    "cov_f_per_m", "mu_cox_a_per_v2", "junction_area_f_per_m2", "noise_factor", "saturation_vds_v",
+])
 def test_missing_field_fails(field):
     with pytest.raises(CalibrationError, match=rf"\[corner.ff_cold.pmos\]: missing field '{field}'"):
         parse_fit(without_line(TEXT, "ff_cold", "pmos", field))
@@ -308,10 +311,15 @@ def test_silent_figure_fails(monkeypatch, tmp_path):
         calibrate.measure_device(TT, "nmos", Sweep().check(), tmp_path)
 
 
+def exit_status(argv):
+    try:
+        return main(argv)
+    except SystemExit as exit:
+        return exit.code
+
+
 def test_command_refuses_an_unknown_corner(tmp_path, capsys):
-    with pytest.raises(SystemExit) as exit:
-        main(["calibrate", "--corner", "nokit_corner", "--out", str(tmp_path / "fit.toml")])
-    assert exit.value.code == 1
+    assert exit_status(["calibrate", "--corner", "nokit_corner", "--out", str(tmp_path / "fit.toml")]) == 1
     assert "nokit_corner" in capsys.readouterr().err
     assert not (tmp_path / "fit.toml").exists()
 
@@ -351,12 +359,17 @@ def test_sweep_vds_count_limit():
         Sweep(vds_mv=(0.0, 50.0, 100.0)).check()
 
 
-def test_sweep_refuses_a_width_not_positive():
+def refused(read):
     try:
-        Sweep(widths_um=(0.0, 2.0)).check()
+        read()
     except CalibrationError:
-        return
-    check("sweep_width_positive", False, "a sweep with W = 0 um (widths 0 and 2 um) passes Sweep.check")
+        return True
+    return False
+
+
+def test_sweep_refuses_a_width_not_positive():
+    passed = refused(lambda: Sweep(widths_um=(0.0, 2.0)).check())
+    check("sweep_width_positive", passed, "a sweep with W = 0 um (widths 0 and 2 um) passes Sweep.check")
 
 
 # fit file checks
@@ -407,11 +420,8 @@ def test_fit_size_limit(axis):
 def test_fit_refuses_a_length_not_positive():
     text = TEXT.replace("lengths_um = [1.0, 2.0,", "lengths_um = [0.0, 2.0,", 1)
     assert text != TEXT
-    try:
-        parse_fit(text)
-    except CalibrationError:
-        return
-    check("fit_length_positive", False, "a fit file with lengths_um from 0 um (0, 2, 4, 6, 8, 10) is read without an error")
+    check("fit_length_positive", refused(lambda: parse_fit(text)),
+          "a fit file with lengths_um from 0 um (0, 2, 4, 6, 8, 10) is read without an error")
 
 
 def test_fit_without_the_base_width_fails():
@@ -452,19 +462,22 @@ def test_number_that_is_not_a_number_fails():
 # saturation noise point
 
 def test_saturation_noise_point_is_in_saturation(fit):
-    saturation_v = calibrate.SATURATION_VDS_MV * 1e-3
     inside = []
-    for corner in sorted(fit.corners):
+    for corner in corners():
         for polarity in calibrate.POLARITIES:
-            device = fit.device(corner, polarity)
-            points = [(length, calibrate.WIDTH_UM, value) for length, value in zip(device.lengths_um, device["vdssat_v"])]
-            spot = device.vdssat(calibrate.SPOT_LENGTH_UM, calibrate.SPOT_WIDTH_UM)
-            points.append((calibrate.SPOT_LENGTH_UM, calibrate.SPOT_WIDTH_UM, spot))
-            inside += [
-                f"{corner} {polarity} L = {length:g} um, W = {width:g} um: VDSSAT {value:.4f} V"
-                for length, width, value in points if value >= saturation_v
+            device = fit.device(corner.name, polarity)
+            points = [
+                (length, calibrate.WIDTH_UM, vdssat, drain)
+                for length, vdssat, drain in zip(device.lengths_um, device["vdssat_v"], device["saturation_vds_v"])
             ]
-    check("saturation_noise_point", not inside, f"VDSSAT not below the saturation VDS {saturation_v:g} V at " + "; ".join(inside))
+            spot = device.vdssat(calibrate.SPOT_LENGTH_UM, calibrate.SPOT_WIDTH_UM)
+            drain = calibrate.saturation_vds_mv(spot, corner.vdd, "spot") * 1e-3
+            points.append((calibrate.SPOT_LENGTH_UM, calibrate.SPOT_WIDTH_UM, spot, drain))
+            inside += [
+                f"{corner.name} {polarity} L = {length:g} um, W = {width:g} um: VDSSAT {vdssat:.4f} V, VDS {drain:.4f} V"
+                for length, width, vdssat, drain in points if drain - vdssat < 0.1
+            ]
+    check("saturation_noise_point", not inside, "saturation noise point less than 100 mV above VDSSAT at " + "; ".join(inside))
 
 
 # spot-check guard of the command
@@ -496,3 +509,437 @@ def test_command_writes_the_fit_inside_every_tolerance(monkeypatch, tmp_path, ca
     closest = "tt nmos cox" if nmos_share > pmos_share else "tt pmos cov"
     assert f"closest spot check: {closest}, 99 % of its tolerance" in capsys.readouterr().out
     assert sorted(read_fit(out, [TT]).corners) == ["tt"]
+
+
+# saturation points
+
+def test_saturation_point_sits_a_margin_above_vdssat():
+    assert calibrate.saturation_vds_mv(0.43, 1.2, "tt nmos") == pytest.approx(580.0, abs=1e-9)
+    assert calibrate.saturation_vds_mv(0.95, 1.2, "tt nmos") == pytest.approx(1100.0, abs=1e-9)
+    with pytest.raises(CalibrationError, match="tt nmos: no saturation point, VDSSAT 0.9501 V"):
+        calibrate.saturation_vds_mv(0.9501, 1.2, "tt nmos")
+    for vdssat in (0.0, -0.4, float("nan")):
+        with pytest.raises(CalibrationError, match="not usable for a saturation point"):
+            calibrate.saturation_vds_mv(vdssat, 1.2, "tt nmos")
+
+
+def fake_batch(vdssat_of_length, signs=None):
+    """A run_batch that records its sets and prints every figure, with VDSSAT set by the length."""
+    calls = {}
+    figures = (
+        [f"op_{name}" for name in calibrate.OP_QUANTITIES + calibrate.JUNCTION_QUANTITIES]
+        + list(calibrate.SPOT_FIGURES)
+    )
+
+    def run(circuit, sets, measure, folder, name):
+        calls[name] = sets
+        results = []
+        for values in sets:
+            result = {figure: 1e-3 for figure in figures}
+            result["op_vdss"] = vdssat_of_length(values["l"] * 1e6)
+            result.update({f"hz_{index}": hz for index, hz in enumerate(calibrate.NOISE_HZ)})
+            result.update(signs or {})
+            results.append(result)
+        return results
+
+    return calls, run
+
+
+def test_sweep_saturation_points_follow_vdssat_of_each_length(monkeypatch, tmp_path):
+    ss_hot = corners()[1]
+    calls, run = fake_batch(lambda length: 0.40 + 0.006 * length)
+    monkeypatch.setattr(calibrate, "run_batch", run)
+    sweep = Sweep().check()
+    raw = calibrate.measure_device(ss_hot, "nmos", sweep, tmp_path)
+    expected = [400.0 + 6.0 * length + 150.0 for length in sweep.lengths_um]
+    assert raw["saturation_vds_mv"] == pytest.approx(expected, abs=1e-9)
+    start = len(sweep.lengths_um) * len(sweep.noise_vds_mv)
+    saturation_sets = calls["noise"][start:start + len(sweep.lengths_um)]
+    assert [values["l"] * 1e6 for values in saturation_sets] == pytest.approx(sweep.lengths_um)
+    assert [values["vds"] * 1e3 for values in saturation_sets] == pytest.approx(expected)
+
+
+def test_sweep_without_a_saturation_point_fails_before_the_noise_run(monkeypatch, tmp_path):
+    calls, run = fake_batch(lambda length: 0.96 if length == 10.0 else 0.45)
+    monkeypatch.setattr(calibrate, "run_batch", run)
+    with pytest.raises(CalibrationError, match="ss_hot nmos at L = 10 um: no saturation point, VDSSAT 0.9600 V"):
+        calibrate.measure_device(corners()[1], "nmos", Sweep().check(), tmp_path)
+    assert "noise" not in calls
+
+
+def test_spot_saturation_point_follows_the_fitted_vdssat(monkeypatch, tmp_path, fit):
+    device = fit.device("tt", "pmos")
+    calls, run = fake_batch(lambda length: 0.3)
+    monkeypatch.setattr(calibrate, "run_batch", run)
+    raw = calibrate.measure_spot(TT, "pmos", tmp_path, device)
+    expected = device.vdssat(calibrate.SPOT_LENGTH_UM, calibrate.SPOT_WIDTH_UM) * 1e3 + 150.0
+    assert raw["saturation_vds_mv"] == pytest.approx(expected, abs=1e-9)
+    assert calls["spot"][2]["vds"] * 1e3 == pytest.approx(expected, abs=1e-9)
+
+
+def saturation_row(text, corner, polarity, shift_v, last=None):
+    """The fit with saturation_vds_v set to vdssat_v plus shift_v, and its last entry replaced by last."""
+    device = parse_fit(text).device(corner, polarity)
+    row = [vdssat + shift_v for vdssat in device["vdssat_v"]]
+    if last is not None:
+        row[-1] = last
+    return replaced(text, corner, polarity, "saturation_vds_v", "[" + ", ".join(f"{value:.7g}" for value in row) + "]")
+
+
+def test_fit_saturation_point_margin():
+    parse_fit(saturation_row(TEXT, "ss_hot", "nmos", 0.150))
+    with pytest.raises(CalibrationError, match=r"\[corner.ss_hot.nmos\]: saturation_vds_v at L = 1 um is 148.9 mV above"):
+        parse_fit(saturation_row(TEXT, "ss_hot", "nmos", 0.1489))
+
+
+def test_fit_saturation_point_ceiling():
+    parse_fit(saturation_row(TEXT, "tt", "pmos", 0.2, last=1.1))
+    with pytest.raises(CalibrationError, match=r"\[corner.tt.pmos\]: saturation_vds_v at L = 10 um is 1.1011 V, above vdd"):
+        parse_fit(saturation_row(TEXT, "tt", "pmos", 0.2, last=1.1011))
+
+
+# kit minimum sizes
+
+def test_sweep_width_kit_minimum():
+    Sweep(widths_um=(0.15, 2.0)).check()
+    for widths in ((0.149, 2.0), (-1.0, 2.0)):
+        with pytest.raises(CalibrationError, match=r"below 0.15 um, the kit minimum"):
+            Sweep(widths_um=widths).check()
+
+
+def test_sweep_refuses_a_length_not_positive():
+    for lengths in ((0.0, 4.0), (-4.0, 4.0)):
+        with pytest.raises(CalibrationError, match="below 1 um"):
+            Sweep(lengths_um=lengths).check()
+
+
+def axis_from(text, axis, first):
+    line = re.search(rf"^{axis} = \[[0-9.]+,", text, flags=re.MULTILINE).group(0)
+    return text.replace(line, f"{axis} = [{first},", 1)
+
+
+def test_fit_length_kit_minimum():
+    parse_fit(axis_from(TEXT, "lengths_um", "0.13"))
+    for first in ("0.129", "-1.0"):
+        with pytest.raises(CalibrationError, match=r"length .* um is below 0.13 um, the kit minimum"):
+            parse_fit(axis_from(TEXT, "lengths_um", first))
+
+
+def test_fit_width_kit_minimum():
+    parse_fit(axis_from(TEXT, "widths_um", "0.15"))
+    for first in ("0.149", "0.0"):
+        with pytest.raises(CalibrationError, match=r"width .* um is below 0.15 um, the kit minimum"):
+            parse_fit(axis_from(TEXT, "widths_um", first))
+
+
+# sense of the AC readings
+
+HEALTHY = {"ac_gm": 7.9e-5, "ac_gds": 2.6e-4, "ac_cdg": 8.7e-14, "ac_cdd": 1.9e-13, "ac_cgg": 1.8e-13}
+
+
+def ac_record(swapped_run=None, swapped_name=None):
+    def result(run):
+        values = dict(HEALTHY)
+        if run == swapped_run:
+            values[swapped_name] = -values[swapped_name]
+        return values
+    drains = [result("drains") for _ in range(3)]
+    return {"zero": result("zero"), "triode": result("triode"), "saturation": result("saturation"), "drains": drains}
+
+
+def test_ac_readings_of_a_healthy_device_pass():
+    calibrate.check_ac_signs(ac_record(), "tt nmos spot")
+
+
+@pytest.mark.parametrize("run, name", [(run, name) for run, names in calibrate.AC_READINGS.items() for name in names])
+def test_swapped_ac_reading_fails(run, name):
+    with pytest.raises(CalibrationError, match=rf"^tt nmos spot: {name} = -\S+ in the {run} run has the wrong sign"):
+        calibrate.check_ac_signs(ac_record(run, name), "tt nmos spot")
+
+
+def test_spot_measure_reads_the_signed_sense():
+    measure = calibrate.spot_measure("nmos")
+    for line in ("let ac_gm = -real(i(vdrain))", "let ac_gds = -real(i(vdrain))"):
+        assert line in measure.splitlines()
+    assert "abs(" not in measure
+
+
+def test_deck_with_the_gm_sense_swapped_fails(monkeypatch, tmp_path, fit):
+    healthy = calibrate.spot_measure
+
+    def swapped(polarity):
+        text = healthy(polarity)
+        assert "let ac_gm = -real(i(vdrain))" in text
+        return text.replace("let ac_gm = -real(i(vdrain))", "let ac_gm = real(i(vdrain))")
+
+    monkeypatch.setattr(calibrate, "spot_measure", swapped)
+    with pytest.raises(CalibrationError, match=r"tt nmos spot: ac_gm = -7.\d+e-05 in the triode run has the wrong sign"):
+        calibrate.measure_spot(TT, "nmos", tmp_path, fit.device("tt", "nmos"))
+
+
+# partial fits
+
+def test_command_refuses_a_partial_fit_over_the_committed_one(monkeypatch, capsys):
+    def never(selected, jobs):
+        raise AssertionError("the calibration ran")
+
+    monkeypatch.setattr(calibrate, "run_calibration", never)
+    monkeypatch.chdir(calibrate.ROOT)
+    before = FIT.read_text()
+    for out in ([], ["--out", "design/sg13g2_lv_fit.toml"], ["--out", str(FIT)]):
+        assert exit_status(["calibrate", "--corner", "tt", *out]) == 1
+        error = capsys.readouterr().err
+        assert error.count("\n") == 1
+        assert re.search(r"1 of 3 corners would overwrite the committed fit \S*design/sg13g2_lv_fit.toml; give --out", error)
+    assert FIT.read_text() == before
+
+
+def test_command_writes_a_partial_fit_elsewhere_and_a_full_one_over_the_committed_one(monkeypatch, tmp_path, fit):
+    committed = tmp_path / "committed.toml"
+    monkeypatch.setattr(calibrate, "FIT", committed)
+    every = corners()
+
+    def stub(selected, jobs):
+        return [
+            (corner, {polarity: (fit.device(corner.name, polarity), [Spot("cox", 1.0, 1.0, 0.03)])
+                      for polarity in calibrate.POLARITIES})
+            for corner in selected
+        ]
+
+    monkeypatch.setattr(calibrate, "run_calibration", stub)
+    with pytest.raises(CalibrationError, match="give --out"):
+        calibrate.command(committed, ["tt", "ff_cold"], 1)
+    assert not committed.exists()
+    calibrate.command(tmp_path / "partial.toml", ["tt"], 1)
+    assert sorted(read_fit(tmp_path / "partial.toml", [TT]).corners) == ["tt"]
+    calibrate.command(committed, [corner.name for corner in every], 1)
+    assert sorted(read_fit(committed).corners) == sorted(corner.name for corner in every)
+
+
+def test_command_refuses_a_repeated_corner(monkeypatch, tmp_path):
+    monkeypatch.setattr(calibrate, "run_calibration", lambda selected, jobs: pytest.fail("the calibration ran"))
+    with pytest.raises(CalibrationError, match="^corner tt is given more than once$"):
+        calibrate.command(tmp_path / "fit.toml", ["tt", "ss_hot", "tt"], 1)
+
+
+# tolerances of the spot checks, as given in the calibration report
+
+@pytest.mark.parametrize("name, inside, outside", [
+    ("mu_cox", 0.04, 0.06),
+    ("gds", 0.04, 0.06),
+    ("vth", 0.008, 0.012),
+    ("vdssat", 0.02, 0.04),
+    ("cox", 0.02, 0.04),
+    ("cgd", 0.04, 0.06),
+    ("cov", 0.02, 0.04),
+    ("junction_area", 0.02, 0.04),
+    ("junction_sidewall", 0.04, 0.06),
+    ("junction_total", 0.02, 0.04),
+    ("noise_factor", 0.04, 0.06),
+    ("flicker", 0.12, 0.18),
+    ("gamma_saturation", 0.04, 0.06),
+])
+def test_spot_tolerance_in_literal_figures(name, inside, outside):
+    base = 0.2 if name == "vth" else 1.0
+    for sign in (1, -1):
+        predicted = base + sign * inside if name == "vth" else base * (1 + sign * inside)
+        assert calibrate._spot(name, predicted, base).passed, f"{name} {sign * inside:+g}"
+        predicted = base + sign * outside if name == "vth" else base * (1 + sign * outside)
+        assert not calibrate._spot(name, predicted, base).passed, f"{name} {sign * outside:+g}"
+
+
+def test_every_spot_tolerance_has_a_literal_case():
+    cases = test_spot_tolerance_in_literal_figures.pytestmark[0].args[1]
+    assert sorted(name for name, _, _ in cases) == sorted(TOLERANCES)
+
+
+# fit of a synthetic device with known parameters
+
+KNOWN = {
+    "cox": 0.0121, "dl_um": 0.087, "cov": 6.3e-10, "slope": 1.19, "exponent": 0.93,
+    "junction": (9.5e-4, 2.5e-11, 3.0e-11),
+}
+
+
+def known_per_length(length):
+    return {
+        "mu_cox": 3.9e-4 * (1 + 0.002 * length), "vov": 0.49 + 0.007 * length, "vth": 0.25 - 0.005 * length,
+        "vdssat": 0.40 + 0.004 * length, "vdssat_cdg": 0.80 + 0.016 * length, "gamma": 0.82 + 0.003 * length,
+    }
+
+
+def known_per_width(width):
+    return {
+        "mu_cox": 3.8e-4 * (1 + 0.01 * width), "vth": 0.20 + 0.002 * width, "vdssat": 0.43 + 0.002 * width,
+        "cov": 6.4e-10 * (1 - 0.001 * width), "cox": 0.0121 * (1 + 0.004 / width), "kf": 4.0e-22 * (1 + 0.01 * width),
+    }
+
+
+def known_noise(length, vds_v):
+    return {"factor": 1.03 + 0.9 * vds_v, "kf": 4.6e-22 * (1 - 0.4 * vds_v) * (1 + 0.01 * length)}
+
+
+def spectrum(white, kf, gm, width_um, length_um):
+    level = kf * gm**2 / (width_um * length_um * 1e-12)
+    values = [level / hz ** KNOWN["exponent"] + white for hz in calibrate.NOISE_HZ]
+    result = {f"noise_{index}": value for index, value in enumerate(values)}
+    result.update({f"hz_{index}": hz for index, hz in enumerate(calibrate.NOISE_HZ)})
+    return result
+
+
+def synthetic_raw(sweep, kt4):
+    width, point = calibrate.WIDTH_UM, calibrate.POINT_VDS_MV * 1e-3
+    cox, dl, cov = KNOWN["cox"], KNOWN["dl_um"], KNOWN["cov"]
+
+    def triode_op(length, vds_v):
+        known = known_per_length(length)
+        effective = (length - dl) * 1e-6
+        return {
+            "op_gm": known["mu_cox"] * width / length * vds_v,
+            "op_gds": known["mu_cox"] * width / length * (known["vov"] - KNOWN["slope"] * vds_v),
+            "op_vth": known["vth"], "op_vdss": known["vdssat"],
+            "op_cgg": cox * width * 1e-6 * effective,
+            "op_cdg": calibrate.equations.cgd_triode_f(width * 1e-6, effective, cox, vds_v, known["vdssat_cdg"]),
+            "op_cgd": calibrate.equations.cgd_triode_f(width * 1e-6, effective, cox, vds_v, known["vdssat"]),
+            "op_cgdol": cov * width * 1e-6, "op_ids": 1e-5,
+        }
+
+    triode = [triode_op(length, vds * 1e-3) for length in sweep.lengths_um for vds in sweep.vds_mv]
+
+    widths = []
+    for w in sweep.widths_um:
+        known = known_per_width(w)
+        widths.append({"op_cgg": known["cox"] * w * 1e-6 * (calibrate.WIDTH_LENGTH_UM - dl) * 1e-6})
+        widths.append({
+            "op_gm": known["mu_cox"] * w / calibrate.WIDTH_LENGTH_UM * point, "op_vth": known["vth"],
+            "op_vdss": known["vdssat"], "op_cgdol": known["cov"] * w * 1e-6,
+        })
+
+    area, sidewall, gate = KNOWN["junction"]
+    junction = [
+        {
+            "op_cjd": (area * a * 1e-12 + sidewall * (p - width) * 1e-6 + gate * width * 1e-6) / (1 + vds * 1e-3),
+            "op_cjdgat": gate * width * 1e-6 / (1 + vds * 1e-3),
+        }
+        for a, p in calibrate.JUNCTIONS for vds in sweep.vds_mv
+    ]
+
+    noise = []
+    for length in sweep.lengths_um:
+        for vds in sweep.noise_vds_mv:
+            op = triode_op(length, vds * 1e-3)
+            known = known_noise(length, vds * 1e-3)
+            white = known["factor"] * kt4 * op["op_gds"]
+            noise.append({**op, **spectrum(white, known["kf"], op["op_gm"], width, length)})
+    for length in sweep.lengths_um:
+        gm = 1.5e-4 / length
+        noise.append({"op_gm": gm, "op_gds": 1e-6, **spectrum(known_per_length(length)["gamma"] * kt4 * gm, 4e-22, gm, width, length)})
+    for w in sweep.widths_um:
+        gm = known_per_width(w)["mu_cox"] * w / calibrate.WIDTH_LENGTH_UM * point
+        white = 1.3 * kt4 * 2.6e-4
+        noise.append({"op_gm": gm, "op_gds": 2.6e-4, **spectrum(white, known_per_width(w)["kf"], gm, w, calibrate.WIDTH_LENGTH_UM)})
+
+    saturation = [known_per_length(length)["vdssat"] * 1e3 + 150.0 for length in sweep.lengths_um]
+    return {"triode": triode, "width": widths, "junction": junction, "noise": noise, "saturation_vds_mv": saturation}
+
+
+def test_fit_device_recovers_a_known_device():
+    sweep = Sweep(lengths_um=(1.0, 2.0, 4.0, 8.0), widths_um=(0.5, 2.0, 4.4)).check()
+    kt4 = 4 * calibrate.BOLTZMANN * (TT.temp + 273.15)
+    fields = calibrate.fit_device(TT, "nmos", sweep, synthetic_raw(sweep, kt4))
+    # approx allows 1e-12 absolute unless abs is given, which would pass any capacitance or noise figure
+    exact = {"rel": 1e-6, "abs": 0}
+
+    assert fields["cox_f_per_m2"] == pytest.approx(KNOWN["cox"], **exact)
+    assert fields["cox_dl_um"] == pytest.approx(KNOWN["dl_um"], **exact)
+    assert fields["cov_f_per_m"] == pytest.approx(KNOWN["cov"], **exact)
+    per_length = [known_per_length(length) for length in sweep.lengths_um]
+    for field, key in (("mu_cox_a_per_v2", "mu_cox"), ("vov_v", "vov"), ("vth_v", "vth"), ("vdssat_v", "vdssat"),
+                       ("gamma_saturation", "gamma")):
+        assert fields[field] == pytest.approx([known[key] for known in per_length], **exact), field
+    assert fields["vdssat_cdg_v"] == pytest.approx([known["vdssat_cdg"] for known in per_length], rel=1e-5, abs=0)
+    assert fields["gds_slope"] == pytest.approx([KNOWN["slope"]] * len(per_length), **exact)
+    assert fields["saturation_vds_v"] == pytest.approx([known["vdssat"] + 0.15 for known in per_length], **exact)
+
+    per_width = [known_per_width(w) for w in sweep.widths_um]
+    for field, key in (("width_mu_cox_a_per_v2", "mu_cox"), ("width_vth_v", "vth"), ("width_vdssat_v", "vdssat"),
+                       ("width_cov_f_per_m", "cov"), ("width_cox_f_per_m2", "cox"), ("width_flicker_kf_v2_m2", "kf")):
+        assert fields[field] == pytest.approx([known[key] for known in per_width], **exact), field
+
+    scale = [1 / (1 + vds * 1e-3) for vds in sweep.vds_mv]
+    for field, value in zip(calibrate.PER_VDS, KNOWN["junction"]):
+        assert fields[field] == pytest.approx([value * factor for factor in scale], **exact), field
+
+    for row, length in enumerate(sweep.lengths_um):
+        known = per_length[row]
+        for column, vds_mv in enumerate(sweep.noise_vds_mv):
+            vds = vds_mv * 1e-3
+            noise = known_noise(length, vds)
+            gds_ratio = (known["vov"] - KNOWN["slope"] * vds) / known["vov"]
+            gm = known["mu_cox"] * calibrate.WIDTH_UM / length * vds
+            white = noise["factor"] * kt4 * gm / vds * (known["vov"] - KNOWN["slope"] * vds)
+            level = noise["kf"] * gm**2 / (calibrate.WIDTH_UM * length * 1e-12)
+            place = f"L = {length:g} um, VDS = {vds_mv:g} mV"
+            assert fields["noise_factor"][row][column] == pytest.approx(noise["factor"], **exact), place
+            assert fields["noise_factor_gds0"][row][column] == pytest.approx(noise["factor"] * gds_ratio, **exact), place
+            assert fields["flicker_kf_v2_m2"][row][column] == pytest.approx(noise["kf"], **exact), place
+            assert fields["flicker_exponent"][row][column] == pytest.approx(KNOWN["exponent"], **exact), place
+            corner_hz = (level / white) ** (1 / KNOWN["exponent"])
+            assert fields["flicker_corner_hz"][row][column] == pytest.approx(corner_hz, **exact), place
+
+
+def test_noise_factor_over_gds0_at_one_point_by_hand(fit):
+    # tt nmos, L = 4 um, VDS = 100 mV: VDSSAT = 0.4301 V, so a = 1 - 0.1/0.4301 = 0.7675 and
+    # (2/3)(1 + a + a^2)/(1 + a) = (2/3)(2.3565/1.7675) = 0.8888
+    nmos = fit.device("tt", "nmos")
+    row = list(nmos.lengths_um).index(4.0)
+    column = list(nmos.noise_vds_mv).index(100.0)
+    value = nmos["noise_factor_gds0"][row][column]
+    assert 0.5 < value < 1.5
+    assert value == pytest.approx(0.8888, rel=0.05, abs=0)
+
+
+def test_committed_width_columns_meet_the_length_tables(fit):
+    for corner in corners():
+        for polarity in calibrate.POLARITIES:
+            device = fit.device(corner.name, polarity)
+            base = list(device.widths_um).index(calibrate.WIDTH_UM)
+            row = list(device.lengths_um).index(calibrate.WIDTH_LENGTH_UM)
+            column = list(device.noise_vds_mv).index(calibrate.POINT_VDS_MV)
+            place = f"{corner.name} {polarity}"
+            assert device["width_cox_f_per_m2"][base] == pytest.approx(device["cox_f_per_m2"], rel=0.03, abs=0), place
+            assert device["width_flicker_kf_v2_m2"][base] == pytest.approx(device["flicker_kf_v2_m2"][row][column], rel=1e-3, abs=0), place
+            assert device["width_mu_cox_a_per_v2"][base] == pytest.approx(device["mu_cox_a_per_v2"][row], rel=0.05, abs=0), place
+
+
+# corners and jobs of the whole calibration
+
+def test_every_corner_gets_its_own_fit(monkeypatch):
+    every = corners()
+    called = []
+
+    def stub(corner, polarity, sweep):
+        called.append((corner.name, polarity))
+        return corner.name, polarity
+
+    monkeypatch.setattr(calibrate, "calibrate_device", stub)
+    results = calibrate.run_calibration(every, jobs=3)
+    assert sorted(called) == sorted((corner.name, polarity) for corner in every for polarity in calibrate.POLARITIES)
+    assert [corner for corner, _ in results] == every
+    for corner, devices in results:
+        assert devices == {polarity: (corner.name, polarity) for polarity in calibrate.POLARITIES}, corner.name
+    calibrate.run_calibration(every, jobs=1)
+    for jobs in (0, 4):
+        with pytest.raises(CalibrationError, match=f"jobs = {jobs} must be 1 to 3"):
+            calibrate.run_calibration(every, jobs=jobs)
+
+
+def test_summary_holds_the_fit_and_the_spot_checks(fit):
+    results = [(TT, {
+        "nmos": (fit.device("tt", "nmos"), [Spot("cox", 1.01, 1.0, 0.03)]),
+        "pmos": (fit.device("tt", "pmos"), [Spot("vth", 0.3467, 0.3468, 0.01, absolute=True)]),
+    })]
+    text = calibrate.summary(results)
+    assert "| tt | nmos | 389.7 | 0.212 | 0.430 | 12.15 | 0.634 |" in text
+    assert "| tt | nmos | cox | 1.01 | 1 | +1.00 % | 3 % |" in text
+    assert "| tt | pmos | vth | 0.3467 V | 0.3468 V | -0.1 mV | 10 mV |" in text

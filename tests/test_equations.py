@@ -40,7 +40,7 @@ def test_letter_uncompensated_case_against_hand_calculation():
     gm = equations.gm_triode_s(weff, leff, KP, 0.1)
     cgd = equations.cgd_triode_f(weff, leff, cox, 0.1, 2.5 - 0.627) + equations.cgd_overlap_f(CGDO, W)
     assert gm == pytest.approx(35.29e-6, rel=0.005)
-    assert cgd == pytest.approx(320.5e-15, rel=0.005)
+    assert cgd == pytest.approx(320.5e-15, rel=0.005, abs=0)
     frequency, sense = equations.quad_f1deg_hz(gm, 0.0, cgd, 0.0)
     assert frequency / 1e6 == pytest.approx(0.30, rel=0.05)
     assert sense == "lag"
@@ -58,7 +58,7 @@ def test_triode_limit():
 def test_cgd_from_half_the_gate_to_zero_at_saturation():
     cox = equations.cox_f_per_m2(TOX)
     gate = 1e-6 * 1e-6 * cox
-    assert equations.cgd_triode_f(1e-6, 1e-6, cox, 0.0, 0.5) == pytest.approx(gate / 2)
+    assert equations.cgd_triode_f(1e-6, 1e-6, cox, 0.0, 0.5) == pytest.approx(gate / 2, rel=1e-6, abs=0)
     assert equations.cgd_triode_f(1e-6, 1e-6, cox, 0.49999, 0.5) == pytest.approx(0.0, abs=gate * 1e-4)
 
 
@@ -116,6 +116,26 @@ def test_f1deg_with_gm1_below_gm2_blames_gm(cgd1, cgd2):
           f"gm1 = 5 uS below gm2 = 25 uS is refused as {str(error.value)!r}")
 
 
+def test_f1deg_with_gm1_just_above_gm2_accepted_and_equal_refused():
+    # 1 nS of gm over 10 fF of Cgd1 - Cgd2 gives tan(1 degree)*1e-9/(2*pi*10e-15) = 277.8 kHz
+    frequency, sense = equations.quad_f1deg_hz(5.001e-6, 5e-6, 60e-15, 50e-15)
+    assert frequency == pytest.approx(math.tan(math.radians(1)) * 1e-9 / (2 * math.pi * 10e-15), rel=1e-6)
+    assert sense == "lag"
+    with pytest.raises(EquationError, match="gm1 must exceed gm2"):
+        equations.quad_f1deg_hz(5e-6, 5e-6, 60e-15, 50e-15)
+
+
+@pytest.mark.parametrize("gm1, gm2, cgd1, cgd2, name", [
+    (float("nan"), 5e-6, 60e-15, 50e-15, "gm1_s"),
+    (25e-6, None, 60e-15, 50e-15, "gm2_s"),
+    (25e-6, 5e-6, "wide", 50e-15, "cgd1_f"),
+    (25e-6, 5e-6, 60e-15, -1e-15, "cgd2_f"),
+], ids=["nan_gm1", "missing_gm2", "text_cgd1", "negative_cgd2"])
+def test_f1deg_of_a_garbled_input_names_it(gm1, gm2, cgd1, cgd2, name):
+    with pytest.raises(EquationError, match=name):
+        equations.quad_f1deg_hz(gm1, gm2, cgd1, cgd2)
+
+
 @pytest.mark.parametrize("bad", [-1e-6, float("nan"), "wide", None])
 def test_garbled_width_refused(bad):
     cox = equations.cox_f_per_m2(TOX)
@@ -126,8 +146,8 @@ def test_garbled_width_refused(bad):
 
 
 def test_overlap_share_and_cancelling_length():
-    assert equations.delta_cgd_overlap_f(0.3e-9, 4.4e-6, 2.2e-6) == pytest.approx(0.66e-15)
-    assert equations.delta_cgd_overlap_f(0.3e-9, 2.2e-6, 4.4e-6) == pytest.approx(-0.66e-15)
+    assert equations.delta_cgd_overlap_f(0.3e-9, 4.4e-6, 2.2e-6) == pytest.approx(0.66e-15, rel=1e-6, abs=0)
+    assert equations.delta_cgd_overlap_f(0.3e-9, 2.2e-6, 4.4e-6) == pytest.approx(-0.66e-15, rel=1e-6, abs=0)
     cox = equations.cox_f_per_m2(3e-9)
     rule = equations.l2_cancelling_overlap_m(4.4e-6, 4e-6, 2.2e-6, cox, 0.0, 0.06, 0.44)
     assert rule == pytest.approx(8e-6)
@@ -135,7 +155,7 @@ def test_overlap_share_and_cancelling_length():
     total1 = equations.cgd_triode_f(4.4e-6, 4e-6, cox, 0.06, 0.44) + equations.cgd_overlap_f(0.3e-9, 4.4e-6)
     total2 = equations.cgd_triode_f(2.2e-6, longer, cox, 0.06, 0.44) + equations.cgd_overlap_f(0.3e-9, 2.2e-6)
     assert longer > 8e-6
-    assert total2 == pytest.approx(total1)
+    assert total2 == pytest.approx(total1, rel=1e-6, abs=0)
 
 
 def test_no_positive_cancelling_length_refused():
@@ -207,3 +227,31 @@ def test_noise_parts_add_in_power():
     assert total == pytest.approx(math.sqrt(quad**2 + boosters**2 + loads**2))
     with pytest.raises(EquationError):
         equations.total_noise_v_per_rthz(quad, float("nan"))
+
+
+def test_load_noise_against_hand_value():
+    # 4kT at 27 C = 4 * 1.380649e-23 * 300.15 = 1.65761e-20 J
+    # one side 4kT * gamma * gm_load = 1.65761e-20 * 2/3 * 10e-6 = 1.10507e-25 A2/Hz
+    # two sides over Gm: sqrt(2 * 1.10507e-25) / 20e-6 = 4.70122e-13 / 20e-6 = 23.506 nV/sqrt(Hz)
+    assert equations.load_noise_v_per_rthz(20e-6, 10e-6) == pytest.approx(23.506e-9, rel=1e-4)
+    assert equations.load_noise_v_per_rthz(20e-6, 10e-6, gamma=1.0, temp_c=-40.0) == pytest.approx(
+        math.sqrt(2 * 4 * 1.380649e-23 * 233.15 * 10e-6) / 20e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("call", [
+    lambda: equations.load_noise_v_per_rthz(0.0, 10e-6),
+    lambda: equations.load_noise_v_per_rthz(20e-6, -1e-6),
+    lambda: equations.load_noise_v_per_rthz(20e-6, 10e-6, gamma=float("nan")),
+    lambda: equations.load_noise_v_per_rthz(20e-6, None),
+], ids=["no_gm", "negative_load", "nan_gamma", "missing_load"])
+def test_garbled_load_noise_refused(call):
+    with pytest.raises(EquationError, match="is not a number|must be positive|must be at least 0|is not finite"):
+        call()
+
+
+@pytest.mark.parametrize("temp_c", [float("nan"), -273.15, "warm"])
+def test_noise_at_a_garbled_temperature_refused(temp_c):
+    with pytest.raises(EquationError, match="temp_c"):
+        equations.load_noise_v_per_rthz(20e-6, 10e-6, temp_c=temp_c)
+    with pytest.raises(EquationError, match="temp_c"):
+        equations.quad_noise_v_per_rthz(20e-6, 257e-6, 0.062, 0.44, temp_c=temp_c)

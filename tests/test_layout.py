@@ -1,13 +1,29 @@
+import json
+import math
 import os
 import shutil
 import subprocess
+from collections import namedtuple
 from pathlib import Path
 
 import pytest
 
+from trodequad.sizes import read_sizes
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 PORTS = {"inp", "inn", "xa", "xb", "vss"}
+RULES = Path("ihp-sg13g2") / "libs.tech" / "klayout" / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json"
+SIZES = {
+    "committed": ROOT / "design" / "tq_quad.sizes.toml",
+    "start_units4": CASES / "layout_start_units4.sizes.toml",
+    "start_units8": CASES / "layout_start_units8.sizes.toml",
+}
+
+# guard ring in um
+CONT_PITCH = 0.40
+ROW_END = 0.1
+TOLERANCE = 0.0005
 
 # label layer -> drawn metal layer
 READER = """
@@ -33,17 +49,68 @@ for (text_layer, text_type), (metal_layer, metal_type) in metals.items():
 def klayout(*arguments, cwd):
     if shutil.which("klayout") is None:
         pytest.fail("klayout is not on PATH")
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set")
     environment = dict(os.environ)
     environment["KLAYOUT_PATH"] = str(Path(environment["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout")
+
+    # the kit's PCells write fixed-name files into the temporary folder, so parallel runs
+    # sharing one folder collide
+    temporary = Path(cwd) / "tmp"
+    temporary.mkdir(exist_ok=True)
+    environment["TMPDIR"] = str(temporary)
     return subprocess.run(["klayout", "-zz", *arguments], cwd=cwd, env=environment,
                           capture_output=True, text=True, timeout=300)
 
 
-def generate(tmp_path, sizes):
-    out = tmp_path / "tq_quad.gds"
-    result = klayout("-rd", f"root={ROOT}", "-rd", f"sizes={sizes}", "-rd", f"out={out}",
-                     "-r", str(ROOT / "layout" / "quad.py"), cwd=tmp_path)
+def generate(folder, sizes):
+    out = folder / "tq_quad.gds"
+    result = klayout("-rd", f"sizes={sizes}", "-rd", f"out={out}",
+                     "-r", str(ROOT / "layout" / "quad.py"), cwd=folder)
     return result, out
+
+
+# top-level shapes only, so that the devices' own contacts stay out; the gate contacts
+# of the units are told apart from the ring's by the GatPoly under them
+RING_READER = """
+import pya
+layout = pya.Layout()
+layout.read(gds)
+top = layout.top_cell()
+dbu = layout.dbu
+
+
+def drawn(layer, datatype):
+    index = layout.find_layer(layer, datatype)
+    return pya.Region(top.shapes(index)) if index is not None else pya.Region()
+
+
+def um(box):
+    return " ".join(f"{value * dbu:.3f}" for value in (box.left, box.bottom, box.right, box.top))
+
+
+activ = drawn(1, 0).merged()
+metal = drawn(8, 0).merged().interacting(activ)
+for name, region in (("activ", activ), ("metal1", metal)):
+    print(name, region.count(), *[polygon.holes() for polygon in region.each()])
+for polygon in activ.each():
+    print("outer", um(polygon.bbox()))
+    for hole in range(polygon.holes()):
+        print("hole", um(pya.Polygon(list(polygon.each_point_hole(hole))).bbox()))
+
+for instance in top.each_inst():
+    print("device", um(instance.bbox()))
+
+activ_margin = round(float(activ_enclosure) / dbu)
+metal_margin = round(float(metal_enclosure) / dbu)
+for contact in drawn(6, 0).not_interacting(drawn(5, 0)).each():
+    box = contact.bbox()
+    in_activ = (pya.Region(box.enlarged(activ_margin, activ_margin)) - activ).is_empty()
+    in_metal = (pya.Region(box.enlarged(metal_margin, metal_margin)) - metal).is_empty()
+    print("contact", um(box), in_activ, in_metal)
+"""
+
+Contact = namedtuple("Contact", "box in_activ in_metal")
 
 
 def labels(tmp_path, gds):
@@ -78,3 +145,250 @@ def test_missing_sizes_file_fails(tmp_path):
     assert result.returncode != 0
     assert "cannot be read" in result.stderr
     assert not gds.exists()
+
+
+def test_generator_runs_from_another_folder(tmp_path):
+    script = os.path.relpath(ROOT / "layout" / "quad.py", tmp_path)
+    result = klayout("-rd", f"sizes={SIZES['committed']}", "-rd", "out=built/tq_quad.gds",
+                     "-r", script, cwd=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "built" / "tq_quad.gds").is_file()
+
+
+def test_generator_without_its_guard_module_fails_in_one_line(tmp_path):
+    (tmp_path / "layout").mkdir()
+    shutil.copy(ROOT / "layout" / "quad.py", tmp_path / "layout" / "quad.py")
+    result = klayout("-rd", f"sizes={SIZES['committed']}", "-rd", f"out={tmp_path / 'tq_quad.gds'}",
+                     "-r", str(tmp_path / "layout" / "quad.py"), cwd=tmp_path)
+    assert result.returncode != 0
+    assert result.stderr.strip().splitlines() == ["quad.py: No module named 'guard'"]
+    assert not (tmp_path / "tq_quad.gds").exists()
+
+
+# guard ring
+
+def kit_rules():
+    """Cont width (Cnt.a), Activ enclosure of Cont (Cnt.c) and Metal1 enclosure of Cont (M1.c)."""
+    path = Path(os.environ.get("PDK_ROOT", "")) / RULES
+    try:
+        rules = json.loads(path.read_text())["drc_rules"]
+        return {name: float(rules[name]) for name in ("Cnt_a", "Cnt_c", "M1_c")}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        pytest.fail(f"{path}: the kit's contact rules cannot be read ({error!r})")
+
+
+def number(word):
+    value = float(word)
+    if not math.isfinite(value):
+        raise ValueError(word)
+    return value
+
+
+def parse_ring(text):
+    facts = {"activ": None, "metal1": None, "outer": [], "hole": [], "devices": [], "contacts": []}
+    for line in text.splitlines():
+        words = line.split()
+        try:
+            if words[0] in ("activ", "metal1") and len(words) >= 2:
+                facts[words[0]] = (int(words[1]), [int(word) for word in words[2:]])
+            elif words[0] in ("outer", "hole", "device") and len(words) == 5:
+                key = "devices" if words[0] == "device" else words[0]
+                facts[key].append(tuple(number(word) for word in words[1:]))
+            elif words[0] == "contact" and len(words) == 7 and set(words[5:]) <= {"True", "False"}:
+                box = tuple(number(word) for word in words[1:5])
+                facts["contacts"].append(Contact(box, words[5] == "True", words[6] == "True"))
+            else:
+                raise ValueError
+        except (IndexError, ValueError):
+            pytest.fail(f"the ring reader printed an unexpected line: {line!r}")
+    if facts["activ"] is None or facts["metal1"] is None:
+        pytest.fail("the ring reader printed no Activ or Metal1 count")
+    return facts
+
+
+def read_ring(folder, sizes):
+    result, gds = generate(folder, sizes)
+    assert result.returncode == 0, result.stderr
+    rules = kit_rules()
+    script = folder / "read_ring.py"
+    script.write_text(RING_READER)
+    result = klayout("-rd", f"gds={gds}", "-rd", f"activ_enclosure={rules['Cnt_c']}",
+                     "-rd", f"metal_enclosure={rules['M1_c']}", "-r", str(script), cwd=folder)
+    assert result.returncode == 0, result.stderr
+    facts = parse_ring(result.stdout)
+    facts["rules"] = rules
+    return facts
+
+
+# a 10 um ring of 0.36 um Activ and Metal1 with one contact each 0.070, 0.069 and -0.001 um
+# above its bottom edge
+RING_AT_LIMITS = """
+import pya
+layout = pya.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("tq_quad")
+ring = pya.Region(pya.Box(0, 0, 10000, 10000)) - pya.Region(pya.Box(360, 360, 9640, 9640))
+top.shapes(layout.layer(1, 0)).insert(ring)
+top.shapes(layout.layer(8, 0)).insert(ring)
+for index, bottom in enumerate((70, 69, -1)):
+    top.shapes(layout.layer(6, 0)).insert(pya.Box(1000 * (index + 1), bottom, 1000 * (index + 1) + 160, bottom + 160))
+layout.write(gds)
+"""
+
+
+def test_ring_reader_holds_the_enclosures_exactly(tmp_path):
+    gds = tmp_path / "ring.gds"
+    for name, text in (("draw.py", RING_AT_LIMITS), ("read.py", RING_READER)):
+        (tmp_path / name).write_text(text)
+    result = klayout("-rd", f"gds={gds}", "-r", str(tmp_path / "draw.py"), cwd=tmp_path)
+    assert result.returncode == 0, result.stderr
+    result = klayout("-rd", f"gds={gds}", "-rd", "activ_enclosure=0.07", "-rd", "metal_enclosure=0",
+                     "-r", str(tmp_path / "read.py"), cwd=tmp_path)
+    assert result.returncode == 0, result.stderr
+    contacts = sorted(parse_ring(result.stdout)["contacts"])
+    assert [(contact.box[1], contact.in_activ, contact.in_metal) for contact in contacts] == [
+        (0.07, True, True), (0.069, False, True), (-0.001, False, False)]
+
+
+def test_ring_reader_output_that_is_garbled_or_short_fails():
+    with pytest.raises(pytest.fail.Exception, match="unexpected line"):
+        parse_ring("activ 1 1\nmetal1 1 1\ncontact 0 0 0.16 0.16 True\n")
+    with pytest.raises(pytest.fail.Exception, match="unexpected line"):
+        parse_ring("activ 1 1\nmetal1 1 1\nhole 0.36 0.36 9.64 nan\n")
+    with pytest.raises(pytest.fail.Exception, match="no Activ or Metal1 count"):
+        parse_ring("outer 0 0 10 10\nhole 0.36 0.36 9.64 9.64\n")
+
+
+@pytest.fixture(scope="module")
+def rings(tmp_path_factory):
+    built = {}
+
+    def ring(name):
+        if name not in built:
+            built[name] = read_ring(tmp_path_factory.mktemp(name), SIZES[name])
+        return built[name]
+
+    return ring
+
+
+def frame(ring):
+    """The outer edge and the hole of a closed ring's Activ."""
+    if ring["activ"] != (1, [1]) or len(ring["outer"]) != 1 or len(ring["hole"]) != 1:
+        pytest.fail(f"guard ring is not closed: Activ is {ring['activ'][0]} polygons with holes {ring['activ'][1]}")
+    return ring["outer"][0], ring["hole"][0]
+
+
+def centre(box):
+    return (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
+
+
+def sides(ring):
+    """The ring's contacts by the side their centre lies on; the others are off the ring."""
+    outer, hole = frame(ring)
+    found = {"bottom": [], "top": [], "left": [], "right": [], "off": []}
+    for contact in ring["contacts"]:
+        x, y = centre(contact.box)
+        if not (outer[0] < x < outer[2] and outer[1] < y < outer[3]):
+            side = "off"
+        elif y < hole[1]:
+            side = "bottom"
+        elif y > hole[3]:
+            side = "top"
+        elif x < hole[0]:
+            side = "left"
+        elif x > hole[2]:
+            side = "right"
+        else:
+            side = "off"
+        found[side].append(contact)
+    return found
+
+
+def row_count(length, contact):
+    """Contacts of a row at CONT_PITCH over a side, which stops ROW_END short of each end."""
+    return math.floor((length - 2 * ROW_END - contact) / CONT_PITCH + 1e-6) + 1
+
+
+@pytest.mark.parametrize("name", sorted(SIZES))
+def test_guard_ring_is_closed_around_every_device(rings, name):
+    ring = rings(name)
+    outer, hole = frame(ring)
+    assert ring["metal1"] == (1, [1]), f"guard ring is not closed: Metal1 is {ring['metal1']}"
+    assert ring["devices"]
+    outside = [device for device in ring["devices"]
+               if device[0] < hole[0] or device[1] < hole[1] or device[2] > hole[2] or device[3] > hole[3]]
+    assert not outside, f"{len(outside)} devices reach past the ring's hole {hole}, first {outside[0]}"
+
+
+@pytest.mark.parametrize("name", sorted(SIZES))
+def test_every_unit_and_dummy_is_drawn(rings, name):
+    sizes = read_sizes(SIZES[name])
+
+    # the M1 row holds the units of both sides, each of the two M2 rows half of those of M2,
+    # and every row ends in a dummy at each end
+    expected = (2 * sizes.m1.units + 2) + 2 * (sizes.m2.units + 2)
+    assert len(rings(name)["devices"]) == expected
+
+
+@pytest.mark.parametrize("name", sorted(SIZES))
+def test_guard_ring_contacts_are_of_the_kit_size(rings, name):
+    ring = rings(name)
+    size = ring["rules"]["Cnt_a"]
+    assert ring["contacts"]
+    wrong = [contact.box for contact in ring["contacts"]
+             if abs(contact.box[2] - contact.box[0] - size) > TOLERANCE
+             or abs(contact.box[3] - contact.box[1] - size) > TOLERANCE]
+    assert not wrong, f"{len(wrong)} ring contacts are not {size} um square (Cnt.a), first {wrong[0]}"
+
+
+@pytest.mark.parametrize("name", sorted(SIZES))
+def test_guard_ring_contacts_lie_inside_activ_and_metal1(rings, name):
+    ring = rings(name)
+    rules = ring["rules"]
+    assert ring["contacts"]
+    bare = [contact.box for contact in ring["contacts"] if not contact.in_activ]
+    assert not bare, f"{len(bare)} ring contacts lack {rules['Cnt_c']} um of Activ around them (Cnt.c), first {bare[0]}"
+    bare = [contact.box for contact in ring["contacts"] if not contact.in_metal]
+    assert not bare, f"{len(bare)} ring contacts lack {rules['M1_c']} um of Metal1 around them (M1.c), first {bare[0]}"
+
+
+@pytest.mark.parametrize("name", sorted(SIZES))
+def test_guard_ring_sides_hold_the_contacts_of_the_pitch(rings, name):
+    ring = rings(name)
+    outer, hole = frame(ring)
+    found = sides(ring)
+    assert not found["off"], f"{len(found['off'])} contacts lie off the ring's sides, first {found['off'][0].box}"
+
+    lengths = {
+        "bottom": outer[2] - outer[0],
+        "top": outer[2] - outer[0],
+        "left": hole[3] - hole[1],
+        "right": hole[3] - hole[1],
+    }
+    counts = {side: len(found[side]) for side in lengths}
+    expected = {side: row_count(length, ring["rules"]["Cnt_a"]) for side, length in lengths.items()}
+    assert counts == expected
+
+
+@pytest.mark.parametrize("name", sorted(SIZES))
+def test_guard_ring_contacts_are_spaced_at_the_pitch(rings, name):
+    found = sides(rings(name))
+    for side in ("bottom", "top", "left", "right"):
+        along = 0 if side in ("bottom", "top") else 1
+        centres = sorted(centre(contact.box) for contact in found[side])
+        assert len(centres) >= 2, f"{side} side holds {len(centres)} contacts"
+        steps = [round(second[along] - first[along], 3) for first, second in zip(centres, centres[1:])]
+        assert all(abs(step - CONT_PITCH) <= TOLERANCE for step in steps), f"{side} steps {sorted(set(steps))} um"
+        across = {round(point[1 - along], 3) for point in centres}
+        assert len(across) == 1, f"{side} side holds contacts at {sorted(across)} um across it"
+
+
+def test_committed_guard_ring_holds_302_contacts(rings):
+    found = sides(rings("committed"))
+
+    # the committed ring's Activ is 43.14 um by 18.49 um around a hole of 42.42 um by 17.77 um;
+    # the top and bottom rows hold floor((43.14 - 2*0.1 - 0.16) / 0.40) + 1 = 106 + 1 = 107
+    # contacts, the left and right rows floor((17.77 - 2*0.1 - 0.16) / 0.40) + 1 = 43 + 1 = 44,
+    # so 2*107 + 2*44 = 302 in all
+    counts = {side: len(contacts) for side, contacts in found.items()}
+    assert counts == {"bottom": 107, "top": 107, "left": 44, "right": 44, "off": 0}

@@ -73,9 +73,11 @@ def test_worse_f1deg_is_the_lower_in_both_orders():
     assert letter.worse_f1deg({"f1deg": 3e6}, {"f1deg": 2e6}) == 2e6
 
 
-def test_worse_f1deg_without_a_frequency_fails():
-    with pytest.raises(KeyError, match="f1deg"):
-        letter.worse_f1deg({"f1deg": 2e6}, {})
+@pytest.mark.parametrize("first", [True, False], ids=["missing_high", "missing_low"])
+def test_worse_f1deg_without_a_frequency_fails(first):
+    high, low = ({}, {"f1deg": 2e6}) if first else ({"f1deg": 2e6}, {})
+    with pytest.raises(EquationError, match=f"TOX2 {'[+]' if first else '-'}1 % has no f1deg"):
+        letter.worse_f1deg(high, low)
 
 
 @pytest.mark.parametrize("first", [True, False], ids=["nan_high", "nan_low"])
@@ -84,10 +86,19 @@ def test_worse_f1deg_of_a_garbled_frequency_fails(first):
     high, low = (garbled, good) if first else (good, garbled)
     try:
         picked = letter.worse_f1deg(high, low)
-    except ValueError as error:
-        assert "f1deg" in str(error)
-        return
-    check("letter_worse_f1deg_nan", False, f"NaN against 2 MHz returns {picked} instead of an error")
+    except EquationError as error:
+        check("letter_worse_f1deg_nan", "f1deg = nan" in str(error),
+              f"NaN against 2 MHz is refused as {str(error)!r}")
+    else:
+        check("letter_worse_f1deg_nan", False, f"NaN against 2 MHz returns {picked} instead of an error")
+
+
+@pytest.mark.parametrize("value", [0.0, -2e6, math.inf, "2e6", None])
+@pytest.mark.parametrize("first", [True, False], ids=["high", "low"])
+def test_worse_f1deg_of_a_frequency_not_positive_fails(first, value):
+    high, low = ({"f1deg": value}, {"f1deg": 3e6}) if first else ({"f1deg": 3e6}, {"f1deg": value})
+    with pytest.raises(EquationError, match="is not a positive frequency"):
+        letter.worse_f1deg(high, low)
 
 
 def test_model_card_holds_table1(tmp_path):
@@ -112,6 +123,23 @@ def test_m2_follows_eqn3_with_rectangular_diffusions():
     assert values["ad2"] == pytest.approx(375e-12)
     assert values["pd2"] == pytest.approx(80e-6)
     assert values["nrd2"] == pytest.approx(0.08)
+
+
+def test_cgd_shares_against_hand_calculation():
+    card = letter.model_card()
+    assert (card["wd"], card["ld"], card["tox"], card["cgdo"]) == (696e-9, 227e-9, 25e-9, 120e-12)
+    # M1 after LD and WD: (50 - 2*0.696)(10 - 2*0.227) = 48.608 * 9.546 = 464.012 um2
+    # M2 at n = 2: (25 - 2*0.696)(20 - 2*0.227) = 23.608 * 19.546 = 461.442 um2
+    # Cox = 3.9 * 8.8542e-12 / 25e-9 = 1.38125 mF/m2, alpha = 1 - 0.1/1.4875 = 0.93277
+    # Cgd/(W L Cox) = 2/3 * (0.93277^2 + 2*0.93277) / 1.93277^2 = 0.48820
+    # intrinsic Cgd1 = 464.012e-12 * 1.38125e-3 * 0.48820 = 312.90 fF, and CGDO*W1 = 120e-12 * 50e-6 = 6.00 fF
+    # area: (464.012 - 461.442)/464.012 * 312.90/318.90 = 0.5434 %
+    # overlap: 120e-12 * (50 - 25)e-6 / 318.90 fF = 3.00/318.90 = 0.9407 %
+    # TOX: 1 % * 312.90/318.90 = 0.9812 %
+    shares = letter.cgd_shares(2, 0.1, 1.4875)
+    assert shares["area"] == pytest.approx(0.5434e-2, rel=1e-3)
+    assert shares["overlap"] == pytest.approx(0.9407e-2, rel=1e-3)
+    assert shares["tox"] == pytest.approx(0.9812e-2, rel=1e-3)
 
 
 def test_ld_wd_share_grows_with_n():

@@ -63,7 +63,7 @@ def test_residual_parts_sum_and_the_narrow_gate_sets_the_sign(results):
     gate the predicted residual is a lag while the simulation shows a lead."""
     _, predicted, simulated = results[("sized", "tt")]
     parts = predicted["parts_f"]
-    assert sum(parts.values()) == pytest.approx(predicted["delta_cgd_f"], rel=1e-9)
+    assert sum(parts.values()) == pytest.approx(predicted["delta_cgd_f"], rel=1e-9, abs=0)
     assert simulated["lead_deg"] > 0 and predicted["sense"] == "lead"
     assert parts["area"] + parts["alpha"] + parts["overlap"] > 0 > predicted["delta_cgd_f"]
 
@@ -77,7 +77,7 @@ def test_narrow_gate_capacitance_against_the_device(results, fit):
     sizes = read_sizes(ROOT / QUADS[1][2])
     assert sizes.m2.finger_um == 0.3 and sizes.m2.l_um == 6.0
     predicted = device.cgd_f(0.3, 6.0, simulated["vds_v"])
-    assert predicted == pytest.approx(point["m2a_cdg"] + point["m2a_cgdol"], rel=0.01)
+    assert predicted == pytest.approx(point["m2a_cdg"] + point["m2a_cgdol"], rel=0.01, abs=0)
     without = predicted * device["cox_f_per_m2"] / device.cox(0.3)
     assert abs(without / (point["m2a_cdg"] + point["m2a_cgdol"]) - 1) > 0.02
 

@@ -17,9 +17,9 @@ NETLIST = ROOT / "cells" / "tq_quad.spice"
 DEVICE = re.compile(r"^XM([12])([ab])_\d+ .*\bw=(\S+)u l=(\S+)u", re.MULTILINE)
 
 
-def sizes_text(kit="ihp-sg13g2", n=2, w1=4.4, l1=4.0, units1=2, w2=2.2, l2=8.0, units2=2):
+def sizes_text(kit="ihp-sg13g2", n=2, w1=4.4, l1=4.0, units1=2, w2=2.2, l2=8.0, units2=2, extra=""):
     return (
-        f'kit = "{kit}"\ncell = "tq_quad"\nn = {n}\n\n'
+        f'kit = "{kit}"\ncell = "tq_quad"\nn = {n}\n{extra}\n'
         f"[m1]\nw_um = {w1}\nl_um = {l1}\nunits = {units1}\n\n"
         f"[m2]\nw_um = {w2}\nl_um = {l2}\nunits = {units2}\n"
     )
@@ -56,7 +56,8 @@ def test_committed_netlist_is_current():
 
 
 def test_cli_writes_committed_netlist(tmp_path, monkeypatch):
-    monkeypatch.chdir(ROOT)
+    # the default sizes file lies in the repository, whatever the current folder
+    monkeypatch.chdir(tmp_path)
     out = tmp_path / "tq_quad.spice"
     assert main(["netlist", "--out", str(out)]) == 0
     assert out.read_text() == NETLIST.read_text()
@@ -68,6 +69,15 @@ def test_cli_writes_committed_netlist(tmp_path, monkeypatch):
     ("sizes_garbled.toml", "not valid TOML"),
     ("sizes_no_m2.toml", "missing table [m2]"),
     ("sizes_no_l_um.toml", "missing field 'l_um'"),
+    ("sizes_not_text.toml", "not a text file"),
+    ("sizes_n_one.toml", "n = 1 must be above 1"),
+    ("sizes_n_disagrees.toml", "W2 = 1.96 um, but W1/n = 3.92/3"),
+    ("sizes_n_huge.toml", "W2 = 1.96 um, but W1/n = 3.92/1e+09"),
+    ("sizes_m2_wide_short.toml", "W2 = 7.84 um, but W1/n = 3.92/2 = 1.96 um"),
+    ("sizes_unknown_key.toml", "[m1]: unknown field 'fingers'"),
+    ("sizes_typo_key.toml", "[m2]: unknown field 'L_um'"),
+    ("sizes_wrong_cell.toml", "cell = 'tq_integrator', but a quad's sizes file describes tq_quad"),
+    ("sizes_l2_offset_unmet.toml", "L2 = 8 um, but 0.75*n*L1 = 6 um"),
 ])
 def test_bad_file_refused(name, phrase):
     with pytest.raises(SizesError, match=re.escape(phrase)):
@@ -82,9 +92,10 @@ def test_missing_file_refused(tmp_path):
 @pytest.mark.parametrize("changes, phrase", [
     (dict(w2=-2.2), "sizes must be positive"),
     (dict(n="nan"), "is not finite"),
-    (dict(n=0.99), "n = 0.99 is below 1"),
+    (dict(n=0.99), "n = 0.99 must be above 1"),
+    (dict(n=1, w2=4.4, l2=4.0), "n = 1 must be above 1"),
     (dict(kit="nokit"), "kit 'nokit' is not supported"),
-    (dict(n=1, w2=4.4, l1=10.01, l2=10.01), "l_um = 10.01 is above 10.0 um"),
+    (dict(l1=5.01, l2=10.02), "l_um = 10.02 is above 10.0 um"),
     (dict(w1=1.16, w2=0.58), "finger width 0.29 um is below 0.3 um"),
     (dict(w1=6.6, units1=3, w2=3.3, units2=3), "units = 3 must be even"),
     (dict(l1=4.005, l2=8.01), "must be multiples of 10 nm"),
@@ -93,8 +104,17 @@ def test_missing_file_refused(tmp_path):
     (dict(units1=0), "units = 0 must be a whole number of at least 1"),
     (dict(units1=2.5), "units = 2.5 must be a whole number of at least 1"),
     (dict(units1='"two"'), "units = 'two' must be a whole number of at least 1"),
-], ids=["negative", "nan", "n_below_one", "nokit", "too_long", "too_narrow", "odd_units", "off_grid",
-        "too_wide", "too_short", "no_units", "fraction_units", "text_units"])
+    (dict(w1=6.6, units1=3), "units = 3 must be even"),
+    (dict(extra="fingers = 8"), "unknown field 'fingers'"),
+    (dict(extra="l2_ratio = 0"), "l2_ratio = 0 must be positive"),
+    (dict(extra="l2_ratio = nan"), "l2_ratio = nan is not finite"),
+    # W2 = W1/n within half a grid step a finger: 1.85/2.2158 = 0.83491 um against 0.84 um
+    (dict(n=2.2158, w1=3.7, w2=1.68), "W2 = 1.68 um, but W1/n"),
+    # L2 = n*L1 within half a grid step: 2.0015*4 = 8.006 um against 8 um
+    (dict(n=2.0015, w1=3.92, w2=1.96), "L2 = 8 um, but n*L1 = 8.006 um"),
+], ids=["negative", "nan", "n_below_one", "n_one", "nokit", "too_long", "too_narrow", "odd_units", "off_grid",
+        "too_wide", "too_short", "no_units", "fraction_units", "text_units", "odd_on_grid", "unknown_field",
+        "zero_l2_ratio", "nan_l2_ratio", "w2_past_rule", "l2_past_rule"])
 def test_bad_sizes_refused(changes, phrase):
     with pytest.raises(SizesError, match=re.escape(phrase)):
         parse_sizes(sizes_text(**changes))
@@ -108,13 +128,27 @@ def test_pdk_root_unset_refused(monkeypatch):
 
 # limits accepted exactly at the edge
 
-def test_n_of_one_accepted():
-    assert parse_sizes(sizes_text(n=1, w2=4.4, l2=4.0)).n == 1
+def test_n_just_above_one_accepted():
+    assert parse_sizes(sizes_text(n=1.01, w1=4.04, w2=4.0, l1=4.0, l2=4.04)).n == 1.01
+
+
+def test_rule_just_inside_accepted():
+    # 1.85/2.2133 = 0.83586 um, 2.2133*4 = 8.8532 um and 2.001*4 = 8.004 um, each within half a grid step
+    assert parse_sizes(sizes_text(n=2.2133, w1=3.7, w2=1.68, l1=4.0, l2=8.85)).m2.finger_um == 0.84
+    assert parse_sizes(sizes_text(n=2.001, w1=3.92, w2=1.96)).m2.l_um == 8.0
+
+
+def test_deliberate_l2_offset_accepted_and_drawn():
+    sizes = read_sizes(CASES / "sizes_l2_offset.toml")
+    assert (sizes.l2_ratio, sizes.m2.l_um) == (0.75, 6.0)
+    netlist = quad_netlist(sizes)
+    assert "L2 = 0.75 n L1" in netlist.splitlines()[0]
+    assert side_sizes(netlist)["2"] == pytest.approx((1.96, 6.0))
 
 
 def test_longest_length_accepted():
-    sizes = parse_sizes(sizes_text(n=1, w2=4.4, l1=10.0, l2=10.0))
-    assert sizes.m1.l_um == sizes.m2.l_um == 10.0
+    sizes = parse_sizes(sizes_text(l1=5.0, l2=10.0))
+    assert sizes.m2.l_um == 10.0
 
 
 def test_narrowest_finger_accepted():
@@ -127,6 +161,11 @@ def test_widest_finger_accepted():
 
 def test_shortest_length_accepted():
     assert parse_sizes(sizes_text(l1=0.13, l2=0.26)).m1.l_um == 0.13
+
+
+def test_off_optimum_case_follows_the_rule():
+    sizes = read_sizes(CASES / "tq_quad_off_optimum.sizes.toml")
+    assert (sizes.n, sizes.l2_ratio) == (3, 1.0)
 
 
 # command line

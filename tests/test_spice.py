@@ -200,15 +200,39 @@ def test_batch_figure_before_the_first_set_refused(tmp_path, monkeypatch):
 def test_repeated_figure_refused():
     try:
         values = figures("gm_us = 19.9\nvds_mv = 47.3\ngm_us = 21.4\n")
-    except SpiceError:
-        return
-    check("repeated_figure", False, f"gm_us printed twice (19.9 and 21.4) was read as {values['gm_us']:g} without an error")
+    except SpiceError as error:
+        check("repeated_figure", "gm_us is printed more than once (19.9 and 21.4)" in str(error),
+              f"gm_us printed twice is refused as {str(error)!r}")
+    else:
+        check("repeated_figure", False,
+              f"gm_us printed twice (19.9 and 21.4) was read as {values['gm_us']:g} without an error")
 
 
 def test_repeated_figure_in_a_batch_set_refused(tmp_path, monkeypatch):
     canned(monkeypatch, "batch_set = 0\nvout = 0.6\nvout = 0.9\n")
     try:
         results = run_batch(DIVIDER, [{"ratio": 1.0}], DIVIDER_MEASURE, tmp_path, kit=None)
-    except SpiceError:
-        return
-    check("repeated_batch_figure", False, f"vout printed twice in set 0 (0.6 and 0.9) was read as {results[0]['vout']:g} without an error")
+    except SpiceError as error:
+        check("repeated_batch_figure", "vout is printed more than once in parameter set 0 (0.6 and 0.9)" in str(error),
+              f"vout printed twice in set 0 is refused as {str(error)!r}")
+    else:
+        check("repeated_batch_figure", False,
+              f"vout printed twice in set 0 (0.6 and 0.9) was read as {results[0]['vout']:g} without an error")
+
+
+def test_repeated_figure_in_the_second_batch_set_refused(tmp_path, monkeypatch):
+    canned(monkeypatch, "batch_set = 0\nvout = 0.6\nbatch_set = 1\nvout = 0.9\nvout = 0.6\n")
+    with pytest.raises(SpiceError, match="vout is printed more than once in parameter set 1"):
+        run_batch(DIVIDER, [{"ratio": 1.0}, {"ratio": 3.0}], DIVIDER_MEASURE, tmp_path, kit=None)
+
+
+def test_same_figure_in_each_batch_set_accepted(tmp_path, monkeypatch):
+    canned(monkeypatch, "batch_set = 0\nvout = 0.6\nbatch_set = 1\nvout = 0.9\n")
+    results = run_batch(DIVIDER, [{"ratio": 1.0}, {"ratio": 3.0}], DIVIDER_MEASURE, tmp_path, kit=None)
+    assert [result["vout"] for result in results] == [0.6, 0.9]
+
+
+def test_run_refuses_a_figure_printed_twice(tmp_path):
+    deck = DIVIDER + ".control\nop\nlet vout = v(out)\nprint vout\nprint vout\n.endc\n.end\n"
+    with pytest.raises(SpiceError, match="twice.sp: vout is printed more than once"):
+        run(deck, tmp_path, name="twice", kit=None)

@@ -6,10 +6,11 @@ from misses import check
 
 from trodequad.calibrate import CalibrationError, read_fit
 from trodequad.cli import main
-from trodequad.corners import corners
+from trodequad.corners import Corner, corners
 from trodequad.sizes import GRID_UM, SizesError, parse_sizes, read_sizes
 from trodequad.sizing.start import (
-    GM_HIGH_S, GM_LOW_S, GM_TARGET_S, VDS_HIGH_V, VDS_LOW_V, StartError, start_point, sizes_text, write_start,
+    GM_HIGH_S, GM_LOW_S, GM_TARGET_S, VDS_HIGH_V, VDS_LOW_V, StartError, check_request, start_point, sizes_text,
+    write_start,
 )
 from trodequad.spice import ROOT
 
@@ -74,9 +75,23 @@ def test_n_just_below_one_and_at_one_refused(fit):
             start_point(fit, CORNERS, n=n)
 
 
-def test_odd_units_refused(fit):
-    with pytest.raises(StartError, match="even"):
-        start_point(fit, CORNERS, units=3)
+@pytest.mark.parametrize("units, message", [(-2, "at least 2"), (0, "at least 2"), (3, "even for the common centroid")])
+def test_units_below_two_or_odd_refused(units, message):
+    with pytest.raises(StartError, match=f"units = {units} must be .*{message}"):
+        check_request(2.0, 4.0, units)
+
+
+def test_two_units_accepted():
+    assert check_request(2.0, 4.0, 2) == 8.0
+
+
+@pytest.mark.parametrize("units, message", [("-2", "at least 2"), ("0", "at least 2"), ("3", "even")])
+def test_size_command_refuses_units_in_one_line(tmp_path, capsys, units, message):
+    out = tmp_path / "out.toml"
+    assert main(["size", "--start", "--units", units, "--out", str(out)]) == 1
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and message in error
+    assert not out.exists()
 
 
 def test_ten_microsiemens_inside_the_tuning_range_at_fourteen_units(fit):
@@ -100,18 +115,93 @@ def test_n_off_the_grid_gives_grid_fingers_or_a_refusal(fit):
     try:
         start = start_point(fit, CORNERS, n=2.2)
     except (StartError, SizesError) as error:
-        assert re.search("grid|10 nm", str(error))
+        check("start_off_grid_finger", bool(re.search("grid|10 nm", str(error))), f"n = 2.2 is refused as {str(error)!r}")
         return
-    off = [f"{name} {finger} um" for name, finger in (("M1", start.finger1_um), ("M2", start.finger2_um))
-           if not on_grid(finger)]
-    check("start_off_grid_finger", not off, f"n = 2.2 returns fingers off the 10 nm grid: {', '.join(off)}")
+    sizes = (("M1", start.finger1_um), ("M2", start.finger2_um), ("L2", start.l2_um))
+    off = [f"{name} {size} um" for name, size in sizes if not on_grid(size)]
+    check("start_off_grid_finger", not off, f"n = 2.2 returns sizes off the 10 nm grid: {', '.join(off)}")
 
 
-def test_n_off_the_grid_not_written(tmp_path):
+@pytest.mark.parametrize("n, l1", [(2.2, 4.0), (2.3, 4.0), (2.7, 3.1), (1.7, 2.01)])
+def test_n_off_the_grid_keeps_the_letter_rule_within_half_a_step(fit, n, l1):
+    start = start_point(fit, CORNERS, n=n, l1_um=l1)
+    assert all(on_grid(size) for size in (start.finger1_um, start.finger2_um, start.l1_um, start.l2_um))
+    assert abs(start.finger2_um - start.finger1_um / n) <= GRID_UM / 2 + 1e-9
+    assert abs(start.l2_um - n * l1) <= GRID_UM / 2 + 1e-9
+    assert max(points[GM_HIGH_S] for points in start.vds_v.values()) <= VDS_HIGH_V
+
+
+def test_n_off_the_grid_written_and_read_back(tmp_path):
     out = tmp_path / "out.toml"
-    with pytest.raises(StartError, match="10 nm"):
-        write_start(out, n=2.2)
-    assert not out.exists()
+    start = write_start(out, n=2.2)
+    sizes = read_sizes(out)
+    assert (sizes.m1.finger_um, sizes.m2.finger_um) == (start.finger1_um, start.finger2_um)
+    assert (sizes.m1.l_um, sizes.m2.l_um) == (4.0, 8.8)
+
+
+def test_l1_off_the_grid_refused(tmp_path):
+    assert check_request(2.0, 4.01, 2) == 8.02
+    with pytest.raises(StartError, match="L1 = 4.005 um is off the 10 nm grid"):
+        check_request(2.0, 4.005, 2)
+    with pytest.raises(StartError, match="10 nm grid"):
+        write_start(tmp_path / "out.toml", l1_um=4.005)
+    assert not (tmp_path / "out.toml").exists()
+
+
+def test_l1_below_the_minimum_length_refused():
+    assert check_request(2.0, 0.13, 2) == 0.26
+    with pytest.raises(StartError, match="L1 = 0.12 um is below the minimum length 0.13 um"):
+        check_request(2.0, 0.12, 2)
+
+
+@pytest.mark.parametrize("n", [float("nan"), float("inf")])
+def test_n_not_finite_refused(n):
+    with pytest.raises(StartError, match="must be above 1"):
+        check_request(n, 4.0, 2)
+
+
+class KinkedDevice:
+    """VDSSAT drops only from 2.016 to 2.03 um. The width search starts at 2n = 4 um and settles at 2.015 um,
+    both outside the drop, so only the check at the 2.02 um grid finger sees the lower ceiling."""
+
+    widths_um = (0.3, 10.0)
+
+    def __init__(self, mu_cox_a_per_v2, kink_v):
+        self.mu_cox_a_per_v2 = mu_cox_a_per_v2
+        self.kink_v = kink_v
+
+    def mu_cox(self, l_um, w_um):
+        return self.mu_cox_a_per_v2
+
+    def vdssat(self, l_um, w_um):
+        return self.kink_v if 2.016 <= w_um < 2.03 else 1.0
+
+
+class KinkedFit:
+    def __init__(self, kink_v):
+        # muCox for which 40 uS at 0.2 V needs W1 = 2.015 um: 2*muCox*(2.015/4 - 1.0075/8)*0.2 V = 40 uS
+        self.kinked = KinkedDevice(GM_HIGH_S / (2 * (2.015 / 4 - 1.0075 / 8) * VDS_HIGH_V), kink_v)
+
+    def device(self, corner, polarity):
+        return self.kinked
+
+
+def kinked_vds_v():
+    # the same muCox at the 2.02/1.01 um grid fingers: 0.2 V * 2.015/2.02 = 199.505 mV
+    return VDS_HIGH_V * 2.015 / 2.02
+
+
+def test_vds_just_past_the_ceiling_refused():
+    kinked = [Corner("kinked", "tt", 1.2, 27.0)]
+    with pytest.raises(StartError, match=r"kinked: 40 uS needs VDS = 199\.5 mV, above 199\.5 mV"):
+        start_point(KinkedFit(kinked_vds_v() / (1 + 1e-6)), kinked)
+
+
+def test_vds_just_inside_the_ceiling_accepted():
+    kinked = [Corner("kinked", "tt", 1.2, 27.0)]
+    start = start_point(KinkedFit(kinked_vds_v() * (1 + 1e-6)), kinked)
+    assert (start.finger1_um, start.finger2_um) == (2.02, 1.01)
+    assert start.vds_v["kinked"][GM_HIGH_S] == pytest.approx(kinked_vds_v(), rel=1e-9)
 
 
 def test_l2_at_10_um_accepted_and_just_past_refused(fit):
@@ -123,7 +213,8 @@ def test_l2_at_10_um_accepted_and_just_past_refused(fit):
 
 
 def test_reader_refuses_l2_just_past_10_um(tmp_path):
-    text = SIZES.read_text()
+    # L1 = 5 um keeps L2 = n*L1 at the 10 um limit
+    text = re.sub(r"(\[m1\]\nw_um = \S+\nl_um = )\S+", r"\g<1>5", SIZES.read_text())
     longest = re.sub(r"(\[m2\]\nw_um = \S+\nl_um = )\S+", r"\g<1>10.00", text)
     assert read_sizes_text(tmp_path, longest).m2.l_um == 10.0
     past = re.sub(r"(\[m2\]\nw_um = \S+\nl_um = )\S+", r"\g<1>10.01", text)

@@ -28,10 +28,15 @@ VDS_MV = (0.0, 10.0, 25.0, 50.0, 100.0, 150.0, 200.0, 250.0)
 POINT_VDS_MV = 100.0
 WIDTH_LENGTH_UM = 4.0
 WIDTHS_UM = (0.3, 0.5, 1.0, 2.0, 4.4, 10.0)
-SATURATION_VDS_MV = 450.0
+SATURATION_MARGIN_MV = 150.0
+SUPPLY_HEADROOM_MV = 100.0
 NOISE_HZ = (1e3, 1e4, 1e5, 1e6)
 AC_HZ = 1e5
 MIN_LENGTH_UM = 1.0
+
+# smallest drawn sg13_lv_nmos and sg13_lv_pmos of the kit's PCells
+KIT_MIN_LENGTH_UM = 0.13
+KIT_MIN_WIDTH_UM = 0.15
 
 # drain geometries of the junction sweep, (AD in um2, PD in um) at WIDTH_UM; one is mostly
 # area and the other mostly perimeter, so that the split into the two is well conditioned
@@ -96,6 +101,8 @@ class Sweep:
                 raise CalibrationError(f"{name} {values.max():g} um is above {MAX_SIZE_UM:g} um, the range of the lv model")
         if lengths.min() < MIN_LENGTH_UM:
             raise CalibrationError(f"length {lengths.min():g} um is below {MIN_LENGTH_UM:g} um, the shortest the design uses")
+        if widths.min() < KIT_MIN_WIDTH_UM:
+            raise CalibrationError(f"width {widths.min():g} um is below {KIT_MIN_WIDTH_UM:g} um, the kit minimum")
         if WIDTH_LENGTH_UM not in self.lengths_um or WIDTH_UM not in self.widths_um:
             raise CalibrationError(f"the sweep must hold L = {WIDTH_LENGTH_UM:g} um and W = {WIDTH_UM:g} um")
         vds = list(self.vds_mv)
@@ -138,19 +145,21 @@ def noise_measure(polarity):
 
 
 def spot_measure(polarity):
+    # i(vdrain) is the current out of the device's drain, so a healthy device of either type reads
+    # -gm, +w*cdg, -gds and -w*cdd there, and -w*cgg in i(vgate)
     omega = 2 * math.pi * AC_HZ
     return "\n".join([
         "op", *_readings(polarity, SPOT_QUANTITIES), *_noise_lines(),
         f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
-        "let ac_gm = abs(real(i(vdrain)))",
-        f"let ac_cdg = abs(imag(i(vdrain))) / {omega:.9g}",
-        f"let ac_cgg = abs(imag(i(vgate))) / {omega:.9g}",
+        "let ac_gm = -real(i(vdrain))",
+        f"let ac_cdg = imag(i(vdrain)) / {omega:.9g}",
+        f"let ac_cgg = -imag(i(vgate)) / {omega:.9g}",
         "print ac_gm ac_cdg ac_cgg",
         "alter vgate ac = 0",
         "alter vdrain ac = 1",
         f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
-        "let ac_gds = abs(real(i(vdrain)))",
-        f"let ac_cdd = abs(imag(i(vdrain))) / {omega:.9g}",
+        "let ac_gds = -real(i(vdrain))",
+        f"let ac_cdd = -imag(i(vdrain)) / {omega:.9g}",
         "print ac_gds ac_cdd",
     ])
 
@@ -211,6 +220,20 @@ def _batch(circuit, sets, measure, folder, name, figures):
     return results
 
 
+def saturation_vds_mv(vdssat_v, vdd_v, where):
+    """Drain voltage of a noise point in saturation: the model's VDSSAT plus a margin, kept below the supply."""
+    if not (math.isfinite(vdssat_v) and vdssat_v > 0):
+        raise CalibrationError(f"{where}: VDSSAT {vdssat_v!r} V is not usable for a saturation point")
+    vds_mv = vdssat_v * 1e3 + SATURATION_MARGIN_MV
+    ceiling_mv = vdd_v * 1e3 - SUPPLY_HEADROOM_MV
+    if vds_mv > ceiling_mv:
+        raise CalibrationError(
+            f"{where}: no saturation point, VDSSAT {vdssat_v:.4f} V + {SATURATION_MARGIN_MV:g} mV is above "
+            f"vdd - {SUPPLY_HEADROOM_MV:g} mV = {ceiling_mv * 1e-3:g} V"
+        )
+    return vds_mv
+
+
 def measure_device(corner, polarity, sweep, folder):
     """Run every sweep of one device type at one corner and return the raw results."""
     folder = Path(folder)
@@ -219,30 +242,58 @@ def measure_device(corner, polarity, sweep, folder):
     op_figures = tuple(f"op_{name}" for name in OP_QUANTITIES)
 
     triode_sets = [_set(length, WIDTH_UM, vds) for length in sweep.lengths_um for vds in sweep.vds_mv]
+    triode = _batch(circuit, triode_sets, op, folder, "triode", op_figures)
+
     width_sets = [_set(WIDTH_LENGTH_UM, width, vds) for width in sweep.widths_um for vds in (0.0, POINT_VDS_MV)]
+    width = _batch(circuit, width_sets, op, folder, "width", op_figures)
+
     junction_sets = [
         _set(WIDTH_LENGTH_UM, WIDTH_UM, vds, area=area * 1e-12, perimeter=perimeter * 1e-6)
         for area, perimeter in JUNCTIONS for vds in sweep.vds_mv
     ]
+    junction = _batch(
+        device_circuit(corner, polarity, junction=True), junction_sets, op_measure(polarity, JUNCTION_QUANTITIES),
+        folder, "junction", tuple(f"op_{name}" for name in JUNCTION_QUANTITIES),
+    )
+
+    # saturation point of each length from the VDSSAT of its triode run
+    point = list(sweep.vds_mv).index(POINT_VDS_MV)
+    saturation = [
+        saturation_vds_mv(triode[index * len(sweep.vds_mv) + point]["op_vdss"], corner.vdd,
+                          f"{corner.name} {polarity} at L = {length:g} um")
+        for index, length in enumerate(sweep.lengths_um)
+    ]
+
     noise_sets = [_set(length, WIDTH_UM, vds) for length in sweep.lengths_um for vds in sweep.noise_vds_mv]
-    noise_sets += [_set(length, WIDTH_UM, SATURATION_VDS_MV) for length in sweep.lengths_um]
+    noise_sets += [_set(length, WIDTH_UM, vds) for length, vds in zip(sweep.lengths_um, saturation)]
     noise_sets += [_set(WIDTH_LENGTH_UM, width, POINT_VDS_MV) for width in sweep.widths_um]
+    noise = _batch(circuit, noise_sets, noise_measure(polarity), folder, "noise", ("op_gm", "op_gds") + NOISE_FIGURES)
 
-    return {
-        "triode": _batch(circuit, triode_sets, op, folder, "triode", op_figures),
-        "width": _batch(circuit, width_sets, op, folder, "width", op_figures),
-        "junction": _batch(
-            device_circuit(corner, polarity, junction=True), junction_sets, op_measure(polarity, JUNCTION_QUANTITIES),
-            folder, "junction", tuple(f"op_{name}" for name in JUNCTION_QUANTITIES),
-        ),
-        "noise": _batch(circuit, noise_sets, noise_measure(polarity), folder, "noise", ("op_gm", "op_gds") + NOISE_FIGURES),
-    }
+    return {"triode": triode, "width": width, "junction": junction, "noise": noise, "saturation_vds_mv": saturation}
 
 
-def measure_spot(corner, polarity, folder):
+# readings that the spot checks take from each AC run, every one positive for a device sensed the right way round
+AC_READINGS = {"zero": ("ac_cgg",), "triode": ("ac_gm", "ac_gds", "ac_cdg", "ac_cdd"), "drains": ("ac_cdd",)}
+
+
+def check_ac_signs(raw, where):
+    for run, names in AC_READINGS.items():
+        results = raw[run] if isinstance(raw[run], (list, tuple)) else [raw[run]]
+        for result in results:
+            for name in names:
+                if not result[name] > 0:
+                    raise CalibrationError(
+                        f"{where}: {name} = {result[name]:.4g} in the {run} run has the wrong sign, so the AC sense is swapped"
+                    )
+    return raw
+
+
+def measure_spot(corner, polarity, folder, device):
     """Direct simulations at the spot point: the kit geometry at VDS = 0, the spot VDS and saturation, and three explicit drains."""
     folder = Path(folder)
-    sets = [_set(SPOT_LENGTH_UM, SPOT_WIDTH_UM, vds) for vds in (0.0, SPOT_VDS_MV, SATURATION_VDS_MV)]
+    where = f"{corner.name} {polarity} spot"
+    saturation = saturation_vds_mv(device.vdssat(SPOT_LENGTH_UM, SPOT_WIDTH_UM), corner.vdd, where)
+    sets = [_set(SPOT_LENGTH_UM, SPOT_WIDTH_UM, vds) for vds in (0.0, SPOT_VDS_MV, saturation)]
     kit = _batch(device_circuit(corner, polarity), sets, spot_measure(polarity), folder, "spot", SPOT_FIGURES)
 
     area, perimeter = kit_drain_um(SPOT_WIDTH_UM)
@@ -257,7 +308,8 @@ def measure_spot(corner, polarity, folder):
     explicit = _batch(
         device_circuit(corner, polarity, junction=True), sets, spot_measure(polarity), folder, "spot_junction", SPOT_FIGURES
     )
-    return {"zero": kit[0], "triode": kit[1], "saturation": kit[2], "drains": explicit}
+    raw = {"zero": kit[0], "triode": kit[1], "saturation": kit[2], "drains": explicit, "saturation_vds_mv": saturation}
+    return check_ac_signs(raw, where)
 
 
 def kit_drain_um(width_um):
@@ -386,6 +438,9 @@ def fit_device(corner, polarity, sweep, raw):
         for target, row in zip((noise_factor, noise_factor_gds0, kf, exponent, corner_hz), rows):
             target.append(row)
 
+    saturation_vds = np.asarray(raw["saturation_vds_mv"], dtype=float) * 1e-3
+    if saturation_vds.shape != lengths.shape:
+        raise CalibrationError(f"{where}: {saturation_vds.size} saturation points for {lengths.size} lengths")
     gamma = []
     for result, length in zip(saturation_noise, lengths):
         white, _, _ = _noise(result, f"{where} noise at L = {length:g} um in saturation")
@@ -427,6 +482,7 @@ def fit_device(corner, polarity, sweep, raw):
         "flicker_exponent": exponent,
         "flicker_corner_hz": corner_hz,
         "gamma_saturation": gamma,
+        "saturation_vds_v": saturation_vds,
     }
     return {name: _plain(name, value, where) for name, value in fields.items()}
 
@@ -442,6 +498,7 @@ SCALARS = ("cox_f_per_m2", "cox_dl_um", "cox_residual", "cov_f_per_m")
 PER_LENGTH = (
     "mu_cox_a_per_v2", "mu_cox_residual", "vth_v", "vdssat_v", "vov_v", "gds_slope", "gds_residual",
     "vdssat_cdg_v", "cdg_residual", "cdg_model_vdssat_residual", "cgd_model_vdssat_residual", "gamma_saturation",
+    "saturation_vds_v",
 )
 PER_WIDTH = (
     "width_mu_cox_a_per_v2", "width_vth_v", "width_vdssat_v", "width_cov_f_per_m", "width_cox_f_per_m2",
@@ -571,6 +628,7 @@ class DeviceFit:
         return self.flicker_kf(l_um, vds_v, w_um) * gm**2 / (w_um * l_um * 1e-12 * frequency_hz**exponent)
 
     def gamma_saturation(self, l_um):
+        """White noise over 4kT gm at the saturation point of each length, VDSSAT plus the margin."""
         return self._along_length("gamma_saturation", l_um)
 
 
@@ -619,6 +677,22 @@ def _axis(data, key, where):
     return tuple(values)
 
 
+def _check_saturation(fields, lengths, vdd_v, where):
+    # the file keeps seven digits, so both limits allow 1 uV
+    points = np.asarray(fields["saturation_vds_v"])
+    margins = points - np.asarray(fields["vdssat_v"])
+    ceiling = vdd_v - SUPPLY_HEADROOM_MV * 1e-3
+    for length, point, margin in zip(lengths, points, margins):
+        if margin < SATURATION_MARGIN_MV * 1e-3 - 1e-6:
+            raise CalibrationError(
+                f"{where}: saturation_vds_v at L = {length:g} um is {margin * 1e3:.1f} mV above vdssat_v, "
+                f"less than the {SATURATION_MARGIN_MV:g} mV margin"
+            )
+        if point > ceiling + 1e-6:
+            raise CalibrationError(f"{where}: saturation_vds_v at L = {length:g} um is {point:.4f} V, above vdd - "
+                                   f"{SUPPLY_HEADROOM_MV:g} mV = {ceiling:g} V")
+
+
 def parse_fit(text, where="fit", required=None):
     """Read a fit file and check every corner, device and field; required defaults to the locked corners."""
     try:
@@ -635,6 +709,10 @@ def parse_fit(text, where="fit", required=None):
     widths = _axis(data, "widths_um", where)
     if max(lengths + widths) > MAX_SIZE_UM:
         raise CalibrationError(f"{where}: a length or width above {MAX_SIZE_UM:g} um, the range of the lv model")
+    if min(lengths) < KIT_MIN_LENGTH_UM:
+        raise CalibrationError(f"{where}: length {min(lengths):g} um is below {KIT_MIN_LENGTH_UM:g} um, the kit minimum")
+    if min(widths) < KIT_MIN_WIDTH_UM:
+        raise CalibrationError(f"{where}: width {min(widths):g} um is below {KIT_MIN_WIDTH_UM:g} um, the kit minimum")
     if WIDTH_UM not in widths:
         raise CalibrationError(f"{where}: widths_um must hold the base width {WIDTH_UM:g} um")
     noise = tuple(value for value in vds if value > 0)
@@ -672,6 +750,7 @@ def parse_fit(text, where="fit", required=None):
                 field: _numbers(_field(device, field, device_place), shapes[field], field, device_place, field not in SIGNED)
                 for field in DEVICE_FIELDS
             }
+            _check_saturation(fields, lengths, corner.vdd, device_place)
             devices[polarity] = DeviceFit(name, polarity, corner.temp, lengths, vds, widths, fields)
         result[name] = {"corner": corner, "devices": devices}
     return Fit(where, kit, vgs, result)
@@ -767,7 +846,7 @@ def calibrate_device(corner, polarity, sweep=None, folder=None):
     folder = Path(folder) if folder else worker_folder(f"calibrate-{corner.name}-{polarity}")
     fields = fit_device(corner, polarity, sweep, measure_device(corner, polarity, sweep, folder))
     device = DeviceFit(corner.name, polarity, corner.temp, sweep.lengths_um, sweep.vds_mv, sweep.widths_um, fields)
-    return device, spot_checks(device, measure_spot(corner, polarity, folder), corner.temp)
+    return device, spot_checks(device, measure_spot(corner, polarity, folder, device), corner.temp)
 
 
 def _toml_number(value):
@@ -791,13 +870,13 @@ def format_fit(results, sweep, date, elapsed_s):
         f"# written by {COMMAND} on {date}, in {elapsed_s:.0f} s; regenerate it rather than edit it",
         f"# single sg13_lv devices at |VGS| = {VGS_V:g} V, nmos source and bulk at ground, pmos source and bulk at vdd",
         f"# per-length tables at W = {WIDTH_UM:g} um, per-width tables at L = {WIDTH_LENGTH_UM:g} um and VDS = {POINT_VDS_MV:g} mV",
+        f"# gamma_saturation at VDSSAT + {SATURATION_MARGIN_MV:g} mV of each length, the VDS in saturation_vds_v",
         "",
         f'kit = "{KIT}"',
         f"vgs_v = {_toml_number(VGS_V)}",
         f"width_um = {_toml_number(WIDTH_UM)}",
         f"width_length_um = {_toml_number(WIDTH_LENGTH_UM)}",
         f"point_vds_mv = {_toml_number(POINT_VDS_MV)}",
-        f"saturation_vds_mv = {_toml_number(SATURATION_VDS_MV)}",
         f"lengths_um = {_toml_value(sweep.lengths_um)}",
         f"vds_mv = {_toml_value(sweep.vds_mv)}",
         f"widths_um = {_toml_value(sweep.widths_um)}",
@@ -891,9 +970,18 @@ def command(out=FIT, names=None, jobs=MAX_JOBS):
         missing = [name for name in names if name not in known]
         if missing:
             raise CalibrationError(f"corner {', '.join(missing)} is not in the limits file ({', '.join(known)})")
+        repeated = sorted({name for name in names if names.count(name) > 1})
+        if repeated:
+            raise CalibrationError(f"corner {', '.join(repeated)} is given more than once")
         selected = [known[name] for name in names]
     else:
         selected = available
+
+    # the committed fit must hold every corner, or the readers of the fit refuse it
+    if len(selected) < len(available) and Path(out).resolve() == FIT.resolve():
+        raise CalibrationError(
+            f"{len(selected)} of {len(available)} corners would overwrite the committed fit {out}; give --out for a partial fit"
+        )
 
     start = time.perf_counter()
     results = run_calibration(selected, jobs=jobs)

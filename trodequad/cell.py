@@ -32,6 +32,7 @@ def quad_netlist(sizes):
     device = lambda d: {"finger_um": _format(d.finger_um), "l_um": _format(d.l_um), "units": d.units}
     return template.render(
         n=_format(sizes.n),
+        l2_ratio=_format(sizes.l2_ratio),
         source=_source_name(sizes),
         m1=device(sizes.m1),
         m2=device(sizes.m2),

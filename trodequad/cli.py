@@ -1,30 +1,137 @@
 import argparse
+import math
+import re
 import sys
 
 from pathlib import Path
 
-from trodequad.cell import write_quad
 from trodequad.calibrate import CalibrationError
+from trodequad.cell import write_quad
+from trodequad.corners import CornerError
 from trodequad.equations import EquationError
 from trodequad.predict import PredictionError
 from trodequad.sizes import SizesError
-from trodequad.spice import SpiceError, header, run
+from trodequad.sizing.start import StartError
+from trodequad.spice import ROOT, SpiceError, header, run
+
+ERRORS = (SizesError, SpiceError, EquationError, CalibrationError, PredictionError, CornerError, StartError)
+SIZES = ROOT / "design" / "tq_quad.sizes.toml"
+FIT = ROOT / "design" / "sg13g2_lv_fit.toml"
+NETLIST = ROOT / "build" / "cells" / "tq_quad.spice"
+PREDICT_RUNS = ROOT / "build" / "runs" / "predict"
+
+# study decks run inside the temperature range of the lv models and at most 10 % over the nominal supply
+TEMP_RANGE_C = (-55.0, 150.0)
+VDD_RANGE_V = (0.0, 1.32)
+
+# a first line that ngspice would take as a title although it is a statement
+STATEMENT = re.compile(r"^\s*([.+]|$)")
+ELEMENT_WITH_VALUE = re.compile(
+    r"^\s*[a-z]\w*(\s+\S+){2,}\s+([-+]?(\d+\.?\d*|\.\d+)(e[-+]?\d+)?[a-z]*|\{[^}]*\})\s*$", re.IGNORECASE
+)
+
+
+class UsageError(ValueError):
+    pass
+
+
+class Parser(argparse.ArgumentParser):
+    """Usage faults end in one line and exit 1, as every other fault of the tool does."""
+
+    def error(self, message):
+        self.exit(1, f"{self.prog}: {message}\n")
+
+
+class Help(argparse.ArgumentDefaultsHelpFormatter):
+    """Defaults in every option's help line, except where there is none to show."""
+
+    def _get_help_string(self, action):
+        if action.default is None or action.default is False or isinstance(action.default, Path):
+            return action.help
+        return super()._get_help_string(action)
+
+
+def in_repository(path):
+    return f"default: {Path(path).relative_to(ROOT)} in the repository"
+
+
+def finite(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a finite number")
+    return value
+
+
+def output_file(path, *inputs):
+    """An output file that can be written: not a folder, not below a file, and none of the inputs."""
+    path = Path(path)
+    if path.is_dir():
+        raise UsageError(f"{path}: is a folder, not a file to write")
+    for parent in path.parents:
+        if parent.exists() and not parent.is_dir():
+            raise UsageError(f"{path}: {parent} is a file, so nothing can be written below it")
+    for source in inputs:
+        if source is not None and path.resolve() == Path(source).resolve():
+            raise UsageError(f"{path}: is also an input of the command, which would be overwritten")
+    return path
+
+
+def output_folder(path):
+    path = Path(path)
+    if path.exists() and not path.is_dir():
+        raise UsageError(f"{path}: is a file, not a folder for the runs")
+    for parent in path.parents:
+        if parent.exists() and not parent.is_dir():
+            raise UsageError(f"{path}: {parent} is a file, so no folder can be made below it")
+    return path
 
 
 def _netlist(args):
-    write_quad(args.sizes, args.out)
-    print(f"wrote {args.out}")
+    out = output_file(args.out, args.sizes)
+    write_quad(args.sizes, out)
+    print(f"wrote {out}")
+
+
+def read_deck(path):
+    """Title and body of a study deck, refusing a deck whose first line is a statement rather than a title."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SpiceError(f"{path}: cannot be read ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise SpiceError(f"{path}: not a text file") from None
+    title, _, body = text.partition("\n")
+    cells = set(re.findall(r"^\s*\.subckt\s+(\S+)", body, flags=re.IGNORECASE | re.MULTILINE))
+    last = title.split()[-1] if title.split() else ""
+    instance = title.strip()[:1].lower() == "x" and (last in cells or last.startswith("sg13_"))
+    if STATEMENT.match(title) or ELEMENT_WITH_VALUE.match(title) or instance:
+        raise SpiceError(f"{path}: the first line must be a title, but it reads {title.strip()!r}")
+    if not body.strip():
+        raise SpiceError(f"{path}: holds no circuit after its title")
+    if "{vdd}" not in body:
+        raise SpiceError(f"{path}: no supply is fed from {{vdd}}, so --vdd could not act on it")
+    return title, body
 
 
 def _deck(args):
+    low, high = TEMP_RANGE_C
+    if not low <= args.temp <= high:
+        raise UsageError(f"--temp {args.temp:g} is outside {low:g} to {high:g} C")
+    low, high = VDD_RANGE_V
+    if not low < args.vdd <= high:
+        raise UsageError(f"--vdd {args.vdd:g} is outside {low:g} to {high:g} V")
     path = Path(args.deck)
-    try:
-        title, body = path.read_text().split("\n", 1)
-    except (OSError, ValueError):
-        raise SpiceError(f"{path}: cannot be read as a deck with a title line") from None
+    title, body = read_deck(path)
+    folder = output_folder(args.folder or ROOT / "build" / "runs" / f"{path.stem}_{args.process}_{args.temp:g}_{args.vdd:g}")
     deck = f"{title}\n{header(args.process, args.temp, args.vdd)}{body}"
-    folder = Path(args.folder or f"build/runs/{path.stem}_{args.process}_{args.temp:g}")
-    for name, value in run(deck, folder, path.stem).items():
+    found = run(deck, folder, path.stem)
+    if not found:
+        raise SpiceError(f"{path}: printed no figure as 'name = number'")
+    for name, value in found.items():
         print(f"{name} = {value:.6g}")
 
 
@@ -82,27 +189,24 @@ def _reproduce(args):
 
 
 def _calibrate(args):
-    from trodequad.calibrate import CalibrationError, command
-    from trodequad.corners import CornerError
+    from trodequad.calibrate import command
 
-    try:
-        command(args.out, args.corner, args.jobs)
-    except (CalibrationError, CornerError) as error:
-        print(f"trodequad: {error}", file=sys.stderr)
-        raise SystemExit(1) from None
+    command(output_file(args.out), args.corner, args.jobs)
 
 
 def _size(args):
-    from trodequad.sizing.start import StartError, write_start
+    from trodequad.sizing.start import write_start
 
     if not args.start:
-        raise SizesError("only the starting point is built: use --start")
-    command = "python -m trodequad size --start" + (f" --n {args.n:g} --l1 {args.l1:g}" if (args.n, args.l1) != (2.0, 4.0) else "")
-    try:
-        start = write_start(args.out, args.fit, args.n, args.l1, args.units, command)
-    except StartError as error:
-        raise SizesError(str(error)) from None
-    print(f"wrote {args.out}: n = {start.n:g}, M1 {start.w1_um:g}/{start.l1_um:g} um, M2 {start.w2_um:g}/{start.l2_um:g} um, "
+        raise UsageError("only the starting point is built: use --start")
+    out = output_file(args.out, args.fit)
+    command = "python -m trodequad size --start"
+    if (args.n, args.l1) != (2.0, 4.0):
+        command += f" --n {args.n:g} --l1 {args.l1:g}"
+    if args.units != 2:
+        command += f" --units {args.units}"
+    start = write_start(out, args.fit, args.n, args.l1, args.units, command)
+    print(f"wrote {out}: n = {start.n:g}, M1 {start.w1_um:g}/{start.l1_um:g} um, M2 {start.w2_um:g}/{start.l2_um:g} um, "
           f"{start.units} units a side")
     for name, points in start.vds_v.items():
         print(f"  {name}: VDS " + ", ".join(f"{gm * 1e6:g} uS at {vds * 1e3:.1f} mV" for gm, vds in points.items()))
@@ -115,63 +219,98 @@ def _predict(args):
     from trodequad.corners import corners
     from trodequad.predict import LIMIT, prediction_check, table, worst_row
 
+    folder = output_folder(args.folder)
     began = time.monotonic()
-    rows, parts = prediction_check(read_fit(), corners(), Path(args.folder))
+    rows, parts = prediction_check(read_fit(), corners(), folder)
     print(table(rows, parts))
     worst = worst_row(rows)
     misses = [row for row in rows if abs(row["deviation"]) > LIMIT]
     print(f"\n{len(rows)} comparisons in {time.monotonic() - began:.1f} s; furthest: {worst['quad']} {worst['corner']} "
           f"{worst['figure']} {worst['deviation'] * 100:+.1f} %; {len(misses)} beyond {LIMIT * 100:.0f} %")
+    if misses:
+        raise PredictionError(f"{len(misses)} of {len(rows)} comparisons are beyond {LIMIT * 100:.0f} %, the furthest "
+                              f"{worst['quad']} {worst['corner']} {worst['figure']} at {worst['deviation'] * 100:+.1f} %")
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="trodequad")
-    commands = parser.add_subparsers(dest="command", required=True)
+def parser():
+    formatter = Help
+    top = Parser(
+        prog="trodequad", formatter_class=formatter,
+        description="Size and check the cross-coupled triode quad on IHP SG13G2. Relative paths are taken from the "
+                    "current folder; the defaults lie in the repository.",
+    )
+    commands = top.add_subparsers(dest="command", required=True)
 
-    netlist = commands.add_parser("netlist", help="write the SPICE netlist of a cell from its sizes file")
-    netlist.add_argument("--sizes", default="design/tq_quad.sizes.toml")
-    netlist.add_argument("--out", default="cells/tq_quad.spice")
+    netlist = commands.add_parser("netlist", formatter_class=formatter,
+                                  help="write the SPICE netlist of the quad from its sizes file")
+    netlist.add_argument("--sizes", type=Path, default=SIZES, help=f"sizes file of the quad ({in_repository(SIZES)})")
+    netlist.add_argument("--out", type=Path, default=NETLIST,
+                         help=f"netlist to write, which `make netlist-update` copies to cells/ ({in_repository(NETLIST)})")
     netlist.set_defaults(run=_netlist)
 
-    deck = commands.add_parser("deck", help="run a study deck with the kit's models at one process and temperature")
-    deck.add_argument("deck")
-    deck.add_argument("--process", default="tt")
-    deck.add_argument("--temp", type=float, default=27.0)
-    deck.add_argument("--vdd", type=float, default=1.2)
-    deck.add_argument("--folder")
+    deck = commands.add_parser("deck", formatter_class=formatter,
+                               help="run a study deck with the kit's models at one process, temperature and supply")
+    deck.add_argument("deck", help="ngspice deck with a title line, its supply fed from {vdd}")
+    deck.add_argument("--process", default="tt", help="MOS corner of cornerMOSlv.lib (tt, ss, ff, sf, fs)")
+    deck.add_argument("--temp", type=finite, default=27.0, help="temperature in C")
+    deck.add_argument("--vdd", type=finite, default=1.2, help="supply in V, given to the deck as {vdd}")
+    deck.add_argument("--folder", help="run folder (default: build/runs/DECK_PROCESS_TEMP_VDD)")
     deck.set_defaults(run=_deck)
 
-    show = commands.add_parser("equations", help="print eqn 1 as derived and the S/N loss beside the letter's Table 2")
+    show = commands.add_parser("equations", formatter_class=formatter,
+                               help="print eqn 1 as derived and the S/N loss beside the letter's Table 2")
     show.set_defaults(run=_equations)
 
-    reproduce = commands.add_parser("reproduce", help="reproduce Table 2 of the letter on its level-3 card and print it beside the letter")
-    reproduce.add_argument("--timing", action="store_true", help="also time eight parameter sets in one process against eight processes")
+    reproduce = commands.add_parser("reproduce", formatter_class=formatter,
+                                    help="reproduce Table 2 of the letter on its level-3 card and print it beside the letter")
+    reproduce.add_argument("--timing", action="store_true",
+                           help="also time eight parameter sets in one process against eight processes")
     reproduce.set_defaults(run=_reproduce)
 
-    calibrate = commands.add_parser("calibrate", help="fit the lv device parameters of the equations at every corner and write the fit file")
-    calibrate.add_argument("--out", default="design/sg13g2_lv_fit.toml")
-    calibrate.add_argument("--corner", action="append", help="calibrate only this corner of the limits file (repeatable)")
+    calibrate = commands.add_parser("calibrate", formatter_class=formatter,
+                                    help="fit the lv device parameters of the equations at every corner and write the fit file")
+    calibrate.add_argument("--out", type=Path, default=FIT, help=f"fit file to write ({in_repository(FIT)})")
+    calibrate.add_argument("--corner", action="append",
+                           help="calibrate only this corner of the limits file (repeatable; needs --out away from the "
+                                "committed fit)")
     calibrate.add_argument("--jobs", type=int, default=3, help="ngspice processes at once, 1 to 3")
     calibrate.set_defaults(run=_calibrate)
 
-    size = commands.add_parser("size", help="size the quad; --start writes the starting point from the fit and the equations")
-    size.add_argument("--start", action="store_true")
-    size.add_argument("--n", type=float, default=2.0)
-    size.add_argument("--l1", type=float, default=4.0, help="L1 in um")
-    size.add_argument("--units", type=int, default=2, help="units a side")
-    size.add_argument("--fit", default=None, help="fit file; design/sg13g2_lv_fit.toml when not given")
-    size.add_argument("--out", default="design/tq_quad.sizes.toml")
+    size = commands.add_parser("size", formatter_class=formatter,
+                               help="size the quad; --start writes the starting point from the fit and the equations")
+    size.add_argument("--start", action="store_true", help="write the starting point (the only step built)")
+    size.add_argument("--n", type=finite, default=2.0, help="M2 is drawn at W1/n by n*L1")
+    size.add_argument("--l1", type=finite, default=4.0, help="L1 in um")
+    size.add_argument("--units", type=int, default=2, help="units a side, even")
+    size.add_argument("--fit", type=Path, default=FIT, help=f"fit file ({in_repository(FIT)})")
+    size.add_argument("--out", type=Path, default=SIZES, help=f"sizes file to write ({in_repository(SIZES)})")
     size.set_defaults(run=_size)
 
-    predict = commands.add_parser("predict", help="predict gm, 1-degree frequency and noise of the sized and the off-optimum quad and simulate them")
-    predict.add_argument("--folder", default="build/runs/predict")
+    predict = commands.add_parser("predict", formatter_class=formatter,
+                                  help="predict gm, 1-degree frequency and noise of the sized and the off-optimum quad "
+                                       "and simulate them; exits 1 when one is beyond 30 %%")
+    predict.add_argument("--folder", type=Path, default=PREDICT_RUNS, help=f"run folder ({in_repository(PREDICT_RUNS)})")
     predict.set_defaults(run=_predict)
+    return top
 
-    args = parser.parse_args(argv)
+
+def main(argv=None):
+    try:
+        args = parser().parse_args(argv)
+    except SystemExit as done:
+        return done.code
     try:
         args.run(args)
-    except (SizesError, SpiceError, EquationError, CalibrationError, PredictionError) as error:
+    except (*ERRORS, UsageError) as error:
         print(f"trodequad: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        where = f"{error.filename}: " if error.filename else ""
+        print(f"trodequad: {where}{error.strerror or error}", file=sys.stderr)
+        return 1
+    except Exception as error:
+        # a fault of the tool itself still ends in one line, named by its type
+        print(f"trodequad: internal error, {type(error).__name__}: {error}", file=sys.stderr)
         return 1
     return 0
 

@@ -75,8 +75,8 @@ def parse_corners(text, where="limits"):
     return result
 
 
-def corners(path=LIMITS):
-    path = Path(path)
+def corners(path=None):
+    path = Path(path or LIMITS)
     try:
         text = path.read_text()
     except OSError as error:

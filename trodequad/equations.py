@@ -207,9 +207,10 @@ def quad_f1deg_hz(gm1_s, gm2_s, cgd1_f, cgd2_f):
     Returns (frequency in Hz, "lag" or "lead"); the frequency is infinite and the sense
     "none" when Cgd1 equals Cgd2.
     """
+    # the phase at DC checks every input, gm1 above gm2 included, before the frequency is formed
+    quad_phase_deg(0.0, gm1_s, gm2_s, cgd1_f, cgd2_f)
     delta = _finite("cgd1_f", cgd1_f, allow_zero=True) - _finite("cgd2_f", cgd2_f, allow_zero=True)
     if delta == 0:
-        quad_phase_deg(0.0, gm1_s, gm2_s, cgd1_f, cgd2_f)
         return math.inf, "none"
     frequency = (gm1_s - gm2_s) * math.tan(math.radians(1)) / (2 * math.pi * abs(delta))
     phase = quad_phase_deg(frequency, gm1_s, gm2_s, cgd1_f, cgd2_f)
@@ -247,9 +248,16 @@ def triode_noise_factor(vds_v, vdssat_v):
     return 2 / 3 * (1 + a + a**2) / (1 + a)
 
 
+def to_kelvin(temp_c):
+    value = _finite("temp_c", temp_c, positive=False) + 273.15
+    if value <= 0:
+        raise EquationError(f"temp_c = {temp_c!r} is not above absolute zero")
+    return value
+
+
 def quad_noise_v_per_rthz(gm_s, g_side_s, vds_v, vdssat_v, temp_c=27.0):
     """Input-referred noise of the quad in V/sqrt(Hz): two sides of 4kT*g_side*factor over Gm^2."""
-    kelvin = temp_c + 273.15
+    kelvin = to_kelvin(temp_c)
     side = 4 * BOLTZMANN * kelvin * _finite("g_side_s", g_side_s) * triode_noise_factor(vds_v, vdssat_v)
     return math.sqrt(2 * side) / _finite("gm_s", gm_s)
 
@@ -262,7 +270,7 @@ def booster_noise_v_per_rthz(gm_s, g_side_s, booster_v_per_rthz):
 
 def load_noise_v_per_rthz(gm_s, gm_load_s, gamma=2 / 3, temp_c=27.0):
     """Input-referred noise of the two current-source loads in V/sqrt(Hz)."""
-    kelvin = temp_c + 273.15
+    kelvin = to_kelvin(temp_c)
     side = 4 * BOLTZMANN * kelvin * _finite("gamma", gamma) * _finite("gm_load_s", gm_load_s, allow_zero=True)
     return math.sqrt(2 * side) / _finite("gm_s", gm_s)
 

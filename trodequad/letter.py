@@ -155,7 +155,15 @@ def compensated(n_values=N_VALUES, vds_values=VDS_V, folder=None):
 
 def worse_f1deg(high, low):
     """The lower 1-degree frequency in Hz of the runs at TOX2 +1 % and -1 %."""
-    return min(high["f1deg"], low["f1deg"])
+    frequencies = []
+    for name, run in (("TOX2 +1 %", high), ("TOX2 -1 %", low)):
+        if "f1deg" not in run:
+            raise EquationError(f"the run at {name} has no f1deg")
+        value = run["f1deg"]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise EquationError(f"f1deg = {value!r} at {name} is not a positive frequency")
+        frequencies.append(float(value))
+    return min(frequencies)
 
 
 def reproduce(n_values=N_VALUES, vds_values=VDS_V, folder=None):

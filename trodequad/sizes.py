@@ -5,6 +5,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 KITS = ("ihp-sg13g2",)
+CELL = "tq_quad"
+TOP_KEYS = {"kit", "cell", "n", "l2_ratio", "m1", "m2"}
+DEVICE_KEYS = {"w_um", "l_um", "units"}
 
 # the lv model is fitted from 0.13 to 10 um and is not binned, so ngspice would
 # extrapolate silently past this
@@ -37,6 +40,7 @@ class QuadSizes:
     m1: Device
     m2: Device
     source: str = ""
+    l2_ratio: float = 1.0
 
 
 def check_kit(kit, pdk_root=None):
@@ -60,6 +64,12 @@ def _number(table, key, where):
     return float(value)
 
 
+def _unknown(table, known, place):
+    extra = sorted(set(table) - known)
+    if extra:
+        raise SizesError(f"{place}: unknown field {', '.join(map(repr, extra))}; the fields are {', '.join(sorted(known))}")
+
+
 def _on_grid(value):
     return abs(value / GRID_UM - round(value / GRID_UM)) < 1e-6
 
@@ -69,6 +79,7 @@ def _device(data, name, where):
         raise SizesError(f"{where}: missing table [{name}]")
     table = data[name]
     place = f"{where} [{name}]"
+    _unknown(table, DEVICE_KEYS, place)
     w_um = _number(table, "w_um", place)
     l_um = _number(table, "l_um", place)
     units = table.get("units")
@@ -78,6 +89,8 @@ def _device(data, name, where):
         raise SizesError(f"{place}: units = {units!r} must be a whole number of at least 1")
     if w_um <= 0 or l_um <= 0:
         raise SizesError(f"{place}: sizes must be positive (w_um = {w_um}, l_um = {l_um})")
+    if units % 2:
+        raise SizesError(f"{place}: units = {units} must be even for the common centroid")
     device = Device(w_um, l_um, units)
     finger = device.finger_um
     if l_um > MAX_SIZE_UM:
@@ -98,6 +111,7 @@ def parse_sizes(text, where="sizes"):
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise SizesError(f"{where}: not valid TOML ({error})") from None
+    _unknown(data, TOP_KEYS, where)
     kit = data.get("kit")
     if not isinstance(kit, str):
         raise SizesError(f"{where}: missing field 'kit'")
@@ -105,15 +119,29 @@ def parse_sizes(text, where="sizes"):
     cell = data.get("cell")
     if not isinstance(cell, str) or not cell:
         raise SizesError(f"{where}: missing field 'cell'")
+    if cell != CELL:
+        raise SizesError(f"{where}: cell = {cell!r}, but a quad's sizes file describes {CELL}")
     n = _number(data, "n", where)
-    if n < 1:
-        raise SizesError(f"{where}: n = {n} is below 1; M2 must not be wider or shorter than M1")
+    if n <= 1:
+        raise SizesError(f"{where}: n = {n:g} must be above 1; at n = 1 M2 cancels the gm of M1, below it M2 is the wider")
+    l2_ratio = _number(data, "l2_ratio", where) if "l2_ratio" in data else 1.0
+    if l2_ratio <= 0:
+        raise SizesError(f"{where}: l2_ratio = {l2_ratio:g} must be positive")
     m1 = _device(data, "m1", where)
     m2 = _device(data, "m2", where)
-    for name, device in (("m1", m1), ("m2", m2)):
-        if device.units % 2:
-            raise SizesError(f"{where} [{name}]: units = {device.units} must be even for the common centroid")
-    return QuadSizes(kit, cell, n, m1, m2, where)
+    check_rule(n, l2_ratio, m1, m2, where)
+    return QuadSizes(kit, cell, n, m1, m2, where, l2_ratio)
+
+
+def check_rule(n, l2_ratio, m1, m2, where="sizes"):
+    """M2 must be W1/n wide and l2_ratio*n*L1 long, each within the rounding of its fingers to the grid."""
+    w2, l2 = letter_rule(n, m1.w_um, m1.l_um)
+    l2 *= l2_ratio
+    if abs(m2.w_um - w2) > m2.units * GRID_UM / 2 + 1e-9:
+        raise SizesError(f"{where}: W2 = {m2.w_um:g} um, but W1/n = {m1.w_um:g}/{n:g} = {w2:.4g} um")
+    if abs(m2.l_um - l2) > GRID_UM / 2 + 1e-9:
+        shown = f"{l2_ratio:g}*n*L1" if l2_ratio != 1 else "n*L1"
+        raise SizesError(f"{where}: L2 = {m2.l_um:g} um, but {shown} = {l2:.4g} um")
 
 
 def read_sizes(path):
@@ -122,6 +150,8 @@ def read_sizes(path):
         text = path.read_text()
     except OSError as error:
         raise SizesError(f"{path}: cannot be read ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise SizesError(f"{path}: not a text file") from None
     return parse_sizes(text, str(path))
 
 

@@ -145,7 +145,11 @@ def run_batch(circuit, sets, measure, folder, name="batch", kit=KIT, timeout=600
         elif match:
             if not results:
                 raise SpiceError(f"{where}: figure before the first parameter set: {line.strip()!r}")
-            results[-1].update(figures(line, where))
+            for figure, value in figures(line, where).items():
+                if figure in results[-1]:
+                    raise SpiceError(f"{where}: {figure} is printed more than once in parameter set "
+                                     f"{len(results) - 1} ({results[-1][figure]:g} and {value:g})")
+                results[-1][figure] = value
     if len(results) != len(sets):
         raise SpiceError(f"{where}: {len(results)} of {len(sets)} parameter sets ran")
     for index, result in enumerate(results):
@@ -165,6 +169,8 @@ def figures(log, where="log"):
             value = float(text)
         except ValueError:
             raise SpiceError(f"{where}: cannot read {text!r} in line {line.strip()!r}") from None
+        if name in values:
+            raise SpiceError(f"{where}: {name} is printed more than once ({values[name]:g} and {value:g})")
         values[name] = value
     return values
 

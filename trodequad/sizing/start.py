@@ -5,7 +5,7 @@ from pathlib import Path
 
 from trodequad.calibrate import read_fit
 from trodequad.corners import corners as locked_corners, worst
-from trodequad.sizes import GRID_UM, MAX_SIZE_UM, MIN_FINGER_UM, SizesError, parse_sizes
+from trodequad.sizes import GRID_UM, MAX_SIZE_UM, MIN_FINGER_UM, MIN_LENGTH_UM, SizesError, parse_sizes
 
 GM_TARGET_S = 20e-6
 GM_LOW_S = 10e-6
@@ -42,6 +42,14 @@ def _grid_up(value_um):
     return round(math.ceil(value_um / GRID_UM - 1e-9) * GRID_UM, 6)
 
 
+def _grid_nearest(value_um):
+    return round(round(value_um / GRID_UM) * GRID_UM, 6)
+
+
+def _on_grid(value_um):
+    return abs(value_um / GRID_UM - round(value_um / GRID_UM)) < 1e-6
+
+
 def fitted_width(device, w_um):
     """A width inside the fitted range; the width terms are small corrections, held at the range's edge."""
     return min(max(w_um, device.widths_um[0]), device.widths_um[-1])
@@ -59,19 +67,33 @@ def vds_for(fit, corner, start, gm_s):
     return gm_s / (slope * start.units)
 
 
+def check_request(n, l1_um, units):
+    """The asked n, L1 and units a side, checked before any fit is read; returns L2 on the grid."""
+    if not math.isfinite(n) or n <= 1:
+        raise StartError(f"n = {n} must be above 1")
+    if isinstance(units, bool) or not isinstance(units, int) or units < 2:
+        raise StartError(f"units = {units} must be a whole number of at least 2")
+    if units % 2:
+        raise StartError(f"units = {units} must be even for the common centroid")
+    if not math.isfinite(l1_um) or l1_um < MIN_LENGTH_UM:
+        raise StartError(f"L1 = {l1_um} um is below the minimum length {MIN_LENGTH_UM} um")
+
+    # L2 = n*L1 goes to the nearest grid step, which the sizes reader allows
+    l2_um = _grid_nearest(n * l1_um)
+    if l2_um > MAX_SIZE_UM:
+        raise StartError(f"L2 = n*L1 = {l2_um} um is above {MAX_SIZE_UM} um, the range of the lv model")
+    if not _on_grid(l1_um):
+        raise StartError(f"L1 = {l1_um} um is off the {GRID_UM * 1e3:.0f} nm grid")
+    return l2_um
+
+
 def start_point(fit, corners, n=2.0, l1_um=4.0, units=2):
     """Quad sizes for Gm = 20 uS with 10 to 40 uS inside the VDS range and triode at every corner.
 
     The smallest W1/L1 that reaches 40 uS at the weakest corner is taken, because a larger
     VDS at the same Gm lowers the noise gain of the boosters.
     """
-    if n <= 1:
-        raise StartError(f"n = {n} must be above 1")
-    if units < 2 or units % 2:
-        raise StartError(f"units = {units} must be even for the common centroid")
-    l2_um = round(n * l1_um, 6)
-    if l2_um > MAX_SIZE_UM:
-        raise StartError(f"L2 = n*L1 = {l2_um} um is above {MAX_SIZE_UM} um, the range of the lv model")
+    l2_um = check_request(n, l1_um, units)
 
     names = [corner.name for corner in corners]
     if not names:
@@ -97,9 +119,13 @@ def start_point(fit, corners, n=2.0, l1_um=4.0, units=2):
 
     finger1 = _grid_up(max(finger1, MIN_FINGER_UM * n))
     finger2 = round(finger1 / n, 6)
-    if abs(finger2 / GRID_UM - round(finger2 / GRID_UM)) > 1e-6:
+    if not _on_grid(finger2):
         finger2 = _grid_up(finger2)
         finger1 = round(finger2 * n, 6)
+    if not _on_grid(finger1):
+        # an n off the grid ratio leaves M1 between steps, so M1 goes up a step and M2 to the nearest
+        finger1 = _grid_up(finger1)
+        finger2 = _grid_nearest(finger1 / n)
     if finger1 > MAX_SIZE_UM:
         raise StartError(f"finger width {finger1} um is above {MAX_SIZE_UM} um")
 
@@ -111,7 +137,7 @@ def start_point(fit, corners, n=2.0, l1_um=4.0, units=2):
         device = fit.device(name, "nmos")
         ceiling = min(VDS_HIGH_V, device.vdssat(l1_um, fitted_width(device, finger1)))
         if points[GM_HIGH_S] > ceiling * (1 + 1e-9):
-            raise StartError(f"{name}: 40 uS needs VDS = {points[GM_HIGH_S] * 1e3:.1f} mV, above {ceiling * 1e3:.0f} mV")
+            raise StartError(f"{name}: 40 uS needs VDS = {points[GM_HIGH_S] * 1e3:.1f} mV, above {ceiling * 1e3:.1f} mV")
     return Start(n, l1_um, l2_um, units, finger1, finger2, vds)
 
 
@@ -145,6 +171,7 @@ def sizes_text(start, fit_path, command, cell="tq_quad", kit="ihp-sg13g2"):
 
 
 def write_start(out, fit_path=None, n=2.0, l1_um=4.0, units=2, command="python -m trodequad size --start"):
+    check_request(n, l1_um, units)
     fit = read_fit(fit_path) if fit_path else read_fit()
     start = start_point(fit, locked_corners(), n, l1_um, units)
     shown = Path(fit.path)

@@ -1,0 +1,13 @@
+divider on a fixed supply
+vsupply top 0 1.2
+rtop top mid 10k
+rbottom mid 0 10k
+
+.control
+set num_threads=1
+op
+let vmid = v(mid)
+print vmid
+.endc
+
+.end

@@ -1,0 +1,16 @@
+# written by python -m trodequad size --start --units 8 from design/sg13g2_lv_fit.toml on 2026-12-25; regenerate it rather than edit it
+# predicted VDS for 20 uS: tt 57.5 mV, ss_hot 81.4 mV, ff_cold 37.9 mV
+kit = "ihp-sg13g2"
+cell = "tq_quad"
+n = 2
+
+# each side of the quad repeats its unit `units` times; the finger width is w_um / units
+[m1]
+w_um = 4.8
+l_um = 4
+units = 8
+
+[m2]
+w_um = 2.4
+l_um = 8
+units = 8

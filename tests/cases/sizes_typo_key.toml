@@ -1,0 +1,15 @@
+# l_um of M2 misspelt beside the right one
+kit = "ihp-sg13g2"
+cell = "tq_quad"
+n = 2
+
+[m1]
+w_um = 3.92
+l_um = 4
+units = 2
+
+[m2]
+w_um = 1.96
+l_um = 8
+units = 2
+L_um = 2

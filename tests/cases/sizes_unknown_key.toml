@@ -1,0 +1,14 @@
+# a field that the reader does not know, in [m1]
+kit = "ihp-sg13g2"
+cell = "tq_quad"
+n = 2
+
+[m1]
+w_um = 3.92
+l_um = 4
+units = 2
+fingers = 8
+[m2]
+w_um = 1.96
+l_um = 8
+units = 2

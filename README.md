@@ -1,10 +1,11 @@
 # TrodeQuadSizer
 
 TrodeQuadSizer sizes a Gm-C integrator built on the cross-coupled triode quad
-with gate-drain capacitance compensation, for IHP SG13G2. M2 is drawn at W1/n
-by n·L1, so that its gate-drain capacitance cancels that of M1 while its
-transconductance is n² smaller. The tool writes the netlists of the cells from
-their sizes files, lays them out with the kit's PCells, and signs them off.
+of the letter "Gate-drain capacitance compensation technique for triode MOS
+transconductors", for IHP SG13G2. M2 is drawn at W1/n by n·L1, so that its
+gate-drain capacitance cancels that of M1 while its transconductance is n²
+smaller. The tool writes the netlists of the cells from their sizes files,
+lays them out with the kit's PCells, and signs them off.
 
 The first cell is the quad itself, `tq_quad` (see doc/quad.rst). The hand
 equations of the quad and of the cell are in trodequad/equations.py (see
@@ -22,8 +23,10 @@ Two commands do all the set-up on a fresh machine, from the repository's root:
     make all     # builds a venv in build/, every netlist and layout, and runs the quad bench at tt
     make test    # the tests
 
-CI runs `.ci/run`, which does both, signs off what it has just built and
-prints signoff/pending.
+Both need Python 3.11 (`python3.11` on the PATH, or `make PYTHON=path/to/python3.11`),
+and the kit under `$PDK_ROOT`, which the Makefile sets to /opt/pdk when it is
+not given. CI runs `.ci/run`, which does both, signs off what it has just built
+and prints signoff/pending.
 
 | target | does |
 |---|---|
@@ -32,24 +35,39 @@ prints signoff/pending.
 | `make signoff` | `signoff run signoff/tq_integrator.toml` on an up-to-date build |
 | `make netlist-update` | copies the built netlists to cells/, where they are committed |
 
+`make signoff` exits 0 on `SIGNOFF OPEN` as well as on `SIGNOFF PASS`, because
+everything that failed is then listed in signoff/pending. Only a last line of
+`SIGNOFF PASS` is signed off. The bench of `make all` stops when a netlist in
+cells/ differs from the one just built from its sizes file, because signoff
+reads the committed netlists: run `make netlist-update` after a sizes edit.
+
 The steps before the netlists are not part of `make all`, since their outputs
-are committed; they run in this order as `build/venv/bin/python -m trodequad`
-commands. tests/test_calibrate.py repeats part of the calibration at tt against
+are committed. They run as `build/venv/bin/python -m trodequad COMMAND` with
+`PDK_ROOT` exported (the tool has no default for it), from any folder: the
+defaults lie in the repository, and a relative path that is given is taken
+from the current folder. `--help` of each command lists its options with their
+defaults. tests/test_calibrate.py repeats part of the calibration at tt against
 the committed fit, and tests/test_start.py checks that the committed sizes
-files are what `size --start` writes:
+files are what `size --start` writes.
 
 | command | writes |
 |---|---|
 | `calibrate` | design/sg13g2_lv_fit.toml, the device fit at every corner, with spot checks |
-| `size --start` | design/tq_quad.sizes.toml, the quad's starting point (`--n 3 --l1 2` gives the off-optimum case in tests/cases) |
-| `predict` | the prediction table of doc/prediction.md, on standard output |
+| `size --start` | design/tq_quad.sizes.toml, the quad's starting point |
+| `size --start --n 3 --l1 2 --out tests/cases/tq_quad_off_optimum.sizes.toml` | the off-optimum case |
+| `netlist` | build/cells/tq_quad.spice from design/tq_quad.sizes.toml |
+| `predict` | the prediction table of doc/prediction.md, on standard output; exits 1 when a comparison is beyond 30 % |
 | `reproduce` | the letter's Table 2 on its level-3 card (doc/letter_reproduction.md) |
+| `deck FILE` | the figures of a study deck at one process, temperature and supply |
+
+Every command ends a fault (a bad input, a missing kit or file, an ngspice
+error) with one line on stderr and exit status 1.
 
 ## What it needs
 
 | tool | use |
 |---|---|
-| Python 3.11 | the tool; its packages are pinned in pyproject.toml and installed into build/venv |
+| Python 3.11 | the tool; its packages are pinned in pyproject.toml and installed into build/venv by `make venv` |
 | ngspice 45 | every simulation, with the kit's .spiceinit and cornerMOSlv.lib |
 | KLayout 0.30 | layout generators with the SG13_dev PCells |
 | IHP SG13G2 under `$PDK_ROOT` (default /opt/pdk) | models, PCells and rule decks |

@@ -14,30 +14,35 @@ on, and writes design/sg13g2_lv_fit.toml only when every such spot check
 passes. The file names its command and date in its first line and is read with
 `trodequad.calibrate.read_fit`, which refuses a missing corner, a corner whose
 process, temperature or supply differs from the limits file, a missing or
-misshapen field, a value that is not finite, and a length or width above
-10 um. A `DeviceFit` interpolates the tables in 1/L and in VDS and refuses to
-extrapolate past them.
+misshapen field, a value that is not finite, a length or width above 10 um or
+below the kit minimum (L = 0.13 um, W = 0.15 um), and a saturation point that
+is not given in saturation as described below. A `DeviceFit` interpolates the
+tables in 1/L and in VDS and refuses to extrapolate past them.
 
-The fit in the repository was written by that command on 2026-12-24; the three
-corners took 3.9 s in three processes. The time in one process (`--jobs 1`)
-was not measured for this sweep.
+The committed fit must hold every corner, so the command refuses a partial
+corner list (`--corner tt`) unless `--out` names another file. The fit in the
+repository was written by `python -m trodequad calibrate` on 2026-12-25; the
+three corners took 3.6 s in three processes. The time in one process
+(`--jobs 1`) was not measured for this sweep.
 
 ## Sweep conditions
 
 Both device types are biased at |VGS| = 0.75 V, the common mode `vcm` of the
 first operating point. The NMOS has its source and bulk at ground. The PMOS has
 its source and bulk at `vdd`, its gate 0.75 V below `vdd` and its drain VDS
-below `vdd`, so that it mirrors the NMOS conditions. The saturation point at
-|VDS| = 450 mV is the drain of a PMOS load whose output sits at `vcm`. The
-booster input pair, whose source sits about 0.6 V below its bulk, is not
-covered.
+below `vdd`, so that it mirrors the NMOS conditions. The noise point in
+saturation of each length and corner is placed 150 mV above the VDSSAT that
+the triode sweep gives at VDS = 100 mV, which puts it at 0.54 to 0.61 V for
+the NMOS and 0.48 to 0.49 V for the PMOS. It must stay at least 100 mV below
+`vdd`, and a length that has no such point is refused. The booster input
+pair, whose source sits about 0.6 V below its bulk, is not covered.
 
 | sweep | lengths (um) | widths (um) | VDS (mV) | reads |
 |---|---|---|---|---|
 | triode | 1, 2, 4, 6, 8, 10 | 2 | 0, 10, 25, 50, 100, 150, 200, 250 | gm, gds, vth, vdss, cgg, cdg, cgd, cgdol |
 | width | 4 | 0.3, 0.5, 1, 2, 4.4, 10 | 0, 100 | the same |
 | junction | 4 | 2, with AD = 10 um² and PD = 4 um, and AD = 0.5 um² and PD = 22 um | as triode | cjd, cjdbot, cjdsti, cjdgat |
-| noise | 1, 2, 4, 6, 8, 10, and 4 | 2, and 0.3, 0.5, 1, 2, 4.4, 10 at L = 4 um | 10 to 250 and 450 (100 for the widths) | .noise of the drain current at 1, 10, 100 kHz and 1 MHz |
+| noise | 1, 2, 4, 6, 8, 10, and 4 | 2, and 0.3, 0.5, 1, 2, 4.4, 10 at L = 4 um | 10 to 250 and VDSSAT + 150 (100 for the widths) | .noise of the drain current at 1, 10, 100 kHz and 1 MHz |
 
 The drain current is read through a 1 ohm current-controlled source, so the
 output noise of `.noise` is S_id in A²/Hz. The noise at 1 and 10 kHz and at
@@ -57,7 +62,7 @@ split until the white level settles.
 | `junction_*` | drain junction per area, per STI perimeter (PD - W) and per gate edge (W), per VDS, from the two drains of the junction sweep |
 | `noise_factor`, `noise_factor_gds0` | white S_id over 4kT·gds and over 4kT·gds0 (gds at VDS = 0), per length and VDS |
 | `flicker_kf_v2_m2`, `flicker_exponent`, `flicker_corner_hz` | input-referred flicker at 1 Hz times W·L (S_id·W·L/gm²), its exponent, and the frequency where it equals the white level |
-| `gamma_saturation` | white S_id over 4kT·gm at \|VDS\| = 450 mV, per length |
+| `gamma_saturation`, `saturation_vds_v` | white S_id over 4kT·gm at \|VDS\| = VDSSAT + 150 mV, and that VDS, per length |
 | `width_*` | µCox, Vth, VDSSAT, Cov', Cox and the flicker coefficient against W at L = 4 um; µCox, Vth, VDSSAT, Vov, Cox and the flicker coefficient are corrected for W from these |
 
 ## Results
@@ -66,12 +71,12 @@ Values at L = 4 um and W = 2 um, junction and noise at VDS = 100 mV.
 
 | corner | device | µCox (uA/V²) | Vth (V) | VDSSAT (V) | Cox (fF/um²) | Cov' (fF/um) | Cj (fF/um²) | Cjsw (fF/um) | Cj gate edge (fF/um) | S_id / 4kT·gds | KF (1e-22 V²m²) | gamma in saturation |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | nmos | 389.7 | 0.212 | 0.430 | 12.15 | 0.634 | 0.955 | 0.0249 | 0.0298 | 1.177 | 4.24 | 0.856 |
-| tt | pmos | 98.0 | 0.344 | 0.337 | 11.87 | 0.519 | 0.845 | 0.0320 | 0.0264 | 2.323 | 23.1 | 1.549 |
-| ss_hot | nmos | 274.0 | 0.207 | 0.442 | 11.57 | 0.614 | 1.077 | 0.0282 | 0.0311 | 1.183 | 5.15 | 0.863 |
-| ss_hot | pmos | 81.8 | 0.358 | 0.338 | 11.31 | 0.498 | 0.958 | 0.0338 | 0.0295 | 2.365 | 24.4 | 1.531 |
-| ff_cold | nmos | 597.9 | 0.218 | 0.416 | 12.83 | 0.657 | 0.843 | 0.0219 | 0.0287 | 1.171 | 3.26 | 0.848 |
-| ff_cold | pmos | 119.4 | 0.325 | 0.338 | 12.50 | 0.542 | 0.741 | 0.0302 | 0.0235 | 2.272 | 22.0 | 1.592 |
+| tt | nmos | 389.7 | 0.212 | 0.430 | 12.15 | 0.634 | 0.955 | 0.0249 | 0.0298 | 1.177 | 4.24 | 0.820 |
+| tt | pmos | 98.0 | 0.344 | 0.337 | 11.87 | 0.519 | 0.845 | 0.0320 | 0.0264 | 2.323 | 23.1 | 1.540 |
+| ss_hot | nmos | 274.0 | 0.207 | 0.442 | 11.57 | 0.614 | 1.077 | 0.0282 | 0.0311 | 1.183 | 5.15 | 0.819 |
+| ss_hot | pmos | 81.8 | 0.358 | 0.338 | 11.31 | 0.498 | 0.958 | 0.0338 | 0.0295 | 2.365 | 24.4 | 1.522 |
+| ff_cold | nmos | 597.9 | 0.218 | 0.416 | 12.83 | 0.657 | 0.843 | 0.0219 | 0.0287 | 1.171 | 3.26 | 0.822 |
+| ff_cold | pmos | 119.4 | 0.325 | 0.338 | 12.50 | 0.542 | 0.741 | 0.0302 | 0.0235 | 2.272 | 22.0 | 1.581 |
 
 At the first operating point (W = 4.4 um, L = 4 um, tt) the fit gives
 Vth = 0.201 V and VDSSAT = 0.439 V, which reproduces the 0.20 V and 0.44 V
@@ -95,21 +100,28 @@ and 10 um for both device types.
 ## Spot checks
 
 Each check compares the fit with a direct simulation at L = 3 um, W = 5 um and
-VDS = 120 mV, none of which the sweeps use. The direct simulation is an AC run
-at 100 kHz for gm, gds and the capacitances, an operating point for Vth and
+VDS = 120 mV, none of which the sweeps use. The gamma check runs at the fitted
+VDSSAT of that point plus 150 mV. The direct simulation is an AC run at
+100 kHz for gm, gds and the capacitances, an operating point for Vth and
 VDSSAT, the drain capacitance of two explicit drains that differ by 1.7 um² of
 area or 20 um of perimeter for the junction terms, and a `.noise` run for the
-noise terms. The Cox check is the AC gate capacitance at VDS = 0 against
+noise terms. The AC readings keep their sign. The current of the drain source
+flows against the drain current of either device type, so a healthy device
+gives gm = -Re(i(vdrain)) and Cdg = Im(i(vdrain))/ω for a gate drive, and
+gds = -Re(i(vdrain)) and Cdd = -Im(i(vdrain))/ω for a drain drive, with
+Cgg = -Im(i(vgate))/ω. A reading of the wrong sign is refused by name.
+
+The Cox check is the AC gate capacitance at VDS = 0 against
 Cox·W·(L - ΔL) plus two overlaps, the Cov' check is the AC gate-to-drain
 transcapacitance less the operating-point cdg, and the total junction check is
 the AC drain capacitance less cdd and cgdol against the fit for the kit's
 default drain (AD = 0.34 um·W, PD = 2·(W + 0.34 um)). Every tolerance rejects a
 fit off by a factor of 2. The tests in tests/test_calibrate.py repeat the tt
 checks against the committed fit. The table is read from the committed fit
-(its spot records), written by the calibration run of 2026-12-24 with the
-width sweep from 0.3 um; Cox is corrected for width there, which moved the Cox
-and eqn 2b rows from those of the earlier run (for example the tt NMOS Cox
-check from +0.26 % to +0.05 %).
+(its spot records), written by `python -m trodequad calibrate` on 2026-12-25.
+Only the gamma row differs from the run of 2026-12-24, which took the
+saturation point at a fixed 450 mV (for example the tt NMOS gamma check moved
+from -1.05 % to +0.03 %).
 
 | spot check | tolerance | tt nmos | tt pmos | ss_hot nmos | ss_hot pmos | ff_cold nmos | ff_cold pmos |
 |---|---|---|---|---|---|---|---|
@@ -125,7 +137,7 @@ check from +0.26 % to +0.05 %).
 | junction total | 3 % | -0.20 % | -0.08 % | -0.09 % | -0.07 % | -0.44 % | -0.09 % |
 | noise factor | 5 % | +1.14 % | +0.94 % | +1.16 % | +1.10 % | +1.18 % | +0.68 % |
 | S_id at 1 kHz | 15 % | -1.36 % | -0.72 % | -1.00 % | -0.74 % | -1.93 % | -0.65 % |
-| gamma in saturation | 5 % | -1.05 % | -0.09 % | -1.24 % | -0.11 % | -0.89 % | -0.05 % |
+| gamma in saturation | 5 % | +0.03 % | -0.12 % | +0.10 % | -0.12 % | -0.12 % | -0.11 % |
 
 The NMOS noise factor over gds0 follows the triode formula
 (2/3)(1 + α + α²)/(1 + α) of the equation module within 4.6 % at L = 4 um over
@@ -163,7 +175,7 @@ correction at their one point (W = 5 um) only.
 
 Gate capacitance per area rises as the gate narrows: the NMOS Cox read from
 Cgg at VDS = 0 and L = 4 um is 12.54 fF/um² at W = 0.3 um, 12.21 at 1 um and
-12.14 at 2 um (tt, the committed fit of 2026-12-24), the fringe along the
+12.14 at 2 um (tt, the committed fit of 2026-12-25), the fringe along the
 gate's edges. The quad's M2 is the
 narrower device, so this term sets the sign of its residual (doc/prediction.md).
 `DeviceFit.cox` corrects Cox for W from the width table, and both `cgd_f` and
@@ -175,13 +187,14 @@ of 2026-12-24, and the test requires it to be more than 2 % off.
 
 The kit's PMOS card sets its thermal-noise coefficient to 1.85 (1.0 for the
 NMOS), so the PMOS white noise near VDS = 0 is 1.86 times 4kT·gds0 instead of
-1, and gamma in saturation is 1.52 to 1.61 against 0.85 to 0.88 for the NMOS.
+1, and gamma in saturation is 1.52 to 1.59 against 0.82 to 0.84 for the NMOS.
 Both are well above the 2/3 that the load-noise term of the equation module
-assumes by default. Not every `gamma_saturation` point is in saturation. At ss
-and 85 C the NMOS VDSSAT of the fit is 0.4545 V at L = 8 um and 0.4583 V at
-10 um, above the 450 mV point, so those two points are in triode, and the 6 um
-point (0.4494 V) lies at the edge. A probe of 2026-12-24 found the model's
-VDSSAT at 450 mV equal to the fit's within 0.1 mV.
+assumes by default. The fit of 2026-12-24 took gamma at a fixed 450 mV, which
+left the NMOS at ss and 85 C in triode at L = 8 and 10 um (VDSSAT 0.4545 and
+0.4583 V). With the point at VDSSAT + 150 mV the NMOS gamma is 2.7 to 7.2 %
+lower than at 450 mV, and the PMOS gamma 0.5 to 0.9 % lower. The PMOS load of
+the cell sits at 450 mV, so its gamma is taken about 35 mV further into
+saturation than it operates.
 
 The quad-noise term of the equation module multiplies the operating side
 conductance by the triode formula, which is normalised to gds0. Against the
@@ -202,4 +215,5 @@ up to 6 um, to 0.35 to 0.40 at 8 um, and at 10 um to between 0.065 (ss and
 -40 C, and falls by 3.3 to 6.8 % for the PMOS.
 
 Not covered: the PMOS at the bias of the booster input pair, saturation at any
-VDS other than 450 mV, and the non-quasi-static behaviour of the long channels.
+VDS other than VDSSAT + 150 mV, and the non-quasi-static behaviour of the long
+channels.
