@@ -74,8 +74,14 @@ ac dec 20 10k 10g
 let iout = i(vdb) - i(vda)
 let phase = cph(iout) * 180 / pi
 let deviation = abs(phase - phase[0])
-meas ac f1deg when deviation=1 cross=1
 meas ac phase_100mhz find phase at=100e6
+
+* a quad close to balance may not reach 1 degree below 10 GHz; the sweep's end is then its figure
+if vecmax(deviation) < 1
+  let f1deg = 10e9
+else
+  meas ac f1deg when deviation=1 cross=1
+end
 
 let gm_us = real(iout[0]) * 1e6
 let vds_mv = $x1 * 1000

@@ -57,11 +57,17 @@ Functions
      - ω·Cx/(gm_cas + g_side)
    * - ``noise_gain``
      - g_side/Gm = ((n² + 1)/(n² - 1))·(Vov - VDS)/VDS
+   * - ``triode_noise_factor``
+     - channel noise over 4kT·gds0 in triode, (2/3)(1 + α + α²)/(1 + α)
+   * - ``channel_noise_a2_per_hz``
+     - white channel noise current 4kT·g·factor, where the factor belongs to
+       the conductance given (the fit's ``noise_factor`` with gds, the triode
+       factor with gds0)
    * - ``quad_noise_v_per_rthz``, ``booster_noise_v_per_rthz``,
        ``load_noise_v_per_rthz``
-     - input-referred noise of the quad (two sides of 4kT·g_side times the
-       triode noise factor (2/3)(1 + α + α²)/(1 + α)), of the two boosters
-       and of the two loads
+     - input-referred noise of the quad (the white and flicker noise current
+       of each of the two sides over Gm), of the two boosters and of the two
+       loads
 
 Checks against the letter
 -------------------------

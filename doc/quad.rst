@@ -127,7 +127,10 @@ drain tracks of its channel, so that the ends of the gate poly face ``vss``
 and not a drain. A channel shared by two rows gives each row its own pair of
 tracks (``vss xa xb xa xb vss`` for the drains, ``inp inn inn inp`` for the
 gates), so that the risers of the two rows never run side by side, wherever
-their units fall. The generator draws every even unit count from 2 to 8 this
+their units fall. The bottom drain channel reads ``vss xa xb vss``. Both drain
+channels read the same backwards with xa and xb swapped, so the two drains
+have the same neighbours and the same wiring capacitance to ``vss``, which
+sets the booster's load and the drain-node pole of the integrator. The generator draws every even unit count from 2 to 8 this
 way, clean in DRC and LVS. A closed ring of Activ, pSD, contacts and Metal1
 ties the substrate around the cell, and every ``vss`` track ends on it.
 tests/test_layout.py checks the ring on the built GDS of the committed sizes
@@ -135,14 +138,58 @@ and of two start points (4 and 8 units): it must be closed, enclose every
 device, and hold contacts of the kit size at a 0.40 um pitch inside its Activ
 and Metal1.
 
-The figures below are from a ``signoff run`` of 2026-12-25 on the started
-sizes. The cell measures 43.34 um by 18.69 um (810.0 um²) and has 94.85 fF of
-wiring capacitance in all. The drain-to-gate couplings are 0.26 fF (xa to
-inp), 0.20 fF (xb to inn), 0.15 fF (xa to inn) and 0.17 fF (xb to inp). The
-drains see 14.67 fF (xa) and 10.46 fF (xb) of wiring to ``vss`` and 25.06 fF
-between each other, and the gates 19.81 fF between each other. The two drain
-nodes are not matched to ground, which the integrator's drain-node pole will
-see.
+The extracted wiring below is from ``signoff run signoff/tq_integrator.toml
+--only drc,lvs,pex,spec`` of 2026-12-25 on the started sizes and on two start
+points (``trodequad size --start --units 4`` and ``--units 8``), each clean in
+DRC and LVS. tests/test_layout.py holds the two drains within 5 % of each
+other on all three, through ``signoff extract``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - wiring capacitance
+     - started, 2 units
+     - 4 units
+     - 8 units
+   * - xa to vss
+     - 14.66 fF
+     - 21.62 fF
+     - 36.48 fF
+   * - xb to vss
+     - 14.99 fF
+     - 21.98 fF
+     - 36.87 fF
+   * - xa to xb
+     - 25.06 fF
+     - 36.28 fF
+     - 60.39 fF
+   * - inp to inn
+     - 19.81 fF
+     - 28.59 fF
+     - 47.55 fF
+   * - xa to inp, xb to inn
+     - 0.26, 0.20 fF
+     - 0.31, 0.25 fF
+     - 0.47, 0.32 fF
+   * - xa to inn, xb to inp
+     - 0.15, 0.17 fF
+     - 0.20, 0.22 fF
+     - 0.38, 0.36 fF
+   * - all wiring
+     - 99.36 fF
+     - 146.19 fF
+     - 246.67 fF
+   * - cell area
+     - 836.0 um²
+     - 1072.7 um²
+     - 1677.9 um²
+
+The drains matched to 2.3 % at the started sizes, where the layout drawn
+before, with ``vss xa xb`` at the bottom, left them 40 % apart (14.67 and
+10.46 fF). xb keeps about 0.3 fF more, because its tracks run 0.6 um further
+to the outer trunk. The 8-unit start point gives quad_f1deg of 19.73 MHz at
+ff_cold, under the 20 MHz of the row, with the old layout as with this one.
+It is a start point of the layout tests, not a sized design.
 
 Quad bench
 ----------
@@ -193,16 +240,54 @@ gave 68.79 MHz worst in the ``signoff run`` of 2026-12-24.
 The row quad_f1deg asks at least 20 MHz, the quad's 0.1 degree share of the
 phase budget at 2 MHz, and is met at all three corners.
 
-The residual of the compensated quad is a lead at every corner. Most of the
-drop after extraction comes from the device model and not from the wiring.
-Extracted devices carry ``pre_layout=0``, which shortens the modelled gate
-overlap by 9 nm. The overlap capacitance grows with W and so favours M1, whose
-gate-drain capacitance gives a lag, and less of it leaves a larger lead. The
-schematic with ``pre_layout=0`` on every device gave 63.5 MHz at tt, the same
-as the extracted netlist with its wiring capacitors removed (two runs of the
-quad bench through ``trodequad.spice`` on 2026-12-24, on the first estimate of
-the plan, W1 = 4.4 um, where the extracted figure was 69.5 MHz). The
-extracted couplings add about 0.13 fF more on the M1 pairs (xa to inp, xb to
-inn) than on the M2 pairs, a small lag that raises the figure again. The two
-modified decks of those runs were not kept, so the runs cannot be repeated as
-written, and they were not repeated on the started sizes.
+Extraction and the post-layout flag
+-----------------------------------
+
+The residual of the compensated quad is a lead at every corner, and after
+extraction it is about twice as large. Most of the change comes from the
+device model, not from the wiring. signoff simulates every extracted device
+with the kit's ``pre_layout=0``, which in the lv model shortens the gate
+overlap (``lov``) by 9 nm and moves the charge model's length offset
+(``dlq``) by 20 nm. Both remove gate-drain capacitance in proportion to the
+gate width, about 0.25 fF per um at tt, so the wider M1 loses more. By the
+device fit (``DeviceFit.cgd_f`` of design/sg13g2_lv_fit.toml, at the tuned
+VDS of each corner), an M1 unit (1.96/4 um) loses 491 aF at tt and an M2 unit
+(0.98/8 um) 247 aF, 2.95 fF on the eight active units, and 2.79 and 3.13 fF at
+ss_hot and ff_cold. The extracted wiring from the drains to the gates adds
+70.4 aF of lag back.
+
+The run of ``trodequad predict --extracted build/extracted/tq_quad.spice`` of
+2026-12-25 (doc/prediction.md) simulates the extracted quad three ways at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - extracted netlist
+     - Cgd1 - Cgd2
+     - f1deg
+   * - as signoff simulates it (``pre_layout=0``, wiring)
+     - -789 aF
+     - 70.4 MHz
+   * - wiring dropped
+     - -860 aF
+     - 64.7 MHz
+   * - wiring dropped and ``pre_layout=1``
+     - -372 aF
+     - 149.2 MHz, the schematic's figure
+
+The flag expects the extraction to return what it takes away, the coupling
+of the gate to the contacts and first metal of source and drain beside it.
+The kit's Magic technology file, in its extract section, leaves the
+capacitance of device areas to the models and excludes transistor regions
+from the parasitic capacitance to diffusion, and the extraction that signoff
+runs returns 0.78 fF of coupling between the drains and the gates in all,
+most of it between the tracks, against the 2.95 fF that the flag removes. The
+signed-off quad therefore lacks about 2 fF of gate-drain capacitance, spread
+in proportion to gate width, and its quad_f1deg (69 to 71 MHz) is a lower
+bound: a quad whose extraction returned the gate-edge coupling would lie
+between that and the schematic's 141 to 155 MHz. This is listed as a
+``tool:`` row in signoff/pending (trodequad:tool:gate_edge_extraction). The
+prediction check stands in for it: it predicts every phase figure with the
+flag both ways, and holds the extracted quad, with and without its wiring and
+with the flag set back, to ngspice (tests/test_prediction.py) and to the
+figures of the ``signoff run`` of CI (.ci/run).

@@ -77,7 +77,9 @@ def placement(sizes):
         ("row", "m1", "down", row_pattern("m1", sizes.m1.units)),
         ("channel", ["inp", "inn", "inn", "inp"]),
         ("row", "m2", "up", row_pattern("m2", sizes.m2.units, flipped=True)),
-        ("channel", ["vss", "xa", "xb"]),
+        # the vss below the last drain pair gives xb the vss neighbour that xa has above it,
+        # so that the two drains see the same wiring capacitance to vss
+        ("channel", ["vss", "xa", "xb", "vss"]),
     ]
 
 

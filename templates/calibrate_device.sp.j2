@@ -1,6 +1,6 @@
 {{ title }}
 {{ header }}
-.param w={{ width }} l={{ length }} vds=0.1 vgs={{ vgs }}
+.param w={{ width }} l={{ length }} vds=0.1 vgs={{ vgs }} pre_layout=1
 {%- if junction %}
 .param area=1p perimeter=4u
 {%- endif %}
@@ -22,5 +22,5 @@ vdrain d 0 dc {vdd-vds} ac 0
 * drain current as a voltage across 1 ohm, for .noise
 hsense sense 0 vdrain 1
 
-xdut d g s s sg13_lv_{{ polarity }}mos w={w} l={l} ng=1
+xdut d g s s sg13_lv_{{ polarity }}mos w={w} l={l} ng=1 pre_layout={pre_layout}
 {%- if junction %} as={area} ad={area} ps={perimeter} pd={perimeter}{% endif %}

@@ -1,41 +1,20 @@
 import math
 import re
-import tomllib
+
+import numpy as np
 
 import pytest
 
 from misses import check
-from trodequad import calibrate
-from trodequad.calibrate import (
-    FIT, TOLERANCES, CalibrationError, Spot, Sweep, parse_fit, read_fit, split_noise, worst_spot,
-)
+from trodequad import ROOT, calibrate
+from trodequad.calibrate import CalibrationError, Sweep, split_noise, worst_spot
 from trodequad.cli import main
 from trodequad.corners import corners
 from trodequad.equations import triode_noise_factor
+from trodequad.fit import ABSOLUTE_SPOTS, FIT, PER_VDS, TOLERANCES, Spot, read_fit
 
 TEXT = FIT.read_text()
 TT = corners()[0]
-
-
-def device_block(text, corner, polarity):
-    """Start and end of the [corner.NAME.POLARITY] table, up to its first spot table."""
-    start = text.index(f"[corner.{corner}.{polarity}]\n")
-    end = text.index("[[", start)
-    return start, end
-
-
-def without_line(text, corner, polarity, field):
-    start, end = device_block(text, corner, polarity)
-    block, count = re.subn(rf"^{field} = (\[\n(.*\n)*?\]|.*)\n", "", text[start:end], count=1, flags=re.MULTILINE)
-    assert count == 1
-    return text[:start] + block + text[end:]
-
-
-def replaced(text, corner, polarity, field, value):
-    start, end = device_block(text, corner, polarity)
-    block, count = re.subn(rf"^{field} = .*$", f"{field} = {value}", text[start:end], count=1, flags=re.MULTILINE)
-    assert count == 1
-    return text[:start] + block + text[end:]
 
 
 @pytest.fixture(scope="module")
@@ -78,7 +57,8 @@ def test_pmos_white_noise_carries_the_kit_thermal_noise_factor(fit):
 
 
 def test_reduced_calibration_matches_the_committed_fit(fit, tmp_path):
-    sweep = Sweep(lengths_um=(2.0, 4.0), widths_um=(2.0, 4.4))
+    sweep = Sweep(lengths_um=(2.0, 4.0), widths_um=(2.0, 4.4), cgd_widths_um=(2.0, 4.4), cgd_lengths_um=(2.0, 4.0),
+                  cgd_vds_mv=(0.0, 50.0, 100.0))
     raw = calibrate.measure_device(TT, "nmos", sweep.check(), tmp_path)
     fields = calibrate.fit_device(TT, "nmos", sweep, raw)
     committed = fit.device("tt", "nmos")
@@ -88,9 +68,17 @@ def test_reduced_calibration_matches_the_committed_fit(fit, tmp_path):
         assert fields[name][reduced] == pytest.approx(committed[name][full], rel=1e-5, abs=0), name
     for name in ("noise_factor", "flicker_kf_v2_m2"):
         assert fields[name][reduced] == pytest.approx(committed[name][full], rel=1e-5, abs=0), name
-    for name in calibrate.PER_VDS:
+    for name in PER_VDS:
         assert fields[name] == pytest.approx(committed[name], rel=1e-5, abs=0), name
     assert fields["cov_f_per_m"] == pytest.approx(committed["cov_f_per_m"], rel=1e-5, abs=0)
+
+    # the kit model's cdg + cgdol at W = 2 um, L = 4 um and VDS = 50 mV, as both tables hold it;
+    # the ratios differ in their eqn 2b forms only, since the reduced sweep fits VDSSAT of cdg on two lengths
+    reduced_form = calibrate.DeviceFit("tt", "nmos", TT.temp, sweep.lengths_um, sweep.vds_mv, sweep.widths_um, fields)
+    for table in calibrate.CGD_TABLES:
+        reduced = fields[table][0][1][1] * reduced_form.cgd_model_f(2.0, 4.0, 0.05)
+        full = committed.cgd_f(2.0, 4.0, 0.05, post_layout=table == "cgd_ratio_post")
+        assert reduced == pytest.approx(full, rel=1e-5, abs=0), table
 
 
 # spot checks: direct simulations at L = 3 um, W = 5 um, VDS = 120 mV, none of them fitted
@@ -124,12 +112,10 @@ def test_spot_check_catches_a_factor_of_two(spots, name):
 
 def test_committed_spot_checks_match_a_fresh_run(fit, spots):
     polarity, checks = spots
-    committed = {
-        entry["name"]: entry for entry in tomllib.loads(TEXT)["corner"]["tt"][polarity]["spot"]
-    }
+    committed = {spot.name: spot for spot in fit.spots("tt", polarity)}
     assert sorted(committed) == sorted(checks)
     for name, check in checks.items():
-        assert check.simulated == pytest.approx(committed[name]["simulated"], rel=1e-5, abs=0), name
+        assert check.simulated == pytest.approx(committed[name].simulated, rel=1e-5, abs=0), name
 
 
 # spot judgement
@@ -200,7 +186,7 @@ def test_sweep_length_limits():
 
 
 def test_sweep_width_limit():
-    Sweep(widths_um=(2.0, 10.0)).check()
+    Sweep(widths_um=(2.0, 10.0), cgd_widths_um=(2.0, 10.0)).check()
     with pytest.raises(CalibrationError, match="above 10 um"):
         Sweep(widths_um=(2.0, 10.01)).check()
 
@@ -212,94 +198,11 @@ def test_sweep_needs_the_base_point():
         Sweep(vds_mv=(0.0, 10.0, 25.0, 50.0, 150.0)).check()
 
 
-def test_fit_is_not_extrapolated(fit):
-    nmos = fit.device("tt", "nmos")
-    assert nmos.mu_cox(10.0) > 0 and nmos.mu_cox(1.0) > 0
-    with pytest.raises(CalibrationError, match="outside the fitted range"):
-        nmos.mu_cox(10.01)
-    with pytest.raises(CalibrationError, match="outside the fitted range"):
-        nmos.mu_cox(0.99)
-    with pytest.raises(CalibrationError, match="outside the fitted range"):
-        nmos.vth(4.0, 10.01)
-    assert nmos.cox(0.3) > nmos.cox(2.0) > nmos.cox(10.0)
-    with pytest.raises(CalibrationError, match="outside the fitted range"):
-        nmos.cox(0.29)
-    nmos.junction(0.25)
-    with pytest.raises(CalibrationError, match="outside the fitted range"):
-        nmos.junction(0.251)
-    nmos.noise_factor(4.0, 0.01)
-    with pytest.raises(CalibrationError, match="outside the fitted range"):
-        nmos.noise_factor(4.0, 0.0099)
-
-
 def test_jobs_limit():
     with pytest.raises(CalibrationError, match="jobs = 4"):
         calibrate.run_calibration([TT], jobs=4)
     with pytest.raises(CalibrationError, match="jobs = 0"):
         calibrate.run_calibration([TT], jobs=0)
-
-
-# garbled and missing inputs
-
-def test_missing_fit_file_fails(tmp_path):
-    with pytest.raises(CalibrationError, match="cannot be read"):
-        read_fit(tmp_path / "absent.toml")
-
-
-def test_garbled_fit_file_fails(tmp_path):
-    path = tmp_path / "garbled.toml"
-    path.write_text(TEXT[: len(TEXT) // 3] + "\n[corner.tt\nmu_cox = [1, 2\n")
-    with pytest.raises(CalibrationError, match="not valid TOML"):
-        read_fit(path)
-
-
-def test_missing_corner_fails():
-    start = TEXT.index("[corner.ss_hot]")
-    end = TEXT.index("[corner.ff_cold]")
-    with pytest.raises(CalibrationError, match="no fit for corner 'ss_hot'"):
-        parse_fit(TEXT[:start] + TEXT[end:])
-
-
-@pytest.mark.parametrize("field", [
-    "cov_f_per_m", "mu_cox_a_per_v2", "junction_area_f_per_m2", "noise_factor", "saturation_vds_v",
-])
-def test_missing_field_fails(field):
-    with pytest.raises(CalibrationError, match=rf"\[corner.ff_cold.pmos\]: missing field '{field}'"):
-        parse_fit(without_line(TEXT, "ff_cold", "pmos", field))
-
-
-def test_short_table_fails():
-    with pytest.raises(CalibrationError, match="vth_v has shape"):
-        parse_fit(replaced(TEXT, "tt", "nmos", "vth_v", "[0.25, 0.23]"))
-
-
-def test_value_that_is_not_finite_fails():
-    with pytest.raises(CalibrationError, match="not finite"):
-        parse_fit(replaced(TEXT, "tt", "nmos", "cov_f_per_m", "nan"))
-
-
-def test_value_that_is_not_positive_fails():
-    with pytest.raises(CalibrationError, match="not positive"):
-        parse_fit(replaced(TEXT, "tt", "pmos", "cox_f_per_m2", "-0.012"))
-
-
-def test_unknown_kit_fails():
-    with pytest.raises(CalibrationError, match="nokit"):
-        parse_fit(TEXT.replace('kit = "ihp-sg13g2"', 'kit = "nokit"', 1))
-
-
-def test_fit_of_another_temperature_fails():
-    text = TEXT.replace("[corner.ss_hot]\nprocess = \"ss\"\ntemp_c = 85.0", "[corner.ss_hot]\nprocess = \"ss\"\ntemp_c = 25.0", 1)
-    assert text != TEXT
-    with pytest.raises(CalibrationError, match="ss_hot.*25.0 C.*85 C"):
-        parse_fit(text)
-
-
-def test_length_above_the_model_range_fails():
-    text = TEXT.replace("lengths_um = [1.0, 2.0, 4.0, 6.0, 8.0, 10.0]", "lengths_um = [1.0, 2.0, 4.0, 6.0, 8.0, 12.0]", 1)
-    assert text != TEXT
-    with pytest.raises(CalibrationError, match="above 10 um"):
-        parse_fit(text)
 
 
 def test_silent_figure_fails(monkeypatch, tmp_path):
@@ -333,7 +236,7 @@ def test_tolerances_catch_a_factor_of_two():
 # sweep checks
 
 def test_sweep_sizes_must_rise():
-    Sweep(widths_um=(1.0, 2.0)).check()
+    Sweep(widths_um=(1.0, 2.0), cgd_widths_um=(1.0, 2.0)).check()
     for widths in ((2.0, 1.0), (1.0, 2.0, 2.0), (2.0,)):
         with pytest.raises(CalibrationError, match="widths .* must be at least two, rising"):
             Sweep(widths_um=widths).check()
@@ -372,93 +275,6 @@ def test_sweep_refuses_a_width_not_positive():
     check("sweep_width_positive", passed, "a sweep with W = 0 um (widths 0 and 2 um) passes Sweep.check")
 
 
-# fit file checks
-
-def test_fit_of_another_process_fails():
-    text = TEXT.replace('[corner.ss_hot]\nprocess = "ss"', '[corner.ss_hot]\nprocess = "ff"', 1)
-    assert text != TEXT
-    with pytest.raises(CalibrationError, match="ss_hot.*fitted at ff.*corner is ss"):
-        parse_fit(text)
-
-
-def test_fit_of_another_supply_fails():
-    text = TEXT.replace("[corner.ff_cold]\nprocess = \"ff\"\ntemp_c = -40.0\nvdd_v = 1.2", "[corner.ff_cold]\nprocess = \"ff\"\ntemp_c = -40.0\nvdd_v = 1.08", 1)
-    assert text != TEXT
-    with pytest.raises(CalibrationError, match="ff_cold.*1.08 V.*1.2 V"):
-        parse_fit(text)
-
-
-@pytest.mark.parametrize("axis, value", [("widths_um", "[2.0]"), ("lengths_um", "4.0"), ("vds_mv", "[]")])
-def test_axis_of_fewer_than_two_points_fails(axis, value):
-    text = re.sub(rf"^{axis} = .*$", f"{axis} = {value}", TEXT, count=1, flags=re.MULTILINE)
-    with pytest.raises(CalibrationError, match=f"{axis} must be a list of at least two numbers"):
-        parse_fit(text)
-
-
-@pytest.mark.parametrize("axis, old, new", [
-    ("vds_mv", "100.0, 150.0", "150.0, 100.0"),
-    ("lengths_um", "4.0, 6.0", "4.0, 4.0"),
-    ("widths_um", "0.3, 0.5", "0.5, 0.3"),
-])
-def test_axis_that_does_not_rise_fails(axis, old, new):
-    line = re.search(rf"^{axis} = .*$", TEXT, flags=re.MULTILINE).group(0)
-    text = TEXT.replace(line, line.replace(old, new), 1)
-    assert text != TEXT
-    with pytest.raises(CalibrationError, match=f"{axis} must rise"):
-        parse_fit(text)
-
-
-@pytest.mark.parametrize("axis", ["lengths_um", "widths_um"])
-def test_fit_size_limit(axis):
-    line = re.search(rf"^{axis} = .*$", TEXT, flags=re.MULTILINE).group(0)
-    assert line.endswith("10.0]")
-    parse_fit(TEXT.replace(line, line.replace("10.0]", "9.99]"), 1))
-    with pytest.raises(CalibrationError, match="above 10 um"):
-        parse_fit(TEXT.replace(line, line.replace("10.0]", "10.01]"), 1))
-
-
-def test_fit_refuses_a_length_not_positive():
-    text = TEXT.replace("lengths_um = [1.0, 2.0,", "lengths_um = [0.0, 2.0,", 1)
-    assert text != TEXT
-    check("fit_length_positive", refused(lambda: parse_fit(text)),
-          "a fit file with lengths_um from 0 um (0, 2, 4, 6, 8, 10) is read without an error")
-
-
-def test_fit_without_the_base_width_fails():
-    text = TEXT.replace("widths_um = [0.3, 0.5, 1.0, 2.0, 4.4,", "widths_um = [0.3, 0.5, 1.0, 2.1, 4.4,", 1)
-    assert text != TEXT
-    with pytest.raises(CalibrationError, match="base width 2 um"):
-        parse_fit(text)
-
-
-def test_fit_without_corner_tables_fails():
-    head = TEXT[: TEXT.index("[corner.tt]\n")]
-    with pytest.raises(CalibrationError, match="missing field 'corner'"):
-        parse_fit(head)
-    with pytest.raises(CalibrationError, match=r"no \[corner\] tables"):
-        parse_fit(head + "corner = {}\n")
-    with pytest.raises(CalibrationError, match=r"no \[corner\] tables"):
-        parse_fit(head + "corner = 3\n")
-
-
-def test_fit_device_of_an_unknown_kind_fails(fit):
-    with pytest.raises(CalibrationError, match="device 'cmos' is not one of nmos, pmos"):
-        fit.device("tt", "cmos")
-    with pytest.raises(CalibrationError, match="no fit for corner 'nocorner'"):
-        fit.device("nocorner", "nmos")
-
-
-def test_number_that_is_not_a_number_fails():
-    with pytest.raises(CalibrationError, match="vgs_v holds a value that is not finite"):
-        parse_fit(TEXT.replace("vgs_v = 0.75", "vgs_v = nan", 1))
-    with pytest.raises(CalibrationError, match="vds_mv holds a value that is not finite"):
-        parse_fit(TEXT.replace("vds_mv = [0.0, 10.0,", "vds_mv = [0.0, nan,", 1))
-    with pytest.raises(CalibrationError, match=r"\[corner.ss_hot.pmos\]: vth_v holds a value that is not finite"):
-        parse_fit(replaced(TEXT, "ss_hot", "pmos", "vth_v", "[0.3, 0.3, nan, 0.3, 0.3, 0.3]"))
-    with pytest.raises(CalibrationError, match="vgs_v = 'abc' is not a number"):
-        parse_fit(TEXT.replace("vgs_v = 0.75", 'vgs_v = "abc"', 1))
-
-
 # saturation noise point
 
 def test_saturation_noise_point_is_in_saturation(fit):
@@ -482,11 +298,17 @@ def test_saturation_noise_point_is_in_saturation(fit):
 
 # spot-check guard of the command
 
+def every_spot(changed=None):
+    """A spot of every check at no deviation, with the changed one in its place."""
+    spots = [Spot(name, 1.0, 1.0, tolerance, name in ABSOLUTE_SPOTS) for name, tolerance in TOLERANCES.items()]
+    return [changed if changed and spot.name == changed.name else spot for spot in spots]
+
+
 def command_with_spots(monkeypatch, tmp_path, fit, nmos_share, pmos_share):
     cox, cov = TOLERANCES["cox"], TOLERANCES["cov"]
     results = [(TT, {
-        "nmos": (fit.device("tt", "nmos"), [Spot("cox", 1.0 + nmos_share * cox, 1.0, cox)]),
-        "pmos": (fit.device("tt", "pmos"), [Spot("cov", 1.0 + pmos_share * cov, 1.0, cov)]),
+        "nmos": (fit.device("tt", "nmos"), every_spot(Spot("cox", 1.0 + nmos_share * cox, 1.0, cox))),
+        "pmos": (fit.device("tt", "pmos"), every_spot(Spot("cov", 1.0 + pmos_share * cov, 1.0, cov))),
     })]
     monkeypatch.setattr(calibrate, "run_calibration", lambda selected, jobs: results)
     out = tmp_path / "fit.toml"
@@ -577,59 +399,37 @@ def test_spot_saturation_point_follows_the_fitted_vdssat(monkeypatch, tmp_path, 
     assert calls["spot"][2]["vds"] * 1e3 == pytest.approx(expected, abs=1e-9)
 
 
-def saturation_row(text, corner, polarity, shift_v, last=None):
-    """The fit with saturation_vds_v set to vdssat_v plus shift_v, and its last entry replaced by last."""
-    device = parse_fit(text).device(corner, polarity)
-    row = [vdssat + shift_v for vdssat in device["vdssat_v"]]
-    if last is not None:
-        row[-1] = last
-    return replaced(text, corner, polarity, "saturation_vds_v", "[" + ", ".join(f"{value:.7g}" for value in row) + "]")
-
-
-def test_fit_saturation_point_margin():
-    parse_fit(saturation_row(TEXT, "ss_hot", "nmos", 0.150))
-    with pytest.raises(CalibrationError, match=r"\[corner.ss_hot.nmos\]: saturation_vds_v at L = 1 um is 148.9 mV above"):
-        parse_fit(saturation_row(TEXT, "ss_hot", "nmos", 0.1489))
-
-
-def test_fit_saturation_point_ceiling():
-    parse_fit(saturation_row(TEXT, "tt", "pmos", 0.2, last=1.1))
-    with pytest.raises(CalibrationError, match=r"\[corner.tt.pmos\]: saturation_vds_v at L = 10 um is 1.1011 V, above vdd"):
-        parse_fit(saturation_row(TEXT, "tt", "pmos", 0.2, last=1.1011))
-
-
 # kit minimum sizes
 
 def test_sweep_width_kit_minimum():
-    Sweep(widths_um=(0.15, 2.0)).check()
+    Sweep(widths_um=(0.15, 2.0), cgd_widths_um=(0.15, 2.0)).check()
     for widths in ((0.149, 2.0), (-1.0, 2.0)):
         with pytest.raises(CalibrationError, match=r"below 0.15 um, the kit minimum"):
             Sweep(widths_um=widths).check()
+
+
+@pytest.mark.parametrize("axes, phrase", [
+    (dict(cgd_widths_um=(0.29, 2.0)), "widths .* within 0.3 to 10"),
+    (dict(cgd_widths_um=(2.0, 10.01)), "widths .* within 0.3 to 10"),
+    (dict(cgd_lengths_um=(0.99, 4.0)), "lengths .* within 1 to 10"),
+    (dict(cgd_vds_mv=(-0.01, 100.0)), "VDSs .* within 0 to 300"),
+    (dict(cgd_vds_mv=(0.0, 300.01)), "VDSs .* within 0 to 300"),
+    (dict(cgd_vds_mv=(50.0, 10.0)), "VDSs .* rising"),
+    (dict(cgd_widths_um=(2.0,)), "widths .* at least two"),
+])
+def test_cgd_table_outside_the_sweep_refused(axes, phrase):
+    with pytest.raises(CalibrationError, match=f"gate-drain capacitance {phrase}"):
+        Sweep(**axes).check()
+
+
+def test_cgd_table_at_the_edges_of_the_sweep_accepted():
+    Sweep(cgd_widths_um=(0.3, 10.0), cgd_lengths_um=(1.0, 10.0), cgd_vds_mv=(0.0, 300.0)).check()
 
 
 def test_sweep_refuses_a_length_not_positive():
     for lengths in ((0.0, 4.0), (-4.0, 4.0)):
         with pytest.raises(CalibrationError, match="below 1 um"):
             Sweep(lengths_um=lengths).check()
-
-
-def axis_from(text, axis, first):
-    line = re.search(rf"^{axis} = \[[0-9.]+,", text, flags=re.MULTILINE).group(0)
-    return text.replace(line, f"{axis} = [{first},", 1)
-
-
-def test_fit_length_kit_minimum():
-    parse_fit(axis_from(TEXT, "lengths_um", "0.13"))
-    for first in ("0.129", "-1.0"):
-        with pytest.raises(CalibrationError, match=r"length .* um is below 0.13 um, the kit minimum"):
-            parse_fit(axis_from(TEXT, "lengths_um", first))
-
-
-def test_fit_width_kit_minimum():
-    parse_fit(axis_from(TEXT, "widths_um", "0.15"))
-    for first in ("0.149", "0.0"):
-        with pytest.raises(CalibrationError, match=r"width .* um is below 0.15 um, the kit minimum"):
-            parse_fit(axis_from(TEXT, "widths_um", first))
 
 
 # sense of the AC readings
@@ -644,7 +444,8 @@ def ac_record(swapped_run=None, swapped_name=None):
             values[swapped_name] = -values[swapped_name]
         return values
     drains = [result("drains") for _ in range(3)]
-    return {"zero": result("zero"), "triode": result("triode"), "saturation": result("saturation"), "drains": drains}
+    return {"zero": result("zero"), "triode": result("triode"), "saturation": result("saturation"),
+            "post_layout": result("post_layout"), "drains": drains}
 
 
 def test_ac_readings_of_a_healthy_device_pass():
@@ -684,7 +485,7 @@ def test_command_refuses_a_partial_fit_over_the_committed_one(monkeypatch, capsy
         raise AssertionError("the calibration ran")
 
     monkeypatch.setattr(calibrate, "run_calibration", never)
-    monkeypatch.chdir(calibrate.ROOT)
+    monkeypatch.chdir(ROOT)
     before = FIT.read_text()
     for out in ([], ["--out", "design/sg13g2_lv_fit.toml"], ["--out", str(FIT)]):
         assert exit_status(["calibrate", "--corner", "tt", *out]) == 1
@@ -701,8 +502,7 @@ def test_command_writes_a_partial_fit_elsewhere_and_a_full_one_over_the_committe
 
     def stub(selected, jobs):
         return [
-            (corner, {polarity: (fit.device(corner.name, polarity), [Spot("cox", 1.0, 1.0, 0.03)])
-                      for polarity in calibrate.POLARITIES})
+            (corner, {polarity: (fit.device(corner.name, polarity), every_spot()) for polarity in calibrate.POLARITIES})
             for corner in selected
         ]
 
@@ -730,7 +530,8 @@ def test_command_refuses_a_repeated_corner(monkeypatch, tmp_path):
     ("vth", 0.008, 0.012),
     ("vdssat", 0.02, 0.04),
     ("cox", 0.02, 0.04),
-    ("cgd", 0.04, 0.06),
+    ("cgd", 0.004, 0.006),
+    ("cgd_post", 0.004, 0.006),
     ("cov", 0.02, 0.04),
     ("junction_area", 0.02, 0.04),
     ("junction_sidewall", 0.04, 0.06),
@@ -758,6 +559,7 @@ def test_every_spot_tolerance_has_a_literal_case():
 KNOWN = {
     "cox": 0.0121, "dl_um": 0.087, "cov": 6.3e-10, "slope": 1.19, "exponent": 0.93,
     "junction": (9.5e-4, 2.5e-11, 3.0e-11),
+    "cgd_ratio": {"cgd_ratio": 0.987, "cgd_ratio_post": 0.961},
 }
 
 
@@ -840,11 +642,33 @@ def synthetic_raw(sweep, kt4):
         noise.append({"op_gm": gm, "op_gds": 2.6e-4, **spectrum(white, known_per_width(w)["kf"], gm, w, calibrate.WIDTH_LENGTH_UM)})
 
     saturation = [known_per_length(length)["vdssat"] * 1e3 + 150.0 for length in sweep.lengths_um]
-    return {"triode": triode, "width": widths, "junction": junction, "noise": noise, "saturation_vds_mv": saturation}
+
+    # the kit model's cgd as the eqn 2b form of the known device times a known ratio of each setting
+    form = calibrate.DeviceFit("tt", "nmos", 27.0, sweep.lengths_um, sweep.vds_mv, sweep.widths_um, known_fields(sweep))
+    cgd = {
+        table: np.array([[[KNOWN["cgd_ratio"][table] * form.cgd_model_f(w, l, v * 1e-3) for v in sweep.cgd_vds_mv]
+                          for l in sweep.cgd_lengths_um] for w in sweep.cgd_widths_um])
+        for table in calibrate.CGD_TABLES
+    }
+    return {"triode": triode, "width": widths, "junction": junction, "noise": noise, "saturation_vds_mv": saturation,
+            "cgd": cgd}
+
+
+def known_fields(sweep):
+    """The fields of the known device that the eqn 2b form of its gate-drain capacitance reads."""
+    per_length = [known_per_length(length) for length in sweep.lengths_um]
+    per_width = [known_per_width(w) for w in sweep.widths_um]
+    return {
+        "cox_f_per_m2": KNOWN["cox"], "cox_dl_um": KNOWN["dl_um"], "cov_f_per_m": KNOWN["cov"],
+        "vdssat_cdg_v": [known["vdssat_cdg"] for known in per_length],
+        "width_vdssat_v": [known["vdssat"] for known in per_width],
+        "width_cox_f_per_m2": [known["cox"] for known in per_width],
+    }
 
 
 def test_fit_device_recovers_a_known_device():
-    sweep = Sweep(lengths_um=(1.0, 2.0, 4.0, 8.0), widths_um=(0.5, 2.0, 4.4)).check()
+    sweep = Sweep(lengths_um=(1.0, 2.0, 4.0, 8.0), widths_um=(0.5, 2.0, 4.4), cgd_widths_um=(0.5, 1.0, 2.0, 4.4),
+                  cgd_lengths_um=(1.0, 3.0, 8.0), cgd_vds_mv=(0.0, 40.0, 100.0)).check()
     kt4 = 4 * calibrate.BOLTZMANN * (TT.temp + 273.15)
     fields = calibrate.fit_device(TT, "nmos", sweep, synthetic_raw(sweep, kt4))
     # approx allows 1e-12 absolute unless abs is given, which would pass any capacitance or noise figure
@@ -867,7 +691,7 @@ def test_fit_device_recovers_a_known_device():
         assert fields[field] == pytest.approx([known[key] for known in per_width], **exact), field
 
     scale = [1 / (1 + vds * 1e-3) for vds in sweep.vds_mv]
-    for field, value in zip(calibrate.PER_VDS, KNOWN["junction"]):
+    for field, value in zip(PER_VDS, KNOWN["junction"]):
         assert fields[field] == pytest.approx([value * factor for factor in scale], **exact), field
 
     for row, length in enumerate(sweep.lengths_um):
@@ -886,6 +710,12 @@ def test_fit_device_recovers_a_known_device():
             assert fields["flicker_exponent"][row][column] == pytest.approx(KNOWN["exponent"], **exact), place
             corner_hz = (level / white) ** (1 / KNOWN["exponent"])
             assert fields["flicker_corner_hz"][row][column] == pytest.approx(corner_hz, **exact), place
+
+    # the ratio tables come back as the known ratios, because the fit's eqn 2b form equals the known one
+    for table in calibrate.CGD_TABLES:
+        values = np.asarray(fields[table])
+        assert values.shape == (4, 3, 3), table
+        assert values == pytest.approx(np.full(values.shape, KNOWN["cgd_ratio"][table]), rel=1e-5, abs=0), table
 
 
 def test_noise_factor_over_gds0_at_one_point_by_hand(fit):

@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-import trodequad.calibrate
 import trodequad.corners
+import trodequad.fit
 from trodequad.cli import main
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -77,28 +77,35 @@ def test_empty_kit_folder_refused(tmp_path, capsys, monkeypatch):
     refused(capsys, ["deck", str(CASES / "deck_divider.sp"), "--folder", str(tmp_path / "run")], ".spiceinit")
 
 
-def test_prediction_beyond_30_percent_exits_1(tmp_path, capsys, monkeypatch):
+def check_with(monkeypatch, share, sense=True):
     import trodequad.predict as predict
 
     row = {"quad": "sized", "corner": "tt", "figure": "f1deg", "unit": "MHz", "vds_mv": 60.0,
-           "predicted": 131.0, "simulated": 100.0, "deviation": 0.31}
-    monkeypatch.setattr(predict, "prediction_check", lambda fit, corners, folder: ([row], {}))
-    monkeypatch.setattr(trodequad.calibrate, "read_fit", lambda: None)
+           "predicted": 100.0 * (1 + 0.3 * share), "simulated": 100.0, "deviation": 0.3 * share, "share": share,
+           "sense": sense, "passed": share <= 1 and sense}
+    monkeypatch.setattr(predict, "prediction_check", lambda fit, corners, folder, extracted=None: ([row], {}))
+    monkeypatch.setattr(trodequad.fit, "read_fit", lambda: None)
+
+
+def test_prediction_beyond_its_limit_exits_1(tmp_path, capsys, monkeypatch):
+    check_with(monkeypatch, 1.01)
     assert main(["predict", "--folder", str(tmp_path)]) == 1
     out, err = capsys.readouterr()
-    assert "1 beyond 30 %" in out
-    assert "1 of 1 comparisons are beyond 30 %" in err and err.count("\n") == 1
+    assert "1 missed" in out
+    assert "1 of 1 comparisons missed, the furthest sized tt f1deg at 101 % of its allowed error" in err
+    assert err.count("\n") == 1
 
 
-def test_prediction_just_inside_30_percent_exits_0(tmp_path, capsys, monkeypatch):
-    import trodequad.predict as predict
-
-    row = {"quad": "sized", "corner": "tt", "figure": "f1deg", "unit": "MHz", "vds_mv": 60.0,
-           "predicted": 129.0, "simulated": 100.0, "deviation": 0.29}
-    monkeypatch.setattr(predict, "prediction_check", lambda fit, corners, folder: ([row], {}))
-    monkeypatch.setattr(trodequad.calibrate, "read_fit", lambda: None)
+def test_prediction_just_inside_its_limit_exits_0(tmp_path, capsys, monkeypatch):
+    check_with(monkeypatch, 0.99)
     assert main(["predict", "--folder", str(tmp_path)]) == 0
-    assert "0 beyond 30 %" in capsys.readouterr().out
+    assert "0 missed" in capsys.readouterr().out
+
+
+def test_prediction_of_the_wrong_sense_exits_1(tmp_path, capsys, monkeypatch):
+    check_with(monkeypatch, 0.2, sense=False)
+    assert main(["predict", "--folder", str(tmp_path)]) == 1
+    assert "of the wrong sense" in capsys.readouterr().err
 
 
 # study decks
@@ -110,11 +117,20 @@ def test_deck_prints_its_figure_at_the_given_supply(tmp_path, capsys):
 
 @pytest.mark.parametrize("name, phrase", [
     ("deck_no_title.sp", "the first line must be a title, but it reads 'vsupply top 0 {vdd}'"),
-    ("deck_fixed_supply.sp", "no supply is fed from {vdd}"),
     ("deck_no_figure.sp", "printed no figure"),
 ])
 def test_bad_deck_refused(tmp_path, capsys, name, phrase):
     refused(capsys, ["deck", str(CASES / name), "--folder", str(tmp_path)], phrase)
+
+
+def test_supply_of_a_deck_that_ignores_it_refused(tmp_path, capsys):
+    refused(capsys, ["deck", str(CASES / "deck_fixed_supply.sp"), "--vdd", "1.1", "--folder", str(tmp_path)],
+            "no supply is fed from {vdd}")
+
+
+def test_deck_without_supply_runs_at_the_nominal_one(tmp_path, capsys):
+    assert main(["deck", str(CASES / "deck_fixed_supply.sp"), "--folder", str(tmp_path)]) == 0
+    assert capsys.readouterr().out == "vmid = 0.6\n"
 
 
 @pytest.mark.parametrize("option, value, phrase", [
@@ -208,3 +224,86 @@ def test_bench_refuses_a_netlist_that_lags_its_sizes(tmp_path):
     assert result.returncode != 0
     assert "cells/tq_quad.spice differs from the netlist built from its sizes" in result.stderr
     assert "signoff" not in result.stdout
+
+
+# predict of one quad
+
+def figures_of(text):
+    lines = [line.split(" = ") for line in text.splitlines()]
+    return {name: float(value) for name, value in lines}
+
+
+def test_predict_sizes_prints_four_figures_a_corner(capsys):
+    assert main(["predict", "--sizes", str(SIZES)]) == 0
+    found = figures_of(capsys.readouterr().out)
+    corners = [corner.name for corner in trodequad.corners.corners()]
+    assert sorted(found) == sorted(f"{corner}.{figure}" for corner in corners
+                                   for figure in ("vds_mv", "f1deg_mhz", "residual_af", "vn_1mhz_nv"))
+    # the started quad is a lead of a few hundred aF at every corner
+    assert all(-600 < found[f"{corner}.residual_af"] < -200 for corner in corners)
+
+
+def test_predict_sizes_at_one_corner_and_after_extraction(capsys):
+    assert main(["predict", "--sizes", str(SIZES), "--corner", "tt"]) == 0
+    schematic = figures_of(capsys.readouterr().out)
+    assert sorted(schematic) == ["tt.f1deg_mhz", "tt.residual_af", "tt.vds_mv", "tt.vn_1mhz_nv"]
+    assert main(["predict", "--sizes", str(SIZES), "--corner", "tt", "--post-layout"]) == 0
+    devices = figures_of(capsys.readouterr().out)
+    assert main(["predict", "--sizes", str(SIZES), "--corner", "tt", "--post-layout",
+                 "--wiring", str(CASES / "extracted_quad_wiring.spice")]) == 0
+    wired = figures_of(capsys.readouterr().out)
+    # the flag removes Cgd in proportion to width, so the wider M1 loses more and the lead grows;
+    # the wiring adds (0.256 + 0.202 - 0.149 - 0.168)/2 fF = 70.4 aF back
+    assert devices["tt.residual_af"] < schematic["tt.residual_af"] - 300
+    assert wired["tt.residual_af"] - devices["tt.residual_af"] == pytest.approx(70.4, abs=0.1)
+    assert devices["tt.vds_mv"] == schematic["tt.vds_mv"]
+
+
+def test_predict_sizes_of_a_balanced_quad_prints_inf(capsys, monkeypatch):
+    import trodequad.predict as predict
+
+    real = predict.predict_quad
+    monkeypatch.setattr(predict, "predict_quad", lambda *args, **kwargs: dict(
+        real(*args, **kwargs), delta_cgd_f=0.0, f1deg_hz=float("inf")))
+    assert main(["predict", "--sizes", str(SIZES), "--corner", "tt"]) == 0
+    out = capsys.readouterr().out
+    assert "tt.f1deg_mhz = inf\n" in out and "tt.residual_af = 0\n" in out
+
+
+@pytest.mark.parametrize("options, phrase", [
+    (["--post-layout"], "--post-layout needs --sizes"),
+    (["--wiring", "x.spice"], "--wiring needs --sizes"),
+    (["--sizes", str(SIZES), "--wiring", str(CASES / "extracted_quad_wiring.spice")], "so it needs --post-layout"),
+    (["--sizes", str(SIZES), "--post-layout", "--against", str(CASES / "values_quad.csv")], "so it needs --wiring"),
+    (["--sizes", str(SIZES), "--extracted", "x.spice"], "--extracted belongs to the prediction check"),
+    (["--sizes", str(SIZES), "--corner", "nokit_corner"], "corner 'nokit_corner' is not in the limits file"),
+    (["--sizes", str(CASES / "sizes_n_one.toml")], "n = 1 must be above 1"),
+    (["--sizes", str(SIZES), "--post-layout", "--wiring", str(CASES / "deck_divider.sp")], "no wiring capacitor"),
+])
+def test_predict_options_that_do_not_fit_refused(capsys, options, phrase):
+    refused(capsys, ["predict", *options], phrase)
+
+
+def against(capsys, values):
+    argv = ["predict", "--sizes", str(SIZES), "--post-layout", "--wiring", str(CASES / "extracted_quad_wiring.spice"),
+            "--against", str(CASES / values)]
+    return main(argv), capsys.readouterr()
+
+
+def test_predict_against_signoff_within_30_percent(capsys):
+    status, captured = against(capsys, "values_quad.csv")
+    assert status == 0, captured.err
+    found = figures_of(captured.out)
+    assert found["tt.signoff_f1deg_mhz"] == pytest.approx(70.41147, rel=1e-6)
+    assert abs(found["ff_cold.f1deg_deviation_percent"]) < 30
+
+
+@pytest.mark.parametrize("values, phrase", [
+    ("values_quad_far.csv", "1 of 3 1-degree frequencies are beyond 30 % of signoff's, the furthest at ff_cold"),
+    ("values_quad_no_layout_corner.csv", "no quad_f1deg of the layout at ff_cold"),
+    ("values_quad_garbled.csv", "quad_f1deg at tt is 'seventy'"),
+])
+def test_predict_against_signoff_that_misses_or_is_garbled_exits_1(capsys, values, phrase):
+    status, captured = against(capsys, values)
+    assert status == 1
+    assert phrase in captured.err and captured.err.count("\n") == 1

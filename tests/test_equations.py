@@ -211,15 +211,49 @@ def test_noise_gain_from_the_device_equations():
         equations.noise_gain(n, 0.05, 0.062)
 
 
+def review_side_a2_per_hz():
+    # the review's g_side of 257 uS is gds at VDS = 62 mV, and the triode factor belongs to
+    # gds0 = gds/alpha
+    gds0 = 257e-6 / equations.alpha(0.062, 0.44)
+    return equations.channel_noise_a2_per_hz(gds0, equations.triode_noise_factor(0.062, 0.44))
+
+
 def test_quad_noise_near_the_review_figure():
     # the review's figure, 155 nV/sqrt(Hz) for the quad with its cascodes at the first point
-    noise = equations.quad_noise_v_per_rthz(20e-6, 257e-6, 0.062, 0.44)
+    noise = equations.quad_noise_v_per_rthz(20e-6, review_side_a2_per_hz())
     assert noise * 1e9 == pytest.approx(155, rel=0.15)
     assert noise < 155e-9
 
 
+def test_quad_thermal_noise_by_hand():
+    # one side of gds0 = 300 uS at VDS = 62 mV, VDSSAT = 0.44 V and 27 C:
+    # a = 1 - 0.062/0.44 = 0.859091
+    # factor over 4kT*gds0 = (2/3)(1 + a + a^2)/(1 + a) = (2/3)(2.597128/1.859091) = 0.931325
+    # 4kT = 4 * 1.380649e-23 * 300.15 = 1.657607e-20 J
+    # side = 4kT * gds0 * factor = 1.657607e-20 * 300e-6 * 0.931325 = 4.631315e-24 A2/Hz
+    # two sides over Gm: sqrt(2 * 4.631315e-24) / 20e-6 = 3.043457e-12 / 20e-6 = 152.173 nV/sqrt(Hz)
+    factor = equations.triode_noise_factor(0.062, 0.44)
+    assert factor == pytest.approx(0.931325, rel=1e-6, abs=0)
+    side = equations.channel_noise_a2_per_hz(300e-6, factor)
+    assert side == pytest.approx(4.631315e-24, rel=1e-6, abs=0)
+    assert equations.quad_noise_v_per_rthz(20e-6, side) == pytest.approx(152.173e-9, rel=1e-5, abs=0)
+
+    # with 1e-24 A2/Hz of flicker a side: sqrt(2 * 5.631315e-24) / 20e-6 = 167.799 nV/sqrt(Hz)
+    assert equations.quad_noise_v_per_rthz(20e-6, side, 1e-24) == pytest.approx(167.799e-9, rel=1e-5, abs=0)
+
+
+def test_noise_factor_goes_with_its_own_conductance():
+    # gds = a * gds0 = 257.727 uS, so the factor over 4kT*gds is 0.931325/0.859091 = 1.084083 and
+    # gives the same noise; the gds0 factor with gds reads a = 14 % low
+    a = equations.alpha(0.062, 0.44)
+    factor = equations.triode_noise_factor(0.062, 0.44)
+    over_gds0 = equations.channel_noise_a2_per_hz(300e-6, factor)
+    assert equations.channel_noise_a2_per_hz(300e-6 * a, factor / a) == pytest.approx(over_gds0, rel=1e-12, abs=0)
+    assert equations.channel_noise_a2_per_hz(300e-6 * a, factor) == pytest.approx(0.859091 * over_gds0, rel=1e-6, abs=0)
+
+
 def test_noise_parts_add_in_power():
-    quad = equations.quad_noise_v_per_rthz(20e-6, 257e-6, 0.062, 0.44)
+    quad = equations.quad_noise_v_per_rthz(20e-6, review_side_a2_per_hz())
     boosters = equations.booster_noise_v_per_rthz(20e-6, 257e-6, 10e-9)
     assert boosters == pytest.approx(math.sqrt(2) * 12.85 * 10e-9)
     loads = equations.load_noise_v_per_rthz(20e-6, 60e-6)
@@ -254,4 +288,18 @@ def test_noise_at_a_garbled_temperature_refused(temp_c):
     with pytest.raises(EquationError, match="temp_c"):
         equations.load_noise_v_per_rthz(20e-6, 10e-6, temp_c=temp_c)
     with pytest.raises(EquationError, match="temp_c"):
-        equations.quad_noise_v_per_rthz(20e-6, 257e-6, 0.062, 0.44, temp_c=temp_c)
+        equations.channel_noise_a2_per_hz(257e-6, 1.08, temp_c=temp_c)
+
+
+@pytest.mark.parametrize("call", [
+    lambda: equations.channel_noise_a2_per_hz(-1e-6, 1.08),
+    lambda: equations.channel_noise_a2_per_hz(257e-6, float("nan")),
+    lambda: equations.channel_noise_a2_per_hz(257e-6, None),
+    lambda: equations.quad_noise_v_per_rthz(0.0, 4.6e-24),
+    lambda: equations.quad_noise_v_per_rthz(20e-6, 0.0),
+    lambda: equations.quad_noise_v_per_rthz(20e-6, 4.6e-24, -1e-24),
+    lambda: equations.quad_noise_v_per_rthz(20e-6, float("inf")),
+], ids=["negative_conductance", "nan_factor", "missing_factor", "no_gm", "no_thermal", "negative_flicker", "inf_thermal"])
+def test_garbled_quad_noise_refused(call):
+    with pytest.raises(EquationError, match="is not a number|must be positive|must be at least 0|is not finite"):
+        call()

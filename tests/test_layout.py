@@ -3,11 +3,14 @@ import math
 import os
 import shutil
 import subprocess
+import sys
 from collections import namedtuple
 from pathlib import Path
 
 import pytest
 
+from extraction import extract, generate, klayout
+from trodequad.extracted import ExtractedError, wiring_f
 from trodequad.sizes import read_sizes
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,6 +27,9 @@ SIZES = {
 CONT_PITCH = 0.40
 ROW_END = 0.1
 TOLERANCE = 0.0005
+
+# largest difference of the drains' wiring to vss, over the smaller of the two
+DRAIN_MATCH = 0.05
 
 # label layer -> drawn metal layer
 READER = """
@@ -44,30 +50,6 @@ for (text_layer, text_type), (metal_layer, metal_type) in metals.items():
         on_metal = not region.interacting(pya.Region(pya.Box(point, point).enlarged(1, 1))).is_empty()
         print("label", shape.text.string, text_layer, on_metal)
 """
-
-
-def klayout(*arguments, cwd):
-    if shutil.which("klayout") is None:
-        pytest.fail("klayout is not on PATH")
-    if not os.environ.get("PDK_ROOT"):
-        pytest.fail("PDK_ROOT is not set")
-    environment = dict(os.environ)
-    environment["KLAYOUT_PATH"] = str(Path(environment["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout")
-
-    # the kit's PCells write fixed-name files into the temporary folder, so parallel runs
-    # sharing one folder collide
-    temporary = Path(cwd) / "tmp"
-    temporary.mkdir(exist_ok=True)
-    environment["TMPDIR"] = str(temporary)
-    return subprocess.run(["klayout", "-zz", *arguments], cwd=cwd, env=environment,
-                          capture_output=True, text=True, timeout=300)
-
-
-def generate(folder, sizes):
-    out = folder / "tq_quad.gds"
-    result = klayout("-rd", f"sizes={sizes}", "-rd", f"out={out}",
-                     "-r", str(ROOT / "layout" / "quad.py"), cwd=folder)
-    return result, out
 
 
 # top-level shapes only, so that the devices' own contacts stay out; the gate contacts
@@ -206,9 +188,8 @@ def parse_ring(text):
     return facts
 
 
-def read_ring(folder, sizes):
-    result, gds = generate(folder, sizes)
-    assert result.returncode == 0, result.stderr
+def read_ring(gds):
+    folder = gds.parent
     rules = kit_rules()
     script = folder / "read_ring.py"
     script.write_text(RING_READER)
@@ -260,12 +241,26 @@ def test_ring_reader_output_that_is_garbled_or_short_fails():
 
 
 @pytest.fixture(scope="module")
-def rings(tmp_path_factory):
+def layouts(tmp_path_factory):
+    built = {}
+
+    def layout(name):
+        if name not in built:
+            result, gds = generate(tmp_path_factory.mktemp(name), SIZES[name])
+            assert result.returncode == 0, result.stderr
+            built[name] = gds
+        return built[name]
+
+    return layout
+
+
+@pytest.fixture(scope="module")
+def rings(layouts):
     built = {}
 
     def ring(name):
         if name not in built:
-            built[name] = read_ring(tmp_path_factory.mktemp(name), SIZES[name])
+            built[name] = read_ring(layouts(name))
         return built[name]
 
     return ring
@@ -383,12 +378,95 @@ def test_guard_ring_contacts_are_spaced_at_the_pitch(rings, name):
         assert len(across) == 1, f"{side} side holds contacts at {sorted(across)} um across it"
 
 
-def test_committed_guard_ring_holds_302_contacts(rings):
+def test_committed_guard_ring_holds_306_contacts(rings):
     found = sides(rings("committed"))
 
-    # the committed ring's Activ is 43.14 um by 18.49 um around a hole of 42.42 um by 17.77 um;
+    # the committed ring's Activ is 43.14 um by 19.09 um around a hole of 42.42 um by 18.37 um;
     # the top and bottom rows hold floor((43.14 - 2*0.1 - 0.16) / 0.40) + 1 = 106 + 1 = 107
-    # contacts, the left and right rows floor((17.77 - 2*0.1 - 0.16) / 0.40) + 1 = 43 + 1 = 44,
-    # so 2*107 + 2*44 = 302 in all
+    # contacts, the left and right rows floor((18.37 - 2*0.1 - 0.16) / 0.40) + 1 = 45 + 1 = 46,
+    # so 2*107 + 2*46 = 306 in all
     counts = {side: len(contacts) for side, contacts in found.items()}
-    assert counts == {"bottom": 107, "top": 107, "left": 44, "right": 44, "off": 0}
+    assert counts == {"bottom": 107, "top": 107, "left": 46, "right": 46, "off": 0}
+
+
+# drain wiring
+
+def parse_wiring(text):
+    """Wiring capacitance in fF by pair of nets, from the Cw lines of an extracted netlist."""
+    return {pair: farad * 1e15 for pair, farad in wiring_f(text).items()}
+
+
+def check_drains(wiring):
+    """Fail unless xa and xb see the same wiring capacitance to vss within DRAIN_MATCH."""
+    drains = {}
+    for net in ("xa", "xb"):
+        drains[net] = wiring.get(frozenset(("vss", net)))
+        if drains[net] is None:
+            pytest.fail(f"the extracted netlist holds no wiring capacitance between {net} and vss")
+    mismatch = abs(drains["xa"] - drains["xb"]) / min(drains.values())
+    if mismatch > DRAIN_MATCH:
+        pytest.fail(f"xa sees {drains['xa']:.2f} fF and xb {drains['xb']:.2f} fF of wiring to vss, "
+                    f"{100 * mismatch:.1f} % apart (at most {100 * DRAIN_MATCH:.0f} %)")
+    return mismatch
+
+
+def cw_lines(xa, xb):
+    return f"Cw0 inn inp 1.98e-14\nCw7 vss xa {xa}e-15\nCw8 xb vss {xb}e-15\nCw9 xa xb 2.5e-14\n"
+
+
+@pytest.fixture(scope="module")
+def wirings(layouts, tmp_path_factory):
+    built = {}
+
+    def wiring(name):
+        if name not in built:
+            folder = tmp_path_factory.mktemp(f"{name}_extracted")
+            built[name] = parse_wiring(extract(folder, SIZES[name], layouts(name)))
+        return built[name]
+
+    return wiring
+
+
+@pytest.mark.parametrize("name", sorted(SIZES))
+def test_drains_see_the_same_wiring_capacitance_to_vss(wirings, name):
+    check_drains(wirings(name))
+
+
+def test_wiring_reader_reads_each_pair_in_ff():
+    wiring = parse_wiring("* tq_quad\n.subckt tq_quad inp inn xa xb vss\n" + cw_lines(14.67, 10.46)
+                          + "Cw10 vss xa 3.3e-16\n.ends tq_quad\n")
+    assert set(wiring) == {frozenset(pair) for pair in (("inn", "inp"), ("vss", "xa"), ("vss", "xb"), ("xa", "xb"))}
+    assert wiring[frozenset(("vss", "xa"))] == pytest.approx(15.0)
+    assert wiring[frozenset(("vss", "xb"))] == pytest.approx(10.46)
+
+
+@pytest.mark.parametrize("line", [
+    "Cw7 vss xa 1.4e-14x", "Cw7 vss xa nan", "Cw7 vss xa", "Cw7 vss xa 1e-14 m=2",
+    "Cw7 vss xa -1.4e-14", "Cw7 vss xa 0", "Cw7 xa xa 1.4e-14",
+])
+def test_wiring_reader_fails_on_a_garbled_capacitor(line):
+    with pytest.raises(ExtractedError, match="garbled wiring capacitor"):
+        parse_wiring(cw_lines(14.67, 14.67) + line + "\n")
+
+
+def test_wiring_reader_fails_without_capacitors():
+    with pytest.raises(ExtractedError, match="no wiring capacitor"):
+        parse_wiring("* tq_quad\n.subckt tq_quad inp inn xa xb vss\n.ends tq_quad\n")
+
+
+@pytest.mark.parametrize("xa, xb", [(10.0, 10.49), (10.49, 10.0)])
+def test_drains_just_inside_5_percent_pass(xa, xb):
+    assert check_drains(parse_wiring(cw_lines(xa, xb))) == pytest.approx(0.049)
+
+
+@pytest.mark.parametrize("xa, xb", [(10.0, 10.51), (10.51, 10.0)])
+def test_drains_just_past_5_percent_fail(xa, xb):
+    with pytest.raises(pytest.fail.Exception, match="5.1 % apart"):
+        check_drains(parse_wiring(cw_lines(xa, xb)))
+
+
+@pytest.mark.parametrize("net", ["xa", "xb"])
+def test_drain_without_wiring_to_vss_fails(net):
+    lines = [line for line in cw_lines(14.67, 14.67).splitlines() if not {"vss", net} <= set(line.split())]
+    with pytest.raises(pytest.fail.Exception, match=f"no wiring capacitance between {net} and vss"):
+        check_drains(parse_wiring("\n".join(lines)))

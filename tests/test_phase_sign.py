@@ -1,12 +1,11 @@
 import re
-from pathlib import Path
 
 import pytest
 
+from trodequad import ROOT
 from trodequad.equations import quad_phase_deg
-from trodequad.spice import header, run
+from trodequad.spice import deck_text, run
 
-ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 BENCH_BODY = (ROOT / "benches" / "quad.sp").read_text().split("\n", 1)[1]
 FREQUENCY_HZ = 10e6
@@ -34,7 +33,7 @@ print lead_deg
 
 
 def bench_deck(cell):
-    return f"quad bench on {cell.stem}\n{header('tt', 27, 1.2)}.include {cell}\n{BENCH_BODY}"
+    return deck_text(f"quad bench on {cell.stem}", BENCH_BODY, "tt", 27, 1.2, include=cell)
 
 
 def operating_point_deck(cell, vds):
@@ -50,7 +49,7 @@ def operating_point_deck(cell, vds):
             readings.append(f"let {name} = @n.xdut.x{unit}a_1.nsg13_lv_nmos[{quantity}]")
             names.append(name)
     control = OPERATING_POINT.format(readings="\n".join(readings), names=" ".join(names), frequency=FREQUENCY_HZ)
-    return f"quad operating point and phase at the tuned vds\n{header('tt', 27, 1.2)}.include {cell}\n{circuit}{control}"
+    return deck_text("quad operating point and phase at the tuned vds", circuit + control, "tt", 27, 1.2, include=cell)
 
 
 def units(cell, device):

@@ -1,12 +1,11 @@
 import math
 import re
-from pathlib import Path
 
 import pytest
 
-from trodequad.spice import SpiceError, header, run
+from trodequad import ROOT
+from trodequad.spice import SpiceError, deck_text, run
 
-ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 UNCOMPENSATED = CASES / "tq_quad_uncompensated.spice"
 BENCH_BODY = (ROOT / "benches" / "quad.sp").read_text().split("\n", 1)[1]
@@ -26,14 +25,14 @@ print gm_unit cgd_unit
 
 
 def bench_deck(cell, title):
-    return f"{title}\n{header('tt', 27, 1.2)}.include {cell}\n{BENCH_BODY}"
+    return deck_text(title, BENCH_BODY, "tt", 27, 1.2, include=cell)
 
 
 def operating_point_deck(cell, vds):
     circuit = BENCH_BODY.split(".control")[0]
     circuit, count = re.subn(r"^\.param vds=\S+$", f".param vds={vds:.7g}", circuit, flags=re.MULTILINE)
     assert count == 1
-    return f"quad operating point at the tuned vds\n{header('tt', 27, 1.2)}.include {cell}\n{circuit}{OPERATING_POINT}"
+    return deck_text("quad operating point at the tuned vds", circuit + OPERATING_POINT, "tt", 27, 1.2, include=cell)
 
 
 @pytest.fixture(scope="module")

@@ -5,7 +5,7 @@ import pytest
 from misses import check
 from trodequad import spice
 from trodequad.sizes import SizesError
-from trodequad.spice import SpiceError, figures, header, read_raw, render, run, run_batch, worker_folder
+from trodequad.spice import SpiceError, deck_text, figures, header, read_raw, render, run, run_batch, worker_folder
 
 OPERATING_POINT = """resistor divider
 {header}vin in 0 1.2
@@ -236,3 +236,18 @@ def test_run_refuses_a_figure_printed_twice(tmp_path):
     deck = DIVIDER + ".control\nop\nlet vout = v(out)\nprint vout\nprint vout\n.endc\n.end\n"
     with pytest.raises(SpiceError, match="twice.sp: vout is printed more than once"):
         run(deck, tmp_path, name="twice", kit=None)
+
+
+# deck assembly
+
+def test_deck_text_places_title_header_cell_and_body(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    deck = deck_text("quad bench", "vin in 0 1\n.end\n", "ss", 85.0, 1.08, include="cell.spice")
+    assert deck == f"quad bench\n{header('ss', 85.0, 1.08)}.include {tmp_path.resolve() / 'cell.spice'}\nvin in 0 1\n.end\n"
+    assert deck_text("divider", "r1 a 0 1k\n") == f"divider\n{header('tt', 27.0, 1.2)}r1 a 0 1k\n"
+
+
+@pytest.mark.parametrize("title", ["", "  ", "two\nlines"])
+def test_deck_title_that_is_not_one_line_refused(title):
+    with pytest.raises(SpiceError, match="must be one line of text"):
+        deck_text(title, "r1 a 0 1k\n")

@@ -4,15 +4,15 @@ import re
 import pytest
 from misses import check
 
-from trodequad.calibrate import CalibrationError, read_fit
+from trodequad import ROOT
 from trodequad.cli import main
 from trodequad.corners import Corner, corners
+from trodequad.fit import FitError, read_fit
 from trodequad.sizes import GRID_UM, SizesError, parse_sizes, read_sizes
 from trodequad.sizing.start import (
     GM_HIGH_S, GM_LOW_S, GM_TARGET_S, VDS_HIGH_V, VDS_LOW_V, StartError, check_request, start_point, sizes_text,
     write_start,
 )
-from trodequad.spice import ROOT
 
 SIZES = ROOT / "design" / "tq_quad.sizes.toml"
 OFF = ROOT / "tests" / "cases" / "tq_quad_off_optimum.sizes.toml"
@@ -236,7 +236,7 @@ def test_no_corner_refused(fit):
 def test_garbled_fit_refused(tmp_path):
     garbled = tmp_path / "fit.toml"
     garbled.write_text(FIT.read_text().replace("cox_f_per_m2 = ", "cox_f_per_m2 = [", 1))
-    with pytest.raises(CalibrationError):
+    with pytest.raises(FitError):
         write_start(tmp_path / "out.toml", garbled)
     assert not (tmp_path / "out.toml").exists()
 

@@ -1,11 +1,9 @@
-from pathlib import Path
-
 import pytest
 
 from misses import check
-from trodequad.spice import header, run
+from trodequad import ROOT
+from trodequad.spice import deck_text, run
 
-ROOT = Path(__file__).resolve().parent.parent
 STUDY = ROOT / "benches" / "study_pmos_load.sp"
 
 # small-signal gds of the same load at its operating point, as a second measure
@@ -17,7 +15,7 @@ def study(tmp_path_factory):
     title, body = STUDY.read_text().split("\n", 1)
     body = body.replace("print gds_l05_us", SECOND + "print gds_l05_us", 1)
     assert SECOND in body
-    return run(f"{title}\n{header('tt', 27, 1.2)}{body}", tmp_path_factory.mktemp("study_load"))
+    return run(deck_text(title, body, "tt", 27, 1.2), tmp_path_factory.mktemp("study_load"))
 
 
 def test_load_gds_agrees_with_the_operating_point(study):

@@ -1,3 +1,7 @@
 """Sizing tool for the gate-drain compensated triode quad on IHP SG13G2."""
 
+from pathlib import Path
+
 __version__ = "0.1.0"
+
+ROOT = Path(__file__).resolve().parent.parent

@@ -1,7 +1,6 @@
 import datetime
 import math
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,32 +10,33 @@ from scipy.optimize import minimize_scalar
 
 from trodequad import equations
 from trodequad.corners import corners as locked_corners
-from trodequad.sizes import KITS, MAX_SIZE_UM
-from trodequad.spice import KIT, ROOT, header, render, run_batch, worker_folder
+from trodequad.fit import (
+    ABSOLUTE_SPOTS, CGD_TABLES, CONDITIONS, FIELD_GROUPS, FIT, KIT_MIN_LENGTH_UM, KIT_MIN_WIDTH_UM, LAYOUT_FLAGS,
+    POINT_VDS_MV, POLARITIES, SATURATION_MARGIN_MV, SUPPLY_HEADROOM_MV, TOLERANCES, WIDTH_LENGTH_UM, WIDTH_UM, DeviceFit,
+    Spot, device_fields, parse_fit,
+)
+from trodequad.sizes import MAX_SIZE_UM
+from trodequad.spice import KIT, header, render, run_batch, worker_folder
 
-FIT = ROOT / "design" / "sg13g2_lv_fit.toml"
 COMMAND = "python -m trodequad calibrate"
 TEMPLATE = "calibrate_device.sp.j2"
-POLARITIES = ("nmos", "pmos")
 MAX_JOBS = 3
 
 # sweep conditions
 VGS_V = 0.75
-WIDTH_UM = 2.0
 LENGTHS_UM = (1.0, 2.0, 4.0, 6.0, 8.0, 10.0)
 VDS_MV = (0.0, 10.0, 25.0, 50.0, 100.0, 150.0, 200.0, 250.0)
-POINT_VDS_MV = 100.0
-WIDTH_LENGTH_UM = 4.0
 WIDTHS_UM = (0.3, 0.5, 1.0, 2.0, 4.4, 10.0)
-SATURATION_MARGIN_MV = 150.0
-SUPPLY_HEADROOM_MV = 100.0
 NOISE_HZ = (1e3, 1e4, 1e5, 1e6)
 AC_HZ = 1e5
 MIN_LENGTH_UM = 1.0
 
-# smallest drawn sg13_lv_nmos and sg13_lv_pmos of the kit's PCells
-KIT_MIN_LENGTH_UM = 0.13
-KIT_MIN_WIDTH_UM = 0.15
+# gate-drain capacitance table of the quad's nmos; the residual Cgd1 - Cgd2 of a compensated quad
+# is a few hundred aF of about 50 fF, so the grid is dense enough that interpolation stays near 0.1 %
+CGD_WIDTHS_UM = (0.3, 0.4, 0.5, 0.7, 1.0, 1.4, 2.0, 4.4, 10.0)
+CGD_LENGTHS_UM = (1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0, 10.0)
+CGD_VDS_MV = (0.0, 10.0, 20.0, 30.0, 40.0, 50.0, 60.0, 75.0, 100.0, 150.0, 250.0)
+CGD_VDS_CEILING_MV = 300.0
 
 # drain geometries of the junction sweep, (AD in um2, PD in um) at WIDTH_UM; one is mostly
 # area and the other mostly perimeter, so that the split into the two is well conditioned
@@ -52,23 +52,6 @@ SPOT_VDS_MV = 120.0
 SPOT_AREA_STEP_UM2 = 1.7
 SPOT_PERIMETER_STEP_UM = 20.0
 SPOT_FLICKER_HZ = NOISE_HZ[0]
-
-# relative tolerance of each spot check, except vth in volts
-TOLERANCES = {
-    "mu_cox": 0.05,
-    "gds": 0.05,
-    "vth": 0.010,
-    "vdssat": 0.03,
-    "cox": 0.03,
-    "cgd": 0.05,
-    "cov": 0.03,
-    "junction_area": 0.03,
-    "junction_sidewall": 0.05,
-    "junction_total": 0.03,
-    "noise_factor": 0.05,
-    "flicker": 0.15,
-    "gamma_saturation": 0.05,
-}
 
 BOLTZMANN = equations.BOLTZMANN
 
@@ -86,6 +69,13 @@ class Sweep:
     lengths_um: tuple = LENGTHS_UM
     vds_mv: tuple = VDS_MV
     widths_um: tuple = WIDTHS_UM
+    cgd_widths_um: tuple = CGD_WIDTHS_UM
+    cgd_lengths_um: tuple = CGD_LENGTHS_UM
+    cgd_vds_mv: tuple = CGD_VDS_MV
+
+    @property
+    def cgd_axes(self):
+        return (self.cgd_widths_um, self.cgd_lengths_um, self.cgd_vds_mv)
 
     @property
     def noise_vds_mv(self):
@@ -108,6 +98,17 @@ class Sweep:
         vds = list(self.vds_mv)
         if vds != sorted(set(vds)) or 0.0 not in vds or POINT_VDS_MV not in vds or len(vds) < 4:
             raise CalibrationError(f"VDS {vds} mV must rise and hold 0 and {POINT_VDS_MV:g} mV")
+        # the table is a ratio to the eqn 2b form, which the sweep's widths and lengths define
+        for name, values, low, high in (
+            ("width", self.cgd_widths_um, widths.min(), widths.max()),
+            ("length", self.cgd_lengths_um, lengths.min(), lengths.max()),
+            ("VDS", self.cgd_vds_mv, 0.0, CGD_VDS_CEILING_MV),
+        ):
+            values = np.asarray(values, dtype=float)
+            if values.size < 2 or np.any(np.diff(values) <= 0) or values.min() < low or values.max() > high:
+                raise CalibrationError(
+                    f"gate-drain capacitance {name}s {values.tolist()} must be at least two, rising, within {low:g} to {high:g}"
+                )
         return self
 
 
@@ -269,11 +270,28 @@ def measure_device(corner, polarity, sweep, folder):
     noise_sets += [_set(WIDTH_LENGTH_UM, width, POINT_VDS_MV) for width in sweep.widths_um]
     noise = _batch(circuit, noise_sets, noise_measure(polarity), folder, "noise", ("op_gm", "op_gds") + NOISE_FIGURES)
 
-    return {"triode": triode, "width": width, "junction": junction, "noise": noise, "saturation_vds_mv": saturation}
+    cgd = measure_cgd(circuit, polarity, sweep, folder)
+    return {
+        "triode": triode, "width": width, "junction": junction, "noise": noise, "saturation_vds_mv": saturation, "cgd": cgd,
+    }
+
+
+def measure_cgd(circuit, polarity, sweep, folder):
+    """cdg + cgdol over the table's widths, lengths and VDS, for each setting of the pre_layout flag, in F."""
+    widths, lengths, vds = sweep.cgd_axes
+    tables = {}
+    for table, flag in LAYOUT_FLAGS.items():
+        sets = [_set(l, w, v, pre_layout=flag) for w in widths for l in lengths for v in vds]
+        results = _batch(circuit, sets, op_measure(polarity, ("cdg", "cgdol")), folder, table, ("op_cdg", "op_cgdol"))
+        values = np.array([result["op_cdg"] + result["op_cgdol"] for result in results])
+        tables[table] = values.reshape(len(widths), len(lengths), len(vds))
+    return tables
 
 
 # readings that the spot checks take from each AC run, every one positive for a device sensed the right way round
-AC_READINGS = {"zero": ("ac_cgg",), "triode": ("ac_gm", "ac_gds", "ac_cdg", "ac_cdd"), "drains": ("ac_cdd",)}
+AC_READINGS = {
+    "zero": ("ac_cgg",), "triode": ("ac_gm", "ac_gds", "ac_cdg", "ac_cdd"), "post_layout": ("ac_cdg",), "drains": ("ac_cdd",),
+}
 
 
 def check_ac_signs(raw, where):
@@ -289,11 +307,13 @@ def check_ac_signs(raw, where):
 
 
 def measure_spot(corner, polarity, folder, device):
-    """Direct simulations at the spot point: the kit geometry at VDS = 0, the spot VDS and saturation, and three explicit drains."""
+    """Direct simulations at the spot point: the kit geometry at VDS = 0, the spot VDS and saturation, three explicit
+    drains, and the spot VDS with the post-layout flag."""
     folder = Path(folder)
     where = f"{corner.name} {polarity} spot"
     saturation = saturation_vds_mv(device.vdssat(SPOT_LENGTH_UM, SPOT_WIDTH_UM), corner.vdd, where)
     sets = [_set(SPOT_LENGTH_UM, SPOT_WIDTH_UM, vds) for vds in (0.0, SPOT_VDS_MV, saturation)]
+    sets.append(_set(SPOT_LENGTH_UM, SPOT_WIDTH_UM, SPOT_VDS_MV, pre_layout=0))
     kit = _batch(device_circuit(corner, polarity), sets, spot_measure(polarity), folder, "spot", SPOT_FIGURES)
 
     area, perimeter = kit_drain_um(SPOT_WIDTH_UM)
@@ -308,7 +328,10 @@ def measure_spot(corner, polarity, folder, device):
     explicit = _batch(
         device_circuit(corner, polarity, junction=True), sets, spot_measure(polarity), folder, "spot_junction", SPOT_FIGURES
     )
-    raw = {"zero": kit[0], "triode": kit[1], "saturation": kit[2], "drains": explicit, "saturation_vds_mv": saturation}
+    raw = {
+        "zero": kit[0], "triode": kit[1], "saturation": kit[2], "post_layout": kit[3], "drains": explicit,
+        "saturation_vds_mv": saturation,
+    }
     return check_ac_signs(raw, where)
 
 
@@ -484,6 +507,17 @@ def fit_device(corner, polarity, sweep, raw):
         "gamma_saturation": gamma,
         "saturation_vds_v": saturation_vds,
     }
+
+    # the kit model's cdg + cgdol over the eqn 2b form of the fields above
+    widths, lengths, vds = sweep.cgd_axes
+    model = DeviceFit(corner.name, polarity, corner.temp, sweep.lengths_um, sweep.vds_mv, sweep.widths_um,
+                      {name: _plain(name, value, where) for name, value in fields.items()})
+    form = np.array([[[model.cgd_model_f(w, l, v * 1e-3) for v in vds] for l in lengths] for w in widths])
+    for table in CGD_TABLES:
+        measured = np.asarray(raw["cgd"][table], dtype=float)
+        if measured.shape != form.shape:
+            raise CalibrationError(f"{where}: {table} has shape {measured.shape}, expected {form.shape}")
+        fields[table] = measured / form
     return {name: _plain(name, value, where) for name, value in fields.items()}
 
 
@@ -492,310 +526,13 @@ def _plain(name, value, where):
     return float(array) if array.ndim == 0 else array.tolist()
 
 
-# reading a fit
-
-SCALARS = ("cox_f_per_m2", "cox_dl_um", "cox_residual", "cov_f_per_m")
-PER_LENGTH = (
-    "mu_cox_a_per_v2", "mu_cox_residual", "vth_v", "vdssat_v", "vov_v", "gds_slope", "gds_residual",
-    "vdssat_cdg_v", "cdg_residual", "cdg_model_vdssat_residual", "cgd_model_vdssat_residual", "gamma_saturation",
-    "saturation_vds_v",
-)
-PER_WIDTH = (
-    "width_mu_cox_a_per_v2", "width_vth_v", "width_vdssat_v", "width_cov_f_per_m", "width_cox_f_per_m2",
-    "width_flicker_kf_v2_m2",
-)
-PER_VDS = ("junction_area_f_per_m2", "junction_sidewall_f_per_m", "junction_gate_f_per_m")
-PER_LENGTH_AND_VDS = ("noise_factor", "noise_factor_gds0", "flicker_kf_v2_m2", "flicker_exponent", "flicker_corner_hz")
-DEVICE_FIELDS = SCALARS + PER_LENGTH + PER_WIDTH + PER_VDS + PER_LENGTH_AND_VDS
-FIELD_GROUPS = (
-    ("gate and overlap capacitance", SCALARS),
-    ("per length", PER_LENGTH),
-    ("per width", PER_WIDTH),
-    ("drain junction per VDS", PER_VDS),
-    ("noise per length (rows) and VDS above 0 (columns)", PER_LENGTH_AND_VDS),
-)
-# fields that may be zero or negative; every other field must be positive
-SIGNED = ("vth_v", "width_vth_v", "gds_slope", "cox_dl_um")
-
-
-def _inside(name, value, axis, unit):
-    if not axis[0] <= value <= axis[-1]:
-        raise CalibrationError(f"{name} = {value:g} {unit} is outside the fitted range {axis[0]:g} to {axis[-1]:g} {unit}")
-    return value
-
-
-@dataclass(frozen=True)
-class DeviceFit:
-    corner: str
-    polarity: str
-    temp_c: float
-    lengths_um: tuple
-    vds_mv: tuple
-    widths_um: tuple
-    fields: dict
-
-    def __getitem__(self, name):
-        return self.fields[name]
-
-    @property
-    def noise_vds_mv(self):
-        return tuple(vds for vds in self.vds_mv if vds > 0)
-
-    def _along_length(self, name, l_um):
-        _inside("L", l_um, self.lengths_um, "um")
-        inverse = 1 / np.asarray(self.lengths_um)[::-1]
-        return float(np.interp(1 / l_um, inverse, np.asarray(self.fields[name])[::-1]))
-
-    def _along_width(self, name, w_um):
-        _inside("W", w_um, self.widths_um, "um")
-        values = np.asarray(self.fields[name])
-        return float(np.interp(w_um, self.widths_um, values)), float(values[list(self.widths_um).index(WIDTH_UM)])
-
-    def _across(self, name, l_um, vds_v):
-        """Bilinear in 1/L and VDS over a length by noise-VDS table."""
-        vds_mv = _inside("VDS", vds_v * 1e3, self.noise_vds_mv, "mV")
-        _inside("L", l_um, self.lengths_um, "um")
-        rows = np.asarray(self.fields[name])
-        by_length = [float(np.interp(vds_mv, self.noise_vds_mv, row)) for row in rows]
-        inverse = 1 / np.asarray(self.lengths_um)[::-1]
-        return float(np.interp(1 / l_um, inverse, by_length[::-1]))
-
-    def mu_cox(self, l_um, w_um=WIDTH_UM):
-        value, base = self._along_width("width_mu_cox_a_per_v2", w_um)
-        return self._along_length("mu_cox_a_per_v2", l_um) * value / base
-
-    def _width_shift(self, name, w_um):
-        value, base = self._along_width(name, w_um)
-        return value - base
-
-    def vth(self, l_um, w_um=WIDTH_UM):
-        return self._along_length("vth_v", l_um) + self._width_shift("width_vth_v", w_um)
-
-    def vdssat(self, l_um, w_um=WIDTH_UM):
-        return self._along_length("vdssat_v", l_um) + self._width_shift("width_vdssat_v", w_um)
-
-    def vdssat_cdg(self, l_um, w_um=WIDTH_UM):
-        return self._along_length("vdssat_cdg_v", l_um) + self._width_shift("width_vdssat_v", w_um)
-
-    def vov(self, l_um, w_um=WIDTH_UM):
-        return self._along_length("vov_v", l_um) - self._width_shift("width_vth_v", w_um)
-
-    def gm_s(self, w_um, l_um, vds_v):
-        return equations.gm_triode_s(w_um * 1e-6, l_um * 1e-6, self.mu_cox(l_um, w_um), vds_v)
-
-    def gds_s(self, w_um, l_um, vds_v):
-        slope = self._along_length("gds_slope", l_um)
-        return w_um / l_um * self.mu_cox(l_um, w_um) * (self.vov(l_um, w_um) - slope * vds_v)
-
-    def cox(self, w_um):
-        """Gate capacitance per area in F/m2 at a width: the edge fringe of a narrow gate adds to it."""
-        value, base = self._along_width("width_cox_f_per_m2", w_um)
-        return self["cox_f_per_m2"] * value / base
-
-    def cgg_zero_f(self, w_um, l_um):
-        """Gate capacitance at VDS = 0 with both overlaps."""
-        intrinsic = self.cox(w_um) * w_um * (l_um - self["cox_dl_um"]) * 1e-12
-        return intrinsic + 2 * equations.cgd_overlap_f(self["cov_f_per_m"], w_um * 1e-6)
-
-    def cgd_f(self, w_um, l_um, vds_v):
-        """Gate-drain capacitance seen by the drain current, eqn 2b with the VDSSAT fitted to cdg, and the overlap."""
-        intrinsic = equations.cgd_triode_f(
-            w_um * 1e-6, (l_um - self["cox_dl_um"]) * 1e-6, self.cox(w_um), vds_v, self.vdssat_cdg(l_um, w_um)
-        )
-        return intrinsic + equations.cgd_overlap_f(self["cov_f_per_m"], w_um * 1e-6)
-
-    def junction(self, vds_v):
-        """Drain junction per area (F/m2), per STI perimeter PD - W (F/m) and per gate edge W (F/m)."""
-        vds_mv = _inside("VDS", vds_v * 1e3, self.vds_mv, "mV")
-        return tuple(float(np.interp(vds_mv, self.vds_mv, self.fields[name])) for name in PER_VDS)
-
-    def drain_junction_f(self, w_um, ad_um2, pd_um, vds_v):
-        area, sidewall, gate = self.junction(vds_v)
-        return area * ad_um2 * 1e-12 + sidewall * (pd_um - w_um) * 1e-6 + gate * w_um * 1e-6
-
-    def noise_factor(self, l_um, vds_v):
-        """Channel white noise over 4kT gds in triode."""
-        return self._across("noise_factor", l_um, vds_v)
-
-    def flicker_kf(self, l_um, vds_v, w_um=WIDTH_UM):
-        """Input-referred flicker noise at 1 Hz times W*L, in V2 m2."""
-        value, base = self._along_width("width_flicker_kf_v2_m2", w_um)
-        return self._across("flicker_kf_v2_m2", l_um, vds_v) * value / base
-
-    def flicker_a2_per_hz(self, w_um, l_um, vds_v, frequency_hz):
-        exponent = self._across("flicker_exponent", l_um, vds_v)
-        gm = self.gm_s(w_um, l_um, vds_v)
-        return self.flicker_kf(l_um, vds_v, w_um) * gm**2 / (w_um * l_um * 1e-12 * frequency_hz**exponent)
-
-    def gamma_saturation(self, l_um):
-        """White noise over 4kT gm at the saturation point of each length, VDSSAT plus the margin."""
-        return self._along_length("gamma_saturation", l_um)
-
-
-@dataclass(frozen=True)
-class Fit:
-    path: str
-    kit: str
-    vgs_v: float
-    corners: dict
-
-    def device(self, corner, polarity):
-        if corner not in self.corners:
-            raise CalibrationError(f"{self.path}: no fit for corner {corner!r}")
-        if polarity not in POLARITIES:
-            raise CalibrationError(f"device {polarity!r} is not one of {', '.join(POLARITIES)}")
-        return self.corners[corner]["devices"][polarity]
-
-
-def _field(table, key, where):
-    if not isinstance(table, dict) or key not in table:
-        raise CalibrationError(f"{where}: missing field {key!r}")
-    return table[key]
-
-
-def _numbers(value, shape, name, where, positive):
-    try:
-        array = np.asarray(value, dtype=float)
-    except (TypeError, ValueError):
-        raise CalibrationError(f"{where}: {name} = {value!r} is not a number or a table of numbers") from None
-    if isinstance(value, bool) or array.shape != shape:
-        raise CalibrationError(f"{where}: {name} has shape {array.shape}, expected {shape}")
-    if not np.all(np.isfinite(array)):
-        raise CalibrationError(f"{where}: {name} holds a value that is not finite")
-    if positive and np.any(array <= 0):
-        raise CalibrationError(f"{where}: {name} holds a value that is not positive")
-    return array.tolist() if array.ndim else float(array)
-
-
-def _axis(data, key, where):
-    values = _field(data, key, where)
-    if not isinstance(values, list) or len(values) < 2:
-        raise CalibrationError(f"{where}: {key} must be a list of at least two numbers")
-    values = _numbers(values, (len(values),), key, where, False)
-    if any(b <= a for a, b in zip(values, values[1:])):
-        raise CalibrationError(f"{where}: {key} must rise")
-    return tuple(values)
-
-
-def _check_saturation(fields, lengths, vdd_v, where):
-    # the file keeps seven digits, so both limits allow 1 uV
-    points = np.asarray(fields["saturation_vds_v"])
-    margins = points - np.asarray(fields["vdssat_v"])
-    ceiling = vdd_v - SUPPLY_HEADROOM_MV * 1e-3
-    for length, point, margin in zip(lengths, points, margins):
-        if margin < SATURATION_MARGIN_MV * 1e-3 - 1e-6:
-            raise CalibrationError(
-                f"{where}: saturation_vds_v at L = {length:g} um is {margin * 1e3:.1f} mV above vdssat_v, "
-                f"less than the {SATURATION_MARGIN_MV:g} mV margin"
-            )
-        if point > ceiling + 1e-6:
-            raise CalibrationError(f"{where}: saturation_vds_v at L = {length:g} um is {point:.4f} V, above vdd - "
-                                   f"{SUPPLY_HEADROOM_MV:g} mV = {ceiling:g} V")
-
-
-def parse_fit(text, where="fit", required=None):
-    """Read a fit file and check every corner, device and field; required defaults to the locked corners."""
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise CalibrationError(f"{where}: not valid TOML ({error})") from None
-
-    kit = _field(data, "kit", where)
-    if kit not in KITS:
-        raise CalibrationError(f"{where}: kit {kit!r} is not one of {', '.join(KITS)}")
-    vgs = _numbers(_field(data, "vgs_v", where), (), "vgs_v", where, True)
-    lengths = _axis(data, "lengths_um", where)
-    vds = _axis(data, "vds_mv", where)
-    widths = _axis(data, "widths_um", where)
-    if max(lengths + widths) > MAX_SIZE_UM:
-        raise CalibrationError(f"{where}: a length or width above {MAX_SIZE_UM:g} um, the range of the lv model")
-    if min(lengths) < KIT_MIN_LENGTH_UM:
-        raise CalibrationError(f"{where}: length {min(lengths):g} um is below {KIT_MIN_LENGTH_UM:g} um, the kit minimum")
-    if min(widths) < KIT_MIN_WIDTH_UM:
-        raise CalibrationError(f"{where}: width {min(widths):g} um is below {KIT_MIN_WIDTH_UM:g} um, the kit minimum")
-    if WIDTH_UM not in widths:
-        raise CalibrationError(f"{where}: widths_um must hold the base width {WIDTH_UM:g} um")
-    noise = tuple(value for value in vds if value > 0)
-    shapes = {
-        **{name: () for name in SCALARS},
-        **{name: (len(lengths),) for name in PER_LENGTH},
-        **{name: (len(widths),) for name in PER_WIDTH},
-        **{name: (len(vds),) for name in PER_VDS},
-        **{name: (len(lengths), len(noise)) for name in PER_LENGTH_AND_VDS},
-    }
-
-    tables = _field(data, "corner", where)
-    if not isinstance(tables, dict) or not tables:
-        raise CalibrationError(f"{where}: no [corner] tables")
-    if required is None:
-        required = locked_corners()
-    result = {}
-    for corner in required:
-        name = corner.name
-        if name not in tables:
-            raise CalibrationError(f"{where}: no fit for corner {name!r}")
-        table = tables[name]
-        place = f"{where} [corner.{name}]"
-        stated = (_field(table, "process", place), _field(table, "temp_c", place), _field(table, "vdd_v", place))
-        if stated != (corner.process, corner.temp, corner.vdd):
-            raise CalibrationError(
-                f"{place}: fitted at {stated[0]}, {stated[1]} C, {stated[2]} V, but the corner is "
-                f"{corner.process}, {corner.temp:g} C, {corner.vdd:g} V"
-            )
-        devices = {}
-        for polarity in POLARITIES:
-            device_place = f"{place[:-1]}.{polarity}]"
-            device = _field(table, polarity, place)
-            fields = {
-                field: _numbers(_field(device, field, device_place), shapes[field], field, device_place, field not in SIGNED)
-                for field in DEVICE_FIELDS
-            }
-            _check_saturation(fields, lengths, corner.vdd, device_place)
-            devices[polarity] = DeviceFit(name, polarity, corner.temp, lengths, vds, widths, fields)
-        result[name] = {"corner": corner, "devices": devices}
-    return Fit(where, kit, vgs, result)
-
-
-def read_fit(path=FIT, required=None):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise CalibrationError(f"{path}: cannot be read ({error.strerror})") from None
-    return parse_fit(text, str(path), required)
-
-
 # spot checks
-
-@dataclass(frozen=True)
-class Spot:
-    name: str
-    predicted: float
-    simulated: float
-    tolerance: float
-    absolute: bool = False
-
-    @property
-    def deviation(self):
-        if self.absolute:
-            return self.predicted - self.simulated
-        return self.predicted / self.simulated - 1
-
-    @property
-    def share(self):
-        """Deviation as a share of its tolerance; above 1 fails."""
-        return abs(self.deviation) / self.tolerance
-
-    @property
-    def passed(self):
-        return math.isfinite(self.share) and self.share <= 1
-
 
 def _spot(name, predicted, simulated):
     for label, value in (("predicted", predicted), ("simulated", simulated)):
-        if not math.isfinite(value) or (name != "vth" and value <= 0):
+        if not math.isfinite(value) or (name not in ABSOLUTE_SPOTS and value <= 0):
             raise CalibrationError(f"spot check {name}: {label} value {value!r} is not usable")
-    return Spot(name, float(predicted), float(simulated), TOLERANCES[name], absolute=name == "vth")
+    return Spot(name, float(predicted), float(simulated), TOLERANCES[name], absolute=name in ABSOLUTE_SPOTS)
 
 
 def spot_checks(device, raw, temp_c):
@@ -810,8 +547,8 @@ def spot_checks(device, raw, temp_c):
     saturation_white, _, _ = _noise(saturation, f"{where} in saturation")
     area, perimeter = kit_drain_um(w)
     junction_simulated = triode["ac_cdd"] - triode["op_cdd"] - triode["op_cgdol"]
-    flicker_predicted = (
-        device.flicker_a2_per_hz(w, l, vds, SPOT_FLICKER_HZ) + device.noise_factor(l, vds) * kt4 * device.gds_s(w, l, vds)
+    flicker_predicted = device.flicker_a2_per_hz(w, l, vds, SPOT_FLICKER_HZ) + equations.channel_noise_a2_per_hz(
+        device.gds_s(w, l, vds), device.noise_factor(l, vds), temp_c
     )
 
     return [
@@ -821,6 +558,7 @@ def spot_checks(device, raw, temp_c):
         _spot("vdssat", device.vdssat(l, w), triode["op_vdss"]),
         _spot("cox", device.cgg_zero_f(w, l), zero["ac_cgg"]),
         _spot("cgd", device.cgd_f(w, l, vds), triode["ac_cdg"]),
+        _spot("cgd_post", device.cgd_f(w, l, vds, post_layout=True), raw["post_layout"]["ac_cdg"]),
         _spot("cov", equations.cgd_overlap_f(device["cov_f_per_m"], w * 1e-6), triode["ac_cdg"] - triode["op_cdg"]),
         _spot("junction_area", device.junction(vds)[0] * SPOT_AREA_STEP_UM2 * 1e-12, wider["ac_cdd"] - base["ac_cdd"]),
         _spot("junction_sidewall", device.junction(vds)[1] * SPOT_PERIMETER_STEP_UM * 1e-6, longer["ac_cdd"] - base["ac_cdd"]),
@@ -845,14 +583,15 @@ def calibrate_device(corner, polarity, sweep=None, folder=None):
     sweep = (sweep or Sweep()).check()
     folder = Path(folder) if folder else worker_folder(f"calibrate-{corner.name}-{polarity}")
     fields = fit_device(corner, polarity, sweep, measure_device(corner, polarity, sweep, folder))
-    device = DeviceFit(corner.name, polarity, corner.temp, sweep.lengths_um, sweep.vds_mv, sweep.widths_um, fields)
+    device = DeviceFit(corner.name, polarity, corner.temp, sweep.lengths_um, sweep.vds_mv, sweep.widths_um, fields,
+                       sweep.cgd_axes)
     return device, spot_checks(device, measure_spot(corner, polarity, folder, device), corner.temp)
 
 
-def _toml_number(value):
+def _toml_number(value, digits=7):
     if not math.isfinite(value):
         raise CalibrationError(f"cannot write {value!r} to a fit file")
-    text = f"{value:.7g}"
+    text = f"{value:.{digits}g}"
     return text if any(mark in text for mark in ".en") else text + ".0"
 
 
@@ -862,6 +601,17 @@ def _toml_value(value):
     if isinstance(value, (list, tuple)):
         return "[" + ", ".join(_toml_value(item) for item in value) + "]"
     return _toml_number(float(value))
+
+
+def _toml_nested(value, indent="", digits=7):
+    """A number, a list on one line, or a table of lists with one innermost list a line."""
+    if not (isinstance(value, list) and value and isinstance(value[0], list)):
+        if isinstance(value, list):
+            return "[" + ", ".join(_toml_number(float(item), digits) for item in value) + "]"
+        return _toml_value(value)
+    inner = indent + "  "
+    rows = "".join(f"{inner}{_toml_nested(row, inner, digits)},\n" for row in value)
+    return f"[\n{rows}{indent}]"
 
 
 def format_fit(results, sweep, date, elapsed_s):
@@ -874,12 +624,13 @@ def format_fit(results, sweep, date, elapsed_s):
         "",
         f'kit = "{KIT}"',
         f"vgs_v = {_toml_number(VGS_V)}",
-        f"width_um = {_toml_number(WIDTH_UM)}",
-        f"width_length_um = {_toml_number(WIDTH_LENGTH_UM)}",
-        f"point_vds_mv = {_toml_number(POINT_VDS_MV)}",
+        *(f"{key} = {_toml_number(value)}" for key, value in CONDITIONS),
         f"lengths_um = {_toml_value(sweep.lengths_um)}",
         f"vds_mv = {_toml_value(sweep.vds_mv)}",
         f"widths_um = {_toml_value(sweep.widths_um)}",
+        f"cgd_widths_um = {_toml_value(sweep.cgd_widths_um)}",
+        f"cgd_lengths_um = {_toml_value(sweep.cgd_lengths_um)}",
+        f"cgd_vds_mv = {_toml_value(sweep.cgd_vds_mv)}",
     ]
     for (corner, devices) in results:
         lines += [
@@ -892,15 +643,14 @@ def format_fit(results, sweep, date, elapsed_s):
         for polarity in POLARITIES:
             device, spots = devices[polarity]
             lines += ["", f"[corner.{corner.name}.{polarity}]"]
-            for label, names in FIELD_GROUPS:
+            for label, _, names, polarities in FIELD_GROUPS:
+                if polarity not in polarities:
+                    continue
                 lines.append(f"# {label}")
                 for name in names:
-                    value = device[name]
-                    if isinstance(value, list) and value and isinstance(value[0], list):
-                        rows = "".join(f"    {_toml_value(row)},\n" for row in value)
-                        lines.append(f"{name} = [\n{rows}]")
-                    else:
-                        lines.append(f"{name} = {_toml_value(value)}")
+                    # the ratio tables keep six digits, a resolution of 1e-5 where they lie near 1
+                    digits = 6 if name in CGD_TABLES else 7
+                    lines.append(f"{name} = {_toml_nested(device[name], digits=digits)}")
             for spot in spots:
                 lines += [
                     "",
@@ -954,7 +704,7 @@ def summary(results):
             for spot in devices[polarity][1]:
                 unit = " V" if spot.absolute else ""
                 deviation = f"{spot.deviation * 1e3:+.1f} mV" if spot.absolute else f"{spot.deviation * 100:+.2f} %"
-                tolerance = f"{spot.tolerance * 1e3:.0f} mV" if spot.absolute else f"{spot.tolerance * 100:.0f} %"
+                tolerance = f"{spot.tolerance * 1e3:.0f} mV" if spot.absolute else f"{spot.tolerance * 100:g} %"
                 lines.append(
                     f"| {corner.name} | {polarity} | {spot.name} | {spot.predicted:.4g}{unit} | {spot.simulated:.4g}{unit} "
                     f"| {deviation} | {tolerance} |"

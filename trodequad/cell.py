@@ -2,9 +2,9 @@ from pathlib import Path
 
 import jinja2
 
+from trodequad import ROOT
 from trodequad.sizes import read_sizes
 
-ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "templates"
 
 

@@ -5,24 +5,27 @@ import sys
 
 from pathlib import Path
 
+from trodequad import ROOT
 from trodequad.calibrate import CalibrationError
 from trodequad.cell import write_quad
 from trodequad.corners import CornerError
 from trodequad.equations import EquationError
+from trodequad.extracted import ExtractedError
+from trodequad.fit import FIT, FitError
 from trodequad.predict import PredictionError
 from trodequad.sizes import SizesError
 from trodequad.sizing.start import StartError
-from trodequad.spice import ROOT, SpiceError, header, run
+from trodequad.spice import SpiceError, deck_text, run
 
-ERRORS = (SizesError, SpiceError, EquationError, CalibrationError, PredictionError, CornerError, StartError)
+ERRORS = (ExtractedError, SizesError, SpiceError, EquationError, CalibrationError, FitError, PredictionError, CornerError, StartError)
 SIZES = ROOT / "design" / "tq_quad.sizes.toml"
-FIT = ROOT / "design" / "sg13g2_lv_fit.toml"
 NETLIST = ROOT / "build" / "cells" / "tq_quad.spice"
 PREDICT_RUNS = ROOT / "build" / "runs" / "predict"
 
 # study decks run inside the temperature range of the lv models and at most 10 % over the nominal supply
 TEMP_RANGE_C = (-55.0, 150.0)
 VDD_RANGE_V = (0.0, 1.32)
+NOMINAL_VDD_V = 1.2
 
 # a first line that ngspice would take as a title although it is a statement
 STATEMENT = re.compile(r"^\s*([.+]|$)")
@@ -112,8 +115,6 @@ def read_deck(path):
         raise SpiceError(f"{path}: the first line must be a title, but it reads {title.strip()!r}")
     if not body.strip():
         raise SpiceError(f"{path}: holds no circuit after its title")
-    if "{vdd}" not in body:
-        raise SpiceError(f"{path}: no supply is fed from {{vdd}}, so --vdd could not act on it")
     return title, body
 
 
@@ -122,12 +123,15 @@ def _deck(args):
     if not low <= args.temp <= high:
         raise UsageError(f"--temp {args.temp:g} is outside {low:g} to {high:g} C")
     low, high = VDD_RANGE_V
-    if not low < args.vdd <= high:
-        raise UsageError(f"--vdd {args.vdd:g} is outside {low:g} to {high:g} V")
+    vdd = NOMINAL_VDD_V if args.vdd is None else args.vdd
+    if not low < vdd <= high:
+        raise UsageError(f"--vdd {vdd:g} is outside {low:g} to {high:g} V")
     path = Path(args.deck)
     title, body = read_deck(path)
-    folder = output_folder(args.folder or ROOT / "build" / "runs" / f"{path.stem}_{args.process}_{args.temp:g}_{args.vdd:g}")
-    deck = f"{title}\n{header(args.process, args.temp, args.vdd)}{body}"
+    if args.vdd is not None and "{vdd}" not in body:
+        raise SpiceError(f"{path}: no supply is fed from {{vdd}}, so --vdd could not act on it")
+    folder = output_folder(args.folder or ROOT / "build" / "runs" / f"{path.stem}_{args.process}_{args.temp:g}_{vdd:g}")
+    deck = deck_text(title, body, args.process, args.temp, vdd)
     found = run(deck, folder, path.stem)
     if not found:
         raise SpiceError(f"{path}: printed no figure as 'name = number'")
@@ -213,23 +217,68 @@ def _size(args):
 
 
 def _predict(args):
+    from trodequad.corners import corners
+    from trodequad.fit import read_fit
+
+    chosen = corners()
+    if args.corner:
+        known = {corner.name: corner for corner in chosen}
+        if args.corner not in known:
+            raise UsageError(f"corner {args.corner!r} is not in the limits file ({', '.join(known)})")
+        chosen = [known[args.corner]]
+    if args.sizes is None:
+        for option in ("post_layout", "wiring", "against"):
+            if getattr(args, option):
+                raise UsageError(f"--{option.replace('_', '-')} needs --sizes")
+        return _prediction_check(args, read_fit(), chosen)
+    if args.extracted is not None:
+        raise UsageError("--extracted belongs to the prediction check, without --sizes")
+    if args.wiring is not None and not args.post_layout:
+        raise UsageError("--wiring is the extracted cell's, so it needs --post-layout")
+    if args.against is not None and args.wiring is None:
+        raise UsageError("--against compares with the extracted cell, so it needs --wiring")
+    _predict_sizes(args, read_fit(), chosen)
+
+
+def _predict_sizes(args, fit, chosen):
+    from trodequad.extracted import quad_couplings_f, read_wiring
+    from trodequad.predict import LIMIT, against_signoff, predict_sizes
+    from trodequad.read import file_text
+    from trodequad.sizes import read_sizes
+
+    couplings = None if args.wiring is None else quad_couplings_f(read_wiring(args.wiring), str(args.wiring))
+    lines, found = predict_sizes(read_sizes(args.sizes), fit, chosen, args.post_layout, couplings)
+    print("\n".join(lines))
+    if args.against is None:
+        return
+    rows = against_signoff(found, file_text(args.against, PredictionError), str(args.against))
+    for row in rows:
+        print(f"{row['corner']}.signoff_f1deg_mhz = {row['measured']:.6g}")
+        print(f"{row['corner']}.f1deg_deviation_percent = {row['deviation'] * 100:.3g}")
+    misses = [row for row in rows if not row["passed"]]
+    if misses:
+        worst = max(misses, key=lambda row: abs(row["deviation"]))
+        raise PredictionError(f"{len(misses)} of {len(rows)} 1-degree frequencies are beyond {LIMIT * 100:.0f} % of "
+                              f"signoff's, the furthest at {worst['corner']} ({worst['deviation'] * 100:+.1f} %)")
+
+
+def _prediction_check(args, fit, chosen):
     import time
 
-    from trodequad.calibrate import read_fit
-    from trodequad.corners import corners
-    from trodequad.predict import LIMIT, prediction_check, table, worst_row
+    from trodequad.predict import prediction_check, table, worst_row
 
     folder = output_folder(args.folder)
     began = time.monotonic()
-    rows, parts = prediction_check(read_fit(), corners(), folder)
+    rows, parts = prediction_check(fit, chosen, folder, args.extracted)
     print(table(rows, parts))
     worst = worst_row(rows)
-    misses = [row for row in rows if abs(row["deviation"]) > LIMIT]
+    misses = [row for row in rows if not row["passed"]]
     print(f"\n{len(rows)} comparisons in {time.monotonic() - began:.1f} s; furthest: {worst['quad']} {worst['corner']} "
-          f"{worst['figure']} {worst['deviation'] * 100:+.1f} %; {len(misses)} beyond {LIMIT * 100:.0f} %")
+          f"{worst['figure']} at {worst['share'] * 100:.0f} % of its allowed error; {len(misses)} missed")
     if misses:
-        raise PredictionError(f"{len(misses)} of {len(rows)} comparisons are beyond {LIMIT * 100:.0f} %, the furthest "
-                              f"{worst['quad']} {worst['corner']} {worst['figure']} at {worst['deviation'] * 100:+.1f} %")
+        raise PredictionError(f"{len(misses)} of {len(rows)} comparisons missed, the furthest {worst['quad']} "
+                              f"{worst['corner']} {worst['figure']} at {worst['share'] * 100:.0f} % of its allowed error"
+                              + ("" if worst["sense"] else " and of the wrong sense"))
 
 
 def parser():
@@ -253,7 +302,8 @@ def parser():
     deck.add_argument("deck", help="ngspice deck with a title line, its supply fed from {vdd}")
     deck.add_argument("--process", default="tt", help="MOS corner of cornerMOSlv.lib (tt, ss, ff, sf, fs)")
     deck.add_argument("--temp", type=finite, default=27.0, help="temperature in C")
-    deck.add_argument("--vdd", type=finite, default=1.2, help="supply in V, given to the deck as {vdd}")
+    deck.add_argument("--vdd", type=finite, help=f"supply in V, given to the deck as {{vdd}}, which it must use "
+                                                  f"(default: {NOMINAL_VDD_V:g})")
     deck.add_argument("--folder", help="run folder (default: build/runs/DECK_PROCESS_TEMP_VDD)")
     deck.set_defaults(run=_deck)
 
@@ -286,10 +336,24 @@ def parser():
     size.add_argument("--out", type=Path, default=SIZES, help=f"sizes file to write ({in_repository(SIZES)})")
     size.set_defaults(run=_size)
 
-    predict = commands.add_parser("predict", formatter_class=formatter,
-                                  help="predict gm, 1-degree frequency and noise of the sized and the off-optimum quad "
-                                       "and simulate them; exits 1 when one is beyond 30 %%")
-    predict.add_argument("--folder", type=Path, default=PREDICT_RUNS, help=f"run folder ({in_repository(PREDICT_RUNS)})")
+    predict = commands.add_parser(
+        "predict", formatter_class=formatter,
+        help="with --sizes, predict a quad at Gm = 20 uS; without it, hold the predictions of the project's quads to "
+             "ngspice and exit 1 when one misses",
+    )
+    predict.add_argument("--sizes", type=Path, help="sizes file of a quad to predict, at every corner of the limits file")
+    predict.add_argument("--corner", help="one corner of the limits file only")
+    predict.add_argument("--post-layout", action="store_true",
+                         help="with --sizes, the extracted devices (the kit's pre_layout = 0)")
+    predict.add_argument("--wiring", type=Path,
+                         help="with --post-layout, the extracted netlist whose gate-drain wiring adds to Cgd1 and Cgd2")
+    predict.add_argument("--against", type=Path,
+                         help="with --wiring, signoff's spec/values.csv, whose quad_f1deg figures the prediction must "
+                              "meet within 30 %%")
+    predict.add_argument("--extracted", type=Path,
+                         help="without --sizes, an extracted netlist of the sized quad to add to the prediction check")
+    predict.add_argument("--folder", type=Path, default=PREDICT_RUNS,
+                         help=f"run folder of the prediction check ({in_repository(PREDICT_RUNS)})")
     predict.set_defaults(run=_predict)
     return top
 

@@ -1,12 +1,11 @@
 import math
 import numbers
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from trodequad import ROOT, read
 from trodequad.spice import PROCESSES
 
-ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "tq_integrator.limits.toml"
 
 # a figure that must stay high is worst at its least, one that must stay low at its greatest
@@ -34,17 +33,6 @@ def _text(table, key, where):
     return value
 
 
-def _number(table, key, where):
-    if key not in table:
-        raise CornerError(f"{where}: missing field {key!r}")
-    value = table[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise CornerError(f"{where}: {key} = {value!r} is not a number")
-    if not math.isfinite(value):
-        raise CornerError(f"{where}: {key} = {value!r} is not finite")
-    return float(value)
-
-
 def _corner(table, index, where):
     place = f"{where} corner {index + 1}"
     if not isinstance(table, dict):
@@ -54,14 +42,13 @@ def _corner(table, index, where):
     process = _text(table, "process", place)
     if process not in PROCESSES:
         raise CornerError(f"{place}: process {process!r} is not one of {', '.join(PROCESSES)}")
-    return Corner(name, process, _number(table, "vdd", place), _number(table, "temp", place))
+    vdd = read.number(table, "vdd", place, CornerError)
+    temp = read.number(table, "temp", place, CornerError)
+    return Corner(name, process, vdd, temp)
 
 
 def parse_corners(text, where="limits"):
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise CornerError(f"{where}: not valid TOML ({error})") from None
+    data = read.toml(text, where, CornerError)
 
     tables = data.get("corner")
     if not isinstance(tables, list) or not tables:
@@ -77,11 +64,7 @@ def parse_corners(text, where="limits"):
 
 def corners(path=None):
     path = Path(path or LIMITS)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise CornerError(f"{path}: cannot be read ({error.strerror})") from None
-    return parse_corners(text, str(path))
+    return parse_corners(read.file_text(path, CornerError), str(path))
 
 
 def worst(values, sense):

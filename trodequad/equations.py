@@ -255,10 +255,27 @@ def to_kelvin(temp_c):
     return value
 
 
-def quad_noise_v_per_rthz(gm_s, g_side_s, vds_v, vdssat_v, temp_c=27.0):
-    """Input-referred noise of the quad in V/sqrt(Hz): two sides of 4kT*g_side*factor over Gm^2."""
+def channel_noise_a2_per_hz(conductance_s, factor, temp_c=27.0):
+    """White channel noise current in A2/Hz, 4kT*g*factor.
+
+    The factor must be the one made for the conductance given: the fit's noise_factor is the
+    noise over 4kT*gds and goes with gds at the operating point, while triode_noise_factor and
+    the fit's noise_factor_gds0 are the noise over 4kT*gds0 and go with gds0, the conductance
+    at VDS = 0. The two differ by gds0/gds, which is well above 1 near VDSSAT.
+    """
     kelvin = to_kelvin(temp_c)
-    side = 4 * BOLTZMANN * kelvin * _finite("g_side_s", g_side_s) * triode_noise_factor(vds_v, vdssat_v)
+    return 4 * BOLTZMANN * kelvin * _finite("conductance_s", conductance_s) * _finite("factor", factor)
+
+
+def quad_noise_v_per_rthz(gm_s, side_thermal_a2_per_hz, side_flicker_a2_per_hz=0.0):
+    """Input-referred noise of the quad in V/sqrt(Hz) from the noise current of one side in A2/Hz.
+
+    Each side sums its devices, the white part from channel_noise_a2_per_hz, and the two sides
+    add in power before they are referred to the input through Gm.
+    """
+    side = _finite("side_thermal_a2_per_hz", side_thermal_a2_per_hz) + _finite(
+        "side_flicker_a2_per_hz", side_flicker_a2_per_hz, allow_zero=True
+    )
     return math.sqrt(2 * side) / _finite("gm_s", gm_s)
 
 

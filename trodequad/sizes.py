@@ -1,8 +1,8 @@
-import math
 import os
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from trodequad import read
 
 KITS = ("ihp-sg13g2",)
 CELL = "tq_quad"
@@ -53,17 +53,6 @@ def check_kit(kit, pdk_root=None):
         raise SizesError(f"kit {kit!r} is not installed under {root}")
 
 
-def _number(table, key, where):
-    if key not in table:
-        raise SizesError(f"{where}: missing field {key!r}")
-    value = table[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise SizesError(f"{where}: {key} = {value!r} is not a number")
-    if not math.isfinite(value):
-        raise SizesError(f"{where}: {key} = {value!r} is not finite")
-    return float(value)
-
-
 def _unknown(table, known, place):
     extra = sorted(set(table) - known)
     if extra:
@@ -80,8 +69,8 @@ def _device(data, name, where):
     table = data[name]
     place = f"{where} [{name}]"
     _unknown(table, DEVICE_KEYS, place)
-    w_um = _number(table, "w_um", place)
-    l_um = _number(table, "l_um", place)
+    w_um = read.number(table, "w_um", place, SizesError)
+    l_um = read.number(table, "l_um", place, SizesError)
     units = table.get("units")
     if units is None:
         raise SizesError(f"{place}: missing field 'units'")
@@ -107,10 +96,7 @@ def _device(data, name, where):
 
 
 def parse_sizes(text, where="sizes"):
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise SizesError(f"{where}: not valid TOML ({error})") from None
+    data = read.toml(text, where, SizesError)
     _unknown(data, TOP_KEYS, where)
     kit = data.get("kit")
     if not isinstance(kit, str):
@@ -121,10 +107,10 @@ def parse_sizes(text, where="sizes"):
         raise SizesError(f"{where}: missing field 'cell'")
     if cell != CELL:
         raise SizesError(f"{where}: cell = {cell!r}, but a quad's sizes file describes {CELL}")
-    n = _number(data, "n", where)
+    n = read.number(data, "n", where, SizesError)
     if n <= 1:
         raise SizesError(f"{where}: n = {n:g} must be above 1; at n = 1 M2 cancels the gm of M1, below it M2 is the wider")
-    l2_ratio = _number(data, "l2_ratio", where) if "l2_ratio" in data else 1.0
+    l2_ratio = read.number(data, "l2_ratio", where, SizesError) if "l2_ratio" in data else 1.0
     if l2_ratio <= 0:
         raise SizesError(f"{where}: l2_ratio = {l2_ratio:g} must be positive")
     m1 = _device(data, "m1", where)
@@ -146,13 +132,7 @@ def check_rule(n, l2_ratio, m1, m2, where="sizes"):
 
 def read_sizes(path):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise SizesError(f"{path}: cannot be read ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise SizesError(f"{path}: not a text file") from None
-    return parse_sizes(text, str(path))
+    return parse_sizes(read.file_text(path, SizesError), str(path))
 
 
 def letter_rule(n, w1_um, l1_um):

@@ -8,9 +8,9 @@ from pathlib import Path
 
 import jinja2
 
+from trodequad import ROOT
 from trodequad.sizes import check_kit
 
-ROOT = Path(__file__).resolve().parent.parent
 KIT = "ihp-sg13g2"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 SEED = 20261224
@@ -42,6 +42,14 @@ def header(process="tt", temp=27.0, vdd=1.2, kit=KIT):
         f".temp {temp}\n"
         f".param vdd={vdd}\n"
     )
+
+
+def deck_text(title, body, process="tt", temp=27.0, vdd=1.2, include=None):
+    """A deck of a title line, the kit header, an .include of a cell when one is given, and a body."""
+    if not title.strip() or "\n" in title:
+        raise SpiceError(f"deck title {title!r} must be one line of text")
+    cell = "" if include is None else f".include {Path(include).resolve()}\n"
+    return f"{title}\n{header(process, temp, vdd)}{cell}{body}"
 
 
 def render(template, **values):

@@ -3,8 +3,9 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from trodequad.calibrate import read_fit
+from trodequad import ROOT
 from trodequad.corners import corners as locked_corners, worst
+from trodequad.fit import read_fit
 from trodequad.sizes import GRID_UM, MAX_SIZE_UM, MIN_FINGER_UM, MIN_LENGTH_UM, SizesError, parse_sizes
 
 GM_TARGET_S = 20e-6
@@ -176,7 +177,7 @@ def write_start(out, fit_path=None, n=2.0, l1_um=4.0, units=2, command="python -
     start = start_point(fit, locked_corners(), n, l1_um, units)
     shown = Path(fit.path)
     try:
-        shown = shown.resolve().relative_to(Path(__file__).resolve().parents[2])
+        shown = shown.resolve().relative_to(ROOT)
     except ValueError:
         pass
     text = sizes_text(start, shown, command)

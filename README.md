@@ -56,7 +56,8 @@ files are what `size --start` writes.
 | `size --start` | design/tq_quad.sizes.toml, the quad's starting point |
 | `size --start --n 3 --l1 2 --out tests/cases/tq_quad_off_optimum.sizes.toml` | the off-optimum case |
 | `netlist` | build/cells/tq_quad.spice from design/tq_quad.sizes.toml |
-| `predict` | the prediction table of doc/prediction.md, on standard output; exits 1 when a comparison is beyond 30 % |
+| `predict` | the prediction check of doc/prediction.md, on standard output; exits 1 when a comparison misses; `--extracted build/extracted/tq_quad.spice` adds the extracted quad, which `signoff extract signoff/tq_integrator.toml tq_quad` writes |
+| `predict --sizes FILE` | the predicted VDS, 1-degree frequency, residual Cgd1 - Cgd2 and noise of any quad at Gm = 20 uS, at every corner or one (`--corner`), for extracted devices with `--post-layout` and their wiring with `--wiring NETLIST` |
 | `reproduce` | the letter's Table 2 on its level-3 card (doc/letter_reproduction.md) |
 | `deck FILE` | the figures of a study deck at one process, temperature and supply |
 

@@ -12,18 +12,28 @@ once, each in its own folder under build/runs), fits the parameters, checks
 every fitted quantity against a direct simulation at a point it was not fitted
 on, and writes design/sg13g2_lv_fit.toml only when every such spot check
 passes. The file names its command and date in its first line and is read with
-`trodequad.calibrate.read_fit`, which refuses a missing corner, a corner whose
+`trodequad.fit.read_fit`, which refuses a missing corner, a corner whose
 process, temperature or supply differs from the limits file, a missing or
 misshapen field, a value that is not finite, a length or width above 10 um or
 below the kit minimum (L = 0.13 um, W = 0.15 um), and a saturation point that
-is not given in saturation as described below. A `DeviceFit` interpolates the
-tables in 1/L and in VDS and refuses to extrapolate past them.
+is not given in saturation as described below. The base width, the length of
+the width sweep and the VDS of the per-width tables (`width_um`,
+`width_length_um`, `point_vds_mv`) must equal the values that the reader is
+built for. Every device must hold exactly one record of each spot check, with
+the tolerance of the code, within that tolerance, and with a deviation that
+agrees with its predicted and simulated values within 1e-5 of their ratio (of
+the larger value for Vth), which covers the rounding to seven digits. A
+`DeviceFit` interpolates the tables in 1/L and in VDS and refuses to
+extrapolate past them. The calibration itself lives in `trodequad.calibrate`
+and only writes the file, and the sizing start point and the prediction read
+it through `trodequad.fit`.
 
 The committed fit must hold every corner, so the command refuses a partial
 corner list (`--corner tt`) unless `--out` names another file. The fit in the
 repository was written by `python -m trodequad calibrate` on 2026-12-25; the
-three corners took 3.6 s in three processes. The time in one process
-(`--jobs 1`) was not measured for this sweep.
+three corners took 19.1 s in three processes, most of it in the gate-drain
+capacitance table. The time in one process (`--jobs 1`) was not measured for
+this sweep.
 
 ## Sweep conditions
 
@@ -43,6 +53,7 @@ pair, whose source sits about 0.6 V below its bulk, is not covered.
 | width | 4 | 0.3, 0.5, 1, 2, 4.4, 10 | 0, 100 | the same |
 | junction | 4 | 2, with AD = 10 um² and PD = 4 um, and AD = 0.5 um² and PD = 22 um | as triode | cjd, cjdbot, cjdsti, cjdgat |
 | noise | 1, 2, 4, 6, 8, 10, and 4 | 2, and 0.3, 0.5, 1, 2, 4.4, 10 at L = 4 um | 10 to 250 and VDSSAT + 150 (100 for the widths) | .noise of the drain current at 1, 10, 100 kHz and 1 MHz |
+| gate-drain capacitance | 1, 1.5, 2, 3, 4, 6, 8, 10 | 0.3, 0.4, 0.5, 0.7, 1, 1.4, 2, 4.4, 10 | 0, 10, 20, 30, 40, 50, 60, 75, 100, 150, 250 | cdg, cgdol, with `pre_layout` at 1 and at 0 |
 
 The drain current is read through a 1 ohm current-controlled source, so the
 output noise of `.noise` is S_id in A²/Hz. The noise at 1 and 10 kHz and at
@@ -64,6 +75,7 @@ split until the white level settles.
 | `flicker_kf_v2_m2`, `flicker_exponent`, `flicker_corner_hz` | input-referred flicker at 1 Hz times W·L (S_id·W·L/gm²), its exponent, and the frequency where it equals the white level |
 | `gamma_saturation`, `saturation_vds_v` | white S_id over 4kT·gm at \|VDS\| = VDSSAT + 150 mV, and that VDS, per length |
 | `width_*` | µCox, Vth, VDSSAT, Cov', Cox and the flicker coefficient against W at L = 4 um; µCox, Vth, VDSSAT, Vov, Cox and the flicker coefficient are corrected for W from these |
+| `cgd_ratio`, `cgd_ratio_post` | the kit model's cdg + cgdol over the eqn 2b form above (with Cov'·W), per width, length and VDS of the gate-drain capacitance sweep, with `pre_layout` at 1 (schematic devices) and at 0 (extracted devices); kept to six digits |
 
 ## Results
 
@@ -119,9 +131,11 @@ default drain (AD = 0.34 um·W, PD = 2·(W + 0.34 um)). Every tolerance rejects 
 fit off by a factor of 2. The tests in tests/test_calibrate.py repeat the tt
 checks against the committed fit. The table is read from the committed fit
 (its spot records), written by `python -m trodequad calibrate` on 2026-12-25.
-Only the gamma row differs from the run of 2026-12-24, which took the
-saturation point at a fixed 450 mV (for example the tt NMOS gamma check moved
-from -1.05 % to +0.03 %).
+The Cgd rows hold the fit's gate-drain capacitance with its table (the eqn 2b
+form alone had a 5 % tolerance and was within 1.21 %), the second with the
+post-layout flag on both sides. The gamma row differs from the run of
+2026-12-24, which took the saturation point at a fixed 450 mV (for example
+the tt NMOS gamma check moved from -1.05 % to +0.03 %).
 
 | spot check | tolerance | tt nmos | tt pmos | ss_hot nmos | ss_hot pmos | ff_cold nmos | ff_cold pmos |
 |---|---|---|---|---|---|---|---|
@@ -130,7 +144,8 @@ from -1.05 % to +0.03 %).
 | Vth | 10 mV | -0.3 mV | -0.1 mV | -0.6 mV | -0.0 mV | -0.2 mV | -0.1 mV |
 | VDSSAT | 3 % | +0.06 % | +0.01 % | +0.09 % | +0.01 % | +0.03 % | +0.02 % |
 | Cox (cgg at VDS = 0) | 3 % | +0.05 % | -0.10 % | +0.08 % | -0.11 % | +0.04 % | -0.10 % |
-| eqn 2b with `vdssat_cdg_v` (cdg + cgdol) | 5 % | -0.26 % | -0.95 % | -0.14 % | -0.53 % | -0.39 % | -1.21 % |
+| Cgd (cdg + cgdol) | 0.5 % | -0.03 % | -0.12 % | -0.02 % | -0.11 % | -0.04 % | -0.12 % |
+| Cgd with `pre_layout=0` | 0.5 % | -0.03 % | -0.12 % | -0.02 % | -0.11 % | -0.04 % | -0.12 % |
 | Cov' | 3 % | -0.19 % | -0.16 % | -0.07 % | -0.14 % | -0.40 % | -0.18 % |
 | junction area | 3 % | +0.02 % | +0.03 % | +0.02 % | +0.04 % | +0.01 % | +0.03 % |
 | junction perimeter | 5 % | -0.08 % | +0.15 % | -0.07 % | +0.15 % | -0.08 % | +0.15 % |
@@ -160,6 +175,19 @@ carries `vdssat_cdg_v` (0.81 to 0.97 V for the NMOS at tt), which brings
 eqn 2b within 2.2 % of cdg for the NMOS and 3.8 % for the PMOS. Phase
 predictions of the quad should use it, while the triode limit stays the
 model's VDSSAT.
+
+Even with `vdssat_cdg_v`, eqn 2b leaves errors that differ with length and
+VDS by a few tenths of a percent, which is tens of aF on the residual
+Cgd1 - Cgd2 of a compensated quad, a few hundred aF of about 50 fF. The fit
+therefore keeps the kit model's cdg + cgdol over the eqn 2b form as a table
+(`cgd_ratio`, 0.977 to 1.013 for the NMOS at tt), and `DeviceFit.cgd_f`
+multiplies the form by it, trilinear in 1/W, 1/L and VDS. The grid is dense
+enough that interpolation between its points stays near 0.1 %. The same
+table with the kit's post-layout flag (`cgd_ratio_post`, 0.941 to 1.003)
+gives the Cgd of extracted devices, from which the flag removes about
+0.25 fF per um of width (doc/quad.rst). On the quads of the prediction check
+the table brings the error of the residual from up to 24 aF to 10 aF or less
+(doc/prediction.md).
 
 The triode gds falls with a slope m of 1.16 to 1.27 (NMOS) and 1.23 to 1.34
 (PMOS) times (W/L)·µCox rather than 1, the body factor of the charge model.
@@ -196,12 +224,16 @@ lower than at 450 mV, and the PMOS gamma 0.5 to 0.9 % lower. The PMOS load of
 the cell sits at 450 mV, so its gamma is taken about 35 mV further into
 saturation than it operates.
 
-The quad-noise term of the equation module multiplies the operating side
-conductance by the triode formula, which is normalised to gds0. Against the
-operating gds the NMOS white noise is 1.18 times 4kT·gds at 100 mV and 1.76
-times at 250 mV (`noise_factor`, tt, L = 4 um), where the formula gives 0.89
-and 0.75. That term is therefore low by 25 % and 57 % in power. With gds0 in
-place of the operating conductance the formula holds within 4.6 %.
+The white channel noise of the equation module (`channel_noise_a2_per_hz`)
+is 4kT·g times a factor, and the factor must belong to the conductance it
+multiplies. Against the operating gds the NMOS white noise is 1.18 times
+4kT·gds at 100 mV and 1.76 times at 250 mV (`noise_factor`, tt, L = 4 um),
+where the triode formula, normalised to gds0, gives 0.89 and 0.75. The triode
+formula with the operating gds would therefore be low by 25 % and 57 % in
+power, while with gds0 it holds within 4.6 %. The prediction takes
+`noise_factor` with the operating gds of each device, and
+`quad_noise_v_per_rthz` refers the white and flicker noise currents of the two
+sides to the input.
 
 Flicker noise is at its largest at short length and large VDS. For the NMOS
 at L = 1 um and 250 mV the flicker corner is 1.3 MHz at tt and 1.9 MHz at ff

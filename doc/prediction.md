@@ -2,156 +2,171 @@
 
 The specification asks that the tool's predicted Gm, 1-degree frequency and
 noise agree with ngspice within 30 %, on the sized cell and on a deliberately
-off-optimum one. This report holds that check for the bare quad, the first
-cell with a starting point; the integrator cell, with its boosters, loads,
-CMFB and supply current, has no prediction yet, and the pending rows
-trodequad:proof:prediction_sized and trodequad:proof:prediction_off_optimum
-stay open for it.
+off-optimum one. This report holds that check for the bare quad. The
+integrator cell, with its boosters, loads, CMFB and supply current, has no
+prediction yet, and the pending rows trodequad:proof:prediction_sized and
+trodequad:proof:prediction_off_optimum stay open for it.
 
-    python -m trodequad predict
+    python -m trodequad predict --extracted build/extracted/tq_quad.spice
 
-prints the tables below on standard output. The ones here are from its run
-of 2026-12-24 on the committed fit (design/sg13g2_lv_fit.toml), sizes and
-netlists; the 18 comparisons took 3.4 s. tests/test_prediction.py runs the
-same comparisons and requires each within 30 %.
+prints the tables below on standard output and exits 1 when a comparison
+misses. The figures here are from its run of 2026-12-25 on the committed fit,
+sizes and netlists, with the extracted netlist that `signoff extract
+signoff/tq_integrator.toml tq_quad` wrote that day from the layout of the
+started sizes. The 87 comparisons took 13.9 s and none missed.
+tests/test_prediction.py runs the same comparisons, with its own extraction
+of a freshly drawn layout.
 
-## The two quads
+## The quads
 
-| quad | sizes file | n | M1 finger / L | M2 finger / L | units a side |
+| quad | sizes file | n | M1 finger / L | M2 finger / L | residual at tt |
 |---|---|---|---|---|---|
-| sized | design/tq_quad.sizes.toml | 2 | 1.96 / 4 um | 0.98 / 8 um | 2 |
-| off_optimum | tests/cases/tq_quad_off_optimum.sizes.toml | 3 | 0.9 / 2 um | 0.3 / 6 um | 2 |
+| sized | design/tq_quad.sizes.toml | 2 | 1.96 / 4 um | 0.98 / 8 um | -372 aF, 0.40 % of Cgd1 |
+| off_optimum | tests/cases/tq_quad_off_optimum.sizes.toml | 3 | 0.9 / 2 um | 0.3 / 6 um | -453 aF |
+| near_n2_l1 | tests/cases/tq_quad_near_n2_l1.sizes.toml | 2 | 0.6 / 1 um | 0.3 / 1.99 um | -22 aF, 0.30 % |
+| near_n4_l2 | tests/cases/tq_quad_near_n4_l2.sizes.toml | 4 | 1.2 / 2 um | 0.3 / 7.84 um | -85 aF, 0.30 % |
+| near_n2_l4 | tests/cases/tq_quad_near_n2_l4.sizes.toml | 2 | 1.96 / 4 um | 0.98 / 7.94 um | +324 aF, 0.35 % |
+| near_n3_l3 | tests/cases/tq_quad_near_n3_l3.sizes.toml | 3 | 1.26 / 3 um | 0.42 / 8.82 um | +182 aF, 0.41 % |
 
-Both are written by `trodequad size --start`, the second with `--n 3 --l1 2`
-(the plan's n = 2, L1 = 4 um changed to n = 3 and L1 halved). The starting
-point takes the narrowest M1 on the 10 nm grid for which 40 uS needs no more
-than 200 mV of VDS and stays below VDSSAT at every corner; the weakest corner,
-ss at 85 C, binds (198.2 mV at 40 uS for the sized quad). 10 uS then needs
-34.8 mV at tt and 22.7 mV at ff and -40 C, above the 10 mV floor of the
-tuning range. These VDS are printed by `trodequad size --start`, run on
-2026-12-24 on the committed fit. The predicted VDS for 20 uS is within 3 % of
-the VDS that the bench's search finds (tests/test_prediction.py holds it to
-5 %).
-
-"Off-optimum" means off the plan's starting point. On the bare quad it is not
-worse on every figure: it reaches 20 uS at a lower VDS with 11 % less noise at
-tt. By the noise equation of the prediction, the channel noise of a side over
-Gm² goes as (1 + 1/n²)/(1 - 1/n²) at a given VDS, 1.25 for n = 3 against 1.67
-for n = 2. It has a quarter of the gate area of M1 of the sized quad, so its
-random mismatch, which the row f1deg_mismatch will judge, and its flicker
-share are larger.
+Every quad has two units a side. The sized and the off-optimum quads are
+written by `trodequad size --start` (the second with `--n 3 --l1 2`). The four
+near-balanced quads take the letter's rule with L2 shortened by `l2_ratio`
+(0.995, 0.98, 0.9925 and 0.98) until the residual is under 0.5 % of the Cgd of
+one M1 side, which tests/test_prediction.py holds at every corner. Two of them
+are leads and two are lags.
 
 ## Conditions
 
 The simulation is the quad bench (benches/quad.sp) at each corner of the
 limits file: drains held at VDS by sources, gates driven by balanced inputs
 around vcm = 0.75 V, and VDS found by the bounded secant search for
-Gm = 20 uS. The 1-degree frequency is the bench's (where the phase departs
-1 degree from its 10 kHz value). At the VDS so found, templates/quad_point.sp.j2
-reads the operating point of one unit of M1 and of M2, the signed phase at
-10 MHz and the input-referred noise at 1 MHz (`.noise` of
-i_out1 - i_out2 to the differential input).
+Gm = 20 uS. At that VDS, templates/quad_point.sp.j2 reads the signed phase at
+10 MHz, from which the residual Cgd1 - Cgd2 = -Gm·tan(phase)/(2π·10 MHz)
+follows, and the input-referred noise at 1 MHz. The 1-degree frequency is the
+bench's. A quad near balance may not reach 1 degree below 10 GHz, where the
+bench's sweep ends and then prints its end, so the near-balanced quads are
+compared on their residual instead.
 
-The prediction takes that VDS and uses the fit and the equations only:
+The prediction takes the bench's VDS and uses the fit and the equations only:
 
-- Gm = units · (W1/L1 · µCox(L1, W1) - W2/L2 · µCox(L2, W2)) · VDS, eqn 2a
-  with the fitted µCox of each length and width;
-- Cgd of each device by eqn 2b with the fitted Cox, the length lost to the
-  gate edges (`cox_dl_um`), the VDSSAT fitted to cdg (`vdssat_cdg_v`), the
-  fitted narrow-gate rise of Cox, and the overlap Cov'·W; the 1-degree
-  frequency follows from the signed residual Cgd1 - Cgd2 (eqn 1);
-- noise: 4kT·gds·(noise factor) and the fitted flicker of each device, summed
-  over the two devices of each output, times 2 for the difference, over Gm².
+- Gm by eqn 2a with the fitted µCox of each length and width;
+- Cgd of each device by eqn 2b with the fitted Cox, the length lost at the
+  gate edges, the VDSSAT fitted to cdg, the narrow-gate rise of Cox and the
+  overlap Cov'·W, times the fit's table of the kit model's Cgd over that form
+  (doc/calibration.md), for schematic devices or, after extraction, for
+  devices with the kit's post-layout flag, plus the extracted wiring from each
+  drain to the gates of its side;
+- noise: the channel noise and flicker of each device, summed over the two
+  devices of each output, times 2 for the difference, over Gm².
+
+A figure passes within 30 %. The residual passes within 30 % or 100 aF,
+whichever is larger, and only with the simulated sense (lead or lag). The
+1-degree frequency is compared signed, a lead positive, so a residual of the
+wrong sense would show as a deviation beyond -100 %.
 
 ## Result
 
-| quad | corner | VDS mV | figure | predicted | simulated | deviation |
+The furthest comparison of each quad, as a share of its allowed error:
+
+| quad | gm | 1-degree frequency | residual | noise |
+|---|---|---|---|---|
+| sized | +2.8 % (ff_cold) | -2.3 % (ss_hot) | -10.2 aF, +2.8 % (ff_cold) | -2.8 % (ff_cold) |
+| off_optimum | +2.5 % (ff_cold) | +4.5 % (ff_cold) | +8.0 aF, -1.8 % (tt) | -2.2 % (ff_cold) |
+| near_n2_l1 | +2.4 % (ff_cold) | not compared | -0.6 aF, +2.7 % (tt) | -1.6 % (ff_cold) |
+| near_n4_l2 | +3.3 % (ff_cold) | not compared | +2.6 aF, -3.0 % (tt) | -3.0 % (ff_cold) |
+| near_n2_l4 | +2.8 % (ff_cold) | not compared | -9.6 aF, -3.0 % (tt) | -2.8 % (ff_cold) |
+| near_n3_l3 | +2.5 % (ff_cold) | not compared | -9.2 aF, -5.0 % (tt) | -2.3 % (ff_cold) |
+
+Every predicted residual has the simulated sense. The residuals of the
+near-balanced quads, in aF, a lead negative:
+
+| quad | tt predicted | tt simulated | ss_hot predicted | ss_hot simulated | ff_cold predicted | ff_cold simulated |
 |---|---|---|---|---|---|---|
-| sized | tt | 70.20 | gm (uS) | 20.16 | 20 | +0.8 % |
-| sized | tt | 70.20 | f1deg (MHz, a lead positive) | 141.3 | 149.2 | -5.3 % |
-| sized | tt | 70.20 | noise (nV/rtHz) | 141.6 | 142.6 | -0.7 % |
-| sized | ss_hot | 98.90 | gm (uS) | 19.96 | 20 | -0.2 % |
-| sized | ss_hot | 98.90 | f1deg (MHz, a lead positive) | 128.1 | 141.6 | -9.5 % |
-| sized | ss_hot | 98.90 | noise (nV/rtHz) | 128.1 | 127.8 | +0.2 % |
-| sized | ff_cold | 46.67 | gm (uS) | 20.55 | 20 | +2.8 % |
-| sized | ff_cold | 46.67 | f1deg (MHz, a lead positive) | 151.2 | 155.1 | -2.5 % |
-| sized | ff_cold | 46.67 | noise (nV/rtHz) | 154.8 | 159.2 | -2.8 % |
-| off_optimum | tt | 65.05 | gm (uS) | 20.15 | 20 | +0.8 % |
-| off_optimum | tt | 65.05 | f1deg (MHz, a lead positive) | 128.1 | 122.7 | +4.5 % |
-| off_optimum | tt | 65.05 | noise (nV/rtHz) | 125.7 | 126.3 | -0.5 % |
-| off_optimum | ss_hot | 91.12 | gm (uS) | 19.99 | 20.01 | -0.1 % |
-| off_optimum | ss_hot | 91.12 | f1deg (MHz, a lead positive) | 133 | 130.9 | +1.6 % |
-| off_optimum | ss_hot | 91.12 | noise (nV/rtHz) | 113.4 | 113.1 | +0.3 % |
-| off_optimum | ff_cold | 43.94 | gm (uS) | 20.5 | 20 | +2.5 % |
-| off_optimum | ff_cold | 43.94 | f1deg (MHz, a lead positive) | 126.9 | 117.8 | +7.7 % |
-| off_optimum | ff_cold | 43.94 | noise (nV/rtHz) | 137.2 | 140.2 | -2.2 % |
+| near_n2_l1 | -22.4 | -21.8 | -16.3 | -15.6 | -24.2 | -23.6 |
+| near_n4_l2 | -82.6 | -85.2 | -71.6 | -73.5 | -76.6 | -79.5 |
+| near_n2_l4 | +314.6 | +324.2 | +255.4 | +264.3 | +372.0 | +382.3 |
+| near_n3_l3 | +173.1 | +182.3 | +145.6 | +154.3 | +212.9 | +222.3 |
 
-Every figure agrees within 10 %; the furthest is the 1-degree frequency of the
-sized quad at ss and 85 C, 9.5 % low. Every residual is a lead, as simulated.
-The 1-degree frequency is compared signed (a lead positive), so that a
-residual of the wrong sense would show as a deviation beyond -100 %.
+The eqn 2b form alone, without the kit model's table, is the residual less
+its kit-model part in the table further down. It misses the simulated residual
+at tt by -24.0 aF (sized), -10.8 aF (near_n2_l1), +20.7 aF (near_n4_l2),
+-19.8 aF (near_n2_l4) and -17.7 aF (near_n3_l3), because it overstates every
+device's Cgd by 0.3 to 1.3 % and by a different share at each length and VDS.
+With the table the errors are 10 aF or less on every quad and corner.
 
-## Which terms set the 1-degree frequency
+## The extracted quad
 
-The residual Cgd1 - Cgd2, split into its parts (both sides of a quad counted
-by units; a negative residual is a lead), with the flicker share of the noise
-power at 1 MHz:
+The same comparison on signoff's extraction of the started sizes, as signoff
+simulates it (devices with `pre_layout=0` and the extracted wiring), then with
+its wiring dropped, then also with `pre_layout=1`:
 
-| quad | corner | area fF | alpha fF | width fF | overlap fF | residual fF | sense | flicker share of noise power |
-|---|---|---|---|---|---|---|---|---|
-| sized | tt | -1.004 | -0.115 | -0.520 | +1.242 | -0.396 | lead | 1 % |
-| sized | ss_hot | -1.000 | -0.199 | -0.436 | +1.202 | -0.433 | lead | 1 % |
-| sized | ff_cold | -1.010 | -0.061 | -0.594 | +1.288 | -0.378 | lead | 0 % |
-| off_optimum | tt | -0.615 | -0.050 | -0.533 | +0.761 | -0.437 | lead | 2 % |
-| off_optimum | ss_hot | -0.613 | -0.076 | -0.465 | +0.736 | -0.418 | lead | 3 % |
-| off_optimum | ff_cold | -0.619 | -0.031 | -0.588 | +0.789 | -0.449 | lead | 1 % |
+| quad | corner | f1deg predicted | f1deg simulated | residual predicted | residual simulated |
+|---|---|---|---|---|---|
+| extracted | tt | 70.13 MHz | 70.41 MHz | -798.6 aF | -789.2 aF |
+| extracted | ss_hot | 70.11 MHz | 71.00 MHz | -791.1 aF | -782.6 aF |
+| extracted | ff_cold | 70.09 MHz | 69.08 MHz | -814.7 aF | -804.4 aF |
+| extracted, no wiring | tt | 64.45 MHz | 64.65 MHz | -869.0 aF | -859.6 aF |
+| extracted, no wiring | ss_hot | 64.38 MHz | 65.15 MHz | -861.5 aF | -853.0 aF |
+| extracted, no wiring | ff_cold | 64.51 MHz | 63.52 MHz | -885.1 aF | -874.8 aF |
+| extracted, pre_layout=1, no wiring | tt | 146.7 MHz | 149.2 MHz | -381.7 aF | -372.4 aF |
+| extracted, pre_layout=1, no wiring | ss_hot | 138.4 MHz | 141.6 MHz | -400.8 aF | -392.3 aF |
+| extracted, pre_layout=1, no wiring | ff_cold | 155.0 MHz | 155.1 MHz | -368.4 aF | -358.2 aF |
+
+The last three rows give the schematic's figures again, so the extracted
+devices differ from the schematic's by the flag alone. The simulated f1deg of
+the first three rows are the quad_f1deg figures of the `signoff run` of CI.
+After that run, .ci/run holds `trodequad predict --sizes
+design/tq_quad.sizes.toml --post-layout --wiring ... --against
+build/signoff/tq_integrator/spec/values.csv` to those figures within 30 %.
+The cause and its consequence for the extraction are in doc/quad.rst.
+
+## Which terms set the residual
+
+The residual split into its parts, in aF (both sides of a quad counted by
+units; a negative residual is a lead):
+
+| quad | corner | area | alpha | width | overlap | kit model | post-layout | wiring | residual |
+|---|---|---|---|---|---|---|---|---|---|
+| sized | tt | -1004.2 | -114.9 | -519.7 | +1242.4 | +14.7 | 0 | 0 | -381.7 |
+| sized | ss_hot | -999.9 | -199.4 | -436.1 | +1202.5 | +32.1 | 0 | 0 | -400.8 |
+| sized | ff_cold | -1010.4 | -61.5 | -593.8 | +1288.0 | +9.2 | 0 | 0 | -368.4 |
+| off_optimum | tt | -615.2 | -49.8 | -532.6 | +760.6 | -8.1 | 0 | 0 | -445.0 |
+| near_n2_l1 | tt | -272.4 | -13.9 | -126.7 | +380.3 | +10.2 | 0 | 0 | -22.4 |
+| near_n4_l2 | tt | -358.0 | -53.8 | -793.6 | +1141.0 | -18.1 | 0 | 0 | -82.6 |
+| near_n2_l4 | tt | -309.2 | -113.3 | -515.6 | +1242.4 | +10.2 | 0 | 0 | +314.6 |
+| near_n3_l3 | tt | +32.8 | -91.6 | -841.6 | +1064.9 | +8.5 | 0 | 0 | +173.1 |
+| extracted | tt | -1004.2 | -114.9 | -519.7 | +1242.4 | +14.7 | -487.2 | +70.4 | -798.6 |
 
 - area: Cox·shape(alpha1)·(A1 - A2), with A = W·(L - dL). Eqn 3 makes the
   drawn areas equal; the fitted 87 nm lost at the gate edges (tt) is a larger
-  share of the shorter M1, so M2 keeps more gate (-1.0 fF for the sized quad).
-- alpha: M2 is longer, so its VDSSAT is higher and its alpha closer to 1
-  (-0.06 to -0.20 fF for the sized quad and -0.03 to -0.08 fF for the
-  off-optimum one, largest at ss and 85 C where VDS is largest).
-- width: the narrow-gate term. Cox per area rises as the gate narrows, and M2
-  is the narrower device (-0.44 to -0.59 fF).
+  share of the shorter M1, so M2 keeps more gate.
+- alpha: M2 is longer, so its VDSSAT is higher and its alpha closer to 1.
+- width: Cox per area rises as the gate narrows, and M2 is the narrower device.
 - overlap: Cov'·(W1 - W2), the term that the letter names and does not size
-  for; M1 is the wider device (+1.20 to +1.29 fF for the sized quad and
-  +0.74 to +0.79 fF for the off-optimum one).
+  for; M1 is the wider device.
+- kit model: the kit model's Cgd over the eqn 2b form, from the fit's table.
+- post-layout: the Cgd that the kit's `pre_layout=0` removes, about 0.25 fF
+  per um of gate width, so the wider M1 loses more.
+- wiring: half the extracted coupling from each drain to the gate of M1 of its
+  side, less that to the gate of M2.
 
 At the started point the overlap and the area terms are the two largest and
 nearly cancel (+1.24 against -1.00 fF at tt). The narrow-gate term, about
-half their size, sets the sign: without it the residual at tt would be a lag
-of 0.12 fF. The alpha mismatch adds 0.06 to 0.20 fF of lead. The residual is
-about 0.4 fF, under 1 % of the Cgd of each side (93.2 fF for M1 and 93.6 fF
-for M2 at tt and 70.20 mV, from `DeviceFit.cgd_f` as `predict_quad` calls it,
-read in a probe of 2026-12-24 that was not kept), so a prediction within 30 %
-needs each side's Cgd to about 0.1 %.
+half their size, sets the sign. The residual is about 0.4 % of the Cgd of each
+side, so a prediction within 30 % needs each side's Cgd to about 0.1 %.
 
 ## Earlier attempts, kept as a record
 
-Three attempts were run on 2026-12-24. The first two came before `trodequad
-predict` existed, from a short script that called the same `simulate_quad`
-and `predict_quad` at every corner. That script was not kept, so attempts 1
-and 2 cannot be repeated. The third is the command's run above:
+Three attempts were run on 2026-12-24 on the sized and the off-optimum quads.
+The first two came from a short script that was not kept, so they cannot be
+repeated:
 
-1. Eqn 2b with one Cox for every width, the fitted dL, the cdg VDSSAT and the
-   overlap, on the fit of widths 1 to 10 um: Gm and noise agreed within 3 %,
-   but the sized quad's residual came out +0.12 fF at tt, a lag, where the
-   simulation shows -0.38 fF, a lead; the predicted 1-degree frequency was
-   453 MHz against 149 MHz, and 18.9 GHz at ss and 85 C.
-2. The same with Cox corrected for width from the fit's width table (1 to
-   10 um): the sized quad came within 12 % at every corner, but the
-   off-optimum quad, whose fingers of 0.9 and 0.3 um lie below the fitted
-   widths, was held at 1 um and predicted a lag of 580 MHz against a
-   simulated lead at 123 MHz.
-3. The calibration's width sweep extended down to 0.3 um, the narrowest
-   finger that the sizes reader admits: the result above.
+1. Eqn 2b with one Cox for every width: the sized quad's residual came out a
+   lag of 0.12 fF at tt where the simulation shows a lead of 0.38 fF.
+2. The same with Cox corrected for width on a fit of widths 1 to 10 um: the
+   off-optimum quad, whose fingers lie below 1 um, predicted a lag.
+3. The calibration's width sweep extended down to 0.3 um: both quads within
+   10 %, with residual errors of up to 41 aF.
 
-## Not covered here
-
-The prediction is of the bare quad under the bench's ideal sources. The drain
-node pole, the booster lag and noise gain, the loads, the CMFB and the supply
-current of the integrator cell are not in it, and the extraction is not in it:
-the extracted quad reaches 1 degree at 68.8 to 70.7 MHz (doc/quad.rst), about
-half of the schematic figure, because extracted devices are modelled with
-`pre_layout=0`.
+The table of the kit model's Cgd (2026-12-25) brought the residual errors to
+10 aF or less and added the quads near balance and the extracted quad.
