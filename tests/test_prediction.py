@@ -44,7 +44,10 @@ CASES = [(quad, figure) for quad, _, _, figures in QUADS for figure in figures]
 @pytest.mark.parametrize("corner", [corner.name for corner in CORNERS])
 @pytest.mark.parametrize("quad, figure", CASES)
 def test_prediction_within_its_limit(results, quad, corner, figure):
-    rows, _, _ = results[(quad, corner)]
+    check_row(results[(quad, corner)][0], quad, corner, figure)
+
+
+def check_row(rows, quad, corner, figure):
     row = next(row for row in rows if row["figure"] == figure)
     check(
         f"prediction_{quad}_{corner}_{figure}", row["passed"],
@@ -91,14 +94,7 @@ def extracted_results(fit, extracted, tmp_path_factory):
 @pytest.mark.parametrize("figure", EXTRACTED_FIGURES)
 @pytest.mark.parametrize("name", [name for name, _, _ in EXTRACTED_VARIANTS])
 def test_extracted_prediction_within_its_limit(extracted_results, name, figure, corner):
-    rows, _, _ = extracted_results[(name, corner)]
-    row = next(row for row in rows if row["figure"] == figure)
-    check(
-        f"prediction_{name}_{corner}_{figure}", row["passed"],
-        f"{name} at {corner}: predicted {figure} {row['predicted']:.4g} {row['unit']}, "
-        f"simulated {row['simulated']:.4g}, {row['share'] * 100:.0f} % of the allowed error"
-        + ("" if row["sense"] else ", of the wrong sense"),
-    )
+    check_row(extracted_results[(name, corner)][0], name, corner, figure)
 
 
 @pytest.mark.parametrize("corner", [corner.name for corner in CORNERS])
