@@ -1,6 +1,6 @@
 quad bench: bare triode quad, drains held at vds, gm tuned to 20 uS
 
-.param vcm=0.75
+.param vcm=0.6
 .param vds=0.06
 
 xdut inp inn xa xb 0 tq_quad

@@ -20,7 +20,7 @@ Ports
      - function
    * - inp, inn
      - Metal3
-     - balanced gate inputs, around vcm = 0.75 V
+     - balanced gate inputs, around vcm = 0.6 V
    * - xa, xb
      - Metal3
      - drains, to be held at VDS (10 to 250 mV)
@@ -34,10 +34,16 @@ Sizes
 The sizes come from design/tq_quad.sizes.toml, which ``trodequad size
 --start`` writes from the device fit and the equations (doc/prediction.md
 tells how), and ``trodequad netlist`` writes cells/tq_quad.spice from it.
-The starting point keeps n = 2 and L1 = 4 um of the plan and takes the
-narrowest M1 on the 10 nm grid that still reaches 40 uS below VDS = 200 mV and
-below VDSSAT at the weakest corner (ss, 85 C). It replaces the first estimate
-of the plan (W1 = 4.4 um per side).
+The starting point takes n = 3 and L1 = 3 um, the quad of the plan's first
+operating point, and the narrowest fingers on the 10 nm grid, with M1 n times
+as wide as M2, that still reach 40 uS below VDS = 200 mV and below VDSSAT at
+the weakest corner (ss, 85 C). It replaces the probe's M1 of 2 x 1.15/3 um.
+The plan moved from n = 2 and vcm = 0.75 V to n = 3 and vcm = 0.6 V because
+its probe of the whole cell found no point at n = 2 and 0.75 V that meets the
+binding rows at 20 uS, and the lower overdrive and the larger n cut the noise
+gain of the boosters (TrodeQuadSizer architecture, First operating point and
+Budgets). The device fit was taken again with the NMOS at |VGS| = 0.6 V
+(doc/calibration.md).
 
 .. list-table::
    :header-rows: 1
@@ -48,15 +54,15 @@ of the plan (W1 = 4.4 um per side).
      - units per side
      - finger
    * - M1a, M1b
-     - 3.92 um
-     - 4 um
+     - 2.46 um
+     - 3 um
      - 2
-     - 1.96 um
+     - 1.23 um
    * - M2a, M2b
-     - 1.96 um
-     - 8 um
+     - 0.82 um
+     - 9 um
      - 2
-     - 0.98 um
+     - 0.41 um
 
 Every unit is a separate ``sg13_lv_nmos`` with one gate. Lengths and finger
 widths are held at or below 10 um, the fitted range of the lv model, and
@@ -116,86 +122,93 @@ own row's size with every terminal on ``vss``.
 
 The centroids of M1a and M1b coincide at the centre of the middle row. The
 centroids of M2a and M2b coincide with each other on the same vertical line,
-0.15 um above that centre, because the gates of the two M2 rows sit at
-y = -2.14 and -13.18 um (mean -7.66 um) and those of the middle row at
--7.81 um. Gate wires and drain wires never cross. The gate tracks (Metal2) run
-in the channels above the top row and between the middle and bottom rows, and
-are joined by Metal3 trunks at the left. The drain tracks run in the channels
-between the top and middle rows and below the bottom row, and are joined by
-Metal3 trunks at the right. A ``vss`` track lies between each row and the
-drain tracks of its channel, so that the ends of the gate poly face ``vss``
-and not a drain. A channel shared by two rows gives each row its own pair of
-tracks (``vss xa xb xa xb vss`` for the drains, ``inp inn inn inp`` for the
-gates), so that the risers of the two rows never run side by side, wherever
-their units fall. The bottom drain channel reads ``vss xa xb vss``. Both drain
-channels read the same backwards with xa and xb swapped, so the two drains
-have the same neighbours and the same wiring capacitance to ``vss``, which
-sets the booster's load and the drain-node pole of the integrator. The generator draws every even unit count from 2 to 8 this
-way, clean in DRC and LVS. A closed ring of Activ, pSD, contacts and Metal1
-ties the substrate around the cell, and every ``vss`` track ends on it.
-tests/test_layout.py checks the ring on the built GDS of the committed sizes
-and of two start points (4 and 8 units): it must be closed, enclose every
-device, and hold contacts of the kit size at a 0.40 um pitch inside its Activ
-and Metal1.
+0.15 um above that centre, because the gates of the two M2 rows sit at y =
+-1.855 and -11.595 um (mean -6.725 um) and those of the middle row at -6.875
+um, in the GDS that ``make netlists layouts`` drew on 2026-12-25. Gate wires
+and drain wires never cross. The gate tracks (Metal2) run in the channels
+above the top row and between the middle and bottom rows, and are joined by
+Metal3 trunks at the left. The drain tracks run in the channels between the
+top and middle rows and below the bottom row, and are joined by Metal3 trunks
+at the right. A ``vss`` track lies between each row and the drain tracks of
+its channel, so that the ends of the gate poly face ``vss`` and not a drain. A
+channel shared by two rows gives each row its own pair of tracks (``vss xa xb
+xa xb vss`` for the drains, ``inp inn inn inp`` for the gates), so that the
+risers of the two rows never run side by side, wherever their units fall. The
+bottom drain channel reads ``vss xa xb vss``. Both drain channels read the
+same backwards with xa and xb swapped, so the two drains have the same
+neighbours and the same wiring capacitance to ``vss``, which sets the
+booster's load and the drain-node pole of the integrator. The generator draws
+every even unit count from 2 to 8 this way, clean in DRC and LVS. A closed
+ring of Activ, pSD, contacts and Metal1 ties the substrate around the cell,
+and every ``vss`` track ends on it. tests/test_layout.py checks the ring on
+the built GDS of the committed sizes and of two start points (4 units at n =
+3, 8 units at n = 2): it must be closed, enclose every device, and hold
+contacts of the kit size at a 0.40 um pitch inside its Activ and Metal1. The
+committed ring holds 316 contacts.
 
-The extracted wiring below is from ``signoff run signoff/tq_integrator.toml
---only drc,lvs,pex,spec`` of 2026-12-25 on the started sizes and on two start
-points (``trodequad size --start --units 4`` and ``--units 8``), each clean in
-DRC and LVS. tests/test_layout.py holds the two drains within 5 % of each
-other on all three, through ``signoff extract``.
+The extracted wiring below is from ``signoff run signoff/tq_integrator.toml``
+of 2026-12-25 on the started sizes, and from ``signoff run
+signoff/tq_integrator.toml --only drc,lvs,pex,spec`` of 2026-12-25 on two
+start points (``trodequad size --start --units 4`` and ``trodequad size
+--start --n 2 --l1 4 --units 8``, since the defaults at 8 units tune 10 uS
+below 10 mV at ff_cold), each in a copy of the repository with that sizes
+file in design/ and each clean in DRC and LVS. tests/test_layout.py holds the
+two drains within 5 % of each other on all three, through ``signoff
+extract``.
 
 .. list-table::
    :header-rows: 1
 
    * - wiring capacitance
-     - started, 2 units
-     - 4 units
-     - 8 units
+     - started, n = 3, 2 units
+     - n = 3, 4 units
+     - n = 2, 8 units
    * - xa to vss
-     - 14.66 fF
-     - 21.62 fF
+     - 15.81 fF
+     - 23.57 fF
      - 36.48 fF
    * - xb to vss
-     - 14.99 fF
-     - 21.98 fF
+     - 16.14 fF
+     - 23.93 fF
      - 36.87 fF
    * - xa to xb
-     - 25.06 fF
-     - 36.28 fF
+     - 27.31 fF
+     - 39.89 fF
      - 60.39 fF
    * - inp to inn
-     - 19.81 fF
-     - 28.59 fF
+     - 21.34 fF
+     - 31.20 fF
      - 47.55 fF
    * - xa to inp, xb to inn
-     - 0.26, 0.20 fF
-     - 0.31, 0.25 fF
-     - 0.47, 0.32 fF
+     - 0.19, 0.14 fF
+     - 0.29, 0.23 fF
+     - 0.47, 0.38 fF
    * - xa to inn, xb to inp
-     - 0.15, 0.17 fF
-     - 0.20, 0.22 fF
-     - 0.38, 0.36 fF
+     - 0.10, 0.11 fF
+     - 0.17, 0.19 fF
+     - 0.32, 0.36 fF
    * - all wiring
-     - 99.36 fF
-     - 146.19 fF
+     - 103.06 fF
+     - 155.81 fF
      - 246.67 fF
    * - cell area
-     - 836.0 um²
-     - 1072.7 um²
+     - 824.7 um²
+     - 1145.5 um²
      - 1677.9 um²
 
-The drains matched to 2.3 % at the started sizes, where the layout drawn
-before, with ``vss xa xb`` at the bottom, left them 40 % apart (14.67 and
-10.46 fF). xb keeps about 0.3 fF more, because its tracks run 0.6 um further
-to the outer trunk. The 8-unit start point gives quad_f1deg of 19.73 MHz at
-ff_cold, under the 20 MHz of the row, with the old layout as with this one.
-It is a start point of the layout tests, not a sized design.
+The drains match to 2.1 % at the started sizes. On the quad of the first
+plan, the layout drawn before, with ``vss xa xb`` at the bottom, left them
+40 % apart (14.67 and 10.46 fF). xb keeps about 0.3 fF more, because its
+tracks run 0.6 um further to the outer trunk. At vcm = 0.6 V the 8-unit
+start point gives quad_f1deg of 17.3 to 19.3 MHz, under the 20 MHz of the row
+at every corner, and the 4-unit one 22.6 to 25.2 MHz. They are start points
+of the layout tests, not sized designs.
 
 Quad bench
 ----------
 
 benches/quad.sp holds both drains at VDS with sources and drives the gates
-with balanced inputs around vcm = 0.75 V. A bounded secant search on VDS (5 to
+with balanced inputs around vcm = 0.6 V. A bounded secant search on VDS (5 to
 300 mV, 12 steps) sets Gm = (i_out1 - i_out2)/v_id to 20 uS within 0.1 %. The
 bench then sweeps AC from 10 kHz to 10 GHz and prints the frequency where the
 phase departs 1 degree from its 10 kHz value, and the signed phase at 100 MHz
@@ -203,11 +216,11 @@ phase departs 1 degree from its 10 kHz value, and the signed phase at 100 MHz
 ``converged = 0``.
 
 The schematic figures below are from ``signoff sim signoff/tq_integrator.toml
-quad --schematic --corner CORNER``, run on 2026-12-24 at each corner. The
+quad --schematic --corner CORNER``, run on 2026-12-25 at each corner. The
 extracted figures are the quad bench runs of the ``signoff run`` of
-2026-12-25 on the layout with the shared channels described above (69.08 MHz
-worst, at ff_cold). The layout drawn before, with one track pair a channel,
-gave 68.79 MHz worst in the ``signoff run`` of 2026-12-24.
+2026-12-25 on the started sizes (42.58 MHz worst, at ff_cold). The quad of the
+first plan, at vcm = 0.75 V, gave 141.6 to 155.1 MHz on the schematic and
+69.1 to 71.0 MHz after extraction in the runs of 2026-12-24 and 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -219,23 +232,23 @@ gave 68.79 MHz worst in the ``signoff run`` of 2026-12-24.
      - phase at 100 MHz, schematic
      - phase at 100 MHz, extracted
    * - tt, 27 C
-     - 70.2 mV
-     - 149.2 MHz
-     - 70.4 MHz
-     - +0.67 degree
-     - +1.42 degree
+     - 66.4 mV
+     - 59.1 MHz
+     - 43.5 MHz
+     - +1.69 degree
+     - +2.30 degree
    * - ss, 85 C
-     - 98.9 mV
-     - 141.6 MHz
-     - 71.0 MHz
-     - +0.71 degree
-     - +1.41 degree
+     - 97.6 mV
+     - 59.2 MHz
+     - 44.4 MHz
+     - +1.69 degree
+     - +2.25 degree
    * - ff, -40 C
-     - 46.7 mV
-     - 155.1 MHz
-     - 69.1 MHz
-     - +0.64 degree
-     - +1.45 degree
+     - 41.8 mV
+     - 59.1 MHz
+     - 42.6 MHz
+     - +1.69 degree
+     - +2.35 degree
 
 The row quad_f1deg asks at least 20 MHz, the quad's 0.1 degree share of the
 phase budget at 2 MHz, and is met at all three corners.
@@ -244,17 +257,18 @@ Extraction and the post-layout flag
 -----------------------------------
 
 The residual of the compensated quad is a lead at every corner, and after
-extraction it is about twice as large. Most of the change comes from the
-device model, not from the wiring. signoff simulates every extracted device
+extraction it is about 1.36 times as large (-941 against -1279 aF at tt).
+Most of the change comes from the device model, not from the wiring. signoff simulates every extracted device
 with the kit's ``pre_layout=0``, which in the lv model shortens the gate
 overlap (``lov``) by 9 nm and moves the charge model's length offset
 (``dlq``) by 20 nm. Both remove gate-drain capacitance in proportion to the
-gate width, about 0.25 fF per um at tt, so the wider M1 loses more. By the
-device fit (``DeviceFit.cgd_f`` of design/sg13g2_lv_fit.toml, at the tuned
-VDS of each corner), an M1 unit (1.96/4 um) loses 491 aF at tt and an M2 unit
-(0.98/8 um) 247 aF, 2.95 fF on the eight active units, and 2.79 and 3.13 fF at
-ss_hot and ff_cold. The extracted wiring from the drains to the gates adds
-70.4 aF of lag back.
+gate width, about 0.24 fF per um at tt, so the wider M1 loses more. By the
+device fit (``DeviceFit.cgd_f`` of design/sg13g2_lv_fit.toml, at the VDS that
+the quad bench of the ``signoff run`` of 2026-12-25 tuned at each corner), an
+M1 unit (1.23/3 um) loses 300 aF at tt, 0.244 fF per um, and an M2 unit
+(0.41/9 um) 102 aF, 0.249 fF per um. That is 1.61 fF on the eight active
+units at tt, and 1.51 and 1.72 fF at ss_hot and ff_cold. The extracted wiring
+from the drains to the gates adds 57.1 aF of lag back.
 
 The run of ``trodequad predict --extracted build/extracted/tq_quad.spice`` of
 2026-12-25 (doc/prediction.md) simulates the extracted quad three ways at tt:
@@ -266,26 +280,27 @@ The run of ``trodequad predict --extracted build/extracted/tq_quad.spice`` of
      - Cgd1 - Cgd2
      - f1deg
    * - as signoff simulates it (``pre_layout=0``, wiring)
-     - -789 aF
-     - 70.4 MHz
+     - -1279 aF
+     - 43.5 MHz
    * - wiring dropped
-     - -860 aF
-     - 64.7 MHz
+     - -1336 aF
+     - 41.6 MHz
    * - wiring dropped and ``pre_layout=1``
-     - -372 aF
-     - 149.2 MHz, the schematic's figure
+     - -941 aF
+     - 59.1 MHz, the schematic's figure
 
 The flag expects the extraction to return what it takes away, the coupling
 of the gate to the contacts and first metal of source and drain beside it.
 The kit's Magic technology file, in its extract section, leaves the
 capacitance of device areas to the models and excludes transistor regions
 from the parasitic capacitance to diffusion, and the extraction that signoff
-runs returns 0.78 fF of coupling between the drains and the gates in all,
-most of it between the tracks, against the 2.95 fF that the flag removes. The
-signed-off quad therefore lacks about 2 fF of gate-drain capacitance, spread
-in proportion to gate width, and its quad_f1deg (69 to 71 MHz) is a lower
-bound: a quad whose extraction returned the gate-edge coupling would lie
-between that and the schematic's 141 to 155 MHz. This is listed as a
+runs returns 0.55 fF of coupling between the drains and the gates in all
+(tests/cases/extracted_quad_wiring.spice), most of it between the tracks,
+against the 1.61 fF that the flag removes. The signed-off quad therefore
+lacks about 1.1 fF of gate-drain capacitance, spread in proportion to gate
+width, and its quad_f1deg (42.6 to 44.4 MHz) is a lower bound: a quad whose
+extraction returned the gate-edge coupling would lie between that and the
+schematic's 59.1 to 59.2 MHz. This is listed as a
 ``tool:`` row in signoff/pending (trodequad:tool:gate_edge_extraction). The
 prediction check stands in for it: it predicts every phase figure with the
 flag both ways, and holds the extracted quad, with and without its wiring and

@@ -6,7 +6,7 @@ quad operating point, phase and noise at the tuned vds
 xdut inp inn xa xb 0 tq_quad
 
 * one differential source, so that .noise refers to v_id
-vcm cm 0 0.75
+vcm cm 0 {{ vcm }}
 vid id 0 dc 0 ac 1
 einp inp cm id 0 0.5
 einn inn cm id 0 -0.5

@@ -32,10 +32,11 @@ def test_committed_fit_names_its_command_and_covers_every_corner(fit):
 
 
 def test_committed_fit_reproduces_the_first_operating_point(fit):
-    # PSP gave Vth = 0.20 V and VDSSAT = 0.44 V for W/L = 1.1 at L = 4 um, tt
+    # an ngspice 45 operating point of the probe's M1 unit, 1.15/3 um at VGS = 0.6 V and VDS = 100 mV,
+    # tt and 27 C (2026-12-25), gave Vth = 0.222 V and VDSSAT = 0.318 V
     nmos = fit.device("tt", "nmos")
-    assert nmos.vth(4.0, 4.4) == pytest.approx(0.20, abs=0.005)
-    assert nmos.vdssat(4.0, 4.4) == pytest.approx(0.44, abs=0.005)
+    assert nmos.vth(3.0, 1.15) == pytest.approx(0.222, abs=0.005)
+    assert nmos.vdssat(3.0, 1.15) == pytest.approx(0.318, abs=0.005)
 
 
 def test_nmos_noise_factor_follows_the_triode_formula(fit):
@@ -474,7 +475,8 @@ def test_deck_with_the_gm_sense_swapped_fails(monkeypatch, tmp_path, fit):
         return text.replace("let ac_gm = -real(i(vdrain))", "let ac_gm = real(i(vdrain))")
 
     monkeypatch.setattr(calibrate, "spot_measure", swapped)
-    with pytest.raises(CalibrationError, match=r"tt nmos spot: ac_gm = -7.\d+e-05 in the triode run has the wrong sign"):
+    # the fit's tt nmos mu_cox spot simulated gm = 8.377648e-05 S
+    with pytest.raises(CalibrationError, match=r"tt nmos spot: ac_gm = -8.\d+e-05 in the triode run has the wrong sign"):
         calibrate.measure_spot(TT, "nmos", tmp_path, fit.device("tt", "nmos"))
 
 
@@ -719,14 +721,14 @@ def test_fit_device_recovers_a_known_device():
 
 
 def test_noise_factor_over_gds0_at_one_point_by_hand(fit):
-    # tt nmos, L = 4 um, VDS = 100 mV: VDSSAT = 0.4301 V, so a = 1 - 0.1/0.4301 = 0.7675 and
-    # (2/3)(1 + a + a^2)/(1 + a) = (2/3)(2.3565/1.7675) = 0.8888
+    # tt nmos, L = 4 um, VDS = 100 mV: VDSSAT = 0.3250 V, so a = 1 - 0.1/0.3250 = 0.6923 and
+    # (2/3)(1 + a + a^2)/(1 + a) = (2/3)(2.1717/1.6923) = 0.8555
     nmos = fit.device("tt", "nmos")
     row = list(nmos.lengths_um).index(4.0)
     column = list(nmos.noise_vds_mv).index(100.0)
     value = nmos["noise_factor_gds0"][row][column]
     assert 0.5 < value < 1.5
-    assert value == pytest.approx(0.8888, rel=0.05, abs=0)
+    assert value == pytest.approx(0.8555, rel=0.05, abs=0)
 
 
 def test_committed_width_columns_meet_the_length_tables(fit):
@@ -770,6 +772,6 @@ def test_summary_holds_the_fit_and_the_spot_checks(fit):
         "pmos": (fit.device("tt", "pmos"), [Spot("vth", 0.3467, 0.3468, 0.01, absolute=True)]),
     })]
     text = calibrate.summary(results)
-    assert "| tt | nmos | 389.7 | 0.212 | 0.430 | 12.15 | 0.634 |" in text
+    assert "| tt | nmos | 413.7 | 0.212 | 0.325 | 11.77 | 0.629 |" in text
     assert "| tt | nmos | cox | 1.01 | 1 | +1.00 % | 3 % |" in text
     assert "| tt | pmos | vth | 0.3467 V | 0.3468 V | -0.1 mV | 10 mV |" in text

@@ -216,7 +216,10 @@ def test_bench_refuses_a_netlist_that_lags_its_sizes(tmp_path):
     (tmp_path / "build" / "venv" / "installed").write_text("")
     (tmp_path / "build" / "cells").mkdir()
     built = tmp_path / "build" / "cells" / "tq_quad.spice"
-    built.write_text((ROOT / "cells" / "tq_quad.spice").read_text().replace("l=8u", "l=6u"))
+    committed = (ROOT / "cells" / "tq_quad.spice").read_text()
+    lagging = committed.replace("l=9u", "l=6u")
+    assert lagging != committed
+    built.write_text(lagging)
     later = os.stat(tmp_path / "build" / "venv" / "installed").st_mtime + 10
     os.utime(built, (later, later))
 
@@ -239,8 +242,9 @@ def test_predict_sizes_prints_four_figures_a_corner(capsys):
     corners = [corner.name for corner in trodequad.corners.corners()]
     assert sorted(found) == sorted(f"{corner}.{figure}" for corner in corners
                                    for figure in ("vds_mv", "f1deg_mhz", "residual_af", "vn_1mhz_nv"))
-    # the started quad is a lead of a few hundred aF at every corner
-    assert all(-600 < found[f"{corner}.residual_af"] < -200 for corner in corners)
+    # the started quad is a lead of about 0.94 fF at every corner, -944.8, -943.4 and -943.0 aF
+    # in the run of `trodequad predict --sizes design/tq_quad.sizes.toml` of 2026-12-25
+    assert all(-1150 < found[f"{corner}.residual_af"] < -750 for corner in corners)
 
 
 def test_predict_sizes_at_one_corner_and_after_extraction(capsys):
@@ -253,9 +257,9 @@ def test_predict_sizes_at_one_corner_and_after_extraction(capsys):
                  "--wiring", str(CASES / "extracted_quad_wiring.spice")]) == 0
     wired = figures_of(capsys.readouterr().out)
     # the flag removes Cgd in proportion to width, so the wider M1 loses more and the lead grows;
-    # the wiring adds (0.256 + 0.202 - 0.149 - 0.168)/2 fF = 70.4 aF back
+    # the wiring adds (0.192 + 0.139 - 0.104 - 0.113)/2 fF = 57.1 aF back
     assert devices["tt.residual_af"] < schematic["tt.residual_af"] - 300
-    assert wired["tt.residual_af"] - devices["tt.residual_af"] == pytest.approx(70.4, abs=0.1)
+    assert wired["tt.residual_af"] - devices["tt.residual_af"] == pytest.approx(57.1, abs=0.1)
     assert devices["tt.vds_mv"] == schematic["tt.vds_mv"]
 
 
@@ -284,6 +288,8 @@ def test_predict_options_that_do_not_fit_refused(capsys, options, phrase):
     refused(capsys, ["predict", *options], phrase)
 
 
+# values_quad.csv is spec/values.csv of `signoff run signoff/tq_integrator.toml` of 2026-12-25 on the
+# started sizes, and each other values_quad_*.csv changes one row of it; a CSV has no comment line
 def against(capsys, values):
     argv = ["predict", "--sizes", str(SIZES), "--post-layout", "--wiring", str(CASES / "extracted_quad_wiring.spice"),
             "--against", str(CASES / values)]
@@ -294,14 +300,14 @@ def test_predict_against_signoff_within_30_percent(capsys):
     status, captured = against(capsys, "values_quad.csv")
     assert status == 0, captured.err
     found = figures_of(captured.out)
-    assert found["tt.signoff_f1deg_mhz"] == pytest.approx(70.41147, rel=1e-6)
+    assert found["tt.signoff_f1deg_mhz"] == pytest.approx(43.47751, rel=1e-6)
     assert abs(found["ff_cold.f1deg_deviation_percent"]) < 30
 
 
 @pytest.mark.parametrize("values, phrase", [
     ("values_quad_far.csv", "1 of 3 1-degree frequencies are beyond 30 % of signoff's, the furthest at ff_cold"),
     ("values_quad_no_layout_corner.csv", "no quad_f1deg of the layout at ff_cold"),
-    ("values_quad_garbled.csv", "quad_f1deg at tt is 'seventy'"),
+    ("values_quad_garbled.csv", "quad_f1deg at tt is 'forty-three'"),
 ])
 def test_predict_against_signoff_that_misses_or_is_garbled_exits_1(capsys, values, phrase):
     status, captured = against(capsys, values)

@@ -11,11 +11,11 @@ DEVICES = (
 
 
 def test_couplings_by_hand():
-    # M1: (xa to inp 0.25579 fF + xb to inn 0.2021 fF)/2 = 0.228945 fF
-    # M2: (xa to inn 0.14949 fF + xb to inp 0.1676 fF)/2 = 0.158545 fF
+    # M1: (xa to inp 0.19229 fF + xb to inn 0.13906 fF)/2 = 0.165675 fF
+    # M2: (xa to inn 0.10369 fF + xb to inp 0.11338 fF)/2 = 0.108535 fF
     couplings = quad_couplings_f(read_wiring(WIRING))
-    assert couplings["m1"] == pytest.approx(0.228945e-15, rel=1e-6, abs=0)
-    assert couplings["m2"] == pytest.approx(0.158545e-15, rel=1e-6, abs=0)
+    assert couplings["m1"] == pytest.approx(0.165675e-15, rel=1e-6, abs=0)
+    assert couplings["m2"] == pytest.approx(0.108535e-15, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("dropped, phrase", [("Cw5", "xa to inp"), ("Cw3", "xb to inn"), ("Cw2", "xa to inn")])

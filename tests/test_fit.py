@@ -57,12 +57,15 @@ def test_fit_is_not_extrapolated(fit):
         nmos.mu_cox(0.99)
     with pytest.raises(FitError, match="outside the fitted range"):
         nmos.vth(4.0, 10.01)
-    assert nmos.cox(0.3) > nmos.cox(2.0) > nmos.cox(10.0)
+    # at |VGS| = 0.6 V the width table holds 0.15 % more Cox at 10 um than at 4.4 um
+    # (11.756 against 11.738 fF/um2, tt), so the narrow-gate rise is held up to 4.4 um
+    assert nmos.cox(0.3) > nmos.cox(2.0) > nmos.cox(4.4)
+    assert nmos.cox(10.0) > nmos.cox(4.4)
     with pytest.raises(FitError, match="outside the fitted range"):
         nmos.cox(0.29)
-    nmos.junction(0.25)
+    nmos.junction(0.2)
     with pytest.raises(FitError, match="outside the fitted range"):
-        nmos.junction(0.251)
+        nmos.junction(0.201)
     nmos.noise_factor(4.0, 0.01)
     with pytest.raises(FitError, match="outside the fitted range"):
         nmos.noise_factor(4.0, 0.0099)
@@ -207,15 +210,19 @@ def test_fit_device_of_an_unknown_kind_fails(fit):
         fit.device("nocorner", "nmos")
 
 
+@pytest.mark.parametrize("key, value", [("nmos_vgs_v", "0.6"), ("pmos_vgs_v", "0.75")])
+def test_vgs_that_is_not_a_number_fails(key, value):
+    with pytest.raises(FitError, match=f"^fit: {key} holds a value that is not finite"):
+        parse_fit(TEXT.replace(f"\n{key} = {value}\n", f"\n{key} = nan\n", 1))
+    with pytest.raises(FitError, match=f"^fit: {key} = 'abc' is not a number"):
+        parse_fit(TEXT.replace(f"\n{key} = {value}\n", f'\n{key} = "abc"\n', 1))
+
+
 def test_number_that_is_not_a_number_fails():
-    with pytest.raises(FitError, match="vgs_v holds a value that is not finite"):
-        parse_fit(TEXT.replace("vgs_v = 0.75", "vgs_v = nan", 1))
     with pytest.raises(FitError, match="vds_mv holds a value that is not finite"):
         parse_fit(TEXT.replace("vds_mv = [0.0, 10.0,", "vds_mv = [0.0, nan,", 1))
     with pytest.raises(FitError, match=r"\[corner.ss_hot.pmos\]: vth_v holds a value that is not finite"):
         parse_fit(replaced(TEXT, "ss_hot", "pmos", "vth_v", "[0.3, 0.3, nan, 0.3, 0.3, 0.3]"))
-    with pytest.raises(FitError, match="vgs_v = 'abc' is not a number"):
-        parse_fit(TEXT.replace("vgs_v = 0.75", 'vgs_v = "abc"', 1))
 
 
 # saturation points
@@ -319,11 +326,11 @@ def spot_at(text, polarity, name, deviation):
 
 
 def test_spot_deviation_by_hand(fit):
-    # tt nmos mu_cox: 7.819111e-05 / 7.878998e-05 - 1 = 0.99239916 - 1 = -0.0076008
+    # tt nmos mu_cox: 8.326553e-05 / 8.377648e-05 - 1 = 0.99390103 - 1 = -0.0060990
     # tt nmos vth in volts: 0.2044173 - 0.2047555 = -0.0003382
     spots = {spot.name: spot for spot in fit.spots("tt", "nmos")}
     assert sorted(spots) == sorted(TOLERANCES)
-    assert spots["mu_cox"].deviation == pytest.approx(-0.0076008, rel=1e-4, abs=0)
+    assert spots["mu_cox"].deviation == pytest.approx(-0.0060990, rel=1e-4, abs=0)
     assert spots["vth"].deviation == pytest.approx(-0.0003382, rel=1e-4, abs=0)
 
 
@@ -339,7 +346,8 @@ def test_repeated_spot_record_fails():
 
 def test_spot_just_past_its_tolerance_fails():
     path = CASES / "fit_spot_out_of_tolerance.toml"
-    with pytest.raises(FitError, match=r"\[corner.tt.nmos\] spot cov: deviation 0.03000998 is beyond the tolerance 0.03, "):
+    # cov predicted 3.2455e-15 F against 3.15094e-15 F simulated: 3.2455 / 3.15094 - 1 = 0.03001009
+    with pytest.raises(FitError, match=r"\[corner.tt.nmos\] spot cov: deviation 0.03001009 is beyond the tolerance 0.03, "):
         read_fit(path, [TT])
     parse_fit(spot_at(path.read_text(), "nmos", "cov", 0.02999), "cov just inside", [TT])
 
@@ -353,7 +361,9 @@ def test_spot_on_either_side_of_its_tolerance(name, inside, past):
 
 def test_spot_deviation_that_disagrees_with_its_values_fails():
     path = CASES / "fit_spot_deviation_disagrees.toml"
-    with pytest.raises(FitError, match=r"\[corner.tt.nmos\] spot gds: deviation -0.00993095 disagrees with the -0.009941841 of predicted "):
+    # gds predicted 1.609737e-04 against 1.598582e-04 simulated gives 0.006978059, and the case
+    # writes 1.1e-5 of their ratio more
+    with pytest.raises(FitError, match=r"\[corner.tt.nmos\] spot gds: deviation 0.006989136 disagrees with the 0.006978059 of predicted "):
         read_fit(path, [TT])
     predicted, simulated = (spot_value(path.read_text(), "tt", "nmos", "gds", key) for key in ("predicted", "simulated"))
     inside = predicted / simulated - 1 + 0.9 * SPOT_ROUNDING * predicted / simulated
@@ -427,5 +437,6 @@ def test_start_refuses_a_fit_that_failed_a_spot_check_in_one_line(tmp_path, caps
     assert main(["size", "--start", "--fit", str(path), "--out", str(out)]) == 1
     error = capsys.readouterr().err
     assert error.count("\n") == 1
-    assert re.search(r"fit.toml \[corner.tt.nmos\] spot cgd: deviation 0.00500\d* is beyond the tolerance 0.005, ", error)
+    # 8.202767e-14 F * 1.00501 to seven digits is 8.243863e-14 F, 0.0050100 above the simulation
+    assert re.search(r"fit.toml \[corner.tt.nmos\] spot cgd: deviation 0.0050100\d* is beyond the tolerance 0.005, ", error)
     assert not out.exists()

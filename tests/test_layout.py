@@ -378,15 +378,15 @@ def test_guard_ring_contacts_are_spaced_at_the_pitch(rings, name):
         assert len(across) == 1, f"{side} side holds contacts at {sorted(across)} um across it"
 
 
-def test_committed_guard_ring_holds_306_contacts(rings):
+def test_committed_guard_ring_holds_316_contacts(rings):
     found = sides(rings("committed"))
 
-    # the committed ring's Activ is 43.14 um by 19.09 um around a hole of 42.42 um by 18.37 um;
-    # the top and bottom rows hold floor((43.14 - 2*0.1 - 0.16) / 0.40) + 1 = 106 + 1 = 107
-    # contacts, the left and right rows floor((18.37 - 2*0.1 - 0.16) / 0.40) + 1 = 45 + 1 = 46,
-    # so 2*107 + 2*46 = 306 in all
+    # the committed ring's Activ is 47.14 um by 17.22 um around a hole of 46.42 um by 16.50 um;
+    # the top and bottom rows hold floor((47.14 - 2*0.1 - 0.16) / 0.40) + 1 = 116 + 1 = 117
+    # contacts, the left and right rows floor((16.50 - 2*0.1 - 0.16) / 0.40) + 1 = 40 + 1 = 41,
+    # so 2*117 + 2*41 = 316 in all
     counts = {side: len(contacts) for side, contacts in found.items()}
-    assert counts == {"bottom": 107, "top": 107, "left": 46, "right": 46, "off": 0}
+    assert counts == {"bottom": 117, "top": 117, "left": 41, "right": 41, "off": 0}
 
 
 # drain wiring

@@ -1,6 +1,6 @@
 """The prediction check of the specification's step 3: Gm, the 1-degree frequency, the residual
 Cgd1 - Cgd2 and the input noise at 1 MHz from the fit and the equations against ngspice, for the
-sized quad, the off-optimum quad, four quads near balance and the extracted sized quad, at every
+sized quad, the off-optimum quad, six quads near balance and the extracted sized quad, at every
 corner of the limits file, under the quad bench conditions."""
 import math
 
@@ -58,9 +58,10 @@ def check_row(rows, quad, corner, figure):
 
 
 @pytest.mark.parametrize("corner", [corner.name for corner in CORNERS])
-@pytest.mark.parametrize("quad", [name for name, *_ in QUADS if name.startswith("near")])
+@pytest.mark.parametrize("quad", [name for name, *_ in QUADS if name.startswith("near06")])
 def test_near_balanced_quads_are_near_balance(results, quad, corner):
-    """Each near-balanced case holds a residual under 0.5 % of the Cgd of one M1 side."""
+    """Each case balanced at vcm = 0.6 V holds a residual under 0.5 % of the Cgd of one M1 side; the
+    near_ cases were balanced at the first plan's 0.75 V and are kept as they were."""
     _, _, simulated = results[(quad, corner)]
     point = simulated["operating_point"]
     sizes = read_sizes(ROOT / dict((name, path) for name, _, path, _ in QUADS)[quad])
@@ -131,27 +132,30 @@ def test_predicted_tuning_voltage_meets_the_bench(results, fit, quad):
         assert vds_for(fit, corner.name, start, 20e-6) == pytest.approx(simulated, rel=0.05), corner.name
 
 
-def test_residual_parts_sum_and_the_narrow_gate_sets_the_sign(results):
-    """At the started point the area and the overlap nearly cancel; without the fringe of the narrower
-    gate the predicted residual is a lag while the simulation shows a lead."""
+def test_residual_parts_sum_and_the_narrow_gate_carries_the_lead(results):
+    """At the started point the area, alpha and overlap terms nearly cancel, and the fringe of the
+    0.41 um gate of M2 carries the lead that the simulation shows."""
     _, predicted, simulated = results[("sized", "tt")]
     parts = predicted["parts_f"]
     assert sum(parts.values()) == pytest.approx(predicted["delta_cgd_f"], rel=1e-9, abs=0)
     assert simulated["lead_deg"] > 0 and predicted["sense"] == "lead"
-    assert parts["area"] + parts["alpha"] + parts["overlap"] > 0 > predicted["delta_cgd_f"]
+    # `trodequad predict` of 2026-12-25 at tt: -897.6 - 183.8 + 1031.7 = -49.7 aF beside a width
+    # term of -900.2 aF, in a residual of -943.9 aF
+    assert abs(parts["area"] + parts["alpha"] + parts["overlap"]) < 0.1 * abs(parts["width"])
+    assert parts["width"] < 0.9 * predicted["delta_cgd_f"] < 0
 
 
 def test_narrow_gate_capacitance_against_the_device(results, fit):
-    """cdg + cgdol of the 0.3 um M2 finger of the off-optimum quad (L = 6 um, at the tuned VDS, a
-    point the fit did not use) against the fit; without the width term it is more than 2 % low."""
-    _, _, simulated = results[("off_optimum", "tt")]
+    """cdg + cgdol of the 0.41 um M2 finger of the sized quad (L = 9 um, at the tuned VDS, a point
+    the fit did not use) against the fit; without the width term it is more than 2 % low."""
+    _, _, simulated = results[("sized", "tt")]
     point = simulated["operating_point"]
     device = fit.device("tt", "nmos")
-    sizes = read_sizes(ROOT / QUADS[1][2])
-    assert sizes.m2.finger_um == 0.3 and sizes.m2.l_um == 6.0
-    predicted = device.cgd_f(0.3, 6.0, simulated["vds_v"])
+    sizes = read_sizes(ROOT / QUADS[0][2])
+    assert sizes.m2.finger_um == 0.41 and sizes.m2.l_um == 9.0
+    predicted = device.cgd_f(0.41, 9.0, simulated["vds_v"])
     assert predicted == pytest.approx(point["m2a_cdg"] + point["m2a_cgdol"], rel=0.01, abs=0)
-    without = predicted * device["cox_f_per_m2"] / device.cox(0.3)
+    without = predicted * device["cox_f_per_m2"] / device.cox(0.41)
     assert abs(without / (point["m2a_cdg"] + point["m2a_cgdol"]) - 1) > 0.02
 
 
@@ -260,7 +264,7 @@ def test_limit_just_inside_and_just_past():
 def test_prediction_outside_the_fit_fails(fit):
     sizes = read_sizes(ROOT / QUADS[0][2])
     with pytest.raises(FitError, match="outside the fitted range"):
-        predict_quad(sizes, fit, "tt", 0.251, 27.0)
+        predict_quad(sizes, fit, "tt", 0.201, 27.0)
 
 
 def test_bench_that_does_not_reach_20_us_fails(tmp_path):

@@ -165,7 +165,7 @@ def test_shortest_length_accepted():
 
 def test_off_optimum_case_follows_the_rule():
     sizes = read_sizes(CASES / "tq_quad_off_optimum.sizes.toml")
-    assert (sizes.n, sizes.l2_ratio) == (3, 1.0)
+    assert (sizes.n, sizes.l2_ratio) == (2, 1.0)
 
 
 # command line

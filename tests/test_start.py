@@ -30,7 +30,7 @@ def body(text):
     return text.split("\n", 1)[1]
 
 
-@pytest.mark.parametrize("path, options", [(SIZES, []), (OFF, ["--n", "3", "--l1", "2"])])
+@pytest.mark.parametrize("path, options", [(SIZES, []), (OFF, ["--n", "2", "--l1", "4"])])
 def test_committed_sizes_are_what_the_command_writes(tmp_path, path, options):
     out = tmp_path / "start.toml"
     assert main(["size", "--start", *options, "--out", str(out)]) == 0
@@ -50,22 +50,27 @@ def test_started_quad_follows_the_letter_rule_and_keeps_the_range_in_triode(fit)
 
 
 def test_started_quad_is_the_narrowest_on_the_grid(fit):
-    """One grid step narrower and 40 uS no longer fits below the VDS ceiling at the weakest corner."""
+    """M2 one grid step narrower, with M1 n times it, and 40 uS no longer fits below the VDS ceiling
+    at the weakest corner."""
     from trodequad.sizing.start import Start, vds_for
 
     start = start_point(fit, CORNERS)
-    narrower = Start(start.n, start.l1_um, start.l2_um, start.units,
-                     round(start.finger1_um - 0.02, 6), round(start.finger2_um - 0.01, 6), {})
+    # n = 3: 1.23/0.41 um goes to 1.20/0.40 um, and ss_hot needs 200.9 mV
+    finger2 = round(start.finger2_um - GRID_UM, 6)
+    narrower = Start(start.n, start.l1_um, start.l2_um, start.units, round(start.n * finger2, 6), finger2, {})
     worst = max(vds_for(fit, corner.name, narrower, GM_HIGH_S) for corner in CORNERS)
     assert worst > VDS_HIGH_V
 
 
 def test_hand_calculation_of_the_tuning_voltage(fit):
     """VDS for 20 uS at tt by eqn 2a with the fitted muCox at W = 2 um, against the start point (the
-    width correction of muCox is under 1 % here)."""
+    width correction of muCox, -0.5 % for M1 and -2.3 % for M2, moves VDS by 0.3 % here)."""
     start = start_point(fit, CORNERS)
-    mu4, mu8 = 389.7e-6, 388.8e-6
-    hand = GM_TARGET_S / (start.units * (start.finger1_um / 4 * mu4 - start.finger2_um / 8 * mu8))
+    # muCox in 1/L between the table's lengths: 410.3 + (2/3)(413.7 - 410.3) = 412.5 uA/V2 at 3 um,
+    # 414.9 + (5/9)(415.0 - 414.9) = 414.9 uA/V2 at 9 um;
+    # 20 uS / (2 (1.23/3 * 412.5 - 0.41/9 * 414.9) uA/V2) = 20 / (2 * 150.2) V = 66.6 mV
+    mu3, mu9 = 412.5e-6, 414.9e-6
+    hand = GM_TARGET_S / (start.units * (start.finger1_um / 3 * mu3 - start.finger2_um / 9 * mu9))
     assert start.vds_v["tt"][GM_TARGET_S] == pytest.approx(hand, rel=0.02)
 
 
@@ -94,14 +99,15 @@ def test_size_command_refuses_units_in_one_line(tmp_path, capsys, units, message
     assert not out.exists()
 
 
-def test_ten_microsiemens_inside_the_tuning_range_at_fourteen_units(fit):
-    start = start_point(fit, CORNERS, units=14)
+def test_ten_microsiemens_inside_the_tuning_range_at_four_units(fit):
+    # at n = 3 four units already sit at the 0.3 um finger of M2, so more units only widen the quad
+    start = start_point(fit, CORNERS, units=4)
     assert start.vds_v["ff_cold"][GM_LOW_S] >= VDS_LOW_V
 
 
-@pytest.mark.parametrize("units", [16, 20])
+@pytest.mark.parametrize("units", [6, 8])
 def test_ten_microsiemens_below_the_tuning_range_refused(fit, units):
-    # wider quads tune 10 uS below 10 mV at ff_cold first
+    # wider quads tune 10 uS below 10 mV at ff_cold first (9.6 and 7.2 mV)
     with pytest.raises(StartError, match="ff_cold: 10 uS needs VDS = .* mV, below the tuning range"):
         start_point(fit, CORNERS, units=units)
 
@@ -136,15 +142,17 @@ def test_n_off_the_grid_written_and_read_back(tmp_path):
     start = write_start(out, n=2.2)
     sizes = read_sizes(out)
     assert (sizes.m1.finger_um, sizes.m2.finger_um) == (start.finger1_um, start.finger2_um)
-    assert (sizes.m1.l_um, sizes.m2.l_um) == (4.0, 8.8)
+    # the default L1 = 3 um, so L2 = 2.2 * 3 = 6.6 um
+    assert (sizes.m1.l_um, sizes.m2.l_um) == (3.0, 6.6)
 
 
 def test_l1_off_the_grid_refused(tmp_path):
     assert check_request(2.0, 4.01, 2) == 8.02
     with pytest.raises(StartError, match="L1 = 4.005 um is off the 10 nm grid"):
         check_request(2.0, 4.005, 2)
+    # at the default n = 3, L2 = 9.015 um stays inside the lv model's range
     with pytest.raises(StartError, match="10 nm grid"):
-        write_start(tmp_path / "out.toml", l1_um=4.005)
+        write_start(tmp_path / "out.toml", l1_um=3.005)
     assert not (tmp_path / "out.toml").exists()
 
 
@@ -194,12 +202,12 @@ def kinked_vds_v():
 def test_vds_just_past_the_ceiling_refused():
     kinked = [Corner("kinked", "tt", 1.2, 27.0)]
     with pytest.raises(StartError, match=r"kinked: 40 uS needs VDS = 199\.5 mV, above 199\.5 mV"):
-        start_point(KinkedFit(kinked_vds_v() / (1 + 1e-6)), kinked)
+        start_point(KinkedFit(kinked_vds_v() / (1 + 1e-6)), kinked, n=2.0, l1_um=4.0)
 
 
 def test_vds_just_inside_the_ceiling_accepted():
     kinked = [Corner("kinked", "tt", 1.2, 27.0)]
-    start = start_point(KinkedFit(kinked_vds_v() * (1 + 1e-6)), kinked)
+    start = start_point(KinkedFit(kinked_vds_v() * (1 + 1e-6)), kinked, n=2.0, l1_um=4.0)
     assert (start.finger1_um, start.finger2_um) == (2.02, 1.01)
     assert start.vds_v["kinked"][GM_HIGH_S] == pytest.approx(kinked_vds_v(), rel=1e-9)
 
@@ -213,8 +221,8 @@ def test_l2_at_10_um_accepted_and_just_past_refused(fit):
 
 
 def test_reader_refuses_l2_just_past_10_um(tmp_path):
-    # L1 = 5 um keeps L2 = n*L1 at the 10 um limit
-    text = re.sub(r"(\[m1\]\nw_um = \S+\nl_um = )\S+", r"\g<1>5", SIZES.read_text())
+    # the off-optimum quad has n = 2, so L1 = 5 um keeps L2 = n*L1 at the 10 um limit
+    text = re.sub(r"(\[m1\]\nw_um = \S+\nl_um = )\S+", r"\g<1>5", OFF.read_text())
     longest = re.sub(r"(\[m2\]\nw_um = \S+\nl_um = )\S+", r"\g<1>10.00", text)
     assert read_sizes_text(tmp_path, longest).m2.l_um == 10.0
     past = re.sub(r"(\[m2\]\nw_um = \S+\nl_um = )\S+", r"\g<1>10.01", text)

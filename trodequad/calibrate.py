@@ -12,7 +12,7 @@ from trodequad import equations
 from trodequad.corners import corners as locked_corners
 from trodequad.fit import (
     ABSOLUTE_SPOTS, CGD_TABLES, CONDITIONS, FIELD_GROUPS, FIT, KIT_MIN_LENGTH_UM, KIT_MIN_WIDTH_UM, LAYOUT_FLAGS,
-    POINT_VDS_MV, POLARITIES, SATURATION_MARGIN_MV, SUPPLY_HEADROOM_MV, TOLERANCES, WIDTH_LENGTH_UM, WIDTH_UM, DeviceFit,
+    POINT_VDS_MV, POLARITIES, VGS_V, SATURATION_MARGIN_MV, SUPPLY_HEADROOM_MV, TOLERANCES, WIDTH_LENGTH_UM, WIDTH_UM, DeviceFit,
     Spot, device_fields, parse_fit,
 )
 from trodequad.sizes import MAX_SIZE_UM
@@ -23,9 +23,8 @@ TEMPLATE = "calibrate_device.sp.j2"
 MAX_JOBS = 3
 
 # sweep conditions
-VGS_V = 0.75
 LENGTHS_UM = (1.0, 2.0, 4.0, 6.0, 8.0, 10.0)
-VDS_MV = (0.0, 10.0, 25.0, 50.0, 100.0, 150.0, 200.0, 250.0)
+VDS_MV = (0.0, 10.0, 25.0, 50.0, 100.0, 150.0, 200.0)
 WIDTHS_UM = (0.3, 0.5, 1.0, 2.0, 4.4, 10.0)
 NOISE_HZ = (1e3, 1e4, 1e5, 1e6)
 AC_HZ = 1e5
@@ -35,7 +34,7 @@ MIN_LENGTH_UM = 1.0
 # is a few hundred aF of about 50 fF, so the grid is dense enough that interpolation stays near 0.1 %
 CGD_WIDTHS_UM = (0.3, 0.4, 0.5, 0.7, 1.0, 1.4, 2.0, 4.4, 10.0)
 CGD_LENGTHS_UM = (1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0, 10.0)
-CGD_VDS_MV = (0.0, 10.0, 20.0, 30.0, 40.0, 50.0, 60.0, 75.0, 100.0, 150.0, 250.0)
+CGD_VDS_MV = (0.0, 10.0, 20.0, 30.0, 40.0, 50.0, 60.0, 75.0, 100.0, 150.0, 200.0)
 CGD_VDS_CEILING_MV = 300.0
 
 # drain geometries of the junction sweep, (AD in um2, PD in um) at WIDTH_UM; one is mostly
@@ -118,7 +117,7 @@ def device_circuit(corner, polarity, junction=False):
     title = f"calibration of one sg13_lv_{polarity} at {corner.name}"
     return render(
         TEMPLATE, title=title, header=header(corner.process, corner.temp, corner.vdd).rstrip("\n"),
-        width=f"{WIDTH_UM}u", length=f"{WIDTH_LENGTH_UM}u", vgs=VGS_V, polarity=polarity[0], junction=junction,
+        width=f"{WIDTH_UM}u", length=f"{WIDTH_LENGTH_UM}u", vgs=VGS_V[polarity], polarity=polarity[0], junction=junction,
     )
 
 
@@ -618,12 +617,12 @@ def format_fit(results, sweep, date, elapsed_s):
     """Text of the fit file; results pairs each corner with {polarity: (DeviceFit, spots)}."""
     lines = [
         f"# written by {COMMAND} on {date}, in {elapsed_s:.0f} s; regenerate it rather than edit it",
-        f"# single sg13_lv devices at |VGS| = {VGS_V:g} V, nmos source and bulk at ground, pmos source and bulk at vdd",
+        f"# single sg13_lv devices at |VGS| = {VGS_V['nmos']:g} V (nmos) and {VGS_V['pmos']:g} V (pmos), nmos source and "
+        "bulk at ground, pmos source and bulk at vdd",
         f"# per-length tables at W = {WIDTH_UM:g} um, per-width tables at L = {WIDTH_LENGTH_UM:g} um and VDS = {POINT_VDS_MV:g} mV",
         f"# gamma_saturation at VDSSAT + {SATURATION_MARGIN_MV:g} mV of each length, the VDS in saturation_vds_v",
         "",
         f'kit = "{KIT}"',
-        f"vgs_v = {_toml_number(VGS_V)}",
         *(f"{key} = {_toml_number(value)}" for key, value in CONDITIONS),
         f"lengths_um = {_toml_value(sweep.lengths_um)}",
         f"vds_mv = {_toml_value(sweep.vds_mv)}",

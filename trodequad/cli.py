@@ -14,7 +14,7 @@ from trodequad.extracted import ExtractedError
 from trodequad.fit import FIT, FitError
 from trodequad.predict import PredictionError
 from trodequad.sizes import SizesError
-from trodequad.sizing.start import StartError
+from trodequad.sizing.start import START_L1_UM, START_N, StartError
 from trodequad.spice import SpiceError, deck_text, run
 
 ERRORS = (ExtractedError, SizesError, SpiceError, EquationError, CalibrationError, FitError, PredictionError, CornerError, StartError)
@@ -205,7 +205,7 @@ def _size(args):
         raise UsageError("only the starting point is built: use --start")
     out = output_file(args.out, args.fit)
     command = "python -m trodequad size --start"
-    if (args.n, args.l1) != (2.0, 4.0):
+    if (args.n, args.l1) != (START_N, START_L1_UM):
         command += f" --n {args.n:g} --l1 {args.l1:g}"
     if args.units != 2:
         command += f" --units {args.units}"
@@ -329,8 +329,8 @@ def parser():
     size = commands.add_parser("size", formatter_class=formatter,
                                help="size the quad; --start writes the starting point from the fit and the equations")
     size.add_argument("--start", action="store_true", help="write the starting point (the only step built)")
-    size.add_argument("--n", type=finite, default=2.0, help="M2 is drawn at W1/n by n*L1")
-    size.add_argument("--l1", type=finite, default=4.0, help="L1 in um")
+    size.add_argument("--n", type=finite, default=START_N, help="M2 is drawn at W1/n by n*L1")
+    size.add_argument("--l1", type=finite, default=START_L1_UM, help="L1 in um")
     size.add_argument("--units", type=int, default=2, help="units a side, even")
     size.add_argument("--fit", type=Path, default=FIT, help=f"fit file ({in_repository(FIT)})")
     size.add_argument("--out", type=Path, default=SIZES, help=f"sizes file to write ({in_repository(SIZES)})")

@@ -16,7 +16,14 @@ POLARITIES = ("nmos", "pmos")
 WIDTH_UM = 2.0
 WIDTH_LENGTH_UM = 4.0
 POINT_VDS_MV = 100.0
-CONDITIONS = (("width_um", WIDTH_UM), ("width_length_um", WIDTH_LENGTH_UM), ("point_vds_mv", POINT_VDS_MV))
+# the nmos at the integrator's common mode, which its quad's gates sit at; the pmos at 0.75 V,
+# because at 0.6 V it is near weak inversion at ss and 85 C and its flicker noise no longer shows
+# above the white level at 1 kHz, so the noise split fails
+VGS_V = {"nmos": 0.6, "pmos": 0.75}
+CONDITIONS = (
+    ("nmos_vgs_v", VGS_V["nmos"]), ("pmos_vgs_v", VGS_V["pmos"]),
+    ("width_um", WIDTH_UM), ("width_length_um", WIDTH_LENGTH_UM), ("point_vds_mv", POINT_VDS_MV),
+)
 
 # saturation noise point, VDSSAT plus a margin and below the supply by a headroom
 SATURATION_MARGIN_MV = 150.0
@@ -232,7 +239,7 @@ class DeviceFit:
 class Fit:
     path: str
     kit: str
-    vgs_v: float
+    vgs_v: dict
     corners: dict
 
     def device(self, corner, polarity):
@@ -365,7 +372,6 @@ def parse_fit(text, where="fit", required=None):
     kit = _field(data, "kit", where)
     if kit not in KITS:
         raise FitError(f"{where}: kit {kit!r} is not one of {', '.join(KITS)}")
-    vgs = _numbers(_field(data, "vgs_v", where), (), "vgs_v", where, True)
     for key, value in CONDITIONS:
         stated = _numbers(_field(data, key, where), (), key, where, True)
         if stated != value:
@@ -423,7 +429,7 @@ def parse_fit(text, where="fit", required=None):
             devices[polarity] = DeviceFit(name, polarity, corner.temp, lengths, vds, widths, fields, cgd_axes)
             spots[polarity] = _spot_records(device, device_place)
         result[name] = {"corner": corner, "devices": devices, "spots": spots}
-    return Fit(where, kit, vgs, result)
+    return Fit(where, kit, dict(VGS_V), result)
 
 
 def read_fit(path=FIT, required=None):

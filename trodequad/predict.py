@@ -2,6 +2,7 @@ import math
 from pathlib import Path
 
 from trodequad import ROOT, equations
+from trodequad.fit import VGS_V
 from trodequad.sizing.start import fitted_width
 from trodequad.spice import SpiceError, deck_text, header, render, run
 
@@ -39,6 +40,7 @@ def simulate_quad(cell, corner, folder, probe=True):
         vds=f"{vds:.7g}",
         units=UNITS if probe else (),
         quantities=QUANTITIES,
+        vcm=VGS_V["nmos"],
         frequency_hz=f"{PHASE_HZ:g}",
         noise_hz=f"{NOISE_HZ:g}",
     )
@@ -154,6 +156,8 @@ QUADS = (
     ("near_n4_l2", "tests/cases/tq_quad_near_n4_l2.spice", "tests/cases/tq_quad_near_n4_l2.sizes.toml", NEAR),
     ("near_n2_l4", "tests/cases/tq_quad_near_n2_l4.spice", "tests/cases/tq_quad_near_n2_l4.sizes.toml", NEAR),
     ("near_n3_l3", "tests/cases/tq_quad_near_n3_l3.spice", "tests/cases/tq_quad_near_n3_l3.sizes.toml", NEAR),
+    ("near06_n2_l1", "tests/cases/tq_quad_near06_n2_l1.spice", "tests/cases/tq_quad_near06_n2_l1.sizes.toml", NEAR),
+    ("near06_n4_l2", "tests/cases/tq_quad_near06_n4_l2.spice", "tests/cases/tq_quad_near06_n4_l2.sizes.toml", NEAR),
 )
 EXTRACTED_FIGURES = ("gm", "f1deg", "residual")
 

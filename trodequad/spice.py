@@ -18,7 +18,7 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 # ngspice drops a malformed instance with only a warning and simulates the rest, so those count too
 ERROR = re.compile(
     r"^\s*(error|fatal)\b|\berror\b.*:|measure.*failed|no such vector|could not find|unknown model"
-    r"|instance line, ignored|can't find model|unknown parameter",
+    r"|instance line, ignored|can't find model|unknown parameter|is not available or has zero length",
     re.IGNORECASE,
 )
 SET_MARK = "batch_set"

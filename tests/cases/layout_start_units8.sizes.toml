@@ -1,5 +1,5 @@
-# written by python -m trodequad size --start --units 8 from design/sg13g2_lv_fit.toml on 2026-12-25; regenerate it rather than edit it
-# predicted VDS for 20 uS: tt 57.5 mV, ss_hot 81.4 mV, ff_cold 37.9 mV
+# written by python -m trodequad size --start --n 2 --l1 4 --units 8 from design/sg13g2_lv_fit.toml on 2026-12-25; regenerate it rather than edit it
+# predicted VDS for 20 uS: tt 54.3 mV, ss_hot 79.6 mV, ff_cold 34.2 mV
 kit = "ihp-sg13g2"
 cell = "tq_quad"
 n = 2

@@ -1,4 +1,4 @@
-# near-balanced quad of the prediction check: the started quad with L2 0.75 % short
+# quad of the prediction check, near balance at the first plan's vcm = 0.75 V: the first started quad (n = 2, L1 = 4 um) with L2 0.75 % short
 kit = "ihp-sg13g2"
 cell = "tq_quad"
 n = 2

@@ -1,4 +1,4 @@
-# near-balanced quad of the prediction check: the letter's rule at n = 3 and L1 = 3 um with L2 2 % short
+# quad of the prediction check, near balance at the first plan's vcm = 0.75 V: the letter's rule at n = 3 and L1 = 3 um with L2 2 % short
 kit = "ihp-sg13g2"
 cell = "tq_quad"
 n = 3

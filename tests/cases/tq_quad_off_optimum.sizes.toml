@@ -1,16 +1,16 @@
-# written by python -m trodequad size --start --n 3 --l1 2 from design/sg13g2_lv_fit.toml on 2026-12-24; regenerate it rather than edit it
-# predicted VDS for 20 uS: tt 64.6 mV, ss_hot 91.2 mV, ff_cold 42.9 mV
+# written by python -m trodequad size --start --n 2 --l1 4 from design/sg13g2_lv_fit.toml on 2026-12-25; regenerate it rather than edit it
+# predicted VDS for 20 uS: tt 67.8 mV, ss_hot 99.7 mV, ff_cold 42.2 mV
 kit = "ihp-sg13g2"
 cell = "tq_quad"
-n = 3
+n = 2
 
 # each side of the quad repeats its unit `units` times; the finger width is w_um / units
 [m1]
-w_um = 1.8
-l_um = 2
+w_um = 3.8
+l_um = 4
 units = 2
 
 [m2]
-w_um = 0.6
-l_um = 6
+w_um = 1.9
+l_um = 8
 units = 2

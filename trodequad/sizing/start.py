@@ -15,6 +15,10 @@ GM_HIGH_S = 40e-6
 VDS_LOW_V = 0.010
 VDS_HIGH_V = 0.200
 
+# the plan's quad at vcm = 0.6 V
+START_N = 3.0
+START_L1_UM = 3.0
+
 
 class StartError(ValueError):
     pass
@@ -88,7 +92,7 @@ def check_request(n, l1_um, units):
     return l2_um
 
 
-def start_point(fit, corners, n=2.0, l1_um=4.0, units=2):
+def start_point(fit, corners, n=START_N, l1_um=START_L1_UM, units=2):
     """Quad sizes for Gm = 20 uS with 10 to 40 uS inside the VDS range and triode at every corner.
 
     The smallest W1/L1 that reaches 40 uS at the weakest corner is taken, because a larger
@@ -171,7 +175,7 @@ def sizes_text(start, fit_path, command, cell="tq_quad", kit="ihp-sg13g2"):
     return text
 
 
-def write_start(out, fit_path=None, n=2.0, l1_um=4.0, units=2, command="python -m trodequad size --start"):
+def write_start(out, fit_path=None, n=START_N, l1_um=START_L1_UM, units=2, command="python -m trodequad size --start"):
     check_request(n, l1_um, units)
     fit = read_fit(fit_path) if fit_path else read_fit()
     start = start_point(fit, locked_corners(), n, l1_um, units)

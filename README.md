@@ -11,10 +11,11 @@ The first cell is the quad itself, `tq_quad` (see doc/quad.rst). The hand
 equations of the quad and of the cell are in trodequad/equations.py (see
 doc/equations.rst), and take their device parameters from a fit of the kit's
 lv devices at every corner (doc/calibration.md). The quad's sizes are the
-starting point that the fit and the equations give, and its predicted Gm,
-1-degree frequency and noise are held to ngspice (doc/prediction.md). The
-integrator `tq_integrator` and the Optuna and NSGA-II sizing are not built
-yet. What is not met stands in signoff/pending.
+starting point that the fit and the equations give at the plan's first
+operating point (n = 3, vcm = 0.6 V), and its predicted Gm, 1-degree frequency
+and noise are held to ngspice (doc/prediction.md). The integrator
+`tq_integrator` and the Optuna and NSGA-II sizing are not built yet. What is
+not met stands in signoff/pending.
 
 ## Set-up and use
 
@@ -53,8 +54,8 @@ files are what `size --start` writes.
 | command | writes |
 |---|---|
 | `calibrate` | design/sg13g2_lv_fit.toml, the device fit at every corner, with spot checks |
-| `size --start` | design/tq_quad.sizes.toml, the quad's starting point |
-| `size --start --n 3 --l1 2 --out tests/cases/tq_quad_off_optimum.sizes.toml` | the off-optimum case |
+| `size --start` | design/tq_quad.sizes.toml, the quad's starting point at n = 3 and L1 = 3 um |
+| `size --start --n 2 --l1 4 --out tests/cases/tq_quad_off_optimum.sizes.toml` | the off-optimum case, the quad of the first plan |
 | `netlist` | build/cells/tq_quad.spice from design/tq_quad.sizes.toml |
 | `predict` | the prediction check of doc/prediction.md, on standard output; exits 1 when a comparison misses; `--extracted build/extracted/tq_quad.spice` adds the extracted quad, which `signoff extract signoff/tq_integrator.toml tq_quad` writes |
 | `predict --sizes FILE` | the predicted VDS, 1-degree frequency, residual Cgd1 - Cgd2 and noise of any quad at Gm = 20 uS, at every corner or one (`--corner`), for extracted devices with `--post-layout` and their wiring with `--wiring NETLIST` |
