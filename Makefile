@@ -8,13 +8,16 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/$(KIT)/libs.tech/klayout klayout -zz
 export PDK_ROOT
 export PDK := $(KIT)
 
-CELLS := tq_quad
+SIZES := design/tq_integrator.sizes.toml
+CELLS := tq_quad tq_integrator
 NETLISTS := $(CELLS:%=build/cells/%.spice)
-LAYOUTS := $(CELLS:%=build/gds/%.gds)
+LAYOUTS := build/gds/tq_quad.gds
+BENCHES := quad gm supply
+BUILT_BENCHES := $(BENCHES:%=build/benches/%.sp)
 
-.PHONY: all venv netlists layouts bench test signoff netlist-update clean
+.PHONY: all venv netlists layouts benches bench test signoff netlist-update clean
 
-all: netlists layouts bench
+all: netlists benches layouts bench
 
 venv: $(VENV)/installed
 
@@ -28,31 +31,39 @@ $(VENV)/installed: pyproject.toml
 
 netlists: $(NETLISTS)
 
-build/cells/%.spice: design/%.sizes.toml templates/%.spice.j2 trodequad/cell.py trodequad/sizes.py $(VENV)/installed
-	$(PY) -m trodequad netlist --sizes $< --out $@
+build/cells/%.spice: $(SIZES) templates/%.spice.j2 trodequad/cell.py trodequad/sizes.py trodequad/integrator.py $(VENV)/installed
+	$(PY) -m trodequad netlist --cell $* --sizes $< --out $@
 
-# the committed netlist is what signoff reads; signoff compares it with the built one
-netlist-update: $(NETLISTS)
+benches: $(BUILT_BENCHES)
+
+build/benches/%.sp: $(SIZES) templates/benches/%.sp.j2 templates/benches/cell.j2 templates/benches/search.j2 trodequad/benches.py $(VENV)/installed
+	$(PY) -m trodequad benches --sizes $< --out build/benches
+
+# the committed netlists and benches are what signoff reads; signoff compares them with the built ones
+netlist-update: $(NETLISTS) $(BUILT_BENCHES)
 	cp $(NETLISTS) cells/
+	cp $(BUILT_BENCHES) benches/
 
 layouts: $(LAYOUTS)
 
 # the kit's PCells write fixed-name files into TMPDIR, so every layout run has its own
-build/gds/tq_quad.gds: layout/quad.py layout/guard.py design/tq_quad.sizes.toml trodequad/sizes.py
+build/gds/tq_quad.gds: layout/quad.py layout/guard.py $(SIZES) trodequad/sizes.py
 	mkdir -p build/gds build/tmp/layout-tq_quad
-	TMPDIR=$(abspath build/tmp/layout-tq_quad) $(KLAYOUT) -rd sizes=design/tq_quad.sizes.toml -rd out=$@ -r layout/quad.py
+	TMPDIR=$(abspath build/tmp/layout-tq_quad) $(KLAYOUT) -rd sizes=$(SIZES) -rd out=$@ -r layout/quad.py
 
 # signoff reads the committed netlists, so a sizes edit must reach cells/ before the bench means anything
-bench: $(NETLISTS)
+bench: $(NETLISTS) $(BUILT_BENCHES)
 	@for cell in $(CELLS); do cmp -s build/cells/$$cell.spice cells/$$cell.spice \
 		|| { echo "make: cells/$$cell.spice differs from the netlist built from its sizes; run make netlist-update" >&2; exit 1; }; done
-	signoff sim signoff/tq_integrator.toml quad --schematic --corner tt
+	@for bench in $(BENCHES); do cmp -s build/benches/$$bench.sp benches/$$bench.sp \
+		|| { echo "make: benches/$$bench.sp differs from the bench built from its template; run make netlist-update" >&2; exit 1; }; done
+	signoff sim signoff/tq_integrator.toml gm --schematic --corner tt
 
 test: $(VENV)/installed
 	$(PY) -m pytest -q
 
-signoff: netlists layouts
+signoff: netlists benches layouts
 	signoff run signoff/tq_integrator.toml
 
 clean:
-	rm -rf build/cells build/gds build/signoff build/runs build/tmp
+	rm -rf build/cells build/benches build/gds build/signoff build/runs build/tmp

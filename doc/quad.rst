@@ -31,7 +31,7 @@ Ports
 Sizes
 -----
 
-The sizes come from design/tq_quad.sizes.toml, which ``trodequad size
+The sizes come from design/tq_integrator.sizes.toml, which ``trodequad size
 --start`` writes from the device fit and the equations (doc/prediction.md
 tells how), and ``trodequad netlist`` writes cells/tq_quad.spice from it.
 The starting point takes n = 3 and L1 = 3 um, the quad of the plan's first
@@ -150,7 +150,7 @@ The extracted wiring below is from ``signoff run signoff/tq_integrator.toml``
 of 2026-12-25 on the started sizes, and from ``signoff run
 signoff/tq_integrator.toml --only drc,lvs,pex,spec`` of 2026-12-25 on two
 start points (``trodequad size --start --units 4`` and ``trodequad size
---start --n 2 --l1 4 --units 8``, since the defaults at 8 units tune 10 uS
+--start --n 2 --l1 4 --units 8``, which now take ``--cell tq_quad``, since the defaults at 8 units tune 10 uS
 below 10 mV at ff_cold), each in a copy of the repository with that sizes
 file in design/ and each clean in DRC and LVS. tests/test_layout.py holds the
 two drains within 5 % of each other on all three, through ``signoff

@@ -270,7 +270,7 @@ class Quad:
 
 
 def main():
-    sizes_path = globals().get("sizes") or os.path.join(root, "design", "tq_quad.sizes.toml")
+    sizes_path = globals().get("sizes") or os.path.join(root, "design", "tq_integrator.sizes.toml")
     out = globals().get("out") or os.path.join(root, "build", "gds", "tq_quad.gds")
     try:
         sizes = read_sizes(sizes_path)

@@ -12,7 +12,7 @@ from trodequad.cli import main
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-SIZES = ROOT / "design" / "tq_quad.sizes.toml"
+SIZES = ROOT / "design" / "tq_integrator.sizes.toml"
 
 
 def refused(capsys, argv, phrase):
@@ -27,7 +27,7 @@ def refused(capsys, argv, phrase):
 # outputs
 
 def test_netlist_onto_its_own_sizes_refused(tmp_path, capsys):
-    sizes = tmp_path / "tq_quad.sizes.toml"
+    sizes = tmp_path / "tq_integrator.sizes.toml"
     shutil.copy(SIZES, sizes)
     refused(capsys, ["netlist", "--sizes", str(sizes), "--out", str(sizes)], "is also an input of the command")
     assert sizes.read_text() == SIZES.read_text()
@@ -186,7 +186,7 @@ def subcommands():
     return choices
 
 
-@pytest.mark.parametrize("command", ["netlist", "deck", "equations", "reproduce", "calibrate", "size", "predict"])
+@pytest.mark.parametrize("command", ["netlist", "benches", "deck", "equations", "reproduce", "calibrate", "size", "predict"])
 def test_help_gives_every_option_a_line_with_its_default(command):
     from trodequad.cli import Help
 
@@ -200,32 +200,45 @@ def test_help_gives_every_option_a_line_with_its_default(command):
 
 
 def test_help_names_every_subcommand():
-    assert set(subcommands()) == {"netlist", "deck", "equations", "reproduce", "calibrate", "size", "predict"}
+    assert set(subcommands()) == {"netlist", "benches", "deck", "equations", "reproduce", "calibrate", "size", "predict"}
 
 
 # the bench of make all after a sizes edit
 
-def test_bench_refuses_a_netlist_that_lags_its_sizes(tmp_path):
-    if shutil.which("make") is None:
-        pytest.fail("make is not on PATH")
-    for name in ("Makefile", "pyproject.toml", "design/tq_quad.sizes.toml", "templates/tq_quad.spice.j2",
-                 "trodequad/cell.py", "trodequad/sizes.py", "cells/tq_quad.spice"):
+def make_tree_with_lagging(tmp_path, lagging_name):
+    """A copy of the sources with every built netlist and bench newer than its inputs; the one named lags its committed copy."""
+    for name in ("Makefile", "pyproject.toml", "design/tq_integrator.sizes.toml"):
         (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / name, tmp_path / name)
+    for folder in ("templates", "trodequad", "cells", "benches"):
+        shutil.copytree(ROOT / folder, tmp_path / folder, ignore=shutil.ignore_patterns("__pycache__"))
     (tmp_path / "build" / "venv").mkdir(parents=True)
     (tmp_path / "build" / "venv" / "installed").write_text("")
-    (tmp_path / "build" / "cells").mkdir()
-    built = tmp_path / "build" / "cells" / "tq_quad.spice"
-    committed = (ROOT / "cells" / "tq_quad.spice").read_text()
-    lagging = committed.replace("l=9u", "l=6u")
-    assert lagging != committed
-    built.write_text(lagging)
     later = os.stat(tmp_path / "build" / "venv" / "installed").st_mtime + 10
-    os.utime(built, (later, later))
+    for folder, suffix in (("cells", ".spice"), ("benches", ".sp")):
+        (tmp_path / "build" / folder).mkdir()
+        for committed in sorted((ROOT / folder).glob("*" + suffix)):
+            text = committed.read_text()
+            if f"{folder}/{committed.name}" == lagging_name:
+                lagged = text.replace("l=9u", "l=6u") if folder == "cells" else text.replace(".param vtune=0.06", ".param vtune=0.07")
+                assert lagged != text
+                text = lagged
+            built = tmp_path / "build" / folder / committed.name
+            built.write_text(text)
+            os.utime(built, (later, later))
 
+
+@pytest.mark.parametrize("lagging_name, message", [
+    ("cells/tq_quad.spice", "cells/tq_quad.spice differs from the netlist built from its sizes"),
+    ("benches/gm.sp", "benches/gm.sp differs from the bench built from its template"),
+])
+def test_bench_refuses_a_netlist_or_bench_that_lags_its_sources(tmp_path, lagging_name, message):
+    if shutil.which("make") is None:
+        pytest.fail("make is not on PATH")
+    make_tree_with_lagging(tmp_path, lagging_name)
     result = subprocess.run(["make", "-s", "bench"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
-    assert "cells/tq_quad.spice differs from the netlist built from its sizes" in result.stderr
+    assert message in result.stderr
     assert "signoff" not in result.stdout
 
 
@@ -243,7 +256,7 @@ def test_predict_sizes_prints_four_figures_a_corner(capsys):
     assert sorted(found) == sorted(f"{corner}.{figure}" for corner in corners
                                    for figure in ("vds_mv", "f1deg_mhz", "residual_af", "vn_1mhz_nv"))
     # the started quad is a lead of about 0.94 fF at every corner, -944.8, -943.4 and -943.0 aF
-    # in the run of `trodequad predict --sizes design/tq_quad.sizes.toml` of 2026-12-25
+    # in the run of `trodequad predict --sizes design/tq_integrator.sizes.toml` of 2026-12-25
     assert all(-1150 < found[f"{corner}.residual_af"] < -750 for corner in corners)
 
 

@@ -18,7 +18,7 @@ CASES = ROOT / "tests" / "cases"
 PORTS = {"inp", "inn", "xa", "xb", "vss"}
 RULES = Path("ihp-sg13g2") / "libs.tech" / "klayout" / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json"
 SIZES = {
-    "committed": ROOT / "design" / "tq_quad.sizes.toml",
+    "committed": ROOT / "design" / "tq_integrator.sizes.toml",
     "start_units4": CASES / "layout_start_units4.sizes.toml",
     "start_units8": CASES / "layout_start_units8.sizes.toml",
 }
@@ -107,7 +107,7 @@ def labels(tmp_path, gds):
 
 
 def test_top_cell_carries_every_port_label_on_metal(tmp_path):
-    result, gds = generate(tmp_path, ROOT / "design" / "tq_quad.sizes.toml")
+    result, gds = generate(tmp_path, ROOT / "design" / "tq_integrator.sizes.toml")
     assert result.returncode == 0, result.stderr
     top, found = labels(tmp_path, gds)
     assert top == ["tq_quad"]

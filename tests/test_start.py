@@ -14,7 +14,7 @@ from trodequad.sizing.start import (
     write_start,
 )
 
-SIZES = ROOT / "design" / "tq_quad.sizes.toml"
+SIZES = ROOT / "design" / "tq_integrator.sizes.toml"
 OFF = ROOT / "tests" / "cases" / "tq_quad_off_optimum.sizes.toml"
 FIT = ROOT / "design" / "sg13g2_lv_fit.toml"
 CORNERS = corners()
@@ -30,7 +30,7 @@ def body(text):
     return text.split("\n", 1)[1]
 
 
-@pytest.mark.parametrize("path, options", [(SIZES, []), (OFF, ["--n", "2", "--l1", "4"])])
+@pytest.mark.parametrize("path, options", [(SIZES, []), (OFF, ["--n", "2", "--l1", "4", "--cell", "tq_quad"])])
 def test_committed_sizes_are_what_the_command_writes(tmp_path, path, options):
     out = tmp_path / "start.toml"
     assert main(["size", "--start", *options, "--out", str(out)]) == 0

@@ -4,7 +4,7 @@ from misses import check
 from trodequad import ROOT
 from trodequad.spice import deck_text, run
 
-STUDY = ROOT / "benches" / "study_pmos_load.sp"
+STUDY = ROOT / "studies" / "pmos_load.sp"
 
 # small-signal gds of the same load at its operating point, as a second measure
 SECOND = "let gds_op_l4_us = @n.x4.xload1.nsg13_lv_pmos[gds] * 1e6\nprint gds_op_l4_us\n"

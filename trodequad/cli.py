@@ -7,7 +7,7 @@ from pathlib import Path
 
 from trodequad import ROOT
 from trodequad.calibrate import CalibrationError
-from trodequad.cell import write_quad
+from trodequad.cell import write_cell
 from trodequad.corners import CornerError
 from trodequad.equations import EquationError
 from trodequad.extracted import ExtractedError
@@ -18,8 +18,7 @@ from trodequad.sizing.start import START_L1_UM, START_N, StartError
 from trodequad.spice import SpiceError, deck_text, run
 
 ERRORS = (ExtractedError, SizesError, SpiceError, EquationError, CalibrationError, FitError, PredictionError, CornerError, StartError)
-SIZES = ROOT / "design" / "tq_quad.sizes.toml"
-NETLIST = ROOT / "build" / "cells" / "tq_quad.spice"
+SIZES = ROOT / "design" / "tq_integrator.sizes.toml"
 PREDICT_RUNS = ROOT / "build" / "runs" / "predict"
 
 # study decks run inside the temperature range of the lv models and at most 10 % over the nominal supply
@@ -93,8 +92,8 @@ def output_folder(path):
 
 
 def _netlist(args):
-    out = output_file(args.out, args.sizes)
-    write_quad(args.sizes, out)
+    out = output_file(args.out or ROOT / "build" / "cells" / f"{args.cell}.spice", args.sizes)
+    write_cell(args.cell, args.sizes, out)
     print(f"wrote {out}")
 
 
@@ -137,6 +136,14 @@ def _deck(args):
         raise SpiceError(f"{path}: printed no figure as 'name = number'")
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
+
+
+def _benches(args):
+    from trodequad.benches import write_benches
+
+    folder = output_folder(args.out)
+    for path in write_benches(args.sizes, folder):
+        print(f"wrote {path}")
 
 
 LETTER_SN_DB = {2: 3.2, 3: 1.4, 5: 0.4, 10: 0.2}
@@ -209,7 +216,9 @@ def _size(args):
         command += f" --n {args.n:g} --l1 {args.l1:g}"
     if args.units != 2:
         command += f" --units {args.units}"
-    start = write_start(out, args.fit, args.n, args.l1, args.units, command)
+    if args.cell != "tq_integrator":
+        command += f" --cell {args.cell}"
+    start = write_start(out, args.fit, args.n, args.l1, args.units, command, args.cell)
     print(f"wrote {out}: n = {start.n:g}, M1 {start.w1_um:g}/{start.l1_um:g} um, M2 {start.w2_um:g}/{start.l2_um:g} um, "
           f"{start.units} units a side")
     for name, points in start.vds_v.items():
@@ -292,10 +301,21 @@ def parser():
 
     netlist = commands.add_parser("netlist", formatter_class=formatter,
                                   help="write the SPICE netlist of the quad from its sizes file")
-    netlist.add_argument("--sizes", type=Path, default=SIZES, help=f"sizes file of the quad ({in_repository(SIZES)})")
-    netlist.add_argument("--out", type=Path, default=NETLIST,
-                         help=f"netlist to write, which `make netlist-update` copies to cells/ ({in_repository(NETLIST)})")
+    netlist.add_argument("--sizes", type=Path, default=SIZES,
+                         help=f"sizes file, the integrator's or a quad's ({in_repository(SIZES)})")
+    netlist.add_argument("--cell", default="tq_quad", choices=("tq_quad", "tq_integrator"), help="cell to write")
+    netlist.add_argument("--out", type=Path,
+                         help="netlist to write, which `make netlist-update` copies to cells/ "
+                              "(default: build/cells/CELL.spice in the repository)")
     netlist.set_defaults(run=_netlist)
+
+    benches = commands.add_parser("benches", formatter_class=formatter,
+                                  help="write the sign-off benches (quad, gm, supply) from their templates")
+    benches.add_argument("--sizes", type=Path, default=SIZES, help=f"the integrator's sizes file ({in_repository(SIZES)})")
+    benches.add_argument("--out", type=Path, default=ROOT / "build" / "benches",
+                         help="folder to write, which `make netlist-update` copies to benches/ "
+                              "(default: build/benches in the repository)")
+    benches.set_defaults(run=_benches)
 
     deck = commands.add_parser("deck", formatter_class=formatter,
                                help="run a study deck with the kit's models at one process, temperature and supply")
@@ -332,6 +352,8 @@ def parser():
     size.add_argument("--n", type=finite, default=START_N, help="M2 is drawn at W1/n by n*L1")
     size.add_argument("--l1", type=finite, default=START_L1_UM, help="L1 in um")
     size.add_argument("--units", type=int, default=2, help="units a side, even")
+    size.add_argument("--cell", default="tq_integrator", choices=("tq_integrator", "tq_quad"),
+                      help="the integrator, or the quad alone")
     size.add_argument("--fit", type=Path, default=FIT, help=f"fit file ({in_repository(FIT)})")
     size.add_argument("--out", type=Path, default=SIZES, help=f"sizes file to write ({in_repository(SIZES)})")
     size.set_defaults(run=_size)

@@ -150,7 +150,7 @@ WHOLE = ("gm", "f1deg", "residual", "noise")
 # a quad near balance may not reach 1 degree within the bench's sweep, so its residual stands for its f1deg
 NEAR = ("gm", "residual", "noise")
 QUADS = (
-    ("sized", "cells/tq_quad.spice", "design/tq_quad.sizes.toml", WHOLE),
+    ("sized", "cells/tq_quad.spice", "design/tq_integrator.sizes.toml", WHOLE),
     ("off_optimum", "tests/cases/tq_quad_off_optimum.spice", "tests/cases/tq_quad_off_optimum.sizes.toml", WHOLE),
     ("near_n2_l1", "tests/cases/tq_quad_near_n2_l1.spice", "tests/cases/tq_quad_near_n2_l1.sizes.toml", NEAR),
     ("near_n4_l2", "tests/cases/tq_quad_near_n4_l2.spice", "tests/cases/tq_quad_near_n4_l2.sizes.toml", NEAR),

@@ -6,7 +6,9 @@ from trodequad import read
 
 KITS = ("ihp-sg13g2",)
 CELL = "tq_quad"
-TOP_KEYS = {"kit", "cell", "n", "l2_ratio", "m1", "m2"}
+INTEGRATOR = "tq_integrator"
+QUAD_KEYS = {"n", "l2_ratio", "m1", "m2"}
+TOP_KEYS = {"kit", "cell"} | QUAD_KEYS
 DEVICE_KEYS = {"w_um", "l_um", "units"}
 
 # the lv model is fitted from 0.13 to 10 um and is not binned, so ngspice would
@@ -96,8 +98,8 @@ def _device(data, name, where):
 
 
 def parse_sizes(text, where="sizes"):
+    """The quad of a quad's sizes file, or of an integrator's sizes file, which holds it in its [quad] table."""
     data = read.toml(text, where, SizesError)
-    _unknown(data, TOP_KEYS, where)
     kit = data.get("kit")
     if not isinstance(kit, str):
         raise SizesError(f"{where}: missing field 'kit'")
@@ -105,8 +107,18 @@ def parse_sizes(text, where="sizes"):
     cell = data.get("cell")
     if not isinstance(cell, str) or not cell:
         raise SizesError(f"{where}: missing field 'cell'")
+    if cell == INTEGRATOR:
+        if not isinstance(data.get("quad"), dict):
+            raise SizesError(f"{where}: missing table [quad]")
+        return quad_from_table(data["quad"], kit, f"{where} [quad]", where)
+    _unknown(data, TOP_KEYS, where)
     if cell != CELL:
         raise SizesError(f"{where}: cell = {cell!r}, but a quad's sizes file describes {CELL}")
+    return quad_from_table({key: value for key, value in data.items() if key not in ("kit", "cell")}, kit, where, where)
+
+
+def quad_from_table(data, kit, where, source):
+    _unknown(data, QUAD_KEYS, where)
     n = read.number(data, "n", where, SizesError)
     if n <= 1:
         raise SizesError(f"{where}: n = {n:g} must be above 1; at n = 1 M2 cancels the gm of M1, below it M2 is the wider")
@@ -116,7 +128,7 @@ def parse_sizes(text, where="sizes"):
     m1 = _device(data, "m1", where)
     m2 = _device(data, "m2", where)
     check_rule(n, l2_ratio, m1, m2, where)
-    return QuadSizes(kit, cell, n, m1, m2, where, l2_ratio)
+    return QuadSizes(kit, CELL, n, m1, m2, source, l2_ratio)
 
 
 def check_rule(n, l2_ratio, m1, m2, where="sizes"):

@@ -175,7 +175,11 @@ def sizes_text(start, fit_path, command, cell="tq_quad", kit="ihp-sg13g2"):
     return text
 
 
-def write_start(out, fit_path=None, n=START_N, l1_um=START_L1_UM, units=2, command="python -m trodequad size --start"):
+def write_start(out, fit_path=None, n=START_N, l1_um=START_L1_UM, units=2, command="python -m trodequad size --start",
+                cell="tq_integrator"):
+    """Write the start point of the integrator, or with cell = "tq_quad" of the quad alone."""
+    if cell not in ("tq_integrator", "tq_quad"):
+        raise StartError(f"cell {cell!r} has no start point; the cells are tq_integrator and tq_quad")
     check_request(n, l1_um, units)
     fit = read_fit(fit_path) if fit_path else read_fit()
     start = start_point(fit, locked_corners(), n, l1_um, units)
@@ -184,6 +188,11 @@ def write_start(out, fit_path=None, n=START_N, l1_um=START_L1_UM, units=2, comma
         shown = shown.resolve().relative_to(ROOT)
     except ValueError:
         pass
-    text = sizes_text(start, shown, command)
+    if cell == "tq_quad":
+        text = sizes_text(start, shown, command)
+    else:
+        from trodequad.sizing.cell_start import integrator_text
+
+        text = integrator_text(start, shown, command)
     Path(out).write_text(text)
     return start

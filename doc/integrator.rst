@@ -1,0 +1,371 @@
+Integrator tq_integrator
+========================
+
+``tq_integrator`` is a fully differential Gm-C integrator built on the triode
+quad ``tq_quad``. The quad's drains ``xa`` and ``xb`` are held at ``vtune`` by
+two NMOS cascodes, each driven by its own booster, so ``vtune`` sets the VDS of
+the quad and with it Gm. The cascodes carry the quad current into the outputs,
+where cascoded PMOS loads supply it and two cap_cmim capacitors integrate the
+difference. A common-mode loop holds the output mean at ``vcm``. The cell
+holds only sg13_lv_nmos, sg13_lv_pmos and cap_cmim devices, and every
+multiple device is drawn as repeated instances.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - port
+     - kind
+     - function
+   * - inp, inn
+     - input
+     - differential input, common mode at ``vcm``
+   * - outp, outn
+     - output
+     - integrator outputs, common mode held at ``vcm``, non-inverting from
+       inp to outp
+   * - vtune
+     - input
+     - VDS of the quad, 10 to 250 mV, gate load only
+   * - vcm
+     - input
+     - common-mode reference, 0.6 V, gate load only
+   * - ibias
+     - input
+     - 5 uA reference current sunk by the cell
+   * - vdd, vss
+     - supply
+     - 1.2 V and ground
+
+The nets ``xa``, ``xb`` (quad drains) and ``ga``, ``gb`` (cascode gates) are
+nets of the top cell, so a testbench reads them as ``v(xdut.xa)``.
+
+Circuit
+-------
+
+Booster
+~~~~~~~
+
+``tq_booster`` is a folded cascode with a PMOS input pair, because its inputs
+sit at 10 to 250 mV. One input is ``vtune`` and the other the drain node, and
+its output drives the cascode gate, which rises when ``vtune`` rises above the
+drain. The tail is a PMOS mirror of a diode fed by the current that the cell's
+bias unit sinks from the booster's ``iref``. NMOS sinks at the folding nodes,
+NMOS cascodes above them and a cascoded PMOS mirror on top form the output
+stage, so the output can reach the cascode gate at both ends of the tuning
+range (vtune plus the cascode VGS, about 0.3 to 0.6 V). The sink and cascode
+gates are biased from ``iref`` by a replica leg and a long diode, and both
+bias lines are decoupled by NMOS capacitors. A cap_cmim in series with a
+triode NMOS from the output to ground sets the dominant pole with a zero, so
+that the booster's unity-gain frequency stays below the drain-node pole.
+
+Cascodes and loads
+~~~~~~~~~~~~~~~~~~
+
+The cascodes are NMOS devices of two units, one per unit of a quad side. The
+PMOS loads are mirrors with their own PMOS cascodes. Their shared gate ``gl``
+is the drain of a cascoded diode that carries the current of a replica of one
+unit of each quad side, gated by ``inp`` and ``inn`` and held at ``vtune`` by
+replica cascodes on ``ga`` and ``gb``. The load current therefore follows both
+``vtune`` and the input common mode (review F1), and the common-mode loop
+only trims it. The load cascode gate ``vcp`` follows ``gl`` through an NMOS
+source follower biased by the ``ibias`` line.
+
+Common-mode loop
+~~~~~~~~~~~~~~~~
+
+Two NMOS pairs, each with a tail unit of the bias mirror, compare ``outp`` and
+``outn`` with ``vcm``. The ``vcm`` sides sink current from ``gl``, and the
+output sides feed a diode-connected PMOS mirror whose copy sources into
+``gl``. The loop senses through gates only, draws no current from the
+outputs, and its diode output keeps its operating point defined when a
+testbench holds both outputs at ``vcm``.
+
+Bias and capacitors
+~~~~~~~~~~~~~~~~~~~
+
+``ibias`` enters a diode of two bias units, and single units copy half of it
+to each booster and to each CMFB tail. Each output carries four cap_cmim
+plates to ``vss`` with the top plate on the output.
+
+Sizes
+-----
+
+The sizes are in design/tq_integrator.sizes.toml, which ``trodequad size
+--start`` writes, and ``trodequad netlist --cell tq_integrator`` writes
+cells/tq_integrator.spice from it through templates/tq_integrator.spice.j2.
+``trodequad netlist --cell tq_quad`` writes the quad, which the integrator
+instantiates, from the ``[quad]`` table of the same file (doc/quad.rst). The
+start point computes the quad from the device fit (doc/prediction.md) and the
+integrating capacitors from C = Gm/(2π·1 MHz) at 20 uS, less the 66 fF that
+the rest of an output node holds (cascode and load-cascode drains, CMFB
+gates). The other devices are the first design of the cell, kept as rules in
+trodequad/sizing/cell_start.py, which the reader checks like every other
+size. The common mode ``vcm_v`` is 0.6 V and ``ibias_ua`` 5 uA.
+
+Every device table gives ``w_um`` over all units, ``l_um``, ``ng`` (fingers a
+unit, 1 by default) and ``units`` (repeated instances, 1 by default). The
+reader refuses a length or a finger above 10 um or below the kit minimum, a
+size off the 10 nm grid, a capacitor plate outside 5 to 30 um, ``vcm_v``
+outside 0.4 to 0.8 V, ``ibias_ua`` outside 1 to 20 uA, more replica units than
+the quad has on a side, and an unknown key.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - device
+     - W (all units)
+     - L
+     - fingers x units
+   * - quad M1, M2
+     - nmos
+     - 2.46, 0.82 um
+     - 3, 9 um
+     - 1 x 2
+   * - cascode
+     - nmos
+     - 2 um
+     - 0.5 um
+     - 1 x 2
+   * - load, load cascode
+     - pmos
+     - 10, 10 um
+     - 4, 1 um
+     - 1 x 2, 1 x 1
+   * - load bias follower, sink
+     - nmos
+     - 4, 0.5 um
+     - 1, 4 um
+     - 1 x 1
+   * - CMFB pair, mirror
+     - nmos, pmos
+     - 8, 2 um
+     - 2, 4 um
+     - 1 x 1
+   * - bias unit
+     - nmos
+     - 1 um
+     - 4 um
+     - 1 x 1
+   * - integrating capacitor
+     - cmim
+     - 4 plates of 22.74 x 22.74 um
+     -
+     - a side
+   * - booster pair
+     - pmos
+     - 80 um
+     - 0.3 um
+     - 8 x 1
+   * - booster tail, bias
+     - pmos
+     - 12, 2 um
+     - 2, 2 um
+     - 24, 4
+   * - booster sink, cascode
+     - nmos
+     - 20.4, 5 um
+     - 4, 0.5 um
+     - 17, 5
+   * - booster mirror, upper mirror
+     - pmos
+     - 3, 5 um
+     - 5, 0.5 um
+     - 1, 1
+   * - booster compensation
+     - cmim, nmos zero
+     - 8 x 8 um, 1 um
+     - 3.5 um
+     - 1
+
+Results on the schematic
+------------------------
+
+The figures below are from ``signoff run signoff/tq_integrator.toml`` of
+2026-12-25 on the committed cell, at Gm = 20 uS with ``vtune`` tuned by the
+benches' secant search. The cell has no layout yet, so every row is met on
+the schematic only and stays on the pending list.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt, 27 C
+     - ss, 85 C
+     - ff, -40 C
+   * - vtune for 20 uS
+     -
+     - 66.4 mV
+     - 98.0 mV
+     - 41.7 mV
+   * - f1deg
+     - at least 2 MHz
+     - 4.08 MHz
+     - 4.52 MHz
+     - 3.78 MHz
+   * - drain error
+     - at most 2 mV
+     - 0.05 mV
+     - 0.20 mV
+     - 0.20 mV
+   * - supply current
+     - at most 100 uA
+     - 86.8 uA
+     - 84.6 uA
+     - 89.6 uA
+
+The supply current at tt splits as below, read by tests/test_integrator_benches.py
+from the operating point of the supply bench with a 0 V source in each branch
+from ``vdd``. The branches add to the bench's 86.85 uA. The loads carry 1.5
+times the quad current (two sides of 7.84 uA), because the load diode carries
+the two replica halves as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - branch
+     - current at tt
+   * - booster a, booster b
+     - 26.03 uA each
+   * - loads with the replica diode
+     - 23.81 uA
+   * - CMFB
+     - 4.76 uA
+   * - load bias follower
+     - 1.23 uA
+   * - reference into ``ibias``
+     - 5.00 uA
+
+Over 40 mismatch samples at tt, f1deg ranges from 3.93 to 4.29 MHz against
+the 1 MHz row. Both searches reach Gm within 0.02 % of 20 uS and converge at
+every corner.
+
+Booster and cascode
+-------------------
+
+studies/booster.sp holds one booster with the cell's cascode of two units on
+side a of the quad, the loop opened for AC at the booster's ``x`` input by a
+0 V source in series with that gate, so the operating point stays closed.
+tests/test_booster.py runs it at the ``vtune`` that the gm bench finds for 10,
+20 and 40 uS at each corner. It holds the booster gain at 40 dB or more at 10
+uS, the systematic offset under 1 mV at every point, and the output ``g``
+inside the range where the booster's output cascodes stay saturated (above
+``fold_x`` plus the VDSSAT of the NMOS cascode, below ``top_x`` less that of
+the PMOS cascode). A gm·ro estimate from the operating point agrees with the
+simulated gain to within 10 %. The figures are from that deck, run on
+2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, Gm
+     - vtune
+     - gain
+     - offset
+     - fu
+     - g and its range
+   * - tt, 10 uS
+     - 33.1 mV
+     - 52.9 dB
+     - 0.24 mV
+     - 140 MHz
+     - 374 mV in 289 to 820 mV
+   * - tt, 40 uS
+     - 133.6 mV
+     - 55.5 dB
+     - -0.16 mV
+     - 149 MHz
+     - 578 mV in 296 to 819 mV
+   * - ss, 10 uS
+     - 48.7 mV
+     - 50.8 dB
+     - 0.07 mV
+     - 136 MHz
+     - 410 mV in 346 to 769 mV
+   * - ss, 40 uS
+     - 202.1 mV
+     - 54.3 dB
+     - -0.51 mV
+     - 149 MHz
+     - 682 mV in 357 to 768 mV
+   * - ff, 10 uS
+     - 20.8 mV
+     - 54.6 dB
+     - 0.33 mV
+     - 153 MHz
+     - 347 mV in 227 to 879 mV
+   * - ff, 40 uS
+     - 83.1 mV
+     - 56.6 dB
+     - 0.07 mV
+     - 161 MHz
+     - 496 mV in 231 to 878 mV
+
+The cascode sets where ``g`` sits, at ``vtune`` plus its VGS. The first
+design had two units of 5/0.5 um, which run in weak inversion at 2 to 4 uA
+and left ``g`` 7.5 mV (tt) and 44 mV (ss) below the floor of the booster's
+output at 10 uS, with the booster gain down to 44 dB at ss. A narrower or
+longer cascode raises VGS but lowers its gm and adds capacitance at the drain
+node, and the booster lag grows as g_side/gm_cas. The attempts, each with the
+gm bench at three corners on 2026-12-25:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cascode unit
+     - floor margin at ss, 10 uS
+     - ceiling margin at ss, 40 uS
+     - f1deg, worst corner
+   * - 5/0.5 um (first design)
+     - -44 mV
+     - 236 mV
+     - 4.63 MHz
+   * - 1.2/1.2 um
+     - 67 mV
+     - 60 mV
+     - 2.42 MHz
+   * - 2.5/1 um
+     - 2 mV
+     - 160 mV
+     - 2.91 MHz
+   * - 1/0.5 um (committed)
+     - 64 mV
+     - 86 mV
+     - 3.78 MHz
+
+Benches
+-------
+
+The benches are rendered by ``trodequad benches`` from templates/benches/:
+cell.j2 holds the circuit around the cell (outputs held at ``vcm`` by sources,
+a balanced AC input, the 5 uA reference from ``vdd`` into ``ibias``), and
+search.j2 the bounded secant that sets ``vtune`` for ``gm_target_us``. The
+search reads Gm at 10 kHz, starts from 40 and 80 mV, stays within 10 to 250
+mV and stops when Gm is within 0.1 % of its target, or after 14 steps with
+``converged = 0``. ``make netlist-update`` copies the rendered benches to
+benches/, and signoff refuses a committed bench that differs from the
+rendered one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 45 40
+
+   * - bench
+     - measurement
+     - figures
+   * - gm
+     - AC from 10 kHz to 100 MHz, the phase of Gm against its 10 kHz value,
+       then the operating point of the drain nodes
+     - gm_us, converged, f1deg_mhz, vtune_mv, drain_error_mv
+   * - supply
+     - operating point at the tuned ``vtune``, the reference current included
+     - gm_us, converged, idd_ua
+
+The drain error is the larger of ``|v(xa) - vtune|`` and ``|v(xb) - vtune|``.
+The comparison is written with ngspice's ``gt``, because ``>`` in a ``let``
+line redirects the output to a file.

@@ -14,14 +14,17 @@ lv devices at every corner (doc/calibration.md). The quad's sizes are the
 starting point that the fit and the equations give at the plan's first
 operating point (n = 3, vcm = 0.6 V), and its predicted Gm, 1-degree frequency
 and noise are held to ngspice (doc/prediction.md). The integrator
-`tq_integrator` and the Optuna and NSGA-II sizing are not built yet. What is
-not met stands in signoff/pending.
+`tq_integrator` (doc/integrator.rst) is drawn as a schematic around the quad,
+with boosted cascodes, cascoded loads biased by a replica, a common-mode loop,
+a bias network and its capacitors, and its gm and supply benches. It has no
+layout yet, and the Optuna and NSGA-II sizing are not built. What is not met
+stands in signoff/pending.
 
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine, from the repository's root:
 
-    make all     # builds a venv in build/, every netlist and layout, and runs the quad bench at tt
+    make all     # builds a venv in build/, every netlist, bench and layout, and runs the gm bench at tt
     make test    # the tests
 
 Both need Python 3.11 (`python3.11` on the PATH, or `make PYTHON=path/to/python3.11`),
@@ -31,16 +34,18 @@ and prints signoff/pending.
 
 | target | does |
 |---|---|
-| `make all` | netlists in build/cells, layouts in build/gds, quad bench on the schematic at tt |
+| `make all` | netlists in build/cells, benches in build/benches, layouts in build/gds, gm bench of the integrator's schematic at tt |
 | `make test` | pytest |
 | `make signoff` | `signoff run signoff/tq_integrator.toml` on an up-to-date build |
-| `make netlist-update` | copies the built netlists to cells/, where they are committed |
+| `make netlist-update` | copies the built netlists to cells/ and the built benches to benches/, where they are committed |
 
 `make signoff` exits 0 on `SIGNOFF OPEN` as well as on `SIGNOFF PASS`, because
 everything that failed is then listed in signoff/pending. Only a last line of
 `SIGNOFF PASS` is signed off. The bench of `make all` stops when a netlist in
 cells/ differs from the one just built from its sizes file, because signoff
 reads the committed netlists: run `make netlist-update` after a sizes edit.
+It stops as well when a bench in benches/ differs from the one rendered from
+its template.
 
 The steps before the netlists are not part of `make all`, since their outputs
 are committed. They run as `build/venv/bin/python -m trodequad COMMAND` with
@@ -54,9 +59,10 @@ files are what `size --start` writes.
 | command | writes |
 |---|---|
 | `calibrate` | design/sg13g2_lv_fit.toml, the device fit at every corner, with spot checks |
-| `size --start` | design/tq_quad.sizes.toml, the quad's starting point at n = 3 and L1 = 3 um |
-| `size --start --n 2 --l1 4 --out tests/cases/tq_quad_off_optimum.sizes.toml` | the off-optimum case, the quad of the first plan |
-| `netlist` | build/cells/tq_quad.spice from design/tq_quad.sizes.toml |
+| `size --start` | design/tq_integrator.sizes.toml, the integrator's starting point with its quad at n = 3 and L1 = 3 um; `--cell tq_quad` writes a quad's sizes file alone |
+| `size --start --n 2 --l1 4 --cell tq_quad --out tests/cases/tq_quad_off_optimum.sizes.toml` | the off-optimum case, the quad of the first plan |
+| `netlist --cell CELL` | build/cells/CELL.spice (tq_quad by default, or tq_integrator) from design/tq_integrator.sizes.toml |
+| `benches` | build/benches/quad.sp, gm.sp and supply.sp from templates/benches and the common mode and reference current of design/tq_integrator.sizes.toml |
 | `predict` | the prediction check of doc/prediction.md, on standard output; exits 1 when a comparison misses; `--extracted build/extracted/tq_quad.spice` adds the extracted quad, which `signoff extract signoff/tq_integrator.toml tq_quad` writes |
 | `predict --sizes FILE` | the predicted VDS, 1-degree frequency, residual Cgd1 - Cgd2 and noise of any quad at Gm = 20 uS, at every corner or one (`--corner`), for extracted devices with `--post-layout` and their wiring with `--wiring NETLIST` |
 | `reproduce` | the letter's Table 2 on its level-3 card (doc/letter_reproduction.md) |
@@ -83,12 +89,13 @@ OPEN` means that everything that failed is still listed in signoff/pending.
 
 | folder | holds |
 |---|---|
-| trodequad/ | the tool (`python -m trodequad netlist`, `deck`, `equations`, `reproduce`, `calibrate`, `size` and `predict`) |
+| trodequad/ | the tool (`python -m trodequad netlist`, `benches`, `deck`, `equations`, `reproduce`, `calibrate`, `size` and `predict`) |
 | design/ | sizes files and the device fit |
-| templates/ | jinja2 templates of the netlists |
+| templates/ | jinja2 templates of the netlists and, in templates/benches, of the benches |
 | cells/ | committed SPICE netlists, generated from design/ through templates/ |
 | layout/ | KLayout generators |
-| benches/ | sign-off benches and short study decks |
+| benches/ | sign-off benches, generated from templates/benches by `trodequad benches` |
+| studies/ | short study decks, run with `trodequad deck` |
 | signoff/ | configuration, the specification's locked limits and the pending list |
 | doc/ | cell reference, equation module, reproduction of the letter, calibration, prediction check and design review |
 | tests/ | pytest, with own inputs in tests/cases |

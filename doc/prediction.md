@@ -22,7 +22,7 @@ comparisons, with its own extraction of a freshly drawn layout.
 
 | quad | sizes file | n | M1 finger / L | M2 finger / L | residual at tt |
 |---|---|---|---|---|---|
-| sized | design/tq_quad.sizes.toml | 3 | 1.23 / 3 um | 0.41 / 9 um | -941 aF, 2.26 % of Cgd1 |
+| sized | design/tq_integrator.sizes.toml | 3 | 1.23 / 3 um | 0.41 / 9 um | -941 aF, 2.26 % of Cgd1 |
 | off_optimum | tests/cases/tq_quad_off_optimum.sizes.toml | 2 | 1.9 / 4 um | 0.95 / 8 um | -550 aF, 0.64 % |
 | near_n2_l1 | tests/cases/tq_quad_near_n2_l1.sizes.toml | 2 | 0.6 / 1 um | 0.3 / 1.99 um | -61 aF, 0.88 % |
 | near_n4_l2 | tests/cases/tq_quad_near_n4_l2.sizes.toml | 4 | 1.2 / 2 um | 0.3 / 7.84 um | -281 aF, 1.03 % |
@@ -145,7 +145,7 @@ The last three rows give the schematic's figures again, so the extracted
 devices differ from the schematic's by the flag alone. The simulated f1deg of
 the first three rows equal the quad_f1deg figures of `signoff run
 signoff/tq_integrator.toml` of 2026-12-25 on the same layout. After that run,
-.ci/run holds `trodequad predict --sizes design/tq_quad.sizes.toml
+.ci/run holds `trodequad predict --sizes design/tq_integrator.sizes.toml
 --post-layout --wiring ... --against build/signoff/tq_integrator/spec/values.csv`
 to those figures within 30 %. Run on 2026-12-25 after the same signoff run, it
 predicted 43.33, 44.23 and 42.50 MHz, within 0.4 % of signoff's figures. The
