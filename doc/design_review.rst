@@ -245,7 +245,7 @@ was then checked with the short study deck studies/pmos_load.sp (a plain
 ``sg13_lv_pmos`` load, mirror-biased at 17 uA, W = 2L, 0.45 V across it, run
 with ``trodequad deck``), and the case holds with a wider margin than the
 review assumed. Cases 2 to 4 were not simulated. Case 3 is fixed for the quad
-bench and for the integrator's gm and supply benches. Cases 1, 2 and 4 need the
+bench and for the integrator's gm, supply and noise benches. Cases 1, 2 and 4 need the
 integrator, a bench of two cells in a loop and the twin, none of which exists
 yet. Their rules are given here, and each stands as a row of the pending list
 until its bench is built and passes.
@@ -298,9 +298,9 @@ until its bench is built and passes.
        sample: the convergence flag equal to 1, and gm_us within 1 % of its
        target. The rule carries to every later tuned bench.
      - Rows quad_converged and quad_gm of the quad bench, and gm_gm,
-       gm_converged, supply_gm and supply_converged of the integrator's gm
-       and supply benches, at tt, ss_hot and ff_cold (the integrator's on
-       its schematic). The same two rows come with each later tuned bench.
+       gm_converged, supply_gm, supply_converged, noise_gm and
+       noise_converged of the integrator's gm, supply and noise benches, at
+       tt, ss_hot and ff_cold (the integrator's on its schematic). The same two rows come with each later tuned bench.
    * - 4
      - The specification requires the twin to show the lower 1-degree
        frequency, but only the stretch row twin_ratio (at least 5) measures
@@ -324,10 +324,10 @@ Coverage
      - waiting for a later step of the plan
    * - R1 (lag term), R2 (noise gain, calibrated Vov), R8 (reader,
        calibration and starting point), R9 (labels of ``tq_quad``), R11,
-       R12, case 3 (quad, gm and supply benches)
+       R12, case 3 (quad, gm, supply and noise benches)
      - R1 (cell), R2 (noise row of the integrator), R3, R4, R5, R6, R7, R8
        (search space), R9 (integrator), R10, R13, cases 1, 2 and 4, case 3
-       (noise and later tuned benches)
+       (later tuned benches)
 
 The pending row trodequad:study:review_table stays open until every finding and
 case above has its test or row in place.

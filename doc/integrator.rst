@@ -218,6 +218,21 @@ the schematic only and stays on the pending list.
      - 86.8 uA
      - 84.6 uA
      - 89.6 uA
+   * - input noise at 1 MHz
+     - at most 250 nV/sqrt(Hz)
+     - 190.4 nV/sqrt(Hz)
+     - 157.4 nV/sqrt(Hz)
+     - 234.5 nV/sqrt(Hz)
+   * - lowest working Gm
+     - at most 10 uS
+     - 5.94 uS
+     - 7.87 uS
+     - 4.90 uS
+   * - highest working Gm
+     - at least 40 uS
+     - 71.9 uS
+     - 48.2 uS
+     - 116.5 uS
 
 The supply current at tt splits as below, read by tests/test_integrator_benches.py
 from the operating point of the supply bench with a 0 V source in each branch
@@ -365,7 +380,123 @@ rendered one.
    * - supply
      - operating point at the tuned ``vtune``, the reference current included
      - gm_us, converged, idd_ua
+   * - noise
+     - ``.noise`` at 1 MHz on the differential output current, sensed by two
+       noiseless current-controlled sources at 1 V/A, over the Gm at 1 MHz
+     - gm_us, converged, vtune_mv, vn_1mhz_nv
+   * - tune
+     - 25 points of ``vtune`` from 10 to 250 mV in equal ratios, Gm at each
+       point where the cell works
+     - gm_min_us, gm_max_us, points_working
 
 The drain error is the larger of ``|v(xa) - vtune|`` and ``|v(xb) - vtune|``.
 The comparison is written with ngspice's ``gt``, because ``>`` in a ``let``
 line redirects the output to a file.
+
+The tune bench judges a point from the drain nodes and the ports only, so
+that it can run on the extracted cell, where the booster's inner nets are
+gone. A point works when both drain nodes sit within 2 mV of ``vtune`` and
+both follow an AC step on ``vtune`` within 1 % at 10 kHz. The second test
+stands for the booster output range, because a booster whose output stage
+leaves saturation loses the 40 dB of loop gain that keeps the drain within 1
+% of ``vtune``. With no working point the bench prints ``gm_min_us = 1000``
+and ``gm_max_us = 0``, so both rows fail. Every corner still works at 250 mV,
+the end of the sweep, so the highest Gm is the sweep's and not the cell's.
+At the low end the drains stay held down to 10 mV, and the loop gain sets the
+edge (38 mV and 7.87 uS at ss, 85 C).
+
+Noise
+-----
+
+Noise at ff, -40 C is the binding figure, 234.5 nV/sqrt(Hz) against 250. The
+table gives the input-referred noise of each group of devices from ngspice's
+own output-noise contributions (``trodequad.breakdown``, which runs the noise
+bench with one summary point and adds the devices in power), run on
+2026-12-25. The groups add to the bench figure within 0.1 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - tt, 27 C
+     - ss, 85 C
+     - ff, -40 C
+   * - quad
+     - 100.9
+     - 89.4
+     - 113.7
+   * - boosters
+     - 138.4
+     - 98.3
+     - 188.9
+   * - loads
+     - 83.1
+     - 84.4
+     - 79.8
+   * - bias
+     - 4.4
+     - 3.3
+     - 5.5
+   * - cascodes
+     - 0.6
+     - 0.6
+     - 0.7
+   * - CMFB
+     - 0.2
+     - 0.3
+     - 0.2
+   * - replica and load bias, capacitors
+     - below 0.1
+     - below 0.1
+     - below 0.1
+   * - total
+     - 190.4
+     - 157.4
+     - 234.5
+
+All figures are in nV/sqrt(Hz). The booster noise reaches the output through
+the drain conductance of its side, with the noise gain g_side/Gm, which is
+largest where VDS is smallest, at ff and -40 C. The replica, the load-bias
+follower and the CMFB act in common mode and cancel in the differential
+output. tests/test_breakdown.py holds the quad's share within 5 % of the
+input noise of the bare quad at the same Gm.
+
+The equation module's split of the same noise, from ``trodequad predict
+--cell`` of 2026-12-25 (doc/prediction.md), counts the bias lines of the
+booster sinks as bias, where ngspice's table counts them with the boosters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - tt, 27 C
+     - ss, 85 C
+     - ff, -40 C
+   * - quad
+     - 101.8
+     - 89.9
+     - 114.4
+   * - boosters
+     - 148.5
+     - 102.1
+     - 214.5
+   * - loads
+     - 79.7
+     - 81.5
+     - 75.5
+   * - bias, the booster bias lines included
+     - 36.8
+     - 24.8
+     - 53.8
+   * - CMFB
+     - 0
+     - 0
+     - 0
+   * - total
+     - 200.3
+     - 160.5
+     - 260.2
+
+The boosters and their bias lines together give 153.0, 105.1 and 221.1
+nV/sqrt(Hz) against ngspice's 138.5, 98.4 and 189.0 (boosters and bias), and the equation module
+reads the total 5 %, 2 % and 11 % high.

@@ -19,7 +19,7 @@ from trodequad.spice import deck_text, kit_root, run
 CASES = ROOT / "tests" / "cases"
 SIZES = ROOT / "design" / "tq_integrator.sizes.toml"
 NETLIST = ROOT / "cells" / "tq_integrator.spice"
-BENCHES = ("quad", "gm", "supply")
+BENCHES = ("quad", "gm", "supply", "noise", "tune")
 PORTS = "inp inn outp outn vtune vcm ibias vdd vss".split()
 HEADER = re.compile(r"^\[(.+)\]$")
 
@@ -214,6 +214,7 @@ def test_committed_netlist_is_what_the_writer_gives(tmp_path, monkeypatch):
 def test_committed_benches_are_what_the_writer_gives(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     assert main(["benches", "--out", str(tmp_path / "benches")]) == 0
+    assert sorted(path.stem for path in (tmp_path / "benches").glob("*.sp")) == sorted(BENCHES)
     for name in BENCHES:
         committed = (ROOT / "benches" / f"{name}.sp").read_text()
         assert (tmp_path / "benches" / f"{name}.sp").read_text() == committed, name

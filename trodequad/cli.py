@@ -235,6 +235,13 @@ def _predict(args):
         if args.corner not in known:
             raise UsageError(f"corner {args.corner!r} is not in the limits file ({', '.join(known)})")
         chosen = [known[args.corner]]
+    if args.cell:
+        for option in ("post_layout", "wiring", "against", "extracted"):
+            if getattr(args, option):
+                raise UsageError(f"--{option.replace('_', '-')} belongs to the quad's prediction, not to --cell")
+        return _predict_cell(args, read_fit(), chosen)
+    if args.simulate:
+        raise UsageError("--simulate runs the integrator's benches, so it needs --cell")
     if args.sizes is None:
         for option in ("post_layout", "wiring", "against"):
             if getattr(args, option):
@@ -269,6 +276,28 @@ def _predict_sizes(args, fit, chosen):
         worst = max(misses, key=lambda row: abs(row["deviation"]))
         raise PredictionError(f"{len(misses)} of {len(rows)} 1-degree frequencies are beyond {LIMIT * 100:.0f} % of "
                               f"signoff's, the furthest at {worst['corner']} ({worst['deviation'] * 100:+.1f} %)")
+
+
+def _predict_cell(args, fit, chosen):
+    from trodequad.cell_predict import cell_table, compare_cell, miss_message, noise_table, prediction_lines, write_netlists
+    from trodequad.integrator import read_integrator
+
+    path = Path(args.sizes or SIZES)
+    sizes = read_integrator(path)
+    lines, _ = prediction_lines(sizes, fit, chosen)
+    print("\n".join(lines))
+    if not args.simulate:
+        return
+    name = path.name.split(".")[0]
+    folder = output_folder(args.folder) / f"cell_{name}"
+    rows, found = compare_cell(name, sizes, fit, chosen, write_netlists(sizes, folder), folder)
+    print()
+    print(cell_table(rows))
+    print()
+    print(noise_table(name, found))
+    message = miss_message(rows)
+    if message:
+        raise PredictionError(message)
 
 
 def _prediction_check(args, fit, chosen):
@@ -310,7 +339,7 @@ def parser():
     netlist.set_defaults(run=_netlist)
 
     benches = commands.add_parser("benches", formatter_class=formatter,
-                                  help="write the sign-off benches (quad, gm, supply) from their templates")
+                                  help="write the sign-off benches (quad, gm, supply, noise, tune) from their templates")
     benches.add_argument("--sizes", type=Path, default=SIZES, help=f"the integrator's sizes file ({in_repository(SIZES)})")
     benches.add_argument("--out", type=Path, default=ROOT / "build" / "benches",
                          help="folder to write, which `make netlist-update` copies to benches/ "
@@ -360,10 +389,17 @@ def parser():
 
     predict = commands.add_parser(
         "predict", formatter_class=formatter,
-        help="with --sizes, predict a quad at Gm = 20 uS; without it, hold the predictions of the project's quads to "
-             "ngspice and exit 1 when one misses",
+        help="with --sizes, predict a quad at Gm = 20 uS; with --cell, the integrator; without either, hold the "
+             "predictions of the project's quads to ngspice and exit 1 when one misses",
     )
-    predict.add_argument("--sizes", type=Path, help="sizes file of a quad to predict, at every corner of the limits file")
+    predict.add_argument("--sizes", type=Path,
+                         help="sizes file of a quad to predict, at every corner of the limits file; with --cell, the "
+                              f"integrator's ({in_repository(SIZES)})")
+    predict.add_argument("--cell", action="store_true",
+                         help="predict the integrator: vtune for 20 uS, f1deg, noise at 1 MHz and supply current")
+    predict.add_argument("--simulate", action="store_true",
+                         help="with --cell, also run the gm, noise and supply benches on the netlists of the sizes file, "
+                              "written below --folder, and exit 1 when a figure is beyond 30 %% of its prediction")
     predict.add_argument("--corner", help="one corner of the limits file only")
     predict.add_argument("--post-layout", action="store_true",
                          help="with --sizes, the extracted devices (the kit's pre_layout = 0)")
@@ -375,7 +411,7 @@ def parser():
     predict.add_argument("--extracted", type=Path,
                          help="without --sizes, an extracted netlist of the sized quad to add to the prediction check")
     predict.add_argument("--folder", type=Path, default=PREDICT_RUNS,
-                         help=f"run folder of the prediction check ({in_repository(PREDICT_RUNS)})")
+                         help=f"run folder of the prediction check and of --simulate ({in_repository(PREDICT_RUNS)})")
     predict.set_defaults(run=_predict)
     return top
 

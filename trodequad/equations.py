@@ -294,3 +294,166 @@ def load_noise_v_per_rthz(gm_s, gm_load_s, gamma=2 / 3, temp_c=27.0):
 
 def total_noise_v_per_rthz(*parts):
     return math.sqrt(sum(_finite("noise part", part, allow_zero=True) ** 2 for part in parts))
+
+
+# integrator cell: bias currents, devices in saturation, the booster loop and its noise
+
+ELEMENTARY_CHARGE = 1.602176634e-19
+
+
+def thermal_voltage_v(temp_c):
+    """kT/q in V."""
+    return BOLTZMANN * to_kelvin(temp_c) / ELEMENTARY_CHARGE
+
+
+def triode_current_a(w_m, l_m, mu_cox_a_per_v2, vov_v, slope, vds_v):
+    """Drain current in triode in A, (W/L) muCox (Vov VDS - n VDS^2/2), the integral of the fit's gds over VDS."""
+    w_m, l_m = _finite("w_m", w_m), _finite("l_m", l_m)
+    vds_v = _finite("vds_v", vds_v, allow_zero=True)
+    alpha(slope * vds_v, _finite("vov_v", vov_v))
+    return w_m / l_m * _finite("mu_cox_a_per_v2", mu_cox_a_per_v2) * (vov_v * vds_v - slope * vds_v**2 / 2)
+
+
+def mirror_current_a(reference_a, w_over_l_copy, w_over_l_reference):
+    """Current of a mirror copy in A, I_ref (W/L)_copy / (W/L)_ref; channel-length modulation is left out."""
+    ratio = _finite("w_over_l_copy", w_over_l_copy) / _finite("w_over_l_reference", w_over_l_reference)
+    return _finite("reference_a", reference_a, allow_zero=True) * ratio
+
+
+def series_w_over_l(*ratios):
+    """W/L of devices in series with one gate, 1 / sum(L/W), as a self-cascoded mirror is."""
+    return 1 / sum(1 / _finite("w_over_l", ratio) for ratio in ratios)
+
+
+def inversion_coefficient(current_a, slope, mu_cox_a_per_v2, w_over_l, temp_c):
+    """IC = I_D / I_spec with I_spec = 2 n muCox (W/L) UT^2; below 0.1 weak, above 10 strong inversion."""
+    spec = 2 * _finite("slope", slope) * _finite("mu_cox_a_per_v2", mu_cox_a_per_v2) * _finite("w_over_l", w_over_l)
+    return _finite("current_a", current_a) / (spec * thermal_voltage_v(temp_c) ** 2)
+
+
+def saturation_gm_s(current_a, slope, mu_cox_a_per_v2, w_over_l, temp_c):
+    """gm in saturation in S by the EKV interpolation, I_D/(n UT) * 2/(1 + sqrt(1 + 4 IC)).
+
+    It gives I_D/(n UT) in weak inversion and sqrt(2 muCox (W/L) I_D / n) in strong inversion."""
+    ic = inversion_coefficient(current_a, slope, mu_cox_a_per_v2, w_over_l, temp_c)
+    return current_a / (slope * thermal_voltage_v(temp_c)) * 2 / (1 + math.sqrt(1 + 4 * ic))
+
+
+def saturation_noise_factor(strong_factor, ic):
+    """White noise over 4kT gm in saturation, gamma_strong (3/4 + IC)/(1 + IC).
+
+    The long-channel factor is n/2 in weak inversion and 2n/3 in strong inversion, so a factor
+    known in strong inversion (the fit's gamma_saturation) falls to 3/4 of it in weak inversion."""
+    ic = _finite("ic", ic, allow_zero=True)
+    return _finite("strong_factor", strong_factor) * (0.75 + ic) / (1 + ic)
+
+
+def saturation_noise_a2_per_hz(gm_s, factor, kf_v2_m2, area_m2, frequency_hz, exponent=1.0, temp_c=27.0):
+    """Drain noise current in A2/Hz of a saturated device, 4kT gamma gm + gm^2 KF/(W L f^ef)."""
+    gm_s = _finite("gm_s", gm_s)
+    flicker = _finite("kf_v2_m2", kf_v2_m2, allow_zero=True) / (
+        _finite("area_m2", area_m2) * _finite("frequency_hz", frequency_hz) ** _finite("exponent", exponent))
+    return channel_noise_a2_per_hz(gm_s, factor, temp_c) + gm_s**2 * flicker
+
+
+def booster_unity_hz(gm_pair_s, output_node_f):
+    """Unity-gain frequency of the booster as an integrator, fu = gm_pair/(2 pi C), C all of its output node."""
+    return _finite("gm_pair_s", gm_pair_s) / (2 * math.pi * _finite("output_node_f", output_node_f))
+
+
+def mirror_pole_hz(gm_mirror_s, mirror_node_f):
+    """Pole of the booster's current mirror, gm/(2 pi C) at its diode node."""
+    return _finite("gm_mirror_s", gm_mirror_s) / (2 * math.pi * _finite("mirror_node_f", mirror_node_f))
+
+
+def booster_gain(frequency_hz, gm_pair_s, output_f, compensation_f, zero_ohm, mirror_hz):
+    """Complex gain of the booster from its x input to its output at one frequency.
+
+    A = G Z, with G = gm_pair (1 + 1/(1 + j f/f_m))/2, as half the pair's current reaches the
+    output directly and half through the mirror, and Z the compensation (C in series with the
+    zero's resistance) beside the rest of the output node. The booster's output resistance is
+    left out, so A is an integrator well below f_m."""
+    omega = 2 * math.pi * _finite("frequency_hz", frequency_hz)
+    mirrored = 1 / (1 + 1j * _finite("frequency_hz", frequency_hz) / _finite("mirror_hz", mirror_hz))
+    transconductance = _finite("gm_pair_s", gm_pair_s) * (1 + mirrored) / 2
+    branch = _finite("zero_ohm", zero_ohm, allow_zero=True) + 1 / (1j * omega * _finite("compensation_f", compensation_f))
+    admittance = 1j * omega * _finite("output_f", output_f, allow_zero=True) + 1 / branch
+    return transconductance / admittance
+
+
+def boosted_cascode_lag_deg(gain, gm_cascode_s, gmb_cascode_s, g_side_s, drain_node_f, frequency_hz, cgs_f=0.0,
+                            cgd_f=0.0):
+    """Lag in degrees of the current out of a boosted cascode's drain against the current that the quad draws.
+
+    H = (B - j w Cgd A)/(B + j w Cgs (1 + A) + g_side + j w Cx), with B = gm_cas (1 + A) + gmb_cas,
+    A the booster gain, Cgs and Cgd the cascode's own and Cx the rest of the drain node. For a large
+    A the lag is (f/fu)(g_side/gm_cas) (booster_lag_deg) and w (Cgs + Cgd)/gm_cas, the cascode's
+    f/fT, because the booster moves the gate by the quad's current over gm_cas. The drain-node loss
+    w Cx/(gm_cas + g_side) of a plain cascode (drain_node_loss_deg) is divided by |A|."""
+    gain = complex(gain)
+    if not math.isfinite(abs(gain)):
+        raise EquationError(f"booster gain = {gain!r} is not finite")
+    omega = 2 * math.pi * _finite("frequency_hz", frequency_hz, allow_zero=True)
+    gmb_cascode_s = _finite("gmb_cascode_s", gmb_cascode_s, allow_zero=True)
+    boosted = _finite("gm_cascode_s", gm_cascode_s) * (1 + gain) + gmb_cascode_s
+    cgs_f = _finite("cgs_f", cgs_f, allow_zero=True)
+    cgd_f = _finite("cgd_f", cgd_f, allow_zero=True)
+    load = _finite("g_side_s", g_side_s) + 1j * omega * _finite("drain_node_f", drain_node_f, allow_zero=True)
+    response = (boosted - 1j * omega * cgd_f * gain) / (boosted + 1j * omega * cgs_f * (1 + gain) + load)
+    return -math.degrees(np.angle(response))
+
+
+def booster_input_noise_v_per_rthz(gm_pair_s, pair_a2_per_hz, sink_a2_per_hz, mirror_a2_per_hz):
+    """Input-referred noise of one folded-cascode booster in V/sqrt(Hz), sqrt(2 (S_pair + S_sink + S_mirror))/gm_pair.
+
+    Each pair device, folding sink and mirror device reaches the output as the pair's own current
+    does. The tail and the cascodes are left out, and the sinks' bias line is
+    bias_line_noise_a_per_rthz."""
+    total = sum(_finite(name, value, allow_zero=True) for name, value in (
+        ("pair_a2_per_hz", pair_a2_per_hz), ("sink_a2_per_hz", sink_a2_per_hz), ("mirror_a2_per_hz", mirror_a2_per_hz)))
+    return math.sqrt(2 * total) / _finite("gm_pair_s", gm_pair_s)
+
+
+def mirror_leak(frequency_hz, mirror_hz):
+    """Share of a current common to both folding legs that reaches the booster output, |j x/(1 + j x)| with
+    x = f/f_m: the mirror returns it late, so it no longer cancels the direct path."""
+    x = _finite("frequency_hz", frequency_hz, allow_zero=True) / _finite("mirror_hz", mirror_hz)
+    return x / math.sqrt(1 + x**2)
+
+
+def bias_line_noise_a_per_rthz(line_a2_per_hz, gm_diode_s, line_f, gm_copy_s, frequency_hz, mirror_hz):
+    """Booster output noise in A/sqrt(Hz) from the bias line of its sinks.
+
+    The line's noise current over the diode's gm, low-passed by the line's capacitance, moves both
+    sinks alike, gm_copy v_line, and mirror_leak of that reaches the output."""
+    gm_diode_s = _finite("gm_diode_s", gm_diode_s)
+    corner_hz = gm_diode_s / (2 * math.pi * _finite("line_f", line_f))
+    line_v = math.sqrt(_finite("line_a2_per_hz", line_a2_per_hz, allow_zero=True)) / gm_diode_s
+    line_v /= math.sqrt(1 + (_finite("frequency_hz", frequency_hz) / corner_hz) ** 2)
+    return _finite("gm_copy_s", gm_copy_s) * line_v * mirror_leak(frequency_hz, mirror_hz)
+
+
+def output_noise_v_per_rthz(gm_s, output_a2_per_hz):
+    """Input-referred noise in V/sqrt(Hz) of a noise current that each output carries on its own, sqrt(2 S)/Gm."""
+    return math.sqrt(2 * _finite("output_a2_per_hz", output_a2_per_hz, allow_zero=True)) / _finite("gm_s", gm_s)
+
+
+def booster_supply_a(reference_a, leg_a, sink_a, tail_a):
+    """Current of one booster from vdd in A, I_ref + 2 I_leg + 2 I_sink.
+
+    The tail returns to ground through the two sinks, so it is counted in them; each folding leg
+    carries I_sink - I_tail/2, which must be positive."""
+    if _finite("sink_a", sink_a) <= _finite("tail_a", tail_a) / 2:
+        raise EquationError(f"the sinks' {sink_a * 1e6:.3g} uA do not exceed half the tail's {tail_a * 1e6:.3g} uA, so "
+                            "the booster's folding legs carry no current")
+    return _finite("reference_a", reference_a) + 2 * _finite("leg_a", leg_a) + 2 * sink_a
+
+
+def cell_supply_a(reference_a, booster_a, load_diode_a, cmfb_tail_a, follower_a):
+    """Supply current of the integrator in A: the reference, two boosters, the load diode and its two copies,
+    both CMFB tails (each through the CMFB diode and its copy) and the load-bias follower."""
+    parts = (("reference_a", reference_a), ("booster_a", booster_a), ("load_diode_a", load_diode_a),
+             ("cmfb_tail_a", cmfb_tail_a), ("follower_a", follower_a))
+    reference_a, booster_a, load_diode_a, cmfb_tail_a, follower_a = (_finite(name, value, allow_zero=True)
+                                                                     for name, value in parts)
+    return reference_a + 2 * booster_a + 3 * load_diode_a + 2 * cmfb_tail_a + follower_a

@@ -88,6 +88,15 @@ def _seeded(deck):
     return f"{title}\n.options seed={SEED}\n{body}"
 
 
+def cells_include(folder, texts, kit=KIT):
+    """One include file of the capacitor models that cap_cmim needs and the given netlist texts, in order."""
+    models = kit_root(kit) / "libs.tech" / "ngspice" / "models"
+    path = Path(folder) / "cells.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f".lib {models / 'cornerCAP.lib'} cap_typ\n" + "".join(texts))
+    return path
+
+
 def run_log(deck, folder, name="run", kit=KIT, timeout=600):
     """Run a deck in batch ngspice in its own folder and return its log, after checking it."""
     folder = _prepare(folder, kit)

@@ -2,10 +2,8 @@
 
 The specification asks that the tool's predicted Gm, 1-degree frequency and
 noise agree with ngspice within 30 %, on the sized cell and on a deliberately
-off-optimum one. This report holds that check for the bare quad. The
-integrator cell, with its boosters, loads, CMFB and supply current, has no
-prediction yet, and the pending rows trodequad:proof:prediction_sized and
-trodequad:proof:prediction_off_optimum stay open for it.
+off-optimum one. This report holds that check for the bare quad and, in The
+integrator below, for the integrator cell on its schematic.
 
     python -m trodequad predict --extracted build/extracted/tq_quad.spice
 
@@ -191,6 +189,60 @@ balance. The quad of the first plan (n = 2, 1.96/4 um) sat at 0.4 % at
 vcm = 0.75 V when it was the started quad. The near-balanced quads reach
 balance with an L2 0.5 to 3 % short of n·L1, and a prediction within 30 % of
 such a residual needs each side's Cgd to about 0.1 %.
+
+## The integrator
+
+    python -m trodequad predict --cell --simulate
+    python -m trodequad predict --cell --simulate --sizes tests/cases/integrator_off_optimum.sizes.toml
+
+predict the started cell and the off-optimum cell at every corner, write
+their netlists with the tool's own writer into build/runs/predict, run the
+gm, noise and supply benches on them and print the comparison. Without
+`--simulate` the command prints the predictions alone. It exits 1 when a
+figure is more than 30 % off. tests/test_cell_prediction.py runs the same
+comparisons on the committed netlists. The off-optimum cell is the
+integrator's sizes file written by `trodequad size --start --n 2 --l1 4`, the
+quad of the first plan with the same boosters, loads and CMFB.
+
+The prediction (trodequad/cell_predict.py) takes the fit and the equations
+only. vtune is the quad's VDS for 20 uS. Gm is the quad's at the bench's own
+vtune. f1deg adds the quad's own phase, the booster lag (f/fu)(g_side/gm_cas),
+with fu = gm_pair/(2π·C_comp), and the lag of the cascode's own gate
+capacitance, ω(Cgs + Cgd)/gm_cas, because the booster moves that gate by the
+side current over gm_cas. The drain-node loss is divided by the booster gain
+and is second order. The noise adds in power the quad, the two boosters
+through the noise gain g_side/Gm, the loads, the booster sinks' bias lines and
+the bias network. The supply current adds the reference, the booster bias,
+tail and legs, three times one quad side in the loads and the two CMFB tails,
+with every mirror ratio from the sizes file. The devices outside the quad run
+in saturation, the booster pair in weak and the cascodes in moderate
+inversion, where the fit has no table, so their gm comes from the EKV
+interpolation on the fit's µCox and slope factor.
+
+Run on 2026-12-25, the started cell (predicted / simulated, deviation):
+
+| corner | vtune | Gm at the bench's vtune | f1deg | noise at 1 MHz | supply |
+|---|---|---|---|---|---|
+| tt | 66.77 / 66.43 mV, +0.5 % | 19.90 / 20.00 uS, -0.5 % | 4.583 / 4.076 MHz, +12.4 % | 200.3 / 190.4 nV, +5.2 % | 85.02 / 86.85 uA, -2.1 % |
+| ss_hot | 97.97 / 97.98 mV, -0.0 % | 20.00 / 20.00 uS, +0.0 % | 5.195 / 4.521 MHz, +14.9 % | 160.5 / 157.4 nV, +1.9 % | 83.75 / 84.57 uA, -1.0 % |
+| ff_cold | 41.82 / 41.65 mV, +0.4 % | 19.92 / 20.00 uS, -0.4 % | 4.108 / 3.776 MHz, +8.8 % | 260.2 / 234.5 nV, +10.9 % | 85.93 / 89.56 uA, -4.1 % |
+
+and the off-optimum cell:
+
+| corner | vtune | Gm at the bench's vtune | f1deg | noise at 1 MHz | supply |
+|---|---|---|---|---|---|
+| tt | 67.81 / 67.60 mV, +0.3 % | 19.94 / 20.00 uS, -0.3 % | 4.143 / 3.688 MHz, +12.3 % | 252.1 / 238.3 nV, +5.8 % | 93.61 / 94.96 uA, -1.4 % |
+| ss_hot | 99.74 / 99.84 mV, -0.1 % | 20.02 / 20.00 uS, +0.1 % | 4.727 / 4.122 MHz, +14.7 % | 198.0 / 193.2 nV, +2.5 % | 92.25 / 92.49 uA, -0.3 % |
+| ff_cold | 42.16 / 42.14 mV, +0.1 % | 19.99 / 19.99 uS, -0.0 % | 3.676 / 3.374 MHz, +8.9 % | 334.3 / 299.3 nV, +11.7 % | 94.54 / 97.88 uA, -3.4 % |
+
+Noise is in nV/sqrt(Hz). Every figure is within 30 %. The off-optimum cell
+misses the noise row at ff_cold on its own bench (299.3 against 250), which
+is why the plan left n = 2. f1deg reads 9 to 15 % high because the model
+leaves out the current that the booster's folding nodes lose to the sinks and
+the pair (about 9 % of the pair's gm in ngspice at tt) and the booster's
+output resistance, so its booster is too fast. The noise reads high at
+ff_cold because the pair's gm reads 3 to 11 % low there. The supply reads 1
+to 4 % low because the mirrors follow W/L alone.
 
 ## Earlier attempts, kept as a record
 
