@@ -12,7 +12,7 @@ SIZES := design/tq_integrator.sizes.toml
 CELLS := tq_quad tq_integrator
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 LAYOUTS := build/gds/tq_quad.gds
-BENCHES := quad gm supply noise tune
+BENCHES := quad gm supply noise tune thd integrator loop offset
 BUILT_BENCHES := $(BENCHES:%=build/benches/%.sp)
 
 .PHONY: all venv netlists layouts benches bench test signoff netlist-update clean

@@ -43,9 +43,12 @@ without a step exist and run in ``make test``.
        pole. Because g_side/gm_cas is at least n·UT/VDS, a larger VDS reduces
        the lag.
      - tests/test_equations.py holds the lag term of the equation module to
-       the two simulated points within 15 %. The integrator benches:
-       prediction check on the cell, planned. The integrator layout: rows
-       booster_peaking and f1deg after extraction, planned.
+       the two simulated points within 15 %. tests/test_integrator_benches.py
+       holds the gm bench's f1deg to the lag term within 10 % on a stand-in
+       cell with single-pole boosters, and tests/test_cell_prediction.py the
+       predicted f1deg of the cell to the gm bench within 30 % (9 to 15 %
+       high). The integrator layout: rows booster_peaking and f1deg after
+       extraction, planned.
    * - R2
      - PSP gives Vth = 0.20 V and VDSSAT = 0.44 V at vcm = 0.75 V, so Vov is
        0.55 V instead of the assumed 0.35 V. The booster noise gain
@@ -66,14 +69,16 @@ without a step exist and run in ``make test``.
        simulation at L = 3 um, W = 5 um at every corner. The fitted Vov
        at L = 4 um is 0.537 V at tt. tests/test_prediction.py holds the
        quad's noise at 1 MHz, predicted from the fit, to ngspice within
-       30 % at every corner. The integrator benches: noise row at all
-       corners, planned.
+       30 % at every corner. Row noise on the integrator's schematic at
+       every corner (234.5 nV/sqrt(Hz) at ff_cold), with the cell's predicted
+       noise within 30 % (tests/test_cell_prediction.py).
    * - R3
      - The triode rule "VDS below half of Vov" caps Gm at 37 uS at ss and
        85 C in one estimate, short of the 40 uS tuning row.
      - minor
      - The triode limit is the model's VDSSAT at each corner.
-     - The integrator benches: rows gm_tune_low and gm_tune_high, planned.
+     - Rows gm_tune_low and gm_tune_high on the integrator's schematic at
+       every corner (48.2 uS at ss_hot at the 250 mV end of the sweep).
    * - R4
      - The fault booster_gain_collapsed was to be caught by the THD row. A
        collapsed booster still gives -65 to -84 dB (-84 dB simulated at a
@@ -87,9 +92,11 @@ without a step exist and run in ``make test``.
        applies the same patch and is caught by the drain_error row. Every
        tuned bench prints the Gm its search reached and a convergence flag,
        so a search at its bound fails a row instead of voiding the run.
-     - The integrator benches: faults booster_gain_collapsed and
-       booster_gain_collapsed_drain, planned. The flag and the reached Gm are
-       held for the quad bench now (see case 3 of the second review).
+     - tests/faults/booster_gain_collapsed.patch and its two fault entries,
+       which stay pending until the integrator is laid out (their build
+       draws the layout). The patched cell on the schematic is in the
+       cell reference "Integrator tq_integrator", section Faults. Every
+       tuned bench holds its flag and reached Gm (case 3).
    * - R5
      - A five-transistor booster with a PMOS input pair reaches about 0.41 V
        at its output. The cascode gate needs 0.32 V at vtune = 62 mV but
@@ -98,8 +105,10 @@ without a step exist and run in ``make test``.
      - The booster output range is checked at both ends of the tuning range
        at every corner, and the booster and cascode are chosen so that it
        holds.
-     - The integrator benches: rows gm_tune_low and gm_tune_high, and
-       drain_error at 10 and 40 uS, planned.
+     - tests/test_booster.py holds the booster output inside the range of
+       its output cascodes at 10, 20 and 40 uS at every corner, and the tune
+       bench counts a point only where the drains follow vtune within 1 %.
+       Rows gm_tune_low, gm_tune_high and drain_error on the schematic.
    * - R6
      - Benches with held outputs never load the CMFB. The quad current per
        side spans 5.6 to 21 uA over 10 to 40 uS and the corners. A pair-fed
@@ -110,7 +119,8 @@ without a step exist and run in ``make test``.
        with rows for common-mode error and CMFB peaking. Part of the load
        current follows vtune through a replica, so the CMFB only trims. The
        load range and the loop margins are constraints of the sizing flow.
-     - The integrator benches: rows cm_error and cmfb_peaking, planned. The
+     - Rows cm_error (9.1 mV at worst) and cmfb_peaking (0.09 dB at worst)
+       of the integrator bench at 10, 20 and 40 uS on the schematic. The
        sizing flow: constraints, planned.
    * - R7
      - An Optuna trial at W1/L1 = 0.40 cannot reach 20 uS at ss and 85 C
@@ -147,8 +157,10 @@ without a step exist and run in ``make test``.
        inside their range. Loops are judged by the peaking of a closed-loop
        response driven at a port (vtune to xa, vcm to the output mean).
      - tests/test_layout.py (port labels of ``tq_quad`` on the GDS). The
-       integrator layout: labels of the top cell, tune and loop rows after
-       extraction, planned.
+       tune bench judges the drain nodes and a response driven at vtune, and
+       the integrator bench the peaking from vtune to xa and from vcm to the
+       output mean. The integrator layout: labels of the top cell, tune and
+       loop rows after extraction, planned.
    * - R10
      - Offset at tt over 40 samples is about 14 mV sigma at the input, or
        42 mV 3-sigma, against the 10 mV stretch row. The booster offset is
@@ -159,7 +171,8 @@ without a step exist and run in ``make test``.
      - None. The booster is not sized for offset, because the added
        capacitance would fail the phase row. The row is expected to stay
        unmet unless the noise gain falls.
-     - The integrator benches: stretch row offset_3sigma, planned.
+     - Stretch row offset_3sigma from the offset bench over 40 samples at
+       tt: -17.9 to +17.4 mV on the schematic, listed as pending.
    * - R11
      - The bare quad with ideal drain bias reaches 1 degree only near 1 GHz,
        so a sweep to 100 MHz finds no crossing and the measure fails.
@@ -244,11 +257,10 @@ A second review of the plan raised four more cases, found by reading. Case 1
 was then checked with the short study deck studies/pmos_load.sp (a plain
 ``sg13_lv_pmos`` load, mirror-biased at 17 uA, W = 2L, 0.45 V across it, run
 with ``trodequad deck``), and the case holds with a wider margin than the
-review assumed. Cases 2 to 4 were not simulated. Case 3 is fixed for the quad
-bench and for the integrator's gm, supply and noise benches. Cases 1, 2 and 4 need the
-integrator, a bench of two cells in a loop and the twin, none of which exists
-yet. Their rules are given here, and each stands as a row of the pending list
-until its bench is built and passes.
+review assumed. Cases 2 to 4 were not simulated. Cases 1 to 3 are covered by
+the integrator's benches on its schematic. Case 4 needs the twin, which does
+not exist yet, and stands as a row of the pending list until its bench is
+built and passes.
 
 .. list-table::
    :header-rows: 1
@@ -274,8 +286,9 @@ until its bench is built and passes.
      - The PMOS loads are cascoded. A binding row holds the differential DC
        gain with the outputs free at 100 or more, at 10, 20 and 40 uS and at
        every corner.
-     - Pending row trodequad:miss:dc_gain. The integrator benches: DC gain
-       row, planned.
+     - Row dc_gain of the integrator bench at 10, 20 and 40 uS on the
+       schematic: 400 (ss_hot, 40 uS) to 952. tests/test_study_load.py keeps
+       the study's finding that a plain load stays under 100.
    * - 2
      - Two integrators in a loop latch in common mode. A higher input common
        mode lowers both outputs, so a loop of two cells has positive
@@ -286,8 +299,10 @@ until its bench is built and passes.
      - The CMFB must be able to turn off the whole load current, and its
        transconductance must exceed gm1 + gm2 at 40 uS. A binding bench
        closes two cells in a loop and starts them latched.
-     - Pending row trodequad:miss:loop_latch. The integrator benches:
-       two-cell loop bench, planned.
+     - Row out_of_latch of the loop bench at every corner on the schematic
+       (escape after 0.43 to 0.85 us). tests/test_closed_benches_loops.py
+       runs a copy of the cell whose CMFB has no authority, which must stay
+       latched.
    * - 3
      - No row holds the reached Gm or the convergence flag of the tuned
        benches. A secant search stopped at its bound (vtune at 250 mV with
@@ -297,10 +312,12 @@ until its bench is built and passes.
      - Every tuned bench has two binding rows, at every corner and mismatch
        sample: the convergence flag equal to 1, and gm_us within 1 % of its
        target. The rule carries to every later tuned bench.
-     - Rows quad_converged and quad_gm of the quad bench, and gm_gm,
-       gm_converged, supply_gm, supply_converged, noise_gm and
-       noise_converged of the integrator's gm, supply and noise benches, at
-       tt, ss_hot and ff_cold (the integrator's on its schematic). The same two rows come with each later tuned bench.
+     - Rows quad_converged and quad_gm of the quad bench, and the BENCH_gm
+       and BENCH_converged rows of the gm, supply, noise, thd, loop and
+       offset benches and integrator_gm and integrator_converged of the
+       integrator bench, at tt, ss_hot and ff_cold and in the mismatch
+       samples of the gm and offset benches (the integrator's on its
+       schematic). The same two rows come with each later tuned bench.
    * - 4
      - The specification requires the twin to show the lower 1-degree
        frequency, but only the stretch row twin_ratio (at least 5) measures
@@ -313,6 +330,64 @@ until its bench is built and passes.
      - Pending row trodequad:miss:twin_lower_binding. The integrator
        benches and the twin: ratio row, planned.
 
+Review of the changed plan
+--------------------------
+
+The plan changed after a probe of the whole cell moved it to vcm = 0.6 V and
+n = 3, and one reviewer read the changed plan with the specification, the
+first review and the probe's report, and ran short ngspice checks of one side
+of the probe's cell. Each finding changed the plan. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - Two cells in a loop, one with its inputs at ``vdd``: its quad side
+       draws 2.3 to 3.2 times its nominal current, which a CMFB trimming
+       around a fixed replica cannot source, while the other cell's quad is
+       off and cannot pull its outputs down. The probe's cell sat latched
+       after 100 us.
+     - serious
+     - The load bias comes from a replica of one unit of each quad side,
+       gated by inp and inn, so the load current follows the input common
+       mode. The loop bench has a fixed length and prints its escape time.
+     - Row out_of_latch of the loop bench on the schematic at every corner.
+       tests/test_closed_benches_loops.py holds a copy of the cell without
+       CMFB authority latched.
+   * - F2
+     - DC gain at 10 uS at ff and -40 C: the probe's NMOS side alone gives
+       8.6 Mohm, a gain of 86 even with an ideal load.
+     - serious
+     - Booster gain at least 40 dB at the 10 uS point at every corner, and
+       the NMOS-side output resistance at least 15 Mohm per side at 10 uS as
+       a sizing constraint.
+     - tests/test_booster.py (50.8 dB at worst, ss and 85 C). Row dc_gain
+       on the schematic. The sizing flow: the output-resistance constraint,
+       planned.
+   * - F3
+     - The probe's five-transistor booster left 2.1 to 2.8 mV of drain error
+       at 20 uS and up to 12.1 mV at 10 uS, so the tune bench would find no
+       working point at 10 uS.
+     - serious
+     - A folded-cascode booster with a PMOS pair and gain to spare, its
+       offset checked at 10, 20 and 40 uS at every corner.
+     - tests/test_booster.py (offset under 1 mV at all nine points). Rows
+       drain_error (0.20 mV at worst) and the tune rows on the schematic.
+   * - M1
+     - The plan's 150 MHz booster unity-gain frequency was not needed. The
+       probe met the phase row with 96 to 137 MHz.
+     - minor
+     - The fixed figure is dropped. The booster lag at 2 MHz is held at each
+       corner instead.
+     - Row f1deg on the schematic (3.78 MHz at worst with a booster of 136
+       to 161 MHz). The sizing flow: the lag constraint, planned.
+
 Coverage
 --------
 
@@ -322,12 +397,12 @@ Coverage
 
    * - covered now
      - waiting for a later step of the plan
-   * - R1 (lag term), R2 (noise gain, calibrated Vov), R8 (reader,
-       calibration and starting point), R9 (labels of ``tq_quad``), R11,
-       R12, case 3 (quad, gm, supply and noise benches)
-     - R1 (cell), R2 (noise row of the integrator), R3, R4, R5, R6, R7, R8
-       (search space), R9 (integrator), R10, R13, cases 1, 2 and 4, case 3
-       (later tuned benches)
+   * - R1 to R6, R8 (reader, calibration and starting point), R9 (the
+       benches), R10, R11, R12, cases 1 to 3, F1, F3, and F2 and M1 on the
+       schematic, all on the integrator's schematic where the cell is named
+     - the same rows after the integrator is laid out and extracted, R4 (the
+       faults run on the layout), R7 and R8 (search space), F2 and M1 (sizing
+       constraints), R13, case 4
 
 The pending row trodequad:study:review_table stays open until every finding and
 case above has its test or row in place.

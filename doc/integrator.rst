@@ -405,6 +405,213 @@ the end of the sweep, so the highest Gm is the sweep's and not the cell's.
 At the low end the drains stay held down to 10 mV, and the loop gain sets the
 edge (38 mV and 7.87 uS at ss, 85 C).
 
+Closed integrator
+-----------------
+
+Four more benches judge the cell as a tile uses it. Their figures are from
+``signoff sim signoff/tq_integrator.toml BENCH --schematic`` of 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 45 40
+
+   * - bench
+     - measurement
+     - figures
+   * - thd
+     - vtune tuned for 20 uS, then a 200 mVpp differential sine at 100 kHz
+       on the inputs with the outputs held, five periods at a 10 ns step,
+       and ngspice's ``fourier`` of the differential output current over
+       harmonics 2 to 9
+     - gm_us, converged, vtune_mv, thd_db
+   * - integrator
+     - a held copy of the cell for the vtune search, and a free copy on its
+       own capacitors with the common-mode loop closed, at 10, 20 and 40 uS;
+       the DC gain at 1 mHz, the output mean against ``vcm``, and the
+       peaking of the responses from ``vcm`` to the output mean and from
+       ``vtune`` to each drain node
+     - gm_us, gm_error_percent, converged, vtune_mv, dc_gain, cm_error_mv,
+       cmfb_peaking_db, booster_peaking_db
+   * - loop
+     - two cells in the oscillator loop, one cell's outputs started at
+       ``vdd`` and the other's at ``vss``, 20 us at a 10 ns step; the cells
+       are out of the latch when both output means end within 50 mV of
+       ``vcm`` and every output 0.2 V inside the rails
+     - gm_us, converged, out_of_latch, escape_us
+   * - offset
+     - vtune tuned, then a bounded secant on the differential DC input that
+       nulls the output current, within 50 mV, in each of 40 mismatch
+       samples at tt
+     - gm_us, converged, vos_mv
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt, 27 C
+     - ss, 85 C
+     - ff, -40 C
+   * - THD at 20 uS
+     - at most -40 dB
+     - -66.2 dB
+     - -65.9 dB
+     - -65.6 dB
+   * - DC gain at 10, 20, 40 uS
+     - at least 100
+     - 743, 952, 513
+     - 748, 862, 400
+     - 666, 940, 707
+   * - output mean against vcm at 10, 20, 40 uS
+     - at most 20 mV
+     - 7.0, 1.7, 5.7 mV
+     - 9.1, 2.2, 6.1 mV
+     - 6.0, 2.3, 4.1 mV
+   * - CMFB peaking
+     - at most 2.3 dB
+     - 0.00 dB
+     - 0.00 dB
+     - 0.09 dB at 10 uS
+   * - booster peaking at 10, 20, 40 uS
+     - at most 2.3 dB
+     - 0.75, 0.61, 0.45 dB
+     - 0.66, 0.52, 0.35 dB
+     - 0.83, 0.71, 0.56 dB
+   * - two cells started latched
+     - out of the latch
+     - after 0.57 us
+     - after 0.85 us
+     - after 0.43 us
+
+The distortion is the third harmonic of the quad itself. In runs made
+outside the repository on 2026-12-25, whose scripts are not kept, the bare
+quad with its drains held gave the same figure within 0.05 dB, and a hand
+estimate
+from the curvature of its current, HD3 = |g3/g1|·A²/4 with g3/g1 = -0.20 /V²
+and A = 0.1 V, gives -66.2 dB. The cross-coupling cancels the even orders.
+
+The DC gain is lowest at 40 uS, where the PMOS loads sit only 27 to 32 mV
+above VDSSAT at tt and ss and the load stack falls to about 10 Mohm. A copy
+of the cell opened at the CMFB sense gates, run outside the repository on the
+same day, gave the CMFB loop about 30 dB of gain and 63 to 77 degrees of
+phase margin, and the
+replica sets most of the load current, so its peaking stays near 0 dB. The
+loop bench escapes because the replica that biases the loads follows the input
+common mode of its cell.
+
+Over 40 mismatch samples at tt the offset runs from -13.7 to +10.7 mV
+(sigma 5.9 mV), a 3-sigma range of -17.9 to +17.4 mV against the 10 mV stretch
+row, which stays open. A sensitivity estimate over the devices, run outside
+the repository on the same day and weighted with
+the kit's mismatch figures, gives 7.1 mV sigma, 5.3 mV of it from the
+booster input pair through the noise gain of about 5 and 3.5 mV from the rest
+of the booster, mostly its sinks, so the booster is not sized for offset
+(design review, R10).
+
+Faults
+------
+
+tests/faults/booster_gain_collapsed.patch shrinks the booster input pair of
+the sizes file from 80/0.3 um in 8 fingers to one finger of 0.3/10 um. The
+booster study then reads 3.0 to 8.2 dB of gain at tt, 7.3 to 8.7 dB at ff and
+-20 dB at ss, where the booster output is pinned at 0.16 V. The patched cell
+on the schematic, in runs made outside the repository on 2026-12-25:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - Gm reached
+     - vtune
+     - f1deg
+     - drain error
+     - THD
+   * - tt, 27 C
+     - 14.65 uS, not converged
+     - 250 mV, its bound
+     - 0.12 MHz
+     - 188 mV
+     - -75.2 dB
+   * - ss, 85 C
+     - 0.0045 uS, not converged
+     - 250 mV, its bound
+     - 1.45 MHz
+     - 249 mV
+     - -50.8 dB
+   * - ff, -40 C
+     - 20.00 uS
+     - 115.6 mV
+     - 0.13 MHz
+     - 62 mV
+     - -79.1 dB
+
+The drain-error row catches the fault at every corner, as do f1deg and the Gm
+rows. The THD row does not, as the design review expected (R4), and a sweep
+of the pair length from 0.3 to 10 um at one finger kept THD at -50.8 dB or
+below at every length. Both fault entries build the layout, so they stay on
+the pending list until the integrator is laid out.
+
+Corner crossings
+----------------
+
+``build/venv/bin/python studies/crossings.py`` runs the gm, thd, loop and
+integrator benches once on the committed cell at ss -40 C, ff 85 C, and with
+cap_cmim at its cap_bcs and cap_wcs corners against ss 85 C and ff -40 C
+transistors, all at 1.2 V. It is not part of CI. Its run of 2026-12-25 (36
+runs, 60 s on three workers) met every row but one. At ff 85 C the DC gain at
+10 uS reads 91.1 against 100, and 266 and 125.5 at 20 and 40 uS. studies/booster.sp,
+run by hand at that corner and its vtune on the same day, puts the booster
+output at 319 mV for 10 uS, below the
+354 mV floor of its output cascode, where the booster gain falls to 33.4 dB.
+The crossing stays on the pending list. The capacitor corners move only the
+AC figures: f1deg by up to 7 %, the escape time and the peaking a little.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - f1deg
+     - drain error
+     - THD
+     - DC gain at 10, 20, 40 uS
+     - escape
+   * - ss -40 C, cap_typ
+     - 4.30 MHz
+     - 0.09 mV
+     - -61.1 dB
+     - 938, 1502, 1673
+     - 0.56 us
+   * - ff 85 C, cap_typ
+     - 3.55 MHz
+     - 0.55 mV
+     - -70.0 dB
+     - 91.1, 266, 125.5
+     - 0.62 us
+   * - ss 85 C, cap_bcs
+     - 4.85 MHz
+     - 0.20 mV
+     - -65.9 dB
+     - 748, 862, 400
+     - 0.77 us
+   * - ss 85 C, cap_wcs
+     - 4.24 MHz
+     - 0.20 mV
+     - -65.9 dB
+     - 748, 862, 400
+     - 0.94 us
+   * - ff -40 C, cap_bcs
+     - 4.07 MHz
+     - 0.20 mV
+     - -65.6 dB
+     - 666, 940, 707
+     - 0.39 us
+   * - ff -40 C, cap_wcs
+     - 3.52 MHz
+     - 0.20 mV
+     - -65.6 dB
+     - 666, 940, 707
+     - 0.48 us
+
 Noise
 -----
 

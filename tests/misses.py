@@ -11,7 +11,7 @@ PENDING = FOLDER.parent / "signoff" / "pending"
 PREFIX = "trodequad:miss:"
 WILDCARD = "*"
 # rows of parts not built yet are listed ahead of their cases
-UNBUILT = ("dc_gain", "loop_latch", "twin_lower_binding")
+UNBUILT = ("twin_lower_binding",)
 CASE = re.compile(r"""\bcheck\(\s*(f?)(["'])(.*?)\2""")
 
 outcomes = {}

@@ -19,7 +19,7 @@ from trodequad.spice import deck_text, kit_root, run
 CASES = ROOT / "tests" / "cases"
 SIZES = ROOT / "design" / "tq_integrator.sizes.toml"
 NETLIST = ROOT / "cells" / "tq_integrator.spice"
-BENCHES = ("quad", "gm", "supply", "noise", "tune")
+BENCHES = ("quad", "gm", "supply", "noise", "tune", "thd", "integrator", "loop", "offset")
 PORTS = "inp inn outp outn vtune vcm ibias vdd vss".split()
 HEADER = re.compile(r"^\[(.+)\]$")
 

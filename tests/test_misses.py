@@ -112,10 +112,10 @@ def test_case_names_of_plain_and_formatted_calls(tmp_path):
 
 def test_unbuilt_parts_and_the_wildcard_need_no_case(tmp_path):
     folder = folder_with(tmp_path, ("test_a.py", "\n"))
-    path = rows(tmp_path, "*", "dc_gain", "loop_latch", "twin_lower_binding")
+    path = rows(tmp_path, "*", "twin_lower_binding")
     assert stale(path, folder, {}) == []
-    assert stale(path, folder, {"dc_gain": [True]}) == [
-        "trodequad:miss:dc_gain is listed, but its case passed; drop the row"]
+    assert stale(path, folder, {"twin_lower_binding": [True]}) == [
+        "trodequad:miss:twin_lower_binding is listed, but its case passed; drop the row"]
 
 
 def test_stale_rows_without_a_pending_file_fail(tmp_path):

@@ -1,6 +1,5 @@
 import pytest
 
-from misses import check
 from trodequad import ROOT
 from trodequad.spice import deck_text, run
 
@@ -29,7 +28,9 @@ def test_longer_load_has_less_gds(study):
     assert values == sorted(values, reverse=True)
 
 
-def test_plain_load_gives_dc_gain_of_100(study):
+def test_plain_load_leaves_the_dc_gain_under_100(study):
+    # the finding of the second review, case 1, that made the loads of the cell cascoded
     gain = 20.0 / study["gds_l4_us"]
-    check("dc_gain", gain >= 100,
-          f"a plain PMOS load of 8/4 um at 17 uA gives {study['gds_l4_us']:.2f} uS, a DC gain of {gain:.1f} at 20 uS")
+    assert gain < 100, (f"a plain PMOS load of 8/4 um at 17 uA gives {study['gds_l4_us']:.2f} uS, a DC gain of "
+                        f"{gain:.1f} at 20 uS")
+    assert gain == pytest.approx(8.7, rel=0.05)

@@ -3,7 +3,7 @@ from pathlib import Path
 from trodequad.cell import _environment, _format
 from trodequad.integrator import read_integrator, source_name
 
-BENCHES = ("quad", "gm", "supply", "noise", "tune")
+BENCHES = ("quad", "gm", "supply", "noise", "tune", "thd", "integrator", "loop", "offset")
 
 
 def bench_text(name, sizes):

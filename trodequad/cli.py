@@ -339,7 +339,7 @@ def parser():
     netlist.set_defaults(run=_netlist)
 
     benches = commands.add_parser("benches", formatter_class=formatter,
-                                  help="write the sign-off benches (quad, gm, supply, noise, tune) from their templates")
+                                  help="write the sign-off benches of the quad and the integrator from their templates")
     benches.add_argument("--sizes", type=Path, default=SIZES, help=f"the integrator's sizes file ({in_repository(SIZES)})")
     benches.add_argument("--out", type=Path, default=ROOT / "build" / "benches",
                          help="folder to write, which `make netlist-update` copies to benches/ "

@@ -88,12 +88,17 @@ def _seeded(deck):
     return f"{title}\n.options seed={SEED}\n{body}"
 
 
-def cells_include(folder, texts, kit=KIT):
+CAP_CORNERS = ("cap_typ", "cap_bcs", "cap_wcs")
+
+
+def cells_include(folder, texts, kit=KIT, cap="cap_typ"):
     """One include file of the capacitor models that cap_cmim needs and the given netlist texts, in order."""
+    if cap not in CAP_CORNERS:
+        raise SpiceError(f"capacitor corner {cap!r} is not one of {', '.join(CAP_CORNERS)}")
     models = kit_root(kit) / "libs.tech" / "ngspice" / "models"
     path = Path(folder) / "cells.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(f".lib {models / 'cornerCAP.lib'} cap_typ\n" + "".join(texts))
+    path.write_text(f".lib {models / 'cornerCAP.lib'} {cap}\n" + "".join(texts))
     return path
 
 

@@ -16,8 +16,8 @@ operating point (n = 3, vcm = 0.6 V), and its predicted Gm, 1-degree frequency
 and noise are held to ngspice (doc/prediction.md). The integrator
 `tq_integrator` (doc/integrator.rst) is drawn as a schematic around the quad,
 with boosted cascodes, cascoded loads biased by a replica, a common-mode loop,
-a bias network and its capacitors, and its gm, supply, noise and tune
-benches. It has no layout yet, and the Optuna and NSGA-II sizing are not built. What is not met
+a bias network and its capacitors, and its open-output benches (gm, supply,
+noise, tune) and closed-integrator benches (thd, integrator, loop, offset). It has no layout yet, and the Optuna and NSGA-II sizing are not built. What is not met
 stands in signoff/pending.
 
 ## Set-up and use
@@ -62,7 +62,7 @@ files are what `size --start` writes.
 | `size --start` | design/tq_integrator.sizes.toml, the integrator's starting point with its quad at n = 3 and L1 = 3 um; `--cell tq_quad` writes a quad's sizes file alone |
 | `size --start --n 2 --l1 4 --cell tq_quad --out tests/cases/tq_quad_off_optimum.sizes.toml` | the off-optimum case, the quad of the first plan |
 | `netlist --cell CELL` | build/cells/CELL.spice (tq_quad by default, or tq_integrator) from design/tq_integrator.sizes.toml |
-| `benches` | build/benches/quad.sp, gm.sp, supply.sp, noise.sp and tune.sp from templates/benches and the common mode and reference current of design/tq_integrator.sizes.toml |
+| `benches` | build/benches/quad.sp and the integrator's gm, supply, noise, tune, thd, integrator, loop and offset benches from templates/benches and the common mode and reference current of design/tq_integrator.sizes.toml |
 | `predict` | the prediction check of doc/prediction.md, on standard output; exits 1 when a comparison misses; `--extracted build/extracted/tq_quad.spice` adds the extracted quad, which `signoff extract signoff/tq_integrator.toml tq_quad` writes |
 | `predict --sizes FILE` | the predicted VDS, 1-degree frequency, residual Cgd1 - Cgd2 and noise of any quad at Gm = 20 uS, at every corner or one (`--corner`), for extracted devices with `--post-layout` and their wiring with `--wiring NETLIST` |
 | `predict --cell` | the integrator's predicted vtune, 1-degree frequency, noise and supply current at every corner; `--simulate` runs the gm, noise and supply benches on the cell of the sizes file and compares, exiting 1 beyond 30 % |
@@ -96,7 +96,7 @@ OPEN` means that everything that failed is still listed in signoff/pending.
 | cells/ | committed SPICE netlists, generated from design/ through templates/ |
 | layout/ | KLayout generators |
 | benches/ | sign-off benches, generated from templates/benches by `trodequad benches` |
-| studies/ | short study decks, run with `trodequad deck` |
+| studies/ | short study decks, run with `trodequad deck`, and studies/crossings.py, the closed-integrator benches at the corner crossings outside CI |
 | signoff/ | configuration, the specification's locked limits and the pending list |
 | doc/ | cell reference, equation module, reproduction of the letter, calibration, prediction check and design review |
 | tests/ | pytest, with own inputs in tests/cases |
