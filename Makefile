@@ -15,7 +15,7 @@ LAYOUTS := build/gds/tq_quad.gds
 BENCHES := quad gm supply noise tune thd integrator loop offset
 BUILT_BENCHES := $(BENCHES:%=build/benches/%.sp)
 
-.PHONY: all venv netlists layouts benches bench test signoff netlist-update clean
+.PHONY: all venv netlists layouts benches bench test signoff netlist-update size clean
 
 all: netlists benches layouts bench
 
@@ -43,6 +43,21 @@ build/benches/%.sp: $(SIZES) templates/benches/%.sp.j2 templates/benches/cell.j2
 netlist-update: $(NETLISTS) $(BUILT_BENCHES)
 	cp $(NETLISTS) cells/
 	cp $(BUILT_BENCHES) benches/
+
+# the full sizing search, about 25 minutes on 8 workers: the nsga2 front and its plot, then the optuna point as
+# the committed sizes; nsga2 runs first because both searches start from the committed sizes
+SIZE_WORKERS ?= 8
+SIZE_SEED := 1
+SIZE_TRIALS := 320
+SIZE_POPULATION := 24
+SIZE_GENERATIONS := 12
+
+size: $(VENV)/installed
+	$(PY) -m trodequad size --nsga2 --population $(SIZE_POPULATION) --generations $(SIZE_GENERATIONS) \
+		--seed $(SIZE_SEED) --workers $(SIZE_WORKERS)
+	$(PY) -m trodequad.sizing.plot runs/nsga2-$(SIZE_SEED)-$(SIZE_POPULATION)x$(SIZE_GENERATIONS) --out doc/sizing_front.png
+	$(PY) -m trodequad size --optuna --trials $(SIZE_TRIALS) --seed $(SIZE_SEED) --workers $(SIZE_WORKERS) --out $(SIZES)
+	$(MAKE) netlist-update
 
 layouts: $(LAYOUTS)
 

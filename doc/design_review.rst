@@ -120,8 +120,8 @@ without a step exist and run in ``make test``.
        current follows vtune through a replica, so the CMFB only trims. The
        load range and the loop margins are constraints of the sizing flow.
      - Rows cm_error (9.1 mV at worst) and cmfb_peaking (0.09 dB at worst)
-       of the integrator bench at 10, 20 and 40 uS on the schematic. The
-       sizing flow: constraints, planned.
+       of the integrator bench at 10, 20 and 40 uS on the schematic, and
+       constraints of the sizing flow at 10 uS.
    * - R7
      - An Optuna trial at W1/L1 = 0.40 cannot reach 20 uS at ss and 85 C
        (18.4 uS at 250 mV). Its measure fails, the error is raised and
@@ -131,7 +131,9 @@ without a step exist and run in ``make test``.
        candidate returns its measured shortfall as a constraint violation,
        never zero. Tool errors (missing kit, ngspice crash, unparsed line)
        still stop the run.
-     - The sizing flow: tests at W1/L1 = 0.43 and 0.45, planned.
+     - tests/test_evaluate.py and tests/test_search.py: a quad too narrow
+       for ss 85 C ends at the bound of its search with its shortfall in uS,
+       and the search goes on; tool errors stop it with one line.
    * - R8
      - n = 3 with L1 = 4 um gives L2 = 12 um. The lv model is fitted for L
        and W from 0.13 to 10 um and is not binned, so ngspice extrapolates
@@ -143,8 +145,8 @@ without a step exist and run in ``make test``.
        L2 = 10.00 um and refuses 10.01 um, and so does the starting point
        (n = 2.5 with L1 = 4 and 4.004 um). The calibration refuses a sweep
        past 10 um and the fit refuses to extrapolate (tests/test_calibrate.py).
-       The sizing flow: bounds of the Optuna and NSGA-II search spaces,
-       planned.
+       The sizing flow's variables have bounds, and a derived length or
+       finger past 10 um fails with its excess (tests/test_evaluate.py).
    * - R9
      - The tune and CMFB benches judged device regions and inner loop gains.
        On the extracted netlist the devices are renumbered and no loop can
@@ -367,9 +369,9 @@ of the probe's cell. Each finding changed the plan. No requirement was eased.
      - Booster gain at least 40 dB at the 10 uS point at every corner, and
        the NMOS-side output resistance at least 15 Mohm per side at 10 uS as
        a sizing constraint.
-     - tests/test_booster.py (50.8 dB at worst, ss and 85 C). Row dc_gain
-       on the schematic. The sizing flow: the output-resistance constraint,
-       planned.
+     - tests/test_booster.py (50.8 dB at worst at the start point, ss and
+       85 C). Row dc_gain on the schematic, and the DC gain at 10 uS as a
+       constraint of the sizing flow at every corner.
    * - F3
      - The probe's five-transistor booster left 2.1 to 2.8 mV of drain error
        at 20 uS and up to 12.1 mV at 10 uS, so the tune bench would find no
@@ -385,8 +387,9 @@ of the probe's cell. Each finding changed the plan. No requirement was eased.
      - minor
      - The fixed figure is dropped. The booster lag at 2 MHz is held at each
        corner instead.
-     - Row f1deg on the schematic (3.78 MHz at worst with a booster of 136
-       to 161 MHz). The sizing flow: the lag constraint, planned.
+     - Row f1deg on the schematic (3.78 MHz at worst at the start point with
+       a booster of 136 to 161 MHz, 4.84 MHz on the sized cell), and f1deg as
+       a constraint of the sizing flow at every corner.
 
 Coverage
 --------
@@ -397,12 +400,11 @@ Coverage
 
    * - covered now
      - waiting for a later step of the plan
-   * - R1 to R6, R8 (reader, calibration and starting point), R9 (the
-       benches), R10, R11, R12, cases 1 to 3, F1, F3, and F2 and M1 on the
-       schematic, all on the integrator's schematic where the cell is named
+   * - R1 to R12, cases 1 to 3, F1 to F3 and M1, on the integrator's
+       schematic where the cell is named; R7, R8, F2 and M1 in the sizing
+       flow (doc/sizing.rst, tests/test_search.py and tests/test_evaluate.py)
      - the same rows after the integrator is laid out and extracted, R4 (the
-       faults run on the layout), R7 and R8 (search space), F2 and M1 (sizing
-       constraints), R13, case 4
+       faults run on the layout), R13, case 4
 
 The pending row trodequad:study:review_table stays open until every finding and
 case above has its test or row in place.

@@ -10,6 +10,10 @@ difference. A common-mode loop holds the output mean at ``vcm``. The cell
 holds only sg13_lv_nmos, sg13_lv_pmos and cap_cmim devices, and every
 multiple device is drawn as repeated instances.
 
+The committed sizes are the start point. The sizing flow (doc/sizing.rst)
+has chosen a point at vcm = 0.5 V with less noise, which is not committed yet
+for the reason given there.
+
 Ports
 -----
 

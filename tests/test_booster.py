@@ -1,22 +1,18 @@
 import re
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
 from misses import check
 from trodequad import ROOT
 from trodequad.integrator import read_integrator
-from trodequad.spice import SpiceError, deck_text, run
+from trodequad.spice import SpiceError, cells_include, deck_text, run
 
 STUDY = ROOT / "studies" / "booster.sp"
 CORNERS = {"tt": 27, "ss": 85, "ff": -40}
-# vtune in mV at which benches/gm.sp tunes the committed cell to 10, 20 and 40 uS (gm_target_us),
-# run at each corner on 2026-12-25
-VTUNE_MV = {
-    "tt": {10: 33.14, 20: 66.43, 40: 133.58},
-    "ss": {10: 48.69, 20: 97.98, 40: 202.11},
-    "ff": {10: 20.76, 20: 41.65, 40: 83.06},
-}
-POINTS = [(process, gm) for process in CORNERS for gm in VTUNE_MV[process]]
+GM_POINTS_US = (10, 20, 40)
+SIZES = ROOT / "design" / "tq_integrator.sizes.toml"
+POINTS = [(process, gm) for process in CORNERS for gm in GM_POINTS_US]
 FIGURES = ("gain_db", "offset_mv", "fu_mhz", "g_v", "g_low_v", "g_high_v", "supply_ua",
            "loop_gain_db", "phase_margin_deg")
 GAIN_DB = 40
@@ -35,13 +31,40 @@ ANCHOR = "\n* the loop is broken"
 
 
 def study_body(vtune_mv):
+    """The study deck at a vtune, with the committed cell's common mode and cascode."""
+    sizes = read_integrator(SIZES)
+    cascode = sizes.devices["cascode"]
     body = STUDY.read_text().split("\n", 1)[1]
-    body, count = re.subn(r"^\.param vtune=\S+$", f".param vtune={vtune_mv / 1000:.6g}", body,
-                          flags=re.MULTILINE)
+    body, count = re.subn(r"^\.param vtune=\S+$", f".param vtune={vtune_mv / 1000:.6g}", body, flags=re.MULTILINE)
     assert count == 1
+    body, count = re.subn(r"^\.param vcm=\S+$", f".param vcm={sizes.vcm_v:g}", body, flags=re.MULTILINE)
+    assert count == 1
+    body, count = re.subn(r"^(xcascode_\d+ out g x 0 sg13_lv_nmos) .*$",
+                          rf"\1 w={cascode.instance_um:g}u l={cascode.l_um:g}u ng={cascode.ng}", body, flags=re.MULTILINE)
+    assert count == cascode.units
     # the deck's include paths hold only inside build/runs, so they are made absolute here
     assert body.count("../../../cells/") == 2
     return body.replace("../../../cells/", f"{ROOT / 'cells'}/")
+
+
+@pytest.fixture(scope="module")
+def vtune_mv(tmp_path_factory):
+    """vtune in mV at which the gm bench tunes the committed cell to 10, 20 and 40 uS at each corner."""
+    title, body = (ROOT / "benches" / "gm.sp").read_text().split("\n", 1)
+    folder = tmp_path_factory.mktemp("booster_vtune")
+    cells = [(ROOT / "cells" / name).read_text() for name in ("tq_quad.spice", "tq_integrator.spice")]
+    include = cells_include(folder, cells)
+
+    def one(point):
+        process, gm = point
+        text = body.replace(".param gm_target_us=20\n", f".param gm_target_us={gm}\n", 1)
+        found = run(deck_text(title, text, process, CORNERS[process], 1.2, include=include),
+                    folder / f"{process}_{gm}", "gm")
+        assert found["converged"] == 1
+        return point, found["vtune_mv"]
+
+    with ThreadPoolExecutor(3) as pool:
+        return dict(pool.map(one, POINTS))
 
 
 def read(body, process, folder):
@@ -63,15 +86,15 @@ def hand_gain(point):
     return point["pair_gm"] * lower * upper / (lower + upper)
 
 
-def where(process, gm):
-    return f"{process} {CORNERS[process]} C, {gm} uS (vtune {VTUNE_MV[process][gm]} mV)"
+def where(process, gm, vtune=None):
+    return f"{process} {CORNERS[process]} C, {gm} uS" + (f" (vtune {vtune:.2f} mV)" if vtune else "")
 
 
 @pytest.fixture(scope="module")
-def readings(tmp_path_factory):
+def readings(tmp_path_factory, vtune_mv):
     found = {}
     for process, gm in POINTS:
-        body = study_body(VTUNE_MV[process][gm])
+        body = study_body(vtune_mv[process, gm])
         assert ANCHOR in body
         body = body.replace(ANCHOR, "\n" + HAND + ANCHOR, 1)
         found[process, gm] = read(body, process, tmp_path_factory.mktemp(f"booster_{process}_{gm}"))
@@ -127,7 +150,7 @@ def test_loop_gain_below_booster_gain(readings):
 
 
 def test_missing_figure_fails(tmp_path):
-    body = study_body(VTUNE_MV["tt"][20])
+    body = study_body(66.4)
     assert "print gain_db fu_mhz" in body
     body = body.replace("print gain_db fu_mhz", "print fu_mhz", 1)
     with pytest.raises(SpiceError, match="printed no gain_db"):
@@ -135,16 +158,8 @@ def test_missing_figure_fails(tmp_path):
 
 
 def test_garbled_deck_fails(tmp_path):
-    body = study_body(VTUNE_MV["tt"][20])
+    body = study_body(66.4)
     line = "xbooster ref sense g iref vdd 0 tq_booster"
     assert line in body
     with pytest.raises(SpiceError, match="(?i)error"):
         read(body.replace(line, "xbooster ref sense g iref tq_booster", 1), "tt", tmp_path)
-
-
-def test_study_cascode_is_the_cells():
-    cascode = read_integrator(ROOT / "design" / "tq_integrator.sizes.toml").devices["cascode"]
-    lines = re.findall(r"^xcascode_\d+ .*$", STUDY.read_text(), flags=re.MULTILINE)
-    assert len(lines) == cascode.units
-    for line in lines:
-        assert f"w={cascode.instance_um:g}u l={cascode.l_um:g}u ng={cascode.ng}" in line

@@ -9,17 +9,17 @@ from scipy.optimize import brentq
 from misses import check
 from test_integrator_benches import INTEGRATOR, bench, cell_file, with_parameters
 from trodequad import ROOT
+from trodequad.integrator import read_integrator
 from trodequad.spice import SpiceError, deck_text, run
 
 CASES = ROOT / "tests" / "cases"
 CMFB_GAIN = CASES / "integrator_standin_loop_cmfb_gain.spice"
 TWO_POLE = CASES / "integrator_standin_peaking_two_pole.spice"
 WINDOW = CASES / "integrator_standin_loop_window.spice"
-LATCHING = CASES / "integrator_latching.spice"
 
 VDD = 1.2
-VCM = 0.6
-SHIFTED_VCM = 0.61
+VCM = read_integrator(ROOT / "design" / "tq_integrator.sizes.toml").vcm_v
+SHIFTED_VCM = round(VCM + 0.01, 6)
 CORNERS = {"ss": ("ss", 85.0), "tt": ("tt", 27.0)}
 
 # loop bench decisions
@@ -60,16 +60,15 @@ WINDOW_CASES = {
 }
 
 
-def with_instance(body, instance, parameters):
-    text = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
-    body, count = re.subn(rf"^({instance} .* tq_integrator)$", lambda match: f"{match.group(1)} {text}", body,
-                          flags=re.MULTILINE)
-    assert count == 1
-    return body
 
+def latching_copy(cell):
+    """A test copy of the cell whose cmfb senses vcm instead of the outputs, so it has no authority over the mean."""
+    text, count = re.subn(r"^(xcmfb_out_([pn])_1 cmo) out\2 ", r"\1 vcm ", cell, flags=re.MULTILINE)
+    assert count == 2
+    return "* test copy of tq_integrator with the cmfb sense gates on vcm\n" + text
 
 def both_copies(body, parameters):
-    return with_instance(with_parameters(body, parameters), "xfree", parameters)
+    return with_parameters(with_parameters(body, parameters), parameters, "xfree")
 
 
 def replaced(body, pattern, replacement):
@@ -143,7 +142,7 @@ def decks():
 
     runs = {}
     for corner in CORNERS:
-        runs[f"latching_{corner}"] = (loop_title, loop_body, CORNERS[corner], LATCHING.read_text())
+        runs[f"latching_{corner}"] = (loop_title, loop_body, CORNERS[corner], latching_copy(INTEGRATOR.read_text()))
         runs[f"committed_{corner}"] = (loop_title, loop_body, CORNERS[corner], cell)
     runs["unlatched_committed"] = (loop_title, no_start, tt, cell)
 
@@ -161,8 +160,8 @@ def decks():
         runs[f"peaking_{case}"] = (title, both_copies(body, two_pole_parameters(margins)), tt, TWO_POLE)
 
     for case, (cell_a, cell_b, _) in WINDOW_CASES.items():
-        window_body = with_instance(loop_body, "xcell_a", OPEN | {"shift": cell_a[0], "split": cell_a[1]})
-        window_body = with_instance(window_body, "xcell_b", OPEN | {"shift": cell_b[0], "split": cell_b[1]})
+        window_body = with_parameters(loop_body, OPEN | {"shift": cell_a[0], "split": cell_a[1]}, "xcell_a")
+        window_body = with_parameters(window_body, OPEN | {"shift": cell_b[0], "split": cell_b[1]}, "xcell_b")
         runs[f"window_{case}"] = (loop_title, window_body, tt, WINDOW)
     runs["unlatched_standin"] = (loop_title, no_start, tt, WINDOW)
     return runs
@@ -247,9 +246,11 @@ def test_latching_copy_is_the_cell_less_its_cmfb_sense():
         return [line for line in text.splitlines() if line and not line.startswith("*")]
 
     cell = devices(INTEGRATOR.read_text())
-    expected = [re.sub(r"^(xcmfb_out_([pn])_1 cmo) out\2 ", r"\1 vcm ", line) for line in cell]
-    assert sum(a != b for a, b in zip(cell, expected)) == 2
-    assert devices(LATCHING.read_text()) == expected
+    copy = devices(latching_copy(INTEGRATOR.read_text()))
+    assert len(copy) == len(cell)
+    changed = [(a, b) for a, b in zip(cell, copy) if a != b]
+    assert [a.split()[0] for a, _ in changed] == ["xcmfb_out_p_1", "xcmfb_out_n_1"]
+    assert all(b.split()[2] == "vcm" for _, b in changed)
 
 
 @pytest.mark.parametrize("corner", CORNERS)

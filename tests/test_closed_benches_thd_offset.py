@@ -63,14 +63,6 @@ def netlist_lines(body, lines):
     return body
 
 
-def on_both_copies(body, parameters):
-    text = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
-    body, count = re.subn(r"^(x(?:dut|free) .* tq_integrator)$", lambda match: f"{match.group(1)} {text}", body,
-                          flags=re.MULTILINE)
-    assert count == 2
-    return body
-
-
 def without_line(body, line):
     body, count = re.subn(rf"^{re.escape(line)}\n", "", body, flags=re.MULTILINE)
     assert count == 1
@@ -223,7 +215,7 @@ def test_dc_gain_against_output_resistance(integrator_committed):
 @pytest.mark.parametrize("r_out", [10e6, 20e6], ids=["10meg", "20meg"])
 def test_dc_gain_of_standin(r_out, tmp_path):
     title, body = bench("integrator")
-    body = control_lines(netlist_lines(on_both_copies(body, {"r_out": r_out}), PROBES), OUTPUT_RESISTANCE)
+    body = control_lines(netlist_lines(with_parameters(with_parameters(body, {"r_out": r_out}), {"r_out": r_out}, "xfree"), PROBES), OUTPUT_RESISTANCE)
     found = run(deck_text(title, body, "tt", 27, 1.2, include=GAIN_STANDIN), tmp_path, "integrator")
     assert found["converged"] == 1
     assert found["rout_ohm"] == pytest.approx(r_out, rel=1e-3)

@@ -18,6 +18,7 @@ from trodequad.spice import deck_text, kit_root, run
 
 CASES = ROOT / "tests" / "cases"
 SIZES = ROOT / "design" / "tq_integrator.sizes.toml"
+START = ROOT / "design" / "tq_integrator.start.sizes.toml"
 NETLIST = ROOT / "cells" / "tq_integrator.spice"
 BENCHES = ("quad", "gm", "supply", "noise", "tune", "thd", "integrator", "loop", "offset")
 PORTS = "inp inn outp outn vtune vcm ibias vdd vss".split()
@@ -113,10 +114,10 @@ def refused(capsys, argv, phrase):
 # reader limits
 
 LIMITS = [
-    ("length", "booster.cascode_diode", "l_um", "10.01", "10", "booster [cascode_diode]: length 10.01 um"),
-    ("finger_of_fingers", "booster.pair", "w_um", "80.08", "80", "booster [pair]: length 0.3 um or finger 10.01 um"),
-    ("finger_of_units", "device.cascode", "w_um", "20.02", "20", "device [cascode]: length 0.5 um or finger 10.01 um"),
-    ("finger", "device.load_cascode", "w_um", "10.01", "10", "device [load_cascode]: length 1 um or finger 10.01 um"),
+    ("length", "booster.cascode_diode", "l_um", "10.01", "10", "booster [cascode_diode]: l_um = 10.01 is above 10.0 um"),
+    ("finger_of_fingers", "booster.pair", "w_um", "80.08", "80", "booster [pair]: finger width 10.01 um is above 10.0 um"),
+    ("finger_of_units", "device.cascode", "w_um", "20.02", "20", "device [cascode]: finger width 10.01 um is above 10.0 um"),
+    ("finger", "device.load_cascode", "w_um", "10.01", "10", "device [load_cascode]: finger width 10.01 um is above 10.0 um"),
     ("short", "booster.pair", "l_um", "0.12", "0.13", "booster [pair]: l_um = 0.12 is below the minimum length"),
     ("narrow", "booster.cascode_diode", "w_um", "0.29", "0.3", "booster [cascode_diode]: finger width 0.29 um is below"),
     ("off_grid", "device.cascode", "w_um", "10.01", "10.02", "device [cascode]: finger width 5.005 um"),
@@ -222,10 +223,10 @@ def test_committed_benches_are_what_the_writer_gives(tmp_path, monkeypatch):
                 f"templates/benches/{name}.sp.j2" in committed.splitlines()[1])
 
 
-def test_committed_sizes_are_what_the_start_writes(tmp_path):
+def test_committed_start_is_what_the_start_writes(tmp_path):
     out = tmp_path / "start.toml"
     assert main(["size", "--start", "--out", str(out)]) == 0
-    first, _, body = SIZES.read_text().partition("\n")
+    first, _, body = START.read_text().partition("\n")
     assert out.read_text().partition("\n")[2] == body
     assert re.fullmatch(r"# written by python -m trodequad size --start from design/sg13g2_lv_fit\.toml on "
                         r"\d{4}-\d\d-\d\d; regenerate it rather than edit it", first)
@@ -431,10 +432,10 @@ def start():
 
 
 RULES = [
-    ("booster_length", "BOOSTER_RULES", "cascode_diode", (0.45, 10.01, 1, 1), (0.45, 10.0, 1, 1), "length 10.01 um"),
-    ("booster_finger", "BOOSTER_RULES", "pair", (80.08, 0.3, 8, 1), (80.0, 0.3, 8, 1), "finger 10.01 um"),
-    ("cell_length", "CELL_RULES", "load", (10.0, 10.01, 1, 2), (10.0, 10.0, 1, 2), "length 10.01 um"),
-    ("cell_finger", "CELL_RULES", "cascode", (20.02, 0.5, 1, 2), (20.0, 0.5, 1, 2), "finger 10.01 um"),
+    ("booster_length", "BOOSTER_RULES", "cascode_diode", (0.45, 10.01, 1, 1), (0.45, 10.0, 1, 1), "l_um = 10.01 is above 10.0 um"),
+    ("booster_finger", "BOOSTER_RULES", "pair", (80.08, 0.3, 8, 1), (80.0, 0.3, 8, 1), "finger width 10.01 um is above 10.0 um"),
+    ("cell_length", "CELL_RULES", "load", (10.0, 10.01, 1, 2), (10.0, 10.0, 1, 2), "l_um = 10.01 is above 10.0 um"),
+    ("cell_finger", "CELL_RULES", "cascode", (20.02, 0.5, 1, 2), (20.0, 0.5, 1, 2), "finger width 10.01 um is above 10.0 um"),
 ]
 
 
@@ -449,7 +450,7 @@ def test_start_rule_past_10_um_refused(monkeypatch, start, table, name, past, ph
     with_rule(monkeypatch, table, name, past)
     with pytest.raises(StartError) as refusal:
         integrator_text(start, "fit", "test")
-    assert f"[{name}]: length" in str(refusal.value) and phrase in str(refusal.value)
+    assert f"[{name}]: " in str(refusal.value) and phrase in str(refusal.value)
 
 
 @pytest.mark.parametrize("table, name, inside", [row[1:3] + row[4:5] for row in RULES], ids=[row[0] for row in RULES])
@@ -463,7 +464,7 @@ def test_start_rule_at_10_um_accepted(monkeypatch, start, table, name, inside):
 def test_start_command_refuses_a_rule_past_10_um(tmp_path, capsys, monkeypatch):
     with_rule(monkeypatch, "BOOSTER_RULES", "cascode_diode", (0.45, 10.01, 1, 1))
     out = tmp_path / "start.toml"
-    refused(capsys, ["size", "--start", "--out", str(out)], "[cascode_diode]: length 10.01 um")
+    refused(capsys, ["size", "--start", "--out", str(out)], "[cascode_diode]: l_um = 10.01 is above 10.0 um")
     assert not out.exists()
 
 

@@ -12,7 +12,6 @@ QUAD = ROOT / "cells" / "tq_quad.spice"
 INTEGRATOR = ROOT / "cells" / "tq_integrator.spice"
 OFFSET_BOOSTERS = CASES / "integrator_offset_boosters.spice"
 SINGLE_POLE_BOOSTERS = CASES / "integrator_single_pole_boosters.spice"
-INSTANCE = re.compile(r"^(xdut .* tq_integrator)$", re.MULTILINE)
 
 # branch groups from vdd by instance prefix, the follower ahead of the other loads
 GROUPS = (
@@ -57,9 +56,11 @@ def cell_file(folder, integrator):
     return path
 
 
-def with_parameters(body, parameters):
+def with_parameters(body, parameters, instance="xdut"):
+    """Instance parameters on the one cell instance of that name in a bench."""
     text = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
-    body, count = INSTANCE.subn(lambda match: f"{match.group(1)} {text}", body)
+    body, count = re.subn(rf"^({instance} .* tq_integrator)$", lambda match: f"{match.group(1)} {text}", body,
+                          flags=re.MULTILINE)
     assert count == 1
     return body
 

@@ -14,7 +14,7 @@ from trodequad.sizing.start import (
     write_start,
 )
 
-SIZES = ROOT / "design" / "tq_integrator.sizes.toml"
+SIZES = ROOT / "design" / "tq_integrator.start.sizes.toml"
 OFF = ROOT / "tests" / "cases" / "tq_quad_off_optimum.sizes.toml"
 FIT = ROOT / "design" / "sg13g2_lv_fit.toml"
 CORNERS = corners()

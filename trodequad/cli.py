@@ -19,6 +19,8 @@ from trodequad.spice import SpiceError, deck_text, run
 
 ERRORS = (ExtractedError, SizesError, SpiceError, EquationError, CalibrationError, FitError, PredictionError, CornerError, StartError)
 SIZES = ROOT / "design" / "tq_integrator.sizes.toml"
+START = ROOT / "design" / "tq_integrator.start.sizes.toml"
+RUNS = ROOT / "runs"
 PREDICT_RUNS = ROOT / "build" / "runs" / "predict"
 
 # study decks run inside the temperature range of the lv models and at most 10 % over the nominal supply
@@ -206,11 +208,14 @@ def _calibrate(args):
 
 
 def _size(args):
+    if args.optuna or args.nsga2:
+        return _search(args)
+    for option in SEARCH_OPTIONS:
+        if getattr(args, option) is not None:
+            raise UsageError(f"--{option} belongs to --optuna or --nsga2, not to --start")
     from trodequad.sizing.start import write_start
 
-    if not args.start:
-        raise UsageError("only the starting point is built: use --start")
-    out = output_file(args.out, args.fit)
+    out = output_file(args.out or (START if args.cell == "tq_integrator" else SIZES), args.fit)
     command = "python -m trodequad size --start"
     if (args.n, args.l1) != (START_N, START_L1_UM):
         command += f" --n {args.n:g} --l1 {args.l1:g}"
@@ -223,6 +228,75 @@ def _size(args):
           f"{start.units} units a side")
     for name, points in start.vds_v.items():
         print(f"  {name}: VDS " + ", ".join(f"{gm * 1e6:g} uS at {vds * 1e3:.1f} mV" for gm, vds in points.items()))
+
+
+# the noise gain falls with vcm first (architecture, Budgets), so the search tries the start point at lower vcm early
+START_VCM_STEPS = ({"vcm_v": 0.5}, {"vcm_v": 0.55})
+
+# counts of the full search, which `make size` runs
+SEARCH_DEFAULTS = {"trials": 320, "batch": 16, "population": 24, "generations": 12, "seed": 1}
+SEARCH_OPTIONS = ("trials", "batch", "population", "generations", "seed", "workers", "corner")
+SIZE_START_DEFAULTS = {"n": START_N, "l1": START_L1_UM, "units": 2, "cell": "tq_integrator", "fit": FIT}
+OPTUNA_ONLY = ("trials", "batch")
+NSGA2_ONLY = ("population", "generations")
+
+
+def default_workers():
+    import os
+
+    return min(8, os.cpu_count() or 1)
+
+
+def _search(args):
+    from trodequad.corners import corners
+    from trodequad.sizing.search import run_nsga2, run_optuna, summary, write_best
+
+    method = "optuna" if args.optuna else "nsga2"
+    for option in ("n", "l1", "units", "cell", "fit"):
+        if getattr(args, option) != SIZE_START_DEFAULTS[option]:
+            raise UsageError(f"--{option} belongs to --start")
+    for option in NSGA2_ONLY if method == "optuna" else OPTUNA_ONLY:
+        if getattr(args, option) is not None:
+            raise UsageError(f"--{option} belongs to --{'nsga2' if method == 'optuna' else 'optuna'}")
+    counts = {name: getattr(args, name) if getattr(args, name) is not None else SEARCH_DEFAULTS[name]
+              for name in (OPTUNA_ONLY if method == "optuna" else NSGA2_ONLY) + ("seed",)}
+    workers = args.workers if args.workers is not None else default_workers()
+    least = {"population": 4, "seed": 0}
+    for name, value in list(counts.items()) + [("workers", workers)]:
+        if value < least.get(name, 1):
+            raise UsageError(f"--{name} {value} must be at least {least.get(name, 1)}")
+
+    chosen = corners()
+    if args.corner:
+        known = {corner.name: corner for corner in chosen}
+        unknown = [name for name in args.corner if name not in known]
+        if unknown:
+            raise UsageError(f"corner {unknown[0]!r} is not in the limits file ({', '.join(known)})")
+        chosen = [known[name] for name in dict.fromkeys(args.corner)]
+    out = output_file(args.out) if args.out is not None else None
+    if method == "optuna" and out is None:
+        out = output_file(SIZES)
+    runs = output_folder(args.runs)
+
+    command = f"python -m trodequad size --{method}" + "".join(f" --{name} {value}" for name, value in counts.items())
+    if args.corner:
+        command += " --corner " + " ".join(corner.name for corner in chosen)
+    # both searches start from the start point, so a search never starts from the sizes that an earlier one chose
+    if method == "optuna":
+        run = run_optuna(counts["trials"], counts["seed"], workers, counts["batch"], chosen, runs, command=command,
+                         enqueue=START_VCM_STEPS, sizes=START)
+    else:
+        run = run_nsga2(counts["population"], counts["generations"], counts["seed"], workers, chosen, runs,
+                        command=command, sizes=START)
+    report = run.folder / "report.md"
+    if out is None:
+        if run.best is None:
+            print(f"no feasible point in {len(run.trials)} trials; report {report}")
+        else:
+            print(f"best feasible {summary(run.best)}; report {report}")
+        return
+    write_best(run, out, START)
+    print(f"wrote {out}: {summary(run.best)}; report {report}")
 
 
 def _predict(args):
@@ -375,16 +449,44 @@ def parser():
     calibrate.add_argument("--jobs", type=int, default=3, help="ngspice processes at once, 1 to 3")
     calibrate.set_defaults(run=_calibrate)
 
-    size = commands.add_parser("size", formatter_class=formatter,
-                               help="size the quad; --start writes the starting point from the fit and the equations")
-    size.add_argument("--start", action="store_true", help="write the starting point (the only step built)")
-    size.add_argument("--n", type=finite, default=START_N, help="M2 is drawn at W1/n by n*L1")
-    size.add_argument("--l1", type=finite, default=START_L1_UM, help="L1 in um")
-    size.add_argument("--units", type=int, default=2, help="units a side, even")
+    size = commands.add_parser(
+        "size", formatter_class=formatter,
+        help="size the integrator: --start writes the starting point from the fit and the equations, --optuna the "
+             "point of least noise from a constrained search, --nsga2 the front of noise, f1deg and supply current",
+    )
+    method = size.add_mutually_exclusive_group(required=True)
+    method.add_argument("--start", action="store_true", help="write the starting point")
+    method.add_argument("--optuna", action="store_true",
+                        help="search with Optuna's TPE for the least noise at 1 MHz at the worst corner, every row "
+                             "of the evaluation a constraint at every corner, and write the best feasible point")
+    method.add_argument("--nsga2", action="store_true",
+                        help="search with pymoo's NSGA-II for the front of worst noise, f1deg and supply current; "
+                             "with --out, write its point of least noise")
+    size.add_argument("--trials", type=int,
+                      help=f"with --optuna, trials in all, the start point first (default: {SEARCH_DEFAULTS['trials']})")
+    size.add_argument("--batch", type=int,
+                      help=f"with --optuna, trials asked and evaluated together (default: {SEARCH_DEFAULTS['batch']})")
+    size.add_argument("--population", type=int,
+                      help=f"with --nsga2, candidates a generation, at least 4 (default: {SEARCH_DEFAULTS['population']})")
+    size.add_argument("--generations", type=int,
+                      help=f"with --nsga2, generations, the first one included (default: {SEARCH_DEFAULTS['generations']})")
+    size.add_argument("--seed", type=int, help=f"seed of the sampler (default: {SEARCH_DEFAULTS['seed']})")
+    size.add_argument("--workers", type=int,
+                      help="ngspice processes at once, up to the cores (default: the cores, at most 8)")
+    size.add_argument("--corner", nargs="+", metavar="NAME",
+                      help="search at these corners of the limits file only (default: every corner)")
+    size.add_argument("--runs", type=Path, default=RUNS,
+                      help=f"folder of the search reports, each in RUNS/NAME ({in_repository(RUNS)})")
+    size.add_argument("--n", type=finite, default=START_N, help="with --start, M2 is drawn at W1/n by n*L1")
+    size.add_argument("--l1", type=finite, default=START_L1_UM, help="with --start, L1 in um")
+    size.add_argument("--units", type=int, default=2, help="with --start, units a side, even")
     size.add_argument("--cell", default="tq_integrator", choices=("tq_integrator", "tq_quad"),
-                      help="the integrator, or the quad alone")
-    size.add_argument("--fit", type=Path, default=FIT, help=f"fit file ({in_repository(FIT)})")
-    size.add_argument("--out", type=Path, default=SIZES, help=f"sizes file to write ({in_repository(SIZES)})")
+                      help="with --start, the integrator, or the quad alone")
+    size.add_argument("--fit", type=Path, default=FIT, help=f"with --start, the fit file ({in_repository(FIT)})")
+    size.add_argument("--out", type=Path,
+                      help=f"sizes file to write (default: {START.relative_to(ROOT)} in the repository for --start, "
+                           f"{SIZES.relative_to(ROOT)} for --optuna, none for --nsga2); the searches start from "
+                           f"{START.relative_to(ROOT)}")
     size.set_defaults(run=_size)
 
     predict = commands.add_parser(

@@ -3,8 +3,8 @@ from pathlib import Path
 
 from trodequad import ROOT, read
 from trodequad.sizes import (
-    GRID_UM, MAX_SIZE_UM, MIN_FINGER_UM, MIN_LENGTH_UM, QuadSizes, SizesError, _on_grid, _unknown, check_kit,
-    quad_from_table,
+    MAX_SIZE_UM, MIN_FINGER_UM, QuadSizes, SizesError, _on_grid, _unknown, check_kit,
+    check_size, quad_from_table,
 )
 
 CELL = "tq_integrator"
@@ -109,16 +109,7 @@ def _part(tables, name, kind, where):
         if not _on_grid(part.instance_um) or not _on_grid(l_um):
             raise SizesError(f"{place}: plate sides {part.instance_um:g} and {l_um:g} um must be multiples of 10 nm")
         return part
-    finger = part.finger_um
-    if l_um > MAX_SIZE_UM or finger > MAX_SIZE_UM:
-        raise SizesError(f"{place}: length {l_um:g} um or finger {finger:g} um is above {MAX_SIZE_UM:g} um, "
-                         "the range of the lv model")
-    if l_um < MIN_LENGTH_UM:
-        raise SizesError(f"{place}: l_um = {l_um:g} is below the minimum length {MIN_LENGTH_UM:g} um")
-    if finger < MIN_FINGER_UM:
-        raise SizesError(f"{place}: finger width {finger:g} um is below {MIN_FINGER_UM:g} um")
-    if not _on_grid(finger) or not _on_grid(l_um):
-        raise SizesError(f"{place}: finger width {finger:g} um and length {l_um:g} um must be multiples of 10 nm")
+    check_size(place, l_um, part.finger_um)
     return part
 
 

@@ -83,18 +83,22 @@ def _device(data, name, where):
     if units % 2:
         raise SizesError(f"{place}: units = {units} must be even for the common centroid")
     device = Device(w_um, l_um, units)
-    finger = device.finger_um
+    check_size(place, l_um, device.finger_um)
+    return device
+
+
+def check_size(place, l_um, finger_um):
+    """A length and a finger width inside the lv model's fitted range and on the grid."""
     if l_um > MAX_SIZE_UM:
         raise SizesError(f"{place}: l_um = {l_um} is above {MAX_SIZE_UM} um, the range of the lv model")
-    if finger > MAX_SIZE_UM:
-        raise SizesError(f"{place}: finger width {finger} um is above {MAX_SIZE_UM} um, the range of the lv model")
+    if finger_um > MAX_SIZE_UM:
+        raise SizesError(f"{place}: finger width {finger_um} um is above {MAX_SIZE_UM} um, the range of the lv model")
     if l_um < MIN_LENGTH_UM:
         raise SizesError(f"{place}: l_um = {l_um} is below the minimum length {MIN_LENGTH_UM} um")
-    if finger < MIN_FINGER_UM:
-        raise SizesError(f"{place}: finger width {finger} um is below {MIN_FINGER_UM} um")
-    if not _on_grid(finger) or not _on_grid(l_um):
-        raise SizesError(f"{place}: finger width {finger} um and length {l_um} um must be multiples of 10 nm")
-    return device
+    if finger_um < MIN_FINGER_UM:
+        raise SizesError(f"{place}: finger width {finger_um} um is below {MIN_FINGER_UM} um")
+    if not _on_grid(finger_um) or not _on_grid(l_um):
+        raise SizesError(f"{place}: finger width {finger_um} um and length {l_um} um must be multiples of 10 nm")
 
 
 def parse_sizes(text, where="sizes"):

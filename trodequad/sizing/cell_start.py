@@ -78,33 +78,48 @@ def _table(name, rule):
     return "\n".join(lines) + "\n"
 
 
+def sizes_file_text(comments, quad, devices, booster, kit="ihp-sg13g2", vcm_v=VGS_V["nmos"], ibias_ua=IBIAS_UA,
+                    replica_units=REPLICA_UNITS):
+    """Text of an integrator's sizes file. quad holds n, l2_ratio and the (w_um, l_um, units) of M1 and M2; devices
+    and booster hold the (w_um, l_um, ng, units) of every part by name."""
+    n, l2_ratio, m1, m2 = quad
+    capacitor_units = devices["capacitor"][3]
+    ratio = f"l2_ratio = {l2_ratio:g}\n" if l2_ratio != 1 else ""
+    parts = [
+        "".join(f"# {line}\n" for line in comments)
+        + f'kit = "{kit}"\n'
+        'cell = "tq_integrator"\n'
+        f"vcm_v = {vcm_v:g}\n"
+        f"ibias_ua = {ibias_ua:g}\n",
+        "# each side of the quad repeats its unit `units` times; the finger width is w_um / units\n"
+        "[quad]\n"
+        f"n = {n:g}\n{ratio}\n"
+        f"[quad.m1]\nw_um = {m1[0]:g}\nl_um = {m1[1]:g}\nunits = {m1[2]}\n\n"
+        f"[quad.m2]\nw_um = {m2[0]:g}\nl_um = {m2[1]:g}\nunits = {m2[2]}\n",
+        "# copies of one unit of each quad side that bias the loads\n"
+        f"[replica]\nunits = {replica_units}\n",
+        "# every other device: w_um over all units, each unit of ng fingers\n"
+        + "\n".join(_table(f"device.{name}", devices[name]) for name in CELL_DEVICES if name != "capacitor"),
+        f"# per output, {capacitor_units} plates\n" + _table("device.capacitor", devices["capacitor"]),
+        "\n".join(_table(f"booster.{name}", booster[name]) for name in BOOSTER_DEVICES),
+    ]
+    return "\n".join(parts)
+
+
 def integrator_text(start, fit_path, command, kit="ihp-sg13g2"):
     """Text of the integrator's sizes file: the started quad, the capacitors from the unity-gain frequency and the
     first design's rules for the rest."""
     side = capacitor_side_um()
     predicted = ", ".join(f"{name} {points[GM_TARGET_S] * 1e3:.1f} mV" for name, points in start.vds_v.items())
     total = capacitor_f(side) + OUTPUT_NODE_F
-    parts = [
-        f"# written by {command} from {fit_path} on {datetime.date.today().isoformat()}; regenerate it rather than edit it\n"
-        f"# predicted VDS for 20 uS: {predicted}\n"
-        f"# output node {total * 1e12:.3f} pF, a unity-gain frequency of {GM_TARGET_S / (2 * math.pi * total) / 1e6:.3f} MHz at 20 uS\n"
-        f'kit = "{kit}"\n'
-        'cell = "tq_integrator"\n'
-        f"vcm_v = {VGS_V['nmos']:g}\n"
-        f"ibias_ua = {IBIAS_UA:g}\n",
-        "# each side of the quad repeats its unit `units` times; the finger width is w_um / units\n"
-        "[quad]\n"
-        f"n = {start.n:g}\n\n"
-        f"[quad.m1]\nw_um = {start.w1_um:g}\nl_um = {start.l1_um:g}\nunits = {start.units}\n\n"
-        f"[quad.m2]\nw_um = {start.w2_um:g}\nl_um = {start.l2_um:g}\nunits = {start.units}\n",
-        "# copies of one unit of each quad side that bias the loads\n"
-        f"[replica]\nunits = {REPLICA_UNITS}\n",
-        "# every other device: w_um over all units, each unit of ng fingers\n"
-        + "\n".join(_table(f"device.{name}", CELL_RULES[name]) for name in CELL_DEVICES if name != "capacitor"),
-        f"# per output, {CAP_UNITS} plates\n" + _table("device.capacitor", (side * CAP_UNITS, side, 1, CAP_UNITS)),
-        "\n".join(_table(f"booster.{name}", BOOSTER_RULES[name]) for name in BOOSTER_DEVICES),
+    comments = [
+        f"written by {command} from {fit_path} on {datetime.date.today().isoformat()}; regenerate it rather than edit it",
+        f"predicted VDS for 20 uS: {predicted}",
+        f"output node {total * 1e12:.3f} pF, a unity-gain frequency of {GM_TARGET_S / (2 * math.pi * total) / 1e6:.3f} MHz at 20 uS",
     ]
-    text = "\n".join(parts)
+    quad = (start.n, 1, (start.w1_um, start.l1_um, start.units), (start.w2_um, start.l2_um, start.units))
+    devices = dict(CELL_RULES, capacitor=(side * CAP_UNITS, side, 1, CAP_UNITS))
+    text = sizes_file_text(comments, quad, devices, BOOSTER_RULES, kit)
     try:
         parse_integrator(text, "start point")
     except SizesError as error:

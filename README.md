@@ -10,14 +10,16 @@ lays them out with the kit's PCells, and signs them off.
 The first cell is the quad itself, `tq_quad` (see doc/quad.rst). The hand
 equations of the quad and of the cell are in trodequad/equations.py (see
 doc/equations.rst), and take their device parameters from a fit of the kit's
-lv devices at every corner (doc/calibration.md). The quad's sizes are the
-starting point that the fit and the equations give at the plan's first
-operating point (n = 3, vcm = 0.6 V), and its predicted Gm, 1-degree frequency
-and noise are held to ngspice (doc/prediction.md). The integrator
+lv devices at every corner (doc/calibration.md). The start point comes from
+the fit and the equations at the plan's first operating point (n = 3, vcm =
+0.6 V), and the predicted Gm, 1-degree frequency and noise of the quad and of
+the cell are held to ngspice (doc/prediction.md). The integrator
 `tq_integrator` (doc/integrator.rst) is drawn as a schematic around the quad,
 with boosted cascodes, cascoded loads biased by a replica, a common-mode loop,
 a bias network and its capacitors, and its open-output benches (gm, supply,
-noise, tune) and closed-integrator benches (thd, integrator, loop, offset). It has no layout yet, and the Optuna and NSGA-II sizing are not built. What is not met
+noise, tune) and closed-integrator benches (thd, integrator, loop, offset). It has no layout yet. The sizing flow (doc/sizing.rst) runs an Optuna search for the least
+noise under every binding row, beside a pymoo NSGA-II front; the committed sizes are still the
+start point. What is not met
 stands in signoff/pending.
 
 ## Set-up and use
@@ -37,6 +39,7 @@ and prints signoff/pending.
 | `make all` | netlists in build/cells, benches in build/benches, layouts in build/gds, gm bench of the integrator's schematic at tt |
 | `make test` | pytest |
 | `make signoff` | `signoff run signoff/tq_integrator.toml` on an up-to-date build |
+| `make size` | the full sizing flow (about 25 minutes on 8 cores), then `make netlist-update` |
 | `make netlist-update` | copies the built netlists to cells/ and the built benches to benches/, where they are committed |
 
 `make signoff` exits 0 on `SIGNOFF OPEN` as well as on `SIGNOFF PASS`, because
@@ -59,8 +62,9 @@ files are what `size --start` writes.
 | command | writes |
 |---|---|
 | `calibrate` | design/sg13g2_lv_fit.toml, the device fit at every corner, with spot checks |
-| `size --start` | design/tq_integrator.sizes.toml, the integrator's starting point with its quad at n = 3 and L1 = 3 um; `--cell tq_quad` writes a quad's sizes file alone |
+| `size --start` | design/tq_integrator.start.sizes.toml, the integrator's starting point with its quad at n = 3 and L1 = 3 um; `--cell tq_quad` writes a quad's sizes file alone |
 | `size --start --n 2 --l1 4 --cell tq_quad --out tests/cases/tq_quad_off_optimum.sizes.toml` | the off-optimum case, the quad of the first plan |
+| `size --optuna`, `size --nsga2` | the sizing flow of doc/sizing.rst from the start point: the Optuna search writes its best feasible point into design/tq_integrator.sizes.toml, and both write a report into runs/; `make size` runs both with the counts of the full search |
 | `netlist --cell CELL` | build/cells/CELL.spice (tq_quad by default, or tq_integrator) from design/tq_integrator.sizes.toml |
 | `benches` | build/benches/quad.sp and the integrator's gm, supply, noise, tune, thd, integrator, loop and offset benches from templates/benches and the common mode and reference current of design/tq_integrator.sizes.toml |
 | `predict` | the prediction check of doc/prediction.md, on standard output; exits 1 when a comparison misses; `--extracted build/extracted/tq_quad.spice` adds the extracted quad, which `signoff extract signoff/tq_integrator.toml tq_quad` writes |
