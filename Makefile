@@ -44,8 +44,9 @@ netlist-update: $(NETLISTS) $(BUILT_BENCHES)
 	cp $(NETLISTS) cells/
 	cp $(BUILT_BENCHES) benches/
 
-# the full sizing search, about 25 minutes on 8 workers: the nsga2 front and its plot, then the optuna point as
-# the committed sizes; nsga2 runs first because both searches start from the committed sizes
+# the full sizing search: the nsga2 front and its plot, then the optuna point as the committed sizes, both
+# started from the start point; the two took 13.1 and 12.5 minutes on 8 workers in their first runs, and the
+# point must pass the tune bench, signoff run and the tests before it is committed (doc/sizing.rst)
 SIZE_WORKERS ?= 8
 SIZE_SEED := 1
 SIZE_TRIALS := 320

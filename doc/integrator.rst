@@ -238,9 +238,10 @@ the schematic only and stays on the pending list.
      - 48.2 uS
      - 116.5 uS
 
-The supply current at tt splits as below, read by tests/test_integrator_benches.py
-from the operating point of the supply bench with a 0 V source in each branch
-from ``vdd``. The branches add to the bench's 86.85 uA. The loads carry 1.5
+The supply current at tt splits as below, read on 2026-12-25 with the
+branch split of tests/test_integrator_benches.py (a 0 V source in each branch
+from ``vdd`` in the operating point of the supply bench), run once outside the
+test to print the branches. The branches add to the bench's 86.85 uA. The loads carry 1.5
 times the quad current (two sides of 7.84 uA), because the load diode carries
 the two replica halves as well.
 
@@ -563,10 +564,11 @@ integrator benches once on the committed cell at ss -40 C, ff 85 C, and with
 cap_cmim at its cap_bcs and cap_wcs corners against ss 85 C and ff -40 C
 transistors, all at 1.2 V. It is not part of CI. Its run of 2026-12-25 (36
 runs, 60 s on three workers) met every row but one. At ff 85 C the DC gain at
-10 uS reads 91.1 against 100, and 266 and 125.5 at 20 and 40 uS. studies/booster.sp,
-run by hand at that corner and its vtune on the same day, puts the booster
-output at 319 mV for 10 uS, below the
-354 mV floor of its output cascode, where the booster gain falls to 33.4 dB.
+10 uS reads 91.1 against 100, and 266 and 125.5 at 20 and 40 uS.
+studies/booster.sp, run outside CI at that corner and its vtune on the same
+day with a script that was not kept, puts the booster output at 319 mV for 10
+uS, below the 354 mV floor of its output cascode, where the booster gain falls
+to 33.4 dB.
 The crossing stays on the pending list. The capacitor corners move only the
 AC figures: f1deg by up to 7 %, the escape time and the peaking a little.
 

@@ -428,7 +428,7 @@ at 0.5 V the predicted 1-degree frequency of the bare quads read up to 199 %
 of its allowed error (tests/test_prediction.py), and the predicted noise of
 the cell 33 to 50 % high (tests/test_cell_prediction.py). The breakdown's
 quad share (tests/test_breakdown.py) and a few tests that hold figures of the
-start point by hand failed as well. The fit must be taken again at the sized
+start point as written numbers failed as well. The fit must be taken again at the sized
 vcm before the chosen point can replace the start point, so the committed
 sizes stay those of the start point, and the pending row
 trodequad:sizing:optuna stays open with this reason. The committed netlists,

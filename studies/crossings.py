@@ -8,6 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from trodequad import ROOT  # noqa: E402
+from trodequad.sizing.evaluate import spec_rows  # noqa: E402
 from trodequad.spice import SpiceError, cells_include, deck_text, run, worker_folder  # noqa: E402
 
 CROSSINGS = (
@@ -25,11 +26,23 @@ FIGURES = {
     "loop": ("gm_us", "converged", "out_of_latch", "escape_us"),
     "integrator": ("gm_error_percent", "converged", "dc_gain", "cm_error_mv", "cmfb_peaking_db", "booster_peaking_db"),
 }
-LIMITS = {
-    "f1deg_mhz": (2, None), "drain_error_mv": (None, 2), "thd_db": (None, -40), "out_of_latch": (1, None),
-    "dc_gain": (100, None), "cm_error_mv": (None, 20), "cmfb_peaking_db": (None, 2.3),
-    "booster_peaking_db": (None, 2.3), "converged": (1, None), "gm_error_percent": (-1, 1), "gm_us": (19.8, 20.2),
+# each figure is judged against the row of signoff/tq_integrator.toml that holds it
+ROW_OF = {
+    "f1deg_mhz": "f1deg", "drain_error_mv": "drain_error", "thd_db": "thd", "out_of_latch": "out_of_latch",
+    "dc_gain": "dc_gain", "cm_error_mv": "cm_error", "cmfb_peaking_db": "cmfb_peaking",
+    "booster_peaking_db": "booster_peaking", "converged": "gm_converged", "gm_error_percent": "integrator_gm",
+    "gm_us": "gm_gm",
 }
+
+
+def limits():
+    specs = spec_rows()
+    found = {}
+    for figure, row in ROW_OF.items():
+        if row not in specs:
+            raise SpiceError(f"signoff/tq_integrator.toml: no row {row}, which {figure} is judged by")
+        found[figure] = (specs[row].get("min"), specs[row].get("max"))
+    return found
 
 
 def one(job):
@@ -47,10 +60,10 @@ def one(job):
     return job, {name: found[name] for name in FIGURES[bench]}
 
 
-def misses(figures):
+def misses(figures, bounds):
     out = []
     for name, value in figures.items():
-        low, high = LIMITS.get(name, (None, None))
+        low, high = bounds.get(name, (None, None))
         if (low is not None and value < low) or (high is not None and value > high):
             out.append(f"{name} = {value:g}")
     return out
@@ -60,13 +73,14 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--workers", type=int, default=3)
     options = parser.parse_args()
+    bounds = limits()
     jobs = [(crossing, bench) for crossing in CROSSINGS for bench in BENCHES]
     failed = 0
     with ThreadPoolExecutor(options.workers) as pool:
         for ((process, temp, cap), (bench, gm_target)), figures in pool.map(one, jobs):
             where = f"{process} {temp:g} C {cap} {bench}" + (f" {gm_target} uS" if gm_target else "")
             text = ", ".join(f"{name} = {value:.4g}" for name, value in figures.items())
-            missed = misses(figures)
+            missed = misses(figures, bounds)
             failed += bool(missed)
             print(f"{where}: {text}" + (f"  MISSED {'; '.join(missed)}" if missed else ""))
     print(f"{len(jobs)} runs, {failed} with a missed row")

@@ -224,3 +224,24 @@ def test_speed_of_batched_and_single_runs(tmp_path):
     check("sizing_batch_speedup", speed.ratio >= 5,
           f"batched {speed.batched_per_s:.3f} against single {speed.single_per_s:.3f} candidates/s at tt on 4 workers, "
           f"{speed.ratio:.2f} times")
+
+
+def test_quad_f1deg_is_the_lower_of_both_flag_settings():
+    from types import SimpleNamespace
+
+    from trodequad.fit import read_fit
+    from trodequad.predict import predict_quad
+
+    sizes = evaluate.read_sizes()
+    found = parameters(evaluate.committed_candidate(), sizes)
+    fit = read_fit()
+    tt = next(corner for corner in corners() if corner.name == "tt")
+    figure = evaluate.quad_f1deg_mhz(found, sizes, fit, tt, 0.0664)
+
+    side = SimpleNamespace(m1=sizes.quad.m1, m2=sizes.quad.m2)
+    schematic = predict_quad(side, fit, "tt", 0.0664, tt.temp)["f1deg_hz"] / 1e6
+    extracted = predict_quad(side, fit, "tt", 0.0664, tt.temp, post_layout=True)["f1deg_hz"] / 1e6
+    # the post-layout flag takes Cgd off the wider M1, so the extracted quad departs first
+    assert extracted < schematic
+    assert figure == pytest.approx(extracted, rel=1e-9)
+    assert 20 < figure < schematic

@@ -5,7 +5,7 @@ import pytest
 from misses import check
 from trodequad import ROOT
 from trodequad.equations import booster_lag_deg
-from trodequad.spice import deck_text, kit_root, run
+from trodequad.spice import cells_include, deck_text, run
 
 CASES = ROOT / "tests" / "cases"
 QUAD = ROOT / "cells" / "tq_quad.spice"
@@ -50,10 +50,7 @@ def bench(name):
 
 def cell_file(folder, integrator):
     """The quad and the integrator in one include, with the capacitor models that cap_cmim needs."""
-    models = kit_root() / "libs.tech" / "ngspice" / "models"
-    path = folder / "cells.spice"
-    path.write_text(f".lib {models / 'cornerCAP.lib'} cap_typ\n" + QUAD.read_text() + integrator)
-    return path
+    return cells_include(folder, [QUAD.read_text(), integrator])
 
 
 def with_parameters(body, parameters, instance="xdut"):

@@ -260,8 +260,7 @@ def test_tune_end_against_hand_point(tune_tt, end, tmp_path):
 def test_tune_point_below_lowest_fails_by_hand(tune_tt, tmp_path):
     found, steps = tune_tt
     index = next(index for index, step in enumerate(steps) if step["held"] and step["following"])
-    if index == 0:
-        pytest.skip("every point from the bottom of the range works")
+    assert index > 0, "every point from the bottom of the range works, so no dropped point is left to check"
     below = steps[index - 1]
     point = hand_point(tmp_path, below["vtune"])
     error_mv = max(point["error_a_mv"], point["error_b_mv"])

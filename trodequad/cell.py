@@ -3,6 +3,7 @@ from pathlib import Path
 import jinja2
 
 from trodequad import ROOT
+from trodequad.integrator import read_integrator, replica_cascode_um, source_name
 from trodequad.sizes import SizesError, read_sizes
 
 TEMPLATES = ROOT / "templates"
@@ -16,13 +17,6 @@ def _environment():
     )
 
 
-def _source_name(sizes):
-    try:
-        return str(Path(sizes.source).resolve().relative_to(ROOT))
-    except ValueError:
-        return sizes.source
-
-
 def _format(value):
     return f"{value:.6g}"
 
@@ -33,7 +27,7 @@ def quad_netlist(sizes):
     return template.render(
         n=_format(sizes.n),
         l2_ratio=_format(sizes.l2_ratio),
-        source=_source_name(sizes),
+        source=source_name(sizes.source),
         m1=device(sizes.m1),
         m2=device(sizes.m2),
     )
@@ -45,8 +39,6 @@ def _part(part):
 
 
 def integrator_netlist(sizes):
-    from trodequad.integrator import replica_cascode_um, source_name
-
     quad = sizes.quad
     cascode = sizes.devices["cascode"]
     template = _environment().get_template("tq_integrator.spice.j2")
@@ -67,8 +59,6 @@ def write_cell(cell, sizes_path, out_path):
     if cell == "tq_quad":
         text = quad_netlist(read_sizes(sizes_path))
     elif cell == "tq_integrator":
-        from trodequad.integrator import read_integrator
-
         text = integrator_netlist(read_integrator(sizes_path))
     else:
         raise SizesError(f"cell {cell!r} has no netlist writer; the cells are tq_quad and tq_integrator")

@@ -465,7 +465,7 @@ SEARCHES = {"gm_20": GM_TARGET_S * 1e6, "point_40": GM_HIGH_S * 1e6, "point_10":
 LOOP_ROWS = ("gm_loop", "out_of_latch")
 
 
-def _specs(path=SIGNOFF):
+def spec_rows(path=SIGNOFF):
     path = Path(path)
     specs = {}
     try:
@@ -482,7 +482,7 @@ def _specs(path=SIGNOFF):
 
 def limits(path=SIGNOFF):
     """The limit of every row: a spec's min or max, a search's target, the tune bench's 1 % and 0 um."""
-    specs = _specs(path)
+    specs = spec_rows(path)
     found = {}
     for row in ROWS:
         if row.sense == "target":

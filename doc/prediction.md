@@ -236,10 +236,11 @@ and the off-optimum cell:
 | ff_cold | 42.16 / 42.14 mV, +0.1 % | 19.99 / 19.99 uS, -0.0 % | 3.676 / 3.374 MHz, +8.9 % | 334.3 / 299.3 nV, +11.7 % | 94.54 / 97.88 uA, -3.4 % |
 
 Noise is in nV/sqrt(Hz). Every figure is within 30 %. The off-optimum cell
-misses the noise row at ff_cold on its own bench (299.3 against 250), which
-is why the plan left n = 2. f1deg reads 9 to 15 % high because the model
+misses the noise row at ff_cold on its own bench (299.3 against 250), as the
+plan's probe found for n = 2 at its own common mode. f1deg reads 9 to 15 % high because the model
 leaves out the current that the booster's folding nodes lose to the sinks and
-the pair (about 9 % of the pair's gm in ngspice at tt) and the booster's
+the pair (about 9 % of the pair's gm in an operating point read at tt on
+2026-12-25 while the model was built) and the booster's
 output resistance, so its booster is too fast. The noise reads high at
 ff_cold because the pair's gm reads 3 to 11 % low there. The supply reads 1
 to 4 % low because the mirrors follow W/L alone.
