@@ -418,21 +418,40 @@ not at ff. The extracted quad's 1-degree frequency falls from the start
 point's 42.6 MHz to 30.8 MHz. The flow's prediction, which leaves out the
 extracted wiring, put it at 35.5 MHz at worst.
 
-Why the chosen point is not committed
--------------------------------------
+The chosen point committed
+--------------------------
 
-The tests of the same tree failed where the tools predict rather than
-simulate. The device fit was taken at |VGS| = 0.6 V for the NMOS, and the
-quad bench and the prediction check run every quad at the committed vcm, so
-at 0.5 V the predicted 1-degree frequency of the bare quads read up to 199 %
-of its allowed error (tests/test_prediction.py), and the predicted noise of
-the cell 33 to 50 % high (tests/test_cell_prediction.py). The breakdown's
-quad share (tests/test_breakdown.py) and a few tests that hold figures of the
-start point as written numbers failed as well. The fit must be taken again at the sized
-vcm before the chosen point can replace the start point, so the committed
-sizes stay those of the start point, and the pending row
-trodequad:sizing:optuna stays open with this reason. The committed netlists,
-benches and layout are those of the start point.
+The first try to commit trial 282 failed in the tests where the tools predict
+rather than simulate: the device fit was then taken at |VGS| = 0.6 V for the
+NMOS only, so at the sized 0.5 V the predicted 1-degree frequency of the bare
+quads read up to 199 % of its allowed error and the predicted noise of the
+cell 33 to 50 % high.
+
+The fit is now taken at each common mode that a design or a case is predicted
+at, one file each (design/sg13g2_lv_fit_vcm0.5.toml, _vcm0.6.toml and
+_vcm0.7.toml, written by ``calibrate --vcm``; doc/calibration.md). Every reader
+takes the fit of its design's vcm and refuses one of another common mode. At
+0.5 V two of the fit's forms were too coarse for the spot checks: gds, a line
+in VDS, was 5.3 to 6.0 % off at 120 mV, and the noise factor, interpolated
+between 100 and 150 mV, 6.9 % off. The sweep now steps VDS by 25 mV above 50
+mV, gds is its line times a table of the simulation over it, and gm/VDS is
+taken at the VDS from a table of its own rather than as its mean over the
+sweep, which moves by 12 % over 10 to 200 mV at L = 1 um and 0.5 V. With these
+every spot check passes at the three common modes. The start point keeps its
+rule, the width for 40 uS at 200 mV by the mean muCox, so its sizes did not
+change; its predicted VDS lines moved by 0.1 mV.
+
+The sizing flow's own prediction of the quad's row interpolates Gm and the
+residual linearly in vcm between the fits at 0.5, 0.6 and 0.7 V, so a
+candidate at a common mode between them is predicted from both. The chosen
+point sits at 0.5 V, on a fit.
+
+Trial 282 was then copied from runs/optuna-1-320/trial-282.sizes.toml, which
+trodequad.sizing.write had written, into design/tq_integrator.sizes.toml, and
+``make netlist-update`` wrote the netlists and benches from it. The prediction
+check of doc/prediction.md and the cell's prediction hold it within their
+limits at every corner (tests/test_prediction.py,
+tests/test_cell_prediction.py, run on 2026-12-25).
 
 Speed
 -----

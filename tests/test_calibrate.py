@@ -11,7 +11,8 @@ from trodequad.calibrate import CalibrationError, Sweep, split_noise, worst_spot
 from trodequad.cli import main
 from trodequad.corners import corners
 from trodequad.equations import triode_noise_factor
-from trodequad.fit import ABSOLUTE_SPOTS, FIT, PER_VDS, TOLERANCES, Spot, read_fit
+from trodequad.fit import ABSOLUTE_SPOTS, PER_VDS, TOLERANCES, Spot, read_fit
+from trodequad.fit import START_FIT as FIT
 
 TEXT = FIT.read_text()
 TT = corners()[0]
@@ -19,14 +20,14 @@ TT = corners()[0]
 
 @pytest.fixture(scope="module")
 def fit():
-    return read_fit()
+    return read_fit(FIT)
 
 
 # committed fit
 
 def test_committed_fit_names_its_command_and_covers_every_corner(fit):
     first = TEXT.splitlines()[0]
-    assert first.startswith(f"# written by {calibrate.COMMAND} on ")
+    assert first.startswith(f"# written by {calibrate.COMMAND} --vcm 0.6 on ")
     assert re.search(r"on \d{4}-\d{2}-\d{2}", first)
     assert sorted(fit.corners) == sorted(corner.name for corner in corners())
 
@@ -87,7 +88,8 @@ def test_reduced_calibration_matches_the_committed_fit(fit, tmp_path):
 @pytest.fixture(scope="module", params=calibrate.POLARITIES)
 def spots(request, fit, tmp_path_factory):
     device = fit.device("tt", request.param)
-    raw = calibrate.measure_spot(TT, request.param, tmp_path_factory.mktemp(f"spot_{request.param}"), device)
+    raw = calibrate.measure_spot(TT, request.param, tmp_path_factory.mktemp(f"spot_{request.param}"), device,
+                               fit.vgs_v[request.param])
     checks = calibrate.spot_checks(device, raw, TT.temp)
     return request.param, {check.name: check for check in checks}
 
@@ -311,7 +313,7 @@ def command_with_spots(monkeypatch, tmp_path, fit, nmos_share, pmos_share):
         "nmos": (fit.device("tt", "nmos"), every_spot(Spot("cox", 1.0 + nmos_share * cox, 1.0, cox))),
         "pmos": (fit.device("tt", "pmos"), every_spot(Spot("cov", 1.0 + pmos_share * cov, 1.0, cov))),
     })]
-    monkeypatch.setattr(calibrate, "run_calibration", lambda selected, jobs: results)
+    monkeypatch.setattr(calibrate, "run_calibration", lambda selected, sweep, jobs: results)
     out = tmp_path / "fit.toml"
     return out, lambda: calibrate.command(out, ["tt"], 1)
 
@@ -394,7 +396,7 @@ def test_spot_saturation_point_follows_the_fitted_vdssat(monkeypatch, tmp_path, 
     device = fit.device("tt", "pmos")
     calls, run = fake_batch(lambda length: 0.3)
     monkeypatch.setattr(calibrate, "run_batch", run)
-    raw = calibrate.measure_spot(TT, "pmos", tmp_path, device)
+    raw = calibrate.measure_spot(TT, "pmos", tmp_path, device, fit.vgs_v["pmos"])
     expected = device.vdssat(calibrate.SPOT_LENGTH_UM, calibrate.SPOT_WIDTH_UM) * 1e3 + 150.0
     assert raw["saturation_vds_mv"] == pytest.approx(expected, abs=1e-9)
     assert calls["spot"][2]["vds"] * 1e3 == pytest.approx(expected, abs=1e-9)
@@ -477,32 +479,33 @@ def test_deck_with_the_gm_sense_swapped_fails(monkeypatch, tmp_path, fit):
     monkeypatch.setattr(calibrate, "spot_measure", swapped)
     # the fit's tt nmos mu_cox spot simulated gm = 8.377648e-05 S
     with pytest.raises(CalibrationError, match=r"tt nmos spot: ac_gm = -8.\d+e-05 in the triode run has the wrong sign"):
-        calibrate.measure_spot(TT, "nmos", tmp_path, fit.device("tt", "nmos"))
+        calibrate.measure_spot(TT, "nmos", tmp_path, fit.device("tt", "nmos"), fit.vgs_v["nmos"])
 
 
 # partial fits
 
 def test_command_refuses_a_partial_fit_over_the_committed_one(monkeypatch, capsys):
-    def never(selected, jobs):
+    def never(selected, sweep, jobs):
         raise AssertionError("the calibration ran")
 
     monkeypatch.setattr(calibrate, "run_calibration", never)
     monkeypatch.chdir(ROOT)
     before = FIT.read_text()
-    for out in ([], ["--out", "design/sg13g2_lv_fit.toml"], ["--out", str(FIT)]):
-        assert exit_status(["calibrate", "--corner", "tt", *out]) == 1
+    for out in ([], ["--out", "design/sg13g2_lv_fit_vcm0.6.toml"], ["--out", str(FIT)]):
+        assert exit_status(["calibrate", "--vcm", "0.6", "--corner", "tt", *out]) == 1
         error = capsys.readouterr().err
         assert error.count("\n") == 1
-        assert re.search(r"1 of 3 corners would overwrite the committed fit \S*design/sg13g2_lv_fit.toml; give --out", error)
+        assert re.search(r"1 of 3 corners would overwrite the committed fit \S*design/sg13g2_lv_fit_vcm0.6.toml; give --out",
+                         error)
     assert FIT.read_text() == before
 
 
 def test_command_writes_a_partial_fit_elsewhere_and_a_full_one_over_the_committed_one(monkeypatch, tmp_path, fit):
     committed = tmp_path / "committed.toml"
-    monkeypatch.setattr(calibrate, "FIT", committed)
+    monkeypatch.setattr(calibrate, "fit_file", lambda vcm: committed)
     every = corners()
 
-    def stub(selected, jobs):
+    def stub(selected, sweep, jobs):
         return [
             (corner, {polarity: (fit.device(corner.name, polarity), every_spot()) for polarity in calibrate.POLARITIES})
             for corner in selected
@@ -516,6 +519,7 @@ def test_command_writes_a_partial_fit_elsewhere_and_a_full_one_over_the_committe
     assert sorted(read_fit(tmp_path / "partial.toml", [TT]).corners) == ["tt"]
     calibrate.command(committed, [corner.name for corner in every], 1)
     assert sorted(read_fit(committed).corners) == sorted(corner.name for corner in every)
+    assert read_fit(committed).vgs_v["nmos"] == 0.6
 
 
 def test_command_refuses_a_repeated_corner(monkeypatch, tmp_path):
@@ -772,6 +776,21 @@ def test_summary_holds_the_fit_and_the_spot_checks(fit):
         "pmos": (fit.device("tt", "pmos"), [Spot("vth", 0.3467, 0.3468, 0.01, absolute=True)]),
     })]
     text = calibrate.summary(results)
-    assert "| tt | nmos | 413.7 | 0.212 | 0.325 | 11.77 | 0.629 |" in text
+    assert "| tt | nmos | 413.9 | 0.212 | 0.325 | 11.77 | 0.629 |" in text
     assert "| tt | nmos | cox | 1.01 | 1 | +1.00 % | 3 % |" in text
     assert "| tt | pmos | vth | 0.3467 V | 0.3468 V | -0.1 mV | 10 mV |" in text
+
+
+@pytest.mark.parametrize("vcm, phrase", [("0.81", "outside the common-mode range 0.4 to 0.8 V"),
+                                         ("0.555", "not on the 10 mV step")])
+def test_calibration_at_a_common_mode_past_its_range_refused(capsys, tmp_path, vcm, phrase):
+    assert exit_status(["calibrate", "--vcm", vcm, "--out", str(tmp_path / "fit.toml")]) == 1
+    error = capsys.readouterr().err
+    assert phrase in error and error.count("\n") == 1
+
+
+def test_sweep_at_a_common_mode_past_its_range_refused():
+    with pytest.raises(CalibrationError, match=re.escape("the sweep: nmos |VGS| = 0.39 V is outside")):
+        Sweep(nmos_vgs_v=0.39).check()
+    assert Sweep(nmos_vgs_v=0.4).check().vgs_v("nmos") == 0.4
+    assert Sweep(nmos_vgs_v=0.4).vgs_v("pmos") == 0.75

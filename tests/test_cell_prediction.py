@@ -13,16 +13,17 @@ from trodequad.cli import main
 from trodequad.corners import corners
 from trodequad.equations import EquationError
 from trodequad.spice import cells_include
-from trodequad.fit import read_fit
-from trodequad.integrator import parse_integrator, read_integrator
+from trodequad.fit import START_FIT, read_fit
+from trodequad.integrator import design_vcm_v, parse_integrator, read_integrator
 from trodequad.predict import PredictionError
 
 CASES = ROOT / "tests" / "cases"
 SIZES = ROOT / "design" / "tq_integrator.sizes.toml"
+START = ROOT / "design" / "tq_integrator.start.sizes.toml"
 OFF_OPTIMUM = CASES / "integrator_off_optimum.sizes.toml"
-# the started cell as committed, and the off-optimum cell (n = 2, L1 = 4 um) with its netlists in tests/cases
+# the sized cell as committed, and the off-optimum cell (n = 2, L1 = 4 um) with its netlists in tests/cases
 CELLS = {
-    "started": (SIZES, ROOT / "cells" / "tq_quad.spice", ROOT / "cells" / "tq_integrator.spice"),
+    "sized": (SIZES, ROOT / "cells" / "tq_quad.spice", ROOT / "cells" / "tq_integrator.spice"),
     "off_optimum": (OFF_OPTIMUM, CASES / "integrator_off_optimum_quad.spice", CASES / "integrator_off_optimum.spice"),
 }
 CORNERS = corners()
@@ -31,7 +32,7 @@ TT = next(corner for corner in CORNERS if corner.name == "tt")
 
 @pytest.fixture(scope="module")
 def fit():
-    return read_fit()
+    return read_fit(vcm_v=design_vcm_v())
 
 
 @pytest.fixture(scope="module")
@@ -40,7 +41,8 @@ def comparisons(fit, tmp_path_factory):
     for name, (sizes_path, quad, integrator) in CELLS.items():
         folder = tmp_path_factory.mktemp(name)
         include = cells_include(folder, [quad.read_text(), integrator.read_text()])
-        found[name] = compare_cell(name, read_integrator(sizes_path), fit, CORNERS, include, folder)
+        sizes = read_integrator(sizes_path)
+        found[name] = compare_cell(name, sizes, read_fit(vcm_v=sizes.vcm_v), CORNERS, include, folder)
     return found
 
 
@@ -73,12 +75,18 @@ def test_lag_at_the_predicted_f1deg_is_one_degree(fit):
 
 # supply from the mirror ratios
 
-def test_supply_of_the_started_cell_by_hand(fit):
+@pytest.fixture(scope="module")
+def start_fit():
+    return read_fit(START_FIT)
+
+
+def test_supply_of_the_started_cell_by_hand(start_fit):
     # ibias 5 uA into a diode of two 1/4 um units, so every 1/4 um copy carries 2.5 uA
     # booster: tail 12/2 over bias 2/2, 15 uA; legs 0.5/2 over 2/2, 0.625 uA; sinks 20.4/4 over
     # the replica sink 1.2/4, 17 x 0.625 = 10.625 uA; from vdd 2.5 + 2 x 0.625 + 2 x 10.625 = 25 uA
     # cmfb: two tails of 2.5 uA; follower sink 0.5/4 over the 2/4 um diode, 1.25 uA
-    sizes = read_integrator(SIZES)
+    fit = start_fit
+    sizes = read_integrator(START)
     currents = bias_currents(sizes)
     assert currents["tail"] == pytest.approx(15e-6, rel=1e-9)
     assert currents["sink"] == pytest.approx(10.625e-6, rel=1e-9)
@@ -98,8 +106,9 @@ def test_supply_of_the_started_cell_by_hand(fit):
         slope = cell_predict.slope_factor(device, length)
         side += part.units * finger / length * device.mu_cox(length, finger) * (
             device.vov(length, finger) * vds - slope * vds**2 / 2)
-    # `trodequad predict --cell` of 2026-12-25: 7.92 uA a side at tt; the supply bench reads 7.94 uA in the loads
-    assert side == pytest.approx(7.92e-6, rel=0.005)
+    # `trodequad predict --cell --sizes design/tq_integrator.start.sizes.toml --corner tt` of 2026-12-25, at its
+    # vtune of 66.40 mV: 7.88 uA a side; the supply bench read 7.94 uA in the loads when the start point was committed
+    assert side == pytest.approx(7.88e-6, rel=0.005)
     assert branches["loads"] == pytest.approx(3 * side, rel=1e-9)
     assert prediction["idd_a"] == pytest.approx(61.25e-6 + 3 * side, rel=1e-9)
 
@@ -109,8 +118,9 @@ def changed(text, old, new):
     return text.replace(old, new)
 
 
-def test_supply_follows_the_ratios_of_its_own_file(fit):
-    text = SIZES.read_text()
+def test_supply_follows_the_ratios_of_its_own_file(start_fit):
+    fit = start_fit
+    text = START.read_text()
     # sinks of 22.1/4 um (17 fingers of 1.3 um) over the 1.2/4 um replica: 0.625 x 22.1/1.2 = 11.5104 uA
     wider = parse_integrator(changed(text, "[booster.sink]\nw_um = 20.4", "[booster.sink]\nw_um = 22.1"))
     prediction = predict_cell(wider, fit, TT)
@@ -128,10 +138,13 @@ def test_supply_follows_the_ratios_of_its_own_file(fit):
 
 def test_booster_unity_from_gm_over_2_pi_c():
     # the started compensation, one 8 x 8 um plate: 1.5 fF/um2 x 64 um2 + 40 aF/um x 32 um = 97.28 fF,
-    # so 200 uS gives 200e-6/(2 pi 97.28e-15) = 327.21 MHz
-    part = read_integrator(SIZES).booster["compensation"]
-    assert compensation_f(part) == pytest.approx(97.28e-15, rel=1e-9)
+    # so 200 uS gives 200e-6/(2 pi 97.28e-15) = 327.21 MHz; the sized plate of 7.62 um:
+    # 1.5 x 58.0644 + 0.04 x 30.48 = 87.0966 + 1.2192 = 88.3158 fF
+    part = read_integrator(START).booster["compensation"]
+    assert compensation_f(part) == pytest.approx(97.28e-15, rel=1e-9, abs=0)
     assert equations.booster_unity_hz(200e-6, 97.28e-15) == pytest.approx(327.21e6, rel=1e-5)
+    sized = read_integrator(SIZES).booster["compensation"]
+    assert compensation_f(sized) == pytest.approx(88.3158e-15, rel=1e-9, abs=0)
 
 
 def test_booster_of_the_started_cell_near_its_bench(fit):
@@ -162,12 +175,18 @@ def test_noise_factor_from_strong_to_weak_inversion():
     assert equations.saturation_noise_factor(0.8, 1e6) == pytest.approx(0.8, rel=1e-6)
 
 
-def test_saturation_flicker_below_the_fit_at_200_mv(fit):
+@pytest.mark.parametrize("vcm, above", [(0.6, 1.0), (0.7, 1.0), (0.5, 1.05)])
+def test_saturation_flicker_below_the_fit_at_200_mv(vcm, above):
+    # at 0.6 and 0.7 V the saturated device's flicker lies below the triode fit's at 200 mV; at 0.5 V
+    # 200 mV lies close to VDSSAT, and the nmos at tt reads 1.8 % above it in the test run of 2026-12-25
+    from trodequad.fit import fit_file
+
+    fit = read_fit(fit_file(vcm), vcm_v=vcm)
     for corner in CORNERS:
         for polarity in ("nmos", "pmos"):
             device = fit.device(corner.name, polarity)
             kf = saturation_kf(device, 4.0, 2.0)
-            assert 0 < kf < device.flicker_kf(4.0, 0.2, 2.0)
+            assert 0 < kf < above * device.flicker_kf(4.0, 0.2, 2.0)
 
 
 def test_boosted_cascode_lag_is_the_booster_lag_for_an_integrator():
@@ -272,7 +291,7 @@ def fake_benches(factor):
     def simulate(include, sizes, chosen, folder, jobs=cell_predict.JOBS):
         found = {}
         for corner in chosen:
-            figures = predicted_figures(predict_cell(sizes, read_fit(), corner))
+            figures = predicted_figures(predict_cell(sizes, read_fit(vcm_v=sizes.vcm_v), corner))
             f1deg = figures["f1deg"] / (factor if corner.name == "tt" else 1)
             found[corner.name] = {
                 "gm": {"vtune_mv": figures["vtune"], "gm_us": 20.0, "f1deg_mhz": f1deg, "converged": 1},

@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -13,6 +14,8 @@ from trodequad.cli import main
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 SIZES = ROOT / "design" / "tq_integrator.sizes.toml"
+# the start point at vcm = 0.6 V, whose quad the prediction cases below were measured on
+START = ROOT / "design" / "tq_integrator.start.sizes.toml"
 
 
 def refused(capsys, argv, phrase):
@@ -44,7 +47,7 @@ def test_output_below_a_file_refused(tmp_path, capsys):
 
 def test_start_onto_its_fit_refused(tmp_path, capsys):
     fit = tmp_path / "fit.toml"
-    shutil.copy(ROOT / "design" / "sg13g2_lv_fit.toml", fit)
+    shutil.copy(ROOT / "design" / "sg13g2_lv_fit_vcm0.6.toml", fit)
     refused(capsys, ["size", "--start", "--fit", str(fit), "--out", str(fit)], "is also an input of the command")
 
 
@@ -84,7 +87,7 @@ def check_with(monkeypatch, share, sense=True):
            "predicted": 100.0 * (1 + 0.3 * share), "simulated": 100.0, "deviation": 0.3 * share, "share": share,
            "sense": sense, "passed": share <= 1 and sense}
     monkeypatch.setattr(predict, "prediction_check", lambda fit, corners, folder, extracted=None: ([row], {}))
-    monkeypatch.setattr(trodequad.fit, "read_fit", lambda: None)
+    monkeypatch.setattr(trodequad.fit, "read_fit", lambda **vcm: None)
 
 
 def test_prediction_beyond_its_limit_exits_1(tmp_path, capsys, monkeypatch):
@@ -220,7 +223,8 @@ def make_tree_with_lagging(tmp_path, lagging_name):
         for committed in sorted((ROOT / folder).glob("*" + suffix)):
             text = committed.read_text()
             if f"{folder}/{committed.name}" == lagging_name:
-                lagged = text.replace("l=9u", "l=6u") if folder == "cells" else text.replace(".param vtune=0.06", ".param vtune=0.07")
+                lagged = (re.sub(r" l=[\d.]+u", " l=6u", text, count=1) if folder == "cells"
+                          else re.sub(r"^\.param vtune=\S+$", ".param vtune=0.0777", text, count=1, flags=re.MULTILINE))
                 assert lagged != text
                 text = lagged
             built = tmp_path / "build" / folder / committed.name
@@ -250,23 +254,24 @@ def figures_of(text):
 
 
 def test_predict_sizes_prints_four_figures_a_corner(capsys):
-    assert main(["predict", "--sizes", str(SIZES)]) == 0
+    assert main(["predict", "--sizes", str(START)]) == 0
     found = figures_of(capsys.readouterr().out)
     corners = [corner.name for corner in trodequad.corners.corners()]
     assert sorted(found) == sorted(f"{corner}.{figure}" for corner in corners
                                    for figure in ("vds_mv", "f1deg_mhz", "residual_af", "vn_1mhz_nv"))
     # the started quad is a lead of about 0.94 fF at every corner, -944.8, -943.4 and -943.0 aF
-    # in the run of `trodequad predict --sizes design/tq_integrator.sizes.toml` of 2026-12-25
+    # in the run of `trodequad predict --sizes design/tq_integrator.sizes.toml` of 2026-12-25, when the
+    # start point was the committed design
     assert all(-1150 < found[f"{corner}.residual_af"] < -750 for corner in corners)
 
 
 def test_predict_sizes_at_one_corner_and_after_extraction(capsys):
-    assert main(["predict", "--sizes", str(SIZES), "--corner", "tt"]) == 0
+    assert main(["predict", "--sizes", str(START), "--corner", "tt"]) == 0
     schematic = figures_of(capsys.readouterr().out)
     assert sorted(schematic) == ["tt.f1deg_mhz", "tt.residual_af", "tt.vds_mv", "tt.vn_1mhz_nv"]
-    assert main(["predict", "--sizes", str(SIZES), "--corner", "tt", "--post-layout"]) == 0
+    assert main(["predict", "--sizes", str(START), "--corner", "tt", "--post-layout"]) == 0
     devices = figures_of(capsys.readouterr().out)
-    assert main(["predict", "--sizes", str(SIZES), "--corner", "tt", "--post-layout",
+    assert main(["predict", "--sizes", str(START), "--corner", "tt", "--post-layout",
                  "--wiring", str(CASES / "extracted_quad_wiring.spice")]) == 0
     wired = figures_of(capsys.readouterr().out)
     # the flag removes Cgd in proportion to width, so the wider M1 loses more and the lead grows;
@@ -282,7 +287,7 @@ def test_predict_sizes_of_a_balanced_quad_prints_inf(capsys, monkeypatch):
     real = predict.predict_quad
     monkeypatch.setattr(predict, "predict_quad", lambda *args, **kwargs: dict(
         real(*args, **kwargs), delta_cgd_f=0.0, f1deg_hz=float("inf")))
-    assert main(["predict", "--sizes", str(SIZES), "--corner", "tt"]) == 0
+    assert main(["predict", "--sizes", str(START), "--corner", "tt"]) == 0
     out = capsys.readouterr().out
     assert "tt.f1deg_mhz = inf\n" in out and "tt.residual_af = 0\n" in out
 
@@ -290,21 +295,21 @@ def test_predict_sizes_of_a_balanced_quad_prints_inf(capsys, monkeypatch):
 @pytest.mark.parametrize("options, phrase", [
     (["--post-layout"], "--post-layout needs --sizes"),
     (["--wiring", "x.spice"], "--wiring needs --sizes"),
-    (["--sizes", str(SIZES), "--wiring", str(CASES / "extracted_quad_wiring.spice")], "so it needs --post-layout"),
-    (["--sizes", str(SIZES), "--post-layout", "--against", str(CASES / "values_quad.csv")], "so it needs --wiring"),
-    (["--sizes", str(SIZES), "--extracted", "x.spice"], "--extracted belongs to the prediction check"),
-    (["--sizes", str(SIZES), "--corner", "nokit_corner"], "corner 'nokit_corner' is not in the limits file"),
+    (["--sizes", str(START), "--wiring", str(CASES / "extracted_quad_wiring.spice")], "so it needs --post-layout"),
+    (["--sizes", str(START), "--post-layout", "--against", str(CASES / "values_quad.csv")], "so it needs --wiring"),
+    (["--sizes", str(START), "--extracted", "x.spice"], "--extracted belongs to the prediction check"),
+    (["--sizes", str(START), "--corner", "nokit_corner"], "corner 'nokit_corner' is not in the limits file"),
     (["--sizes", str(CASES / "sizes_n_one.toml")], "n = 1 must be above 1"),
-    (["--sizes", str(SIZES), "--post-layout", "--wiring", str(CASES / "deck_divider.sp")], "no wiring capacitor"),
+    (["--sizes", str(START), "--post-layout", "--wiring", str(CASES / "deck_divider.sp")], "no wiring capacitor"),
 ])
 def test_predict_options_that_do_not_fit_refused(capsys, options, phrase):
     refused(capsys, ["predict", *options], phrase)
 
 
 # values_quad.csv is spec/values.csv of `signoff run signoff/tq_integrator.toml` of 2026-12-25 on the
-# started sizes, and each other values_quad_*.csv changes one row of it; a CSV has no comment line
+# started sizes, then the committed design, and each other values_quad_*.csv changes one row of it; a CSV has no comment line
 def against(capsys, values):
-    argv = ["predict", "--sizes", str(SIZES), "--post-layout", "--wiring", str(CASES / "extracted_quad_wiring.spice"),
+    argv = ["predict", "--sizes", str(START), "--post-layout", "--wiring", str(CASES / "extracted_quad_wiring.spice"),
             "--against", str(CASES / values)]
     return main(argv), capsys.readouterr()
 

@@ -47,16 +47,21 @@ PEAKING_CASES = {
 WINDOW_TAU_S = 1e-12 / 10e-6
 OPEN = {"gm_per_volt": 0}
 # shift and split of cell a, then of cell b, and the expected out_of_latch
+# the splits are set 10 mV inside or past a rail from the committed vcm; at vcm = 0.5 V the upper rail lies
+# 0.5 V away and the lower 0.3 V, so an output 10 mV past the upper rail takes its twin below the lower one
+NEARER_RAIL_V = min(VCM - RAIL_V, VDD - RAIL_V - VCM)
+PAST_HIGH_V = round(VDD - RAIL_V - VCM - 40e-3 + 0.01, 6)
+PAST_LOW_V = round(VCM - RAIL_V - 40e-3 + 0.01, 6)
 WINDOW_CASES = {
     "inside": ((49e-3, 0), (49e-3, 0), 1),
     "outside": ((51e-3, 0), (51e-3, 0), 0),
     "inside_either_sign": ((-49e-3, 0), (49e-3, 0), 1),
     "b_outside_below": ((49e-3, 0), (-51e-3, 0), 0),
-    "rails_inside": ((0, 0.39), (0, -0.39), 1),
-    "outp_a_high": ((40e-3, 0.37), (0, 0), 0),
-    "outn_a_high": ((40e-3, -0.37), (0, 0), 0),
-    "outp_b_low": ((0, 0), (-40e-3, -0.37), 0),
-    "outn_b_low": ((0, 0), (-40e-3, 0.37), 0),
+    "rails_inside": ((0, round(NEARER_RAIL_V - 0.01, 6)), (0, -round(NEARER_RAIL_V - 0.01, 6)), 1),
+    "outp_a_high": ((40e-3, PAST_HIGH_V), (0, 0), 0),
+    "outn_a_high": ((40e-3, -PAST_HIGH_V), (0, 0), 0),
+    "outp_b_low": ((0, 0), (-40e-3, -PAST_LOW_V), 0),
+    "outn_b_low": ((0, 0), (-40e-3, PAST_LOW_V), 0),
 }
 
 

@@ -234,9 +234,9 @@ def test_quad_f1deg_is_the_lower_of_both_flag_settings():
 
     sizes = evaluate.read_sizes()
     found = parameters(evaluate.committed_candidate(), sizes)
-    fit = read_fit()
+    fit = read_fit(vcm_v=sizes.vcm_v)
     tt = next(corner for corner in corners() if corner.name == "tt")
-    figure = evaluate.quad_f1deg_mhz(found, sizes, fit, tt, 0.0664)
+    figure = evaluate.quad_f1deg_mhz(found, sizes, evaluate.read_fits(), tt, 0.0664, sizes.vcm_v)
 
     side = SimpleNamespace(m1=sizes.quad.m1, m2=sizes.quad.m2)
     schematic = predict_quad(side, fit, "tt", 0.0664, tt.temp)["f1deg_hz"] / 1e6
@@ -245,3 +245,42 @@ def test_quad_f1deg_is_the_lower_of_both_flag_settings():
     assert extracted < schematic
     assert figure == pytest.approx(extracted, rel=1e-9)
     assert 20 < figure < schematic
+
+
+# the quad's row between the fitted common modes
+
+@pytest.mark.parametrize("vcm, expected", [
+    (0.5, (0.5, 0.6, 0.0)), (0.6, (0.5, 0.6, 1.0)), (0.53, (0.5, 0.6, 0.3)), (0.67, (0.6, 0.7, 0.7)), (0.7, (0.6, 0.7, 1.0)),
+])
+def test_bracket_of_a_common_mode(vcm, expected):
+    low, high, weight = evaluate.bracket({0.7: None, 0.5: None, 0.6: None}, vcm)
+    assert (low, high) == expected[:2]
+    assert weight == pytest.approx(expected[2], abs=1e-9)
+
+
+@pytest.mark.parametrize("vcm", [0.49, 0.71, float("nan")])
+def test_common_mode_outside_the_fits_stops(vcm):
+    with pytest.raises(EvaluateError, match="outside the fitted common modes 0.5, 0.6, 0.7 V"):
+        evaluate.bracket({0.5: None, 0.6: None, 0.7: None}, vcm)
+
+
+def test_quad_f1deg_between_two_fits_interpolates_gm_and_residual():
+    import math
+    from types import SimpleNamespace
+
+    from trodequad.predict import predict_quad
+
+    sizes = evaluate.read_sizes()
+    found = parameters(evaluate.committed_candidate(), sizes)
+    fits = evaluate.read_fits()
+    tt = next(corner for corner in corners() if corner.name == "tt")
+    side = SimpleNamespace(m1=sizes.quad.m1, m2=sizes.quad.m2)
+    ends = [predict_quad(side, fits[vcm], "tt", 0.07, tt.temp, post_layout=True) for vcm in (0.5, 0.6)]
+    # 30 % of the way from 0.5 to 0.6 V
+    gm = 0.7 * ends[0]["gm_s"] + 0.3 * ends[1]["gm_s"]
+    delta = 0.7 * ends[0]["delta_cgd_f"] + 0.3 * ends[1]["delta_cgd_f"]
+    by_hand = gm * math.tan(math.radians(1)) / (2 * math.pi * abs(delta)) / 1e6
+    assert evaluate.quad_f1deg_mhz(found, sizes, fits, tt, 0.07, 0.53) == pytest.approx(by_hand, rel=1e-9)
+    # at a fitted common mode it is that fit's own prediction
+    at_fit = evaluate.quad_f1deg_mhz(found, sizes, fits, tt, 0.07, 0.5)
+    assert at_fit == pytest.approx(ends[0]["f1deg_hz"] / 1e6, rel=1e-9)

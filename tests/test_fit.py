@@ -5,7 +5,8 @@ import pytest
 from misses import check
 from trodequad import ROOT
 from trodequad.corners import corners
-from trodequad.fit import CONDITIONS, FIT, SPOT_ROUNDING, TOLERANCES, FitError, parse_fit, read_fit
+from trodequad.fit import CONDITIONS, SPOT_ROUNDING, TOLERANCES, FitError, parse_fit, read_fit
+from trodequad.fit import START_FIT as FIT
 
 TEXT = FIT.read_text()
 TT = corners()[0]
@@ -14,7 +15,7 @@ CASES = ROOT / "tests" / "cases"
 
 @pytest.fixture(scope="module")
 def fit():
-    return read_fit()
+    return read_fit(FIT)
 
 
 def refused(read):
@@ -158,7 +159,7 @@ def test_axis_of_fewer_than_two_points_fails(axis, value):
 
 
 @pytest.mark.parametrize("axis, old, new", [
-    ("vds_mv", "100.0, 150.0", "150.0, 100.0"),
+    ("vds_mv", "100.0, 125.0", "125.0, 100.0"),
     ("lengths_um", "4.0, 6.0", "4.0, 4.0"),
     ("widths_um", "0.3, 0.5", "0.5, 0.3"),
 ])
@@ -326,11 +327,11 @@ def spot_at(text, polarity, name, deviation):
 
 
 def test_spot_deviation_by_hand(fit):
-    # tt nmos mu_cox: 8.326553e-05 / 8.377648e-05 - 1 = 0.99390103 - 1 = -0.0060990
+    # tt nmos mu_cox, gm/VDS at the spot's 120 mV: 8.358438e-05 / 8.377648e-05 - 1 = 0.99770697 - 1 = -0.0022930
     # tt nmos vth in volts: 0.2044173 - 0.2047555 = -0.0003382
     spots = {spot.name: spot for spot in fit.spots("tt", "nmos")}
     assert sorted(spots) == sorted(TOLERANCES)
-    assert spots["mu_cox"].deviation == pytest.approx(-0.0060990, rel=1e-4, abs=0)
+    assert spots["mu_cox"].deviation == pytest.approx(-0.0022930, rel=1e-4, abs=0)
     assert spots["vth"].deviation == pytest.approx(-0.0003382, rel=1e-4, abs=0)
 
 
@@ -361,9 +362,9 @@ def test_spot_on_either_side_of_its_tolerance(name, inside, past):
 
 def test_spot_deviation_that_disagrees_with_its_values_fails():
     path = CASES / "fit_spot_deviation_disagrees.toml"
-    # gds predicted 1.609737e-04 against 1.598582e-04 simulated gives 0.006978059, and the case
+    # gds predicted 1.59993e-04 against 1.598582e-04 simulated gives 0.0008432473, and the case
     # writes 1.1e-5 of their ratio more
-    with pytest.raises(FitError, match=r"\[corner.tt.nmos\] spot gds: deviation 0.006989136 disagrees with the 0.006978059 of predicted "):
+    with pytest.raises(FitError, match=r"\[corner.tt.nmos\] spot gds: deviation 0.0008542566 disagrees with the 0.0008432473 of predicted "):
         read_fit(path, [TT])
     predicted, simulated = (spot_value(path.read_text(), "tt", "nmos", "gds", key) for key in ("predicted", "simulated"))
     inside = predicted / simulated - 1 + 0.9 * SPOT_ROUNDING * predicted / simulated
@@ -440,3 +441,98 @@ def test_start_refuses_a_fit_that_failed_a_spot_check_in_one_line(tmp_path, caps
     # 8.202767e-14 F * 1.00501 to seven digits is 8.243863e-14 F, 0.0050100 above the simulation
     assert re.search(r"fit.toml \[corner.tt.nmos\] spot cgd: deviation 0.0050100\d* is beyond the tolerance 0.005, ", error)
     assert not out.exists()
+
+
+# one fit file a common mode: the nmos |VGS| of the file is the quad's vcm
+
+def test_fit_file_is_named_by_its_common_mode():
+    from trodequad.fit import fit_file
+
+    assert fit_file(0.5).name == "sg13g2_lv_fit_vcm0.5.toml"
+    assert fit_file(0.6).name == "sg13g2_lv_fit_vcm0.6.toml"
+    assert fit_file(0.55).name == "sg13g2_lv_fit_vcm0.55.toml"
+
+
+@pytest.mark.parametrize("vgs, phrase", [
+    (0.39, "nmos |VGS| = 0.39 V is outside the common-mode range 0.4 to 0.8 V"),
+    (0.81, "nmos |VGS| = 0.81 V is outside the common-mode range 0.4 to 0.8 V"),
+    (0.555, "nmos |VGS| = 0.555 V is not on the 10 mV step of the common mode"),
+    (float("nan"), "|VGS| nan is not a finite number"),
+    (True, "|VGS| True is not a finite number"),
+])
+def test_vgs_past_its_range_or_off_its_step_fails(vgs, phrase):
+    from trodequad.fit import check_vgs
+
+    with pytest.raises(FitError, match=re.escape(phrase)):
+        check_vgs(vgs)
+
+
+@pytest.mark.parametrize("vgs", [0.4, 0.8, 0.5])
+def test_vgs_at_its_limits_is_taken(vgs):
+    from trodequad.fit import check_vgs
+
+    assert check_vgs(vgs) == vgs
+
+
+def test_fit_at_another_common_mode_than_asked_fails():
+    with pytest.raises(FitError, match=r"the nmos is fitted at \|VGS\| = 0.6 V, but the quad's common mode is 0.5 V$"):
+        read_fit(FIT, vcm_v=0.5)
+    assert read_fit(FIT, vcm_v=0.6).vgs_v == {"nmos": 0.6, "pmos": 0.75}
+
+
+def test_fit_of_a_common_mode_without_a_file_names_the_command():
+    with pytest.raises(FitError, match=r"no device fit at vcm = 0.55 V: \S*sg13g2_lv_fit_vcm0.55.toml is missing; "
+                                       r"python -m trodequad calibrate --vcm 0.55 writes it$"):
+        read_fit(vcm_v=0.55)
+    with pytest.raises(FitError, match="no fit file and no common mode to choose one by"):
+        read_fit()
+
+
+def test_vgs_of_the_file_past_its_range_fails():
+    text = TEXT.replace("\nnmos_vgs_v = 0.6\n", "\nnmos_vgs_v = 0.85\n", 1)
+    assert text != TEXT
+    with pytest.raises(FitError, match=r"^fit: nmos \|VGS\| = 0.85 V is outside the common-mode range"):
+        parse_fit(text)
+
+
+def test_committed_fits_hold_the_common_mode_of_their_names():
+    from trodequad.fit import fit_file
+
+    for vcm in (0.5, 0.6, 0.7):
+        assert read_fit(fit_file(vcm), vcm_v=vcm).vgs_v["nmos"] == vcm
+
+
+def test_gds_is_its_line_times_the_table(fit):
+    # gds is (W/L) mu cox (vov - slope VDS), fitted over the sweep, times the table of the simulated gds
+    # over that line; at the sweep point L = 4 um, VDS = 200 mV the product is the simulation's gds
+    device = fit.device("tt", "nmos")
+    ratio = device["gds_ratio"][device.lengths_um.index(4.0)][device.vds_mv.index(200.0)]
+    line = 2.0 / 4.0 * device.mu_cox(4.0) * (device.vov(4.0) - device._along_length("gds_slope", 4.0) * 0.2)
+    assert device.gds_s(2.0, 4.0, 0.2) == pytest.approx(line * ratio, rel=1e-9)
+
+
+def test_gds_departs_further_from_its_line_at_the_lower_common_mode():
+    # at 0.5 V the overdrive is about 0.1 V lower, so 200 mV lies nearer VDSSAT and gds bends more
+    from trodequad.fit import fit_file
+
+    departures = {}
+    for vcm in (0.5, 0.6):
+        device = read_fit(fit_file(vcm), vcm_v=vcm).device("tt", "nmos")
+        departures[vcm] = max(abs(value - 1) for row in device["gds_ratio"] for value in row)
+    assert departures[0.5] > 2 * departures[0.6]
+
+
+def test_mu_cox_at_a_vds_is_the_mean_times_its_table(fit):
+    # at L = 4 um, W = 2 um and the sweep point 50 mV the product is the simulation's gm/((W/L) VDS);
+    # below 10 mV and above 200 mV the end columns hold
+    device = fit.device("tt", "nmos")
+    row = device["mu_cox_ratio"][device.lengths_um.index(4.0)]
+    column = device.noise_vds_mv.index(50.0)
+    assert device.mu_cox_at(4.0, 2.0, 0.05) == pytest.approx(device.mu_cox(4.0) * row[column], rel=1e-9)
+    assert device.mu_cox_at(4.0, 2.0, 0.001) == pytest.approx(device.mu_cox(4.0) * row[0], rel=1e-9)
+    assert device.mu_cox_at(4.0, 2.0, 0.3) == pytest.approx(device.mu_cox(4.0) * row[-1], rel=1e-9)
+    # gm/VDS falls with VDS in triode, more at the lower common mode
+    from trodequad.fit import fit_file
+
+    low = read_fit(fit_file(0.5), vcm_v=0.5).device("tt", "nmos")["mu_cox_ratio"][device.lengths_um.index(1.0)]
+    assert low[0] > 1.05 > 0.95 > low[-1]

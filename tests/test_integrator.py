@@ -8,7 +8,7 @@ from trodequad import ROOT
 from trodequad.cell import integrator_netlist
 from trodequad.cli import main
 from trodequad.corners import Corner, corners
-from trodequad.fit import read_fit
+from trodequad.fit import START_FIT, read_fit
 from trodequad.integrator import BOOSTER_DEVICES, CELL_DEVICES, MAX_PLATE_UM, MIN_PLATE_UM, parse_integrator, read_integrator
 from trodequad.sizes import MAX_SIZE_UM, MIN_FINGER_UM, MIN_LENGTH_UM, SizesError
 from trodequad.sizing import cell_start
@@ -84,7 +84,9 @@ def without(text, table):
 
 
 def sizes_file(folder, *edits, text=None):
-    text = SIZES.read_text() if text is None else text
+    """The start point's sizes file with edits; the start point keeps the values that the reader's limits are
+    tested from, and the sized point moves them."""
+    text = START.read_text() if text is None else text
     for table, key, value in edits:
         text = edited(text, table, key, value)
     path = folder / "tq_integrator.sizes.toml"
@@ -148,8 +150,8 @@ def test_value_at_a_limit_accepted(tmp_path, table, key, inside):
     assert field(sizes, table, key) == float(inside)
 
 
-def test_widest_finger_and_longest_length_of_the_committed_file_sit_at_the_limit():
-    sizes = read_integrator(SIZES)
+def test_widest_finger_and_longest_length_of_the_start_point_sit_at_the_limit():
+    sizes = read_integrator(START)
     assert (sizes.booster["pair"].finger_um, sizes.booster["cascode_diode"].l_um) == (MAX_SIZE_UM, MAX_SIZE_UM)
 
 
@@ -176,7 +178,7 @@ def test_wrong_field_refused(tmp_path, edit, phrase):
 
 
 def test_missing_booster_pair_refused(tmp_path):
-    path = sizes_file(tmp_path, text=without(SIZES.read_text(), "booster.pair"))
+    path = sizes_file(tmp_path, text=without(START.read_text(), "booster.pair"))
     with pytest.raises(SizesError, match=re.escape("booster: missing table [pair]")):
         read_integrator(path)
 
@@ -228,7 +230,7 @@ def test_committed_start_is_what_the_start_writes(tmp_path):
     assert main(["size", "--start", "--out", str(out)]) == 0
     first, _, body = START.read_text().partition("\n")
     assert out.read_text().partition("\n")[2] == body
-    assert re.fullmatch(r"# written by python -m trodequad size --start from design/sg13g2_lv_fit\.toml on "
+    assert re.fullmatch(r"# written by python -m trodequad size --start from design/sg13g2_lv_fit_vcm0\.6\.toml on "
                         r"\d{4}-\d\d-\d\d; regenerate it rather than edit it", first)
 
 
@@ -375,7 +377,7 @@ def test_capacitor_side_by_hand():
     # C = 20 uS / (2 pi 1 MHz) = 3.1831 pF, less the 66 fF node is 3.1171 pF, or 779.27 fF a plate;
     # 1.5 fF/um2 s^2 + 4 * 40 aF/um s = 779.27 fF gives s = 22.740 um
     needed = 20e-6 / (2 * math.pi * 1e6) - 66e-15
-    assert needed == pytest.approx(3.1171e-12, rel=1e-4)
+    assert needed == pytest.approx(3.1171e-12, rel=1e-4, abs=0)
     plate = needed / 4
     side = (-0.16e-15 + math.sqrt(0.16e-15 ** 2 + 4 * 1.5e-15 * plate)) / (2 * 1.5e-15)
     assert side == pytest.approx(22.740, abs=5e-4)
@@ -428,7 +430,7 @@ def test_node_larger_than_the_capacitance_refused():
 
 @pytest.fixture(scope="module")
 def start():
-    return start_point(read_fit(), corners())
+    return start_point(read_fit(START_FIT), corners())
 
 
 RULES = [
@@ -449,14 +451,14 @@ def with_rule(monkeypatch, table, name, rule):
 def test_start_rule_past_10_um_refused(monkeypatch, start, table, name, past, phrase):
     with_rule(monkeypatch, table, name, past)
     with pytest.raises(StartError) as refusal:
-        integrator_text(start, "fit", "test")
+        integrator_text(start, "fit", "test", 0.6)
     assert f"[{name}]: " in str(refusal.value) and phrase in str(refusal.value)
 
 
 @pytest.mark.parametrize("table, name, inside", [row[1:3] + row[4:5] for row in RULES], ids=[row[0] for row in RULES])
 def test_start_rule_at_10_um_accepted(monkeypatch, start, table, name, inside):
     with_rule(monkeypatch, table, name, inside)
-    sizes = parse_integrator(integrator_text(start, "fit", "test"))
+    sizes = parse_integrator(integrator_text(start, "fit", "test", 0.6))
     part = (sizes.booster if table == "BOOSTER_RULES" else sizes.devices)[name]
     assert max(part.l_um, part.finger_um) == MAX_SIZE_UM
 

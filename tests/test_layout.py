@@ -378,15 +378,17 @@ def test_guard_ring_contacts_are_spaced_at_the_pitch(rings, name):
         assert len(across) == 1, f"{side} side holds contacts at {sorted(across)} um across it"
 
 
-def test_committed_guard_ring_holds_316_contacts(rings):
+def test_committed_guard_ring_holds_328_contacts(rings):
     found = sides(rings("committed"))
 
-    # the committed ring's Activ is 47.14 um by 17.22 um around a hole of 46.42 um by 16.50 um;
-    # the top and bottom rows hold floor((47.14 - 2*0.1 - 0.16) / 0.40) + 1 = 116 + 1 = 117
-    # contacts, the left and right rows floor((16.50 - 2*0.1 - 0.16) / 0.40) + 1 = 40 + 1 = 41,
-    # so 2*117 + 2*41 = 316 in all
+    # the committed ring's Activ is 49.34 um by 17.29 um around a hole of 48.62 um by 16.57 um;
+    # the top and bottom rows hold floor((49.34 - 2*0.1 - 0.16) / 0.40) + 1 = 122 + 1 = 123
+    # contacts, the left and right rows floor((16.57 - 2*0.1 - 0.16) / 0.40) + 1 = 40 + 1 = 41,
+    # so 2*123 + 2*41 = 328 in all
+    outer, hole = frame(rings("committed"))
+    assert (round(outer[2] - outer[0], 3), round(hole[3] - hole[1], 3)) == (49.34, 16.57)
     counts = {side: len(contacts) for side, contacts in found.items()}
-    assert counts == {"bottom": 117, "top": 117, "left": 41, "right": 41, "off": 0}
+    assert counts == {"bottom": 123, "top": 123, "left": 41, "right": 41, "off": 0}
 
 
 # drain wiring

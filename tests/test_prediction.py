@@ -10,6 +10,7 @@ from misses import check
 from trodequad import ROOT
 from trodequad.corners import corners
 from trodequad.fit import FitError, read_fit
+from trodequad.integrator import design_vcm_v
 from extraction import extract, generate
 from trodequad.extracted import quad_couplings_f, variant, wiring_f
 from trodequad.predict import (
@@ -24,7 +25,7 @@ CORNERS = corners()
 
 @pytest.fixture(scope="module")
 def fit():
-    return read_fit()
+    return read_fit(vcm_v=design_vcm_v())
 
 
 @pytest.fixture(scope="module")
@@ -58,10 +59,11 @@ def check_row(rows, quad, corner, figure):
 
 
 @pytest.mark.parametrize("corner", [corner.name for corner in CORNERS])
-@pytest.mark.parametrize("quad", [name for name, *_ in QUADS if name.startswith("near06")])
+@pytest.mark.parametrize("quad", [name for name, *_ in QUADS if name.startswith("near05")])
 def test_near_balanced_quads_are_near_balance(results, quad, corner):
-    """Each case balanced at vcm = 0.6 V holds a residual under 0.5 % of the Cgd of one M1 side; the
-    near_ cases were balanced at the first plan's 0.75 V and are kept as they were."""
+    """Each case balanced at the quad bench's vcm = 0.5 V holds a residual under 0.5 % of the Cgd of one M1 side;
+    the near_ and near06_ cases were balanced at 0.75 and 0.6 V, the common modes of earlier plans, and are kept as
+    they were."""
     _, _, simulated = results[(quad, corner)]
     point = simulated["operating_point"]
     sizes = read_sizes(ROOT / dict((name, path) for name, _, path, _ in QUADS)[quad])
@@ -122,40 +124,41 @@ def test_flag_and_wiring_shares_against_the_simulation(extracted_results, corner
 
 @pytest.mark.parametrize("quad", [name for name, *_ in QUADS])
 def test_predicted_tuning_voltage_meets_the_bench(results, fit, quad):
-    """The start point's VDS for 20 uS, from the fit, against the VDS that the bench's search found."""
-    from trodequad.sizing.start import Start, vds_for
+    """The predicted VDS for 20 uS, from the fit with gm/VDS at that VDS, against the VDS that the bench's search
+    found."""
+    from trodequad.sizing.start import Start, tuned_vds
 
     sizes = read_sizes(ROOT / dict((name, path) for name, _, path, _ in QUADS)[quad])
     start = Start(sizes.n, sizes.m1.l_um, sizes.m2.l_um, sizes.m1.units, sizes.m1.finger_um, sizes.m2.finger_um, {})
     for corner in CORNERS:
         simulated = results[(quad, corner.name)][2]["vds_v"]
-        assert vds_for(fit, corner.name, start, 20e-6) == pytest.approx(simulated, rel=0.05), corner.name
+        assert tuned_vds(fit, corner.name, start, 20e-6) == pytest.approx(simulated, rel=0.05), corner.name
 
 
 def test_residual_parts_sum_and_the_narrow_gate_carries_the_lead(results):
-    """At the started point the area, alpha and overlap terms nearly cancel, and the fringe of the
-    0.41 um gate of M2 carries the lead that the simulation shows."""
+    """At the sized point the overlap that the wider M1 keeps nearly cancels the area term, and the fringe of
+    the 0.42 um gate of M2 carries most of the lead that the simulation shows."""
     _, predicted, simulated = results[("sized", "tt")]
     parts = predicted["parts_f"]
     assert sum(parts.values()) == pytest.approx(predicted["delta_cgd_f"], rel=1e-9, abs=0)
     assert simulated["lead_deg"] > 0 and predicted["sense"] == "lead"
-    # `trodequad predict` of 2026-12-25 at tt: -897.6 - 183.8 + 1031.7 = -49.7 aF beside a width
-    # term of -900.2 aF, in a residual of -943.9 aF
-    assert abs(parts["area"] + parts["alpha"] + parts["overlap"]) < 0.1 * abs(parts["width"])
-    assert parts["width"] < 0.9 * predicted["delta_cgd_f"] < 0
+    # the full test run of 2026-12-25 at tt: area -1079.4 aF and overlap +1075.6 aF, alpha -363.7 aF, beside a
+    # width term of -988.8 aF
+    assert abs(parts["area"] + parts["overlap"]) < 0.1 * abs(parts["width"])
+    assert parts["width"] < 0.6 * predicted["delta_cgd_f"] < 0
 
 
 def test_narrow_gate_capacitance_against_the_device(results, fit):
-    """cdg + cgdol of the 0.41 um M2 finger of the sized quad (L = 9 um, at the tuned VDS, a point
+    """cdg + cgdol of the 0.42 um M2 finger of the sized quad (L = 9.55 um, at the tuned VDS, a point
     the fit did not use) against the fit; without the width term it is more than 2 % low."""
     _, _, simulated = results[("sized", "tt")]
     point = simulated["operating_point"]
     device = fit.device("tt", "nmos")
     sizes = read_sizes(ROOT / QUADS[0][2])
-    assert sizes.m2.finger_um == 0.41 and sizes.m2.l_um == 9.0
-    predicted = device.cgd_f(0.41, 9.0, simulated["vds_v"])
+    assert sizes.m2.finger_um == 0.42 and sizes.m2.l_um == 9.55
+    predicted = device.cgd_f(0.42, 9.55, simulated["vds_v"])
     assert predicted == pytest.approx(point["m2a_cdg"] + point["m2a_cgdol"], rel=0.01, abs=0)
-    without = predicted * device["cox_f_per_m2"] / device.cox(0.41)
+    without = predicted * device["cox_f_per_m2"] / device.cox(0.42)
     assert abs(without / (point["m2a_cdg"] + point["m2a_cgdol"]) - 1) > 0.02
 
 
@@ -331,3 +334,13 @@ def test_against_signoff_of_garbled_figures_fails(text, phrase):
 
     with pytest.raises(PredictionError, match=phrase):
         against_signoff(found_at({"tt": 70.0}), text)
+
+
+def test_check_refuses_a_fit_of_another_common_mode_than_the_bench(tmp_path):
+    from trodequad.fit import START_FIT
+    from trodequad.predict import PredictionError, bench_vcm_v, prediction_check
+
+    assert bench_vcm_v() == design_vcm_v() == 0.5
+    with pytest.raises(PredictionError, match=r"the fit is taken at \|VGS\| = 0.6 V, but the quad bench runs at "
+                                              r"vcm = 0.5 V"):
+        prediction_check(read_fit(START_FIT), CORNERS, tmp_path)

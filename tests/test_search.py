@@ -20,7 +20,7 @@ TT, SS_HOT = CORNERS["tt"], CORNERS["ss_hot"]
 LIMITS = limits()
 BY_ROW = {row.name: row for row in ROWS}
 # n = 2 and W1/L1 = 0.40 reach 19.6 uS at the 250 mV bound at ss and 85 C
-NARROW = {"n": 2.0, "w1_over_l1": 0.4}
+NARROW = {"n": 2.0, "w1_over_l1": 0.47}
 
 
 def one_line(text):

@@ -7,7 +7,7 @@ import pytest
 
 from trodequad.cell import quad_netlist
 from trodequad.cli import main
-from trodequad.sizes import SizesError, letter_rule, parse_sizes, read_sizes
+from trodequad.sizes import GRID_UM, SizesError, letter_rule, parse_sizes, read_sizes
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -46,7 +46,10 @@ def test_netlist_follows_letter_rule(source):
     sizes = read_sizes(SIZES)
     netlist = NETLIST.read_text() if source == "committed" else quad_netlist(sizes)
     totals = side_sizes(netlist)
-    assert totals["2"] == pytest.approx(letter_rule(sizes.n, *totals["1"]), rel=1e-6)
+    w2, l2 = letter_rule(sizes.n, *totals["1"])
+    # the sized n = 3.05 leaves M2 within the rounding of its fingers and its length to the 10 nm grid
+    assert abs(totals["2"][0] - w2) <= sizes.m2.units * GRID_UM / 2 + 1e-9
+    assert abs(totals["2"][1] - l2 * sizes.l2_ratio) <= GRID_UM / 2 + 1e-9
 
 
 def test_committed_netlist_is_current():

@@ -16,13 +16,13 @@ from trodequad.sizing.start import (
 
 SIZES = ROOT / "design" / "tq_integrator.start.sizes.toml"
 OFF = ROOT / "tests" / "cases" / "tq_quad_off_optimum.sizes.toml"
-FIT = ROOT / "design" / "sg13g2_lv_fit.toml"
+FIT = ROOT / "design" / "sg13g2_lv_fit_vcm0.6.toml"
 CORNERS = corners()
 
 
 @pytest.fixture(scope="module")
 def fit():
-    return read_fit()
+    return read_fit(FIT)
 
 
 def body(text):
@@ -258,3 +258,18 @@ def test_missing_fit_refused(tmp_path, capsys):
 def test_size_without_start_refused(tmp_path, capsys):
     assert main(["size", "--out", str(tmp_path / "out.toml")]) == 1
     assert "--start" in capsys.readouterr().err
+
+
+def test_tuned_vds_meets_its_gm_with_mu_cox_at_that_vds(fit):
+    """The prediction's VDS for 20 uS gives 20 uS by eqn 2a with muCox taken at that VDS; the start point's own
+    rule, with the mean muCox, lies within a few % of it."""
+    from trodequad.sizing.start import Start, gm_per_volt, tuned_vds, vds_for
+
+    start = start_point(fit, CORNERS)
+    for corner in CORNERS:
+        vds = tuned_vds(fit, corner.name, start, GM_TARGET_S)
+        slope = gm_per_volt(fit, corner.name, start.n, start.l1_um, start.finger1_um, start.finger2_um, start.l2_um,
+                            vds_v=vds)
+        assert slope * start.units * vds == pytest.approx(GM_TARGET_S, rel=1e-6)
+        assert vds == pytest.approx(vds_for(fit, corner.name, start, GM_TARGET_S), rel=0.05)
+    assert isinstance(start, Start)

@@ -11,9 +11,9 @@ from scipy.optimize import minimize_scalar
 from trodequad import equations
 from trodequad.corners import corners as locked_corners
 from trodequad.fit import (
-    ABSOLUTE_SPOTS, CGD_TABLES, CONDITIONS, FIELD_GROUPS, FIT, KIT_MIN_LENGTH_UM, KIT_MIN_WIDTH_UM, LAYOUT_FLAGS,
-    POINT_VDS_MV, POLARITIES, VGS_V, SATURATION_MARGIN_MV, SUPPLY_HEADROOM_MV, TOLERANCES, WIDTH_LENGTH_UM, WIDTH_UM, DeviceFit,
-    Spot, device_fields, parse_fit,
+    ABSOLUTE_SPOTS, CGD_TABLES, CONDITIONS, FIELD_GROUPS, KIT_MIN_LENGTH_UM, KIT_MIN_WIDTH_UM, LAYOUT_FLAGS,
+    PMOS_VGS_V, POINT_VDS_MV, POLARITIES, START_VCM_V, SATURATION_MARGIN_MV, SUPPLY_HEADROOM_MV, TOLERANCES, WIDTH_LENGTH_UM, WIDTH_UM, DeviceFit,
+    Spot, check_vgs, device_fields, fit_file, parse_fit,
 )
 from trodequad.sizes import MAX_SIZE_UM
 from trodequad.spice import KIT, header, render, run_batch, worker_folder
@@ -24,7 +24,8 @@ MAX_JOBS = 3
 
 # sweep conditions
 LENGTHS_UM = (1.0, 2.0, 4.0, 6.0, 8.0, 10.0)
-VDS_MV = (0.0, 10.0, 25.0, 50.0, 100.0, 150.0, 200.0)
+# 25 mV apart above 50 mV, where gds and the noise factor bend towards saturation at a low common mode
+VDS_MV = (0.0, 10.0, 25.0, 50.0, 75.0, 100.0, 125.0, 150.0, 175.0, 200.0)
 WIDTHS_UM = (0.3, 0.5, 1.0, 2.0, 4.4, 10.0)
 NOISE_HZ = (1e3, 1e4, 1e5, 1e6)
 AC_HZ = 1e5
@@ -71,6 +72,10 @@ class Sweep:
     cgd_widths_um: tuple = CGD_WIDTHS_UM
     cgd_lengths_um: tuple = CGD_LENGTHS_UM
     cgd_vds_mv: tuple = CGD_VDS_MV
+    nmos_vgs_v: float = START_VCM_V
+
+    def vgs_v(self, polarity):
+        return self.nmos_vgs_v if polarity == "nmos" else PMOS_VGS_V
 
     @property
     def cgd_axes(self):
@@ -81,6 +86,10 @@ class Sweep:
         return tuple(vds for vds in self.vds_mv if vds > 0)
 
     def check(self):
+        try:
+            check_vgs(self.nmos_vgs_v, "the sweep")
+        except ValueError as error:
+            raise CalibrationError(str(error)) from None
         lengths = np.asarray(self.lengths_um, dtype=float)
         widths = np.asarray(self.widths_um, dtype=float)
         for name, values in (("length", lengths), ("width", widths)):
@@ -113,11 +122,11 @@ class Sweep:
 
 # decks and measures
 
-def device_circuit(corner, polarity, junction=False):
+def device_circuit(corner, polarity, vgs_v, junction=False):
     title = f"calibration of one sg13_lv_{polarity} at {corner.name}"
     return render(
         TEMPLATE, title=title, header=header(corner.process, corner.temp, corner.vdd).rstrip("\n"),
-        width=f"{WIDTH_UM}u", length=f"{WIDTH_LENGTH_UM}u", vgs=VGS_V[polarity], polarity=polarity[0], junction=junction,
+        width=f"{WIDTH_UM}u", length=f"{WIDTH_LENGTH_UM}u", vgs=vgs_v, polarity=polarity[0], junction=junction,
     )
 
 
@@ -237,7 +246,7 @@ def saturation_vds_mv(vdssat_v, vdd_v, where):
 def measure_device(corner, polarity, sweep, folder):
     """Run every sweep of one device type at one corner and return the raw results."""
     folder = Path(folder)
-    circuit = device_circuit(corner, polarity)
+    circuit = device_circuit(corner, polarity, sweep.vgs_v(polarity))
     op = op_measure(polarity, OP_QUANTITIES)
     op_figures = tuple(f"op_{name}" for name in OP_QUANTITIES)
 
@@ -252,7 +261,7 @@ def measure_device(corner, polarity, sweep, folder):
         for area, perimeter in JUNCTIONS for vds in sweep.vds_mv
     ]
     junction = _batch(
-        device_circuit(corner, polarity, junction=True), junction_sets, op_measure(polarity, JUNCTION_QUANTITIES),
+        device_circuit(corner, polarity, sweep.vgs_v(polarity), junction=True), junction_sets, op_measure(polarity, JUNCTION_QUANTITIES),
         folder, "junction", tuple(f"op_{name}" for name in JUNCTION_QUANTITIES),
     )
 
@@ -305,7 +314,7 @@ def check_ac_signs(raw, where):
     return raw
 
 
-def measure_spot(corner, polarity, folder, device):
+def measure_spot(corner, polarity, folder, device, vgs_v):
     """Direct simulations at the spot point: the kit geometry at VDS = 0, the spot VDS and saturation, three explicit
     drains, and the spot VDS with the post-layout flag."""
     folder = Path(folder)
@@ -313,7 +322,7 @@ def measure_spot(corner, polarity, folder, device):
     saturation = saturation_vds_mv(device.vdssat(SPOT_LENGTH_UM, SPOT_WIDTH_UM), corner.vdd, where)
     sets = [_set(SPOT_LENGTH_UM, SPOT_WIDTH_UM, vds) for vds in (0.0, SPOT_VDS_MV, saturation)]
     sets.append(_set(SPOT_LENGTH_UM, SPOT_WIDTH_UM, SPOT_VDS_MV, pre_layout=0))
-    kit = _batch(device_circuit(corner, polarity), sets, spot_measure(polarity), folder, "spot", SPOT_FIGURES)
+    kit = _batch(device_circuit(corner, polarity, vgs_v), sets, spot_measure(polarity), folder, "spot", SPOT_FIGURES)
 
     area, perimeter = kit_drain_um(SPOT_WIDTH_UM)
     drains = [
@@ -325,7 +334,8 @@ def measure_spot(corner, polarity, folder, device):
         _set(SPOT_LENGTH_UM, SPOT_WIDTH_UM, SPOT_VDS_MV, area=a * 1e-12, perimeter=p * 1e-6) for a, p in drains
     ]
     explicit = _batch(
-        device_circuit(corner, polarity, junction=True), sets, spot_measure(polarity), folder, "spot_junction", SPOT_FIGURES
+        device_circuit(corner, polarity, vgs_v, junction=True), sets, spot_measure(polarity), folder, "spot_junction",
+        SPOT_FIGURES,
     )
     raw = {
         "zero": kit[0], "triode": kit[1], "saturation": kit[2], "post_layout": kit[3], "drains": explicit,
@@ -367,20 +377,24 @@ def fit_device(corner, polarity, sweep, raw):
     point = list(sweep.vds_mv).index(POINT_VDS_MV)
 
     # mu cox per length, the mean of gm / ((W/L) VDS) over the sweep, so that its relative error is least
-    mu_cox, mu_residual = [], []
+    # and the table of gm/VDS over that mean at each VDS, which falls with VDS at a low common mode
+    mu_cox, mu_residual, mu_ratio = [], [], []
     for row, length in zip(gm, lengths):
         ratios = row[on] / (WIDTH_UM / length * vds[on])
         mu_cox.append(float(np.mean(ratios)))
         mu_residual.append(float(np.max(np.abs(ratios / np.mean(ratios) - 1))))
+        mu_ratio.append([float(value) for value in ratios / np.mean(ratios)])
 
-    # gds = (W/L) mu cox (vov - slope VDS)
-    vov, gds_slope, gds_residual = [], [], []
+    # gds = (W/L) mu cox (vov - slope VDS), times the table of the simulated gds over that line, which
+    # bends below it as VDS nears VDSSAT
+    vov, gds_slope, gds_residual, gds_ratio = [], [], [], []
     for row, length, kp in zip(gds, lengths, mu_cox):
         scaled = row / (WIDTH_UM / length * kp)
         slope, intercept = np.polyfit(vds, scaled, 1)
         vov.append(float(intercept))
         gds_slope.append(float(-slope))
         gds_residual.append(float(np.max(np.abs((intercept + slope * vds) / scaled - 1))))
+        gds_ratio.append([float(value) for value in scaled / (intercept + slope * vds)])
 
     # cox and length offset from cgg at VDS = 0
     cgg_zero = cgg[:, 0]
@@ -476,11 +490,13 @@ def fit_device(corner, polarity, sweep, raw):
     fields = {
         "mu_cox_a_per_v2": mu_cox,
         "mu_cox_residual": mu_residual,
+        "mu_cox_ratio": mu_ratio,
         "vth_v": vth,
         "vdssat_v": vdssat,
         "vov_v": vov,
         "gds_slope": gds_slope,
         "gds_residual": gds_residual,
+        "gds_ratio": gds_ratio,
         "vdssat_cdg_v": vdssat_cdg,
         "cdg_residual": cdg_residual,
         "cdg_model_vdssat_residual": cdg_model_residual,
@@ -580,11 +596,11 @@ def worst_spot(spots):
 def calibrate_device(corner, polarity, sweep=None, folder=None):
     """Measure, fit and spot-check one device type at one corner; returns (DeviceFit, spots)."""
     sweep = (sweep or Sweep()).check()
-    folder = Path(folder) if folder else worker_folder(f"calibrate-{corner.name}-{polarity}")
+    folder = Path(folder) if folder else worker_folder(f"calibrate-vcm{sweep.nmos_vgs_v:g}-{corner.name}-{polarity}")
     fields = fit_device(corner, polarity, sweep, measure_device(corner, polarity, sweep, folder))
     device = DeviceFit(corner.name, polarity, corner.temp, sweep.lengths_um, sweep.vds_mv, sweep.widths_um, fields,
                        sweep.cgd_axes)
-    return device, spot_checks(device, measure_spot(corner, polarity, folder, device), corner.temp)
+    return device, spot_checks(device, measure_spot(corner, polarity, folder, device, sweep.vgs_v(polarity)), corner.temp)
 
 
 def _toml_number(value, digits=7):
@@ -616,13 +632,14 @@ def _toml_nested(value, indent="", digits=7):
 def format_fit(results, sweep, date, elapsed_s):
     """Text of the fit file; results pairs each corner with {polarity: (DeviceFit, spots)}."""
     lines = [
-        f"# written by {COMMAND} on {date}, in {elapsed_s:.0f} s; regenerate it rather than edit it",
-        f"# single sg13_lv devices at |VGS| = {VGS_V['nmos']:g} V (nmos) and {VGS_V['pmos']:g} V (pmos), nmos source and "
+        f"# written by {COMMAND} --vcm {sweep.nmos_vgs_v:g} on {date}, in {elapsed_s:.0f} s; regenerate it rather than edit it",
+        f"# single sg13_lv devices at |VGS| = {sweep.nmos_vgs_v:g} V (nmos) and {PMOS_VGS_V:g} V (pmos), nmos source and "
         "bulk at ground, pmos source and bulk at vdd",
         f"# per-length tables at W = {WIDTH_UM:g} um, per-width tables at L = {WIDTH_LENGTH_UM:g} um and VDS = {POINT_VDS_MV:g} mV",
         f"# gamma_saturation at VDSSAT + {SATURATION_MARGIN_MV:g} mV of each length, the VDS in saturation_vds_v",
         "",
         f'kit = "{KIT}"',
+        f"nmos_vgs_v = {_toml_number(sweep.nmos_vgs_v)}",
         *(f"{key} = {_toml_number(value)}" for key, value in CONDITIONS),
         f"lengths_um = {_toml_value(sweep.lengths_um)}",
         f"vds_mv = {_toml_value(sweep.vds_mv)}",
@@ -711,8 +728,14 @@ def summary(results):
     return "\n".join(lines)
 
 
-def command(out=FIT, names=None, jobs=MAX_JOBS):
-    """Run the calibration, print its tables and write the fit when every spot check passes."""
+def command(out=None, names=None, jobs=MAX_JOBS, vcm_v=START_VCM_V):
+    """Run the calibration at the nmos |VGS| vcm_v, print its tables and write the fit when every spot check passes;
+    out defaults to the committed fit of that common mode."""
+    try:
+        committed = fit_file(vcm_v)
+    except ValueError as error:
+        raise CalibrationError(str(error)) from None
+    out = committed if out is None else out
     available = locked_corners()
     if names:
         known = {corner.name: corner for corner in available}
@@ -727,13 +750,14 @@ def command(out=FIT, names=None, jobs=MAX_JOBS):
         selected = available
 
     # the committed fit must hold every corner, or the readers of the fit refuse it
-    if len(selected) < len(available) and Path(out).resolve() == FIT.resolve():
+    if len(selected) < len(available) and Path(out).resolve() == committed.resolve():
         raise CalibrationError(
             f"{len(selected)} of {len(available)} corners would overwrite the committed fit {out}; give --out for a partial fit"
         )
 
     start = time.perf_counter()
-    results = run_calibration(selected, jobs=jobs)
+    sweep = Sweep(nmos_vgs_v=vcm_v)
+    results = run_calibration(selected, sweep, jobs=jobs)
     elapsed = time.perf_counter() - start
     print(summary(results))
     processes = "1 ngspice process" if jobs == 1 else f"{jobs} ngspice processes at most"
@@ -748,8 +772,8 @@ def command(out=FIT, names=None, jobs=MAX_JOBS):
     ]
     if failed:
         raise CalibrationError(f"spot checks outside their tolerance, fit not written: {', '.join(failed)}")
-    text = format_fit(results, Sweep(), datetime.date.today().isoformat(), elapsed)
-    parse_fit(text, str(out), selected)
+    text = format_fit(results, sweep, datetime.date.today().isoformat(), elapsed)
+    parse_fit(text, str(out), selected, vcm_v)
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(text)
     print(f"wrote {out}")

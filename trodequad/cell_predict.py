@@ -20,7 +20,7 @@ from scipy.optimize import brentq
 from trodequad import equations
 from trodequad.predict import LIMIT, NOISE_HZ, PredictionError, deviation, predict_quad
 from trodequad.sizing.cell_start import CAP_AREA_F_PER_UM2, CAP_EDGE_F_PER_UM
-from trodequad.sizing.start import GM_TARGET_S, Start, vds_for
+from trodequad.sizing.start import GM_TARGET_S, Start, tuned_vds
 from trodequad.spice import SpiceError, cells_include, deck_text, run
 
 CELL_BENCHES = ("gm", "noise", "supply")
@@ -248,7 +248,7 @@ def predict_cell(sizes, fit, corner, vtune_v=None):
     if quad.m1.units != quad.m2.units:
         raise PredictionError("the cell prediction takes a quad with as many M2 units as M1 units")
     start = Start(quad.n, quad.m1.l_um, quad.m2.l_um, quad.m1.units, quad.m1.finger_um, quad.m2.finger_um, {})
-    predicted_vtune = vds_for(fit, corner.name, start, GM_TARGET_S)
+    predicted_vtune = tuned_vds(fit, corner.name, start, GM_TARGET_S)
     vds = predicted_vtune if vtune_v is None else vtune_v
     core = predict_quad(quad, fit, corner.name, vds, corner.temp)
     point = quad_point(sizes, fit, corner, vds)

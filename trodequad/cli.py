@@ -11,7 +11,7 @@ from trodequad.cell import write_cell
 from trodequad.corners import CornerError
 from trodequad.equations import EquationError
 from trodequad.extracted import ExtractedError
-from trodequad.fit import FIT, FitError
+from trodequad.fit import START_FIT, FitError
 from trodequad.predict import PredictionError
 from trodequad.sizes import SizesError
 from trodequad.sizing.start import START_L1_UM, START_N, StartError
@@ -203,8 +203,11 @@ def _reproduce(args):
 
 def _calibrate(args):
     from trodequad.calibrate import command
+    from trodequad.fit import fit_file
+    from trodequad.integrator import design_vcm_v
 
-    command(output_file(args.out), args.corner, args.jobs)
+    vcm = args.vcm if args.vcm is not None else design_vcm_v(SIZES)
+    command(output_file(args.out if args.out is not None else fit_file(vcm)), args.corner, args.jobs, vcm)
 
 
 def _size(args):
@@ -236,7 +239,7 @@ START_VCM_STEPS = ({"vcm_v": 0.5}, {"vcm_v": 0.55})
 # counts of the full search, which `make size` runs
 SEARCH_DEFAULTS = {"trials": 320, "batch": 16, "population": 24, "generations": 12, "seed": 1}
 SEARCH_OPTIONS = ("trials", "batch", "population", "generations", "seed", "workers", "corner")
-SIZE_START_DEFAULTS = {"n": START_N, "l1": START_L1_UM, "units": 2, "cell": "tq_integrator", "fit": FIT}
+SIZE_START_DEFAULTS = {"n": START_N, "l1": START_L1_UM, "units": 2, "cell": "tq_integrator", "fit": START_FIT}
 OPTUNA_ONLY = ("trials", "batch")
 NSGA2_ONLY = ("population", "generations")
 
@@ -302,6 +305,7 @@ def _search(args):
 def _predict(args):
     from trodequad.corners import corners
     from trodequad.fit import read_fit
+    from trodequad.integrator import design_vcm_v, read_integrator
 
     chosen = corners()
     if args.corner:
@@ -313,21 +317,33 @@ def _predict(args):
         for option in ("post_layout", "wiring", "against", "extracted"):
             if getattr(args, option):
                 raise UsageError(f"--{option.replace('_', '-')} belongs to the quad's prediction, not to --cell")
-        return _predict_cell(args, read_fit(), chosen)
+        if args.vcm is not None:
+            raise UsageError("--vcm belongs to the quad's prediction; the integrator's common mode is in its sizes file")
+        return _predict_cell(args, read_fit(vcm_v=read_integrator(Path(args.sizes or SIZES)).vcm_v), chosen)
     if args.simulate:
         raise UsageError("--simulate runs the integrator's benches, so it needs --cell")
     if args.sizes is None:
         for option in ("post_layout", "wiring", "against"):
             if getattr(args, option):
                 raise UsageError(f"--{option.replace('_', '-')} needs --sizes")
-        return _prediction_check(args, read_fit(), chosen)
+        if args.vcm is not None:
+            raise UsageError("--vcm needs --sizes; the prediction check runs at the design's common mode")
+        return _prediction_check(args, read_fit(vcm_v=design_vcm_v(SIZES)), chosen)
     if args.extracted is not None:
         raise UsageError("--extracted belongs to the prediction check, without --sizes")
     if args.wiring is not None and not args.post_layout:
         raise UsageError("--wiring is the extracted cell's, so it needs --post-layout")
     if args.against is not None and args.wiring is None:
         raise UsageError("--against compares with the extracted cell, so it needs --wiring")
-    _predict_sizes(args, read_fit(), chosen)
+    from trodequad.integrator import is_integrator_file
+
+    if is_integrator_file(args.sizes):
+        if args.vcm is not None:
+            raise UsageError("--vcm belongs to a quad's sizes file; an integrator's common mode is in its sizes file")
+        vcm = read_integrator(args.sizes).vcm_v
+    else:
+        vcm = args.vcm if args.vcm is not None else design_vcm_v(SIZES)
+    _predict_sizes(args, read_fit(vcm_v=vcm), chosen)
 
 
 def _predict_sizes(args, fit, chosen):
@@ -442,7 +458,11 @@ def parser():
 
     calibrate = commands.add_parser("calibrate", formatter_class=formatter,
                                     help="fit the lv device parameters of the equations at every corner and write the fit file")
-    calibrate.add_argument("--out", type=Path, default=FIT, help=f"fit file to write ({in_repository(FIT)})")
+    calibrate.add_argument("--vcm", type=finite,
+                           help="nmos |VGS| in V, the common mode of the quad's gates (default: vcm_v of "
+                                f"{SIZES.relative_to(ROOT)})")
+    calibrate.add_argument("--out", type=Path,
+                           help="fit file to write (default: design/sg13g2_lv_fit_vcmVCM.toml in the repository)")
     calibrate.add_argument("--corner", action="append",
                            help="calibrate only this corner of the limits file (repeatable; needs --out away from the "
                                 "committed fit)")
@@ -482,7 +502,9 @@ def parser():
     size.add_argument("--units", type=int, default=2, help="with --start, units a side, even")
     size.add_argument("--cell", default="tq_integrator", choices=("tq_integrator", "tq_quad"),
                       help="with --start, the integrator, or the quad alone")
-    size.add_argument("--fit", type=Path, default=FIT, help=f"with --start, the fit file ({in_repository(FIT)})")
+    size.add_argument("--fit", type=Path, default=START_FIT,
+                      help=f"with --start, the fit file, whose nmos |VGS| is the start point's common mode "
+                           f"({in_repository(START_FIT)})")
     size.add_argument("--out", type=Path,
                       help=f"sizes file to write (default: {START.relative_to(ROOT)} in the repository for --start, "
                            f"{SIZES.relative_to(ROOT)} for --optuna, none for --nsga2); the searches start from "
@@ -503,6 +525,10 @@ def parser():
                          help="with --cell, also run the gm, noise and supply benches on the netlists of the sizes file, "
                               "written below --folder, and exit 1 when a figure is beyond 30 %% of its prediction")
     predict.add_argument("--corner", help="one corner of the limits file only")
+    predict.add_argument("--vcm", type=finite,
+                         help="with --sizes of a quad alone, the common mode of its gates in V, which chooses the fit "
+                              f"file; an integrator's sizes file holds its own (default: vcm_v of "
+                              f"{SIZES.relative_to(ROOT)})")
     predict.add_argument("--post-layout", action="store_true",
                          help="with --sizes, the extracted devices (the kit's pre_layout = 0)")
     predict.add_argument("--wiring", type=Path,

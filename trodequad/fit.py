@@ -9,19 +9,21 @@ from trodequad import ROOT, equations, read
 from trodequad.corners import corners as locked_corners
 from trodequad.sizes import KITS, MAX_SIZE_UM
 
-FIT = ROOT / "design" / "sg13g2_lv_fit.toml"
 POLARITIES = ("nmos", "pmos")
 
 # sweep conditions that the fit file states and its readers assume
 WIDTH_UM = 2.0
 WIDTH_LENGTH_UM = 4.0
 POINT_VDS_MV = 100.0
-# the nmos at the integrator's common mode, which its quad's gates sit at; the pmos at 0.75 V,
+# the nmos at the integrator's common mode, which its quad's gates sit at, so there is one fit file
+# for each common mode that a design or a case is predicted at; the pmos at 0.75 V in every file,
 # because at 0.6 V it is near weak inversion at ss and 85 C and its flicker noise no longer shows
 # above the white level at 1 kHz, so the noise split fails
-VGS_V = {"nmos": 0.6, "pmos": 0.75}
+PMOS_VGS_V = 0.75
+NMOS_VGS_RANGE_V = (0.4, 0.8)
+START_VCM_V = 0.6
 CONDITIONS = (
-    ("nmos_vgs_v", VGS_V["nmos"]), ("pmos_vgs_v", VGS_V["pmos"]),
+    ("pmos_vgs_v", PMOS_VGS_V),
     ("width_um", WIDTH_UM), ("width_length_um", WIDTH_LENGTH_UM), ("point_vds_mv", POINT_VDS_MV),
 )
 
@@ -68,6 +70,8 @@ PER_WIDTH = (
     "width_flicker_kf_v2_m2",
 )
 PER_VDS = ("junction_area_f_per_m2", "junction_sidewall_f_per_m", "junction_gate_f_per_m")
+PER_LENGTH_AND_EVERY_VDS = ("gds_ratio",)
+PER_LENGTH_AND_VDS_GM = ("mu_cox_ratio",)
 PER_LENGTH_AND_VDS = ("noise_factor", "noise_factor_gds0", "flicker_kf_v2_m2", "flicker_exponent", "flicker_corner_hz")
 
 # gate-drain capacitance over its eqn 2b form, per width, length and VDS, with the kit's
@@ -82,6 +86,10 @@ FIELD_GROUPS = (
     ("per length", ("lengths",), PER_LENGTH, POLARITIES),
     ("per width", ("widths",), PER_WIDTH, POLARITIES),
     ("drain junction per VDS", ("vds",), PER_VDS, POLARITIES),
+    ("gds over its line in VDS, per length (rows) and VDS (columns)", ("lengths", "vds"), PER_LENGTH_AND_EVERY_VDS,
+     POLARITIES),
+    ("gm/VDS over the mean muCox, per length (rows) and VDS above 0 (columns)", ("lengths", "noise_vds"),
+     PER_LENGTH_AND_VDS_GM, POLARITIES),
     ("noise per length (rows) and VDS above 0 (columns)", ("lengths", "noise_vds"), PER_LENGTH_AND_VDS, POLARITIES),
     ("gate-drain capacitance over eqn 2b, by width, length and VDS, with pre_layout = 1 and 0",
      ("cgd_widths", "cgd_lengths", "cgd_vds"), CGD_TABLES, POLARITIES),
@@ -100,6 +108,26 @@ SIGNED = ("vth_v", "width_vth_v", "gds_slope", "cox_dl_um")
 
 class FitError(ValueError):
     pass
+
+
+def check_vgs(vgs_v, where="the fit"):
+    """An nmos |VGS| for a fit: inside the integrator's common-mode range and on a 10 mV step."""
+    if isinstance(vgs_v, bool) or not isinstance(vgs_v, (int, float)) or not math.isfinite(vgs_v):
+        raise FitError(f"{where}: |VGS| {vgs_v!r} is not a finite number")
+    low, high = NMOS_VGS_RANGE_V
+    if not low <= vgs_v <= high:
+        raise FitError(f"{where}: nmos |VGS| = {vgs_v:g} V is outside the common-mode range {low:g} to {high:g} V")
+    if abs(vgs_v * 100 - round(vgs_v * 100)) > 1e-6:
+        raise FitError(f"{where}: nmos |VGS| = {vgs_v:g} V is not on the 10 mV step of the common mode")
+    return round(vgs_v, 2)
+
+
+def fit_file(vcm_v):
+    """The committed fit file of the nmos at a common mode."""
+    return ROOT / "design" / f"sg13g2_lv_fit_vcm{check_vgs(vcm_v):g}.toml"
+
+
+START_FIT = fit_file(START_VCM_V)
 
 
 def _inside(name, value, axis, unit):
@@ -136,18 +164,26 @@ class DeviceFit:
         values = np.asarray(self.fields[name])
         return float(np.interp(w_um, self.widths_um, values)), float(values[list(self.widths_um).index(WIDTH_UM)])
 
-    def _across(self, name, l_um, vds_v):
-        """Bilinear in 1/L and VDS over a length by noise-VDS table."""
-        vds_mv = _inside("VDS", vds_v * 1e3, self.noise_vds_mv, "mV")
+    def _across(self, name, l_um, vds_v, axis=None):
+        """Bilinear in 1/L and VDS over a length by VDS table, by default along the noise VDS."""
+        axis = self.noise_vds_mv if axis is None else axis
+        vds_mv = _inside("VDS", vds_v * 1e3, axis, "mV")
         _inside("L", l_um, self.lengths_um, "um")
         rows = np.asarray(self.fields[name])
-        by_length = [float(np.interp(vds_mv, self.noise_vds_mv, row)) for row in rows]
+        by_length = [float(np.interp(vds_mv, axis, row)) for row in rows]
         inverse = 1 / np.asarray(self.lengths_um)[::-1]
         return float(np.interp(1 / l_um, inverse, by_length[::-1]))
 
     def mu_cox(self, l_um, w_um=WIDTH_UM):
         value, base = self._along_width("width_mu_cox_a_per_v2", w_um)
         return self._along_length("mu_cox_a_per_v2", l_um) * value / base
+
+    def mu_cox_at(self, l_um, w_um, vds_v):
+        """muCox of eqn 2a at a VDS: the mean over the sweep times the table of gm/VDS over that mean; outside
+        the swept VDS the table's end column holds."""
+        axis = self.noise_vds_mv
+        vds_v = min(max(vds_v, axis[0] * 1e-3), axis[-1] * 1e-3)
+        return self.mu_cox(l_um, w_um) * self._across("mu_cox_ratio", l_um, vds_v)
 
     def _width_shift(self, name, w_um):
         value, base = self._along_width(name, w_um)
@@ -166,11 +202,12 @@ class DeviceFit:
         return self._along_length("vov_v", l_um) - self._width_shift("width_vth_v", w_um)
 
     def gm_s(self, w_um, l_um, vds_v):
-        return equations.gm_triode_s(w_um * 1e-6, l_um * 1e-6, self.mu_cox(l_um, w_um), vds_v)
+        return equations.gm_triode_s(w_um * 1e-6, l_um * 1e-6, self.mu_cox_at(l_um, w_um, vds_v), vds_v)
 
     def gds_s(self, w_um, l_um, vds_v):
         slope = self._along_length("gds_slope", l_um)
-        return w_um / l_um * self.mu_cox(l_um, w_um) * (self.vov(l_um, w_um) - slope * vds_v)
+        line = w_um / l_um * self.mu_cox(l_um, w_um) * (self.vov(l_um, w_um) - slope * vds_v)
+        return line * self._across("gds_ratio", l_um, vds_v, self.vds_mv)
 
     def cox(self, w_um):
         """Gate capacitance per area in F/m2 at a width: the edge fringe of a narrow gate adds to it."""
@@ -365,13 +402,18 @@ def _spot_record(record, where):
     return spot
 
 
-def parse_fit(text, where="fit", required=None):
-    """Read a fit file and check every corner, device, field and spot record; required defaults to the locked corners."""
+def parse_fit(text, where="fit", required=None, vcm_v=None):
+    """Read a fit file and check every corner, device, field and spot record; required defaults to the locked
+    corners, and a vcm_v given must be the nmos |VGS| of the fit."""
     data = read.toml(text, where, FitError)
 
     kit = _field(data, "kit", where)
     if kit not in KITS:
         raise FitError(f"{where}: kit {kit!r} is not one of {', '.join(KITS)}")
+    nmos_vgs = check_vgs(_numbers(_field(data, "nmos_vgs_v", where), (), "nmos_vgs_v", where, True), where)
+    if vcm_v is not None and nmos_vgs != check_vgs(vcm_v, where):
+        raise FitError(f"{where}: the nmos is fitted at |VGS| = {nmos_vgs:g} V, but the quad's common mode is "
+                       f"{vcm_v:g} V")
     for key, value in CONDITIONS:
         stated = _numbers(_field(data, key, where), (), key, where, True)
         if stated != value:
@@ -429,9 +471,17 @@ def parse_fit(text, where="fit", required=None):
             devices[polarity] = DeviceFit(name, polarity, corner.temp, lengths, vds, widths, fields, cgd_axes)
             spots[polarity] = _spot_records(device, device_place)
         result[name] = {"corner": corner, "devices": devices, "spots": spots}
-    return Fit(where, kit, dict(VGS_V), result)
+    return Fit(where, kit, {"nmos": nmos_vgs, "pmos": PMOS_VGS_V}, result)
 
 
-def read_fit(path=FIT, required=None):
+def read_fit(path=None, required=None, vcm_v=None):
+    """A fit file, by default the committed one at the common mode vcm_v; with a path, vcm_v is checked against it."""
+    if path is None:
+        if vcm_v is None:
+            raise FitError("no fit file and no common mode to choose one by")
+        path = fit_file(vcm_v)
+        if not path.is_file():
+            raise FitError(f"no device fit at vcm = {vcm_v:g} V: {path} is missing; "
+                           f"python -m trodequad calibrate --vcm {vcm_v:g} writes it")
     path = Path(path)
-    return parse_fit(read.file_text(path, FitError), str(path), required)
+    return parse_fit(read.file_text(path, FitError), str(path), required, vcm_v)

@@ -8,6 +8,7 @@ from trodequad.sizes import (
 )
 
 CELL = "tq_integrator"
+DESIGN = ROOT / "design" / "tq_integrator.sizes.toml"
 TOP_KEYS = {"kit", "cell", "vcm_v", "ibias_ua", "quad", "replica", "device", "booster"}
 PART_KEYS = {"w_um", "l_um", "ng", "units"}
 
@@ -174,6 +175,11 @@ def parse_integrator(text, where="sizes"):
 def read_integrator(path):
     path = Path(path)
     return parse_integrator(read.file_text(path, SizesError), str(path))
+
+
+def design_vcm_v(path=DESIGN):
+    """The common mode of the committed design, at which its quad and the prediction check's quads are run."""
+    return read_integrator(path).vcm_v
 
 
 def is_integrator_file(path):

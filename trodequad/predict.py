@@ -2,7 +2,6 @@ import math
 from pathlib import Path
 
 from trodequad import ROOT, equations
-from trodequad.fit import VGS_V
 from trodequad.sizing.start import fitted_width
 from trodequad.spice import SpiceError, deck_text, header, render, run
 
@@ -17,6 +16,17 @@ class PredictionError(ValueError):
     pass
 
 
+def bench_vcm_v():
+    """The common mode of the quad bench, at which the operating point, phase and noise are read too."""
+    import re
+
+    found = re.findall(r"^\.param vcm=(\S+)$", BENCH_BODY.read_text(), flags=re.MULTILINE)
+    try:
+        return float(found[0]) if len(found) == 1 else float("nan")
+    except ValueError:
+        return float("nan")
+
+
 def _bench(cell, corner):
     title, body = BENCH_BODY.read_text().split("\n", 1)
     return deck_text(title, body, corner.process, corner.temp, corner.vdd, include=cell)
@@ -29,6 +39,9 @@ def simulate_quad(cell, corner, folder, probe=True):
     too close to balance to reach 1 degree within the bench's sweep. An extracted cell's devices are
     renumbered, so probe is off for it and no operating point is read."""
     folder = Path(folder)
+    vcm = bench_vcm_v()
+    if not math.isfinite(vcm):
+        raise SpiceError(f"{BENCH_BODY}: no single .param vcm= line")
     bench = run(_bench(cell, corner), folder / "bench", "quad")
     if bench.get("converged") != 1:
         raise SpiceError(f"{folder}: the quad bench did not reach 20 uS at {corner.name}")
@@ -40,7 +53,7 @@ def simulate_quad(cell, corner, folder, probe=True):
         vds=f"{vds:.7g}",
         units=UNITS if probe else (),
         quantities=QUANTITIES,
-        vcm=VGS_V["nmos"],
+        vcm=f"{vcm:g}",
         frequency_hz=f"{PHASE_HZ:g}",
         noise_hz=f"{NOISE_HZ:g}",
     )
@@ -80,8 +93,8 @@ def predict_quad(sizes, fit, corner, vds_v, temp_c, post_layout=False, couplings
     w1, w2 = fitted_width(device, f1), fitted_width(device, f2)
     couplings = couplings or {"m1": 0.0, "m2": 0.0}
 
-    gm1 = u1 * equations.gm_triode_s(f1 * 1e-6, l1 * 1e-6, device.mu_cox(l1, w1), vds_v)
-    gm2 = u2 * equations.gm_triode_s(f2 * 1e-6, l2 * 1e-6, device.mu_cox(l2, w2), vds_v)
+    gm1 = u1 * equations.gm_triode_s(f1 * 1e-6, l1 * 1e-6, device.mu_cox_at(l1, w1, vds_v), vds_v)
+    gm2 = u2 * equations.gm_triode_s(f2 * 1e-6, l2 * 1e-6, device.mu_cox_at(l2, w2, vds_v), vds_v)
 
     # residual Cgd1 - Cgd2 by part: the eqn 2b form (the gate area after the fitted length loss,
     # the alpha of each length, the fringe of the narrower gate, and the overlap that the wider
@@ -158,6 +171,8 @@ QUADS = (
     ("near_n3_l3", "tests/cases/tq_quad_near_n3_l3.spice", "tests/cases/tq_quad_near_n3_l3.sizes.toml", NEAR),
     ("near06_n2_l1", "tests/cases/tq_quad_near06_n2_l1.spice", "tests/cases/tq_quad_near06_n2_l1.sizes.toml", NEAR),
     ("near06_n4_l2", "tests/cases/tq_quad_near06_n4_l2.spice", "tests/cases/tq_quad_near06_n4_l2.sizes.toml", NEAR),
+    ("near05_n2_l1", "tests/cases/tq_quad_near05_n2_l1.spice", "tests/cases/tq_quad_near05_n2_l1.sizes.toml", NEAR),
+    ("near05_n4_l2", "tests/cases/tq_quad_near05_n4_l2.spice", "tests/cases/tq_quad_near05_n4_l2.sizes.toml", NEAR),
 )
 EXTRACTED_FIGURES = ("gm", "f1deg", "residual")
 
@@ -264,6 +279,9 @@ def prediction_check(fit, corners, folder, extracted=None, sized=None):
     extracted netlist of the sized quad, its rows too."""
     from trodequad.sizes import read_sizes
 
+    if abs(fit.vgs_v["nmos"] - bench_vcm_v()) > 1e-9:
+        raise PredictionError(f"the fit is taken at |VGS| = {fit.vgs_v['nmos']:g} V, but the quad bench runs at "
+                              f"vcm = {bench_vcm_v():g} V")
     rows, parts = [], {}
     for name, cell, sizes_path, figures in QUADS:
         sizes = read_sizes(ROOT / sizes_path)
@@ -286,14 +304,14 @@ def prediction_check(fit, corners, folder, extracted=None, sized=None):
 
 def predict_sizes(sizes, fit, corners, post_layout=False, couplings=None):
     """Lines CORNER.vds_mv, f1deg_mhz, residual_af and vn_1mhz_nv for Gm = 20 uS with the drains held."""
-    from trodequad.sizing.start import GM_TARGET_S, Start, vds_for
+    from trodequad.sizing.start import GM_TARGET_S, Start, tuned_vds
 
     start = Start(sizes.n, sizes.m1.l_um, sizes.m2.l_um, sizes.m1.units, sizes.m1.finger_um, sizes.m2.finger_um, {})
     if sizes.m1.units != sizes.m2.units:
         raise PredictionError("predict takes a quad with as many M2 units as M1 units")
     lines, found = [], {}
     for corner in corners:
-        vds = vds_for(fit, corner.name, start, GM_TARGET_S)
+        vds = tuned_vds(fit, corner.name, start, GM_TARGET_S)
         predicted = predict_quad(sizes, fit, corner.name, vds, corner.temp, post_layout, couplings)
         found[corner.name] = predicted
         lines += [

@@ -6,7 +6,7 @@ import re
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-FIT = ROOT / "design" / "sg13g2_lv_fit.toml"
+FIT = ROOT / "design" / "sg13g2_lv_fit_vcm0.6.toml"
 CASES = ROOT / "tests" / "cases"
 
 
@@ -36,7 +36,7 @@ def replace(record, key, text):
 
 
 def cases(text):
-    source = f"the tt corner of design/sg13g2_lv_fit.toml ({text.splitlines()[0][2:].split(';')[0]})"
+    source = f"the tt corner of design/sg13g2_lv_fit_vcm0.6.toml ({text.splitlines()[0][2:].split(';')[0]})"
     base = tt_only(text)
 
     changed = base.replace("\nwidth_um = 2.0\n", "\nwidth_um = 2.000001\n", 1)

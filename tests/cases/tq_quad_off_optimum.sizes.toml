@@ -1,5 +1,5 @@
-# written by python -m trodequad size --start --n 2 --l1 4 --cell tq_quad from design/sg13g2_lv_fit.toml on 2026-12-25; regenerate it rather than edit it
-# predicted VDS for 20 uS: tt 67.8 mV, ss_hot 99.7 mV, ff_cold 42.2 mV
+# written by python -m trodequad size --start --n 2 --l1 4 --cell tq_quad from design/sg13g2_lv_fit_vcm0.6.toml on 2026-12-25; regenerate it rather than edit it
+# predicted VDS for 20 uS: tt 67.8 mV, ss_hot 99.8 mV, ff_cold 42.1 mV
 kit = "ihp-sg13g2"
 cell = "tq_quad"
 n = 2

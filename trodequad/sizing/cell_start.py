@@ -1,7 +1,6 @@
 import datetime
 import math
 
-from trodequad.fit import VGS_V
 from trodequad.integrator import BOOSTER_DEVICES, CELL_DEVICES, parse_integrator
 from trodequad.sizes import GRID_UM, SizesError
 from trodequad.sizing.start import GM_TARGET_S, StartError
@@ -78,7 +77,7 @@ def _table(name, rule):
     return "\n".join(lines) + "\n"
 
 
-def sizes_file_text(comments, quad, devices, booster, kit="ihp-sg13g2", vcm_v=VGS_V["nmos"], ibias_ua=IBIAS_UA,
+def sizes_file_text(comments, quad, devices, booster, kit, vcm_v, ibias_ua=IBIAS_UA,
                     replica_units=REPLICA_UNITS):
     """Text of an integrator's sizes file. quad holds n, l2_ratio and the (w_um, l_um, units) of M1 and M2; devices
     and booster hold the (w_um, l_um, ng, units) of every part by name."""
@@ -106,9 +105,9 @@ def sizes_file_text(comments, quad, devices, booster, kit="ihp-sg13g2", vcm_v=VG
     return "\n".join(parts)
 
 
-def integrator_text(start, fit_path, command, kit="ihp-sg13g2"):
-    """Text of the integrator's sizes file: the started quad, the capacitors from the unity-gain frequency and the
-    first design's rules for the rest."""
+def integrator_text(start, fit_path, command, vcm_v, kit="ihp-sg13g2"):
+    """Text of the integrator's sizes file: the started quad at the common mode vcm_v of its fit, the capacitors
+    from the unity-gain frequency and the first design's rules for the rest."""
     side = capacitor_side_um()
     predicted = ", ".join(f"{name} {points[GM_TARGET_S] * 1e3:.1f} mV" for name, points in start.vds_v.items())
     total = capacitor_f(side) + OUTPUT_NODE_F
@@ -119,7 +118,7 @@ def integrator_text(start, fit_path, command, kit="ihp-sg13g2"):
     ]
     quad = (start.n, 1, (start.w1_um, start.l1_um, start.units), (start.w2_um, start.l2_um, start.units))
     devices = dict(CELL_RULES, capacitor=(side * CAP_UNITS, side, 1, CAP_UNITS))
-    text = sizes_file_text(comments, quad, devices, BOOSTER_RULES, kit)
+    text = sizes_file_text(comments, quad, devices, BOOSTER_RULES, kit, vcm_v)
     try:
         parse_integrator(text, "start point")
     except SizesError as error:

@@ -16,7 +16,7 @@ import jinja2
 from trodequad import ROOT, spice
 from trodequad.cell import _format
 from trodequad.corners import corners as locked_corners
-from trodequad.fit import read_fit
+from trodequad.fit import FitError, read_fit
 from trodequad.integrator import IntegratorSizes, read_integrator, replica_cascode_um, source_name
 from trodequad.predict import predict_quad
 from trodequad.sizes import GRID_UM, MAX_SIZE_UM, MIN_FINGER_UM, MIN_LENGTH_UM, SizesError
@@ -221,9 +221,34 @@ def parameters(candidate, sizes=None):
     return found
 
 
-def quad_f1deg_mhz(found, sizes, fit, corner, vds_v):
-    """The bare quad's 1-degree frequency from the fit and the equations, the lower of the schematic's and that
-    of the extracted devices (the kit's post-layout flag); a quad in balance gives inf.
+# the quad's row is predicted from the fits of the common modes that hold the vcm variable's range
+FIT_VCM_V = (0.5, 0.6, 0.7)
+
+
+def read_fits(vcms=FIT_VCM_V):
+    """The committed fit of each common mode that the quad's prediction interpolates between."""
+    try:
+        return {vcm: read_fit(vcm_v=vcm) for vcm in vcms}
+    except FitError as error:
+        raise EvaluateError(str(error)) from None
+
+
+def bracket(fits, vcm_v):
+    """The two fitted common modes around vcm_v and the weight of the upper one; a fitted vcm_v weighs 0."""
+    fitted = sorted(fits)
+    if not fitted[0] - 1e-9 <= vcm_v <= fitted[-1] + 1e-9:
+        raise EvaluateError(f"vcm = {vcm_v:g} V is outside the fitted common modes "
+                            f"{', '.join(f'{vcm:g}' for vcm in fitted)} V")
+    for low, high in zip(fitted, fitted[1:]):
+        if vcm_v <= high + 1e-9:
+            return low, high, min(max((vcm_v - low) / (high - low), 0.0), 1.0)
+    return fitted[0], fitted[0], 0.0
+
+
+def quad_f1deg_mhz(found, sizes, fits, corner, vds_v, vcm_v):
+    """The bare quad's 1-degree frequency from the fits and the equations, the lower of the schematic's and that
+    of the extracted devices (the kit's post-layout flag); a quad in balance gives inf. Between two fitted common
+    modes, Gm and the residual Cgd1 - Cgd2 are interpolated linearly in vcm.
 
     The quad's own row (quad_f1deg, its 0.1 degree share at 2 MHz) holds the compensation, which the cell's
     benches cannot see, because the booster lag swamps the quad's phase there."""
@@ -231,8 +256,13 @@ def quad_f1deg_mhz(found, sizes, fit, corner, vds_v):
     m1 = SimpleNamespace(finger_um=found["quad_m1_w"], l_um=found["quad_m1_l"], units=quad.m1.units)
     m2 = SimpleNamespace(finger_um=found["quad_m2_w"], l_um=found["quad_m2_l"], units=quad.m2.units)
     side = SimpleNamespace(m1=m1, m2=m2)
-    lowest = min(predict_quad(side, fit, corner.name, vds_v, corner.temp, post_layout=flag)["f1deg_hz"]
-                 for flag in (False, True))
+    low, high, weight = bracket(fits, vcm_v)
+    lowest = math.inf
+    for flag in (False, True):
+        ends = [predict_quad(side, fits[vcm], corner.name, vds_v, corner.temp, post_layout=flag) for vcm in (low, high)]
+        gm, delta = ((1 - weight) * ends[0][key] + weight * ends[1][key] for key in ("gm_s", "delta_cgd_f"))
+        if delta != 0:
+            lowest = min(lowest, gm * math.tan(math.radians(1)) / (2 * math.pi * abs(delta)))
     # a balanced quad never departs 1 degree; it reads as the quad bench's sweep end, 10 GHz
     return min(lowest, 10e9) / 1e6
 
@@ -752,7 +782,7 @@ def evaluate(candidates, corners=None, workers=1, batched=True, sizes=None, kit=
     excess = [size_excess_um(netlist, sizes) for netlist in found]
     row_limits = limits()
     bounds_mv = search_bounds_mv()
-    fit = read_fit()
+    fits = read_fits()
     include_texts = netlists(sizes)
     built = circuits(sizes)
     base = Path(folder) if folder else ROOT / "build" / "runs"
@@ -766,11 +796,12 @@ def evaluate(candidates, corners=None, workers=1, batched=True, sizes=None, kit=
                 failures = [f"a finger or length is {excess[index]:g} um outside the range of the lv model"]
             figures = dict(figures, sizes_um=excess[index])
             vtune_mv = figures.get("gm_20.vtune_mv")
-            device = fit.device(corner.name, "nmos")
+            device = fits[FIT_VCM_V[0]].device(corner.name, "nmos")
             # the fit covers the VDS of its tables only, so a quad tuned outside them stays unmeasured and falls short
             if (figures.get("gm_20.converged") == 1 and excess[index] <= 0
                     and min(device.noise_vds_mv) <= vtune_mv <= max(device.vds_mv)):
-                figures["quad.f1deg_mhz"] = quad_f1deg_mhz(found[index], sizes, fit, corner, vtune_mv / 1e3)
+                figures["quad.f1deg_mhz"] = quad_f1deg_mhz(found[index], sizes, fits, corner, vtune_mv / 1e3,
+                                                           found[index]["vcm"])
             found_corners[corner.name] = _corner_result(figures, list(failures), row_limits, bounds_mv, looped)
         return found_corners
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from trodequad import ROOT
 from trodequad.corners import corners as locked_corners, worst
-from trodequad.fit import read_fit
+from trodequad.fit import START_FIT, read_fit
 from trodequad.sizes import GRID_UM, MAX_SIZE_UM, MIN_FINGER_UM, MIN_LENGTH_UM, SizesError, parse_sizes
 
 GM_TARGET_S = 20e-6
@@ -60,16 +60,40 @@ def fitted_width(device, w_um):
     return min(max(w_um, device.widths_um[0]), device.widths_um[-1])
 
 
-def gm_per_volt(fit, corner, n, l1_um, w1_um, w2_um, l2_um):
-    """Gm/VDS of one unit pair in S/V by eqn 2a, with the fitted muCox of each length and width."""
+def gm_per_volt(fit, corner, n, l1_um, w1_um, w2_um, l2_um, vds_v=None):
+    """Gm/VDS of one unit pair in S/V by eqn 2a, with the fitted muCox of each length and width: the mean over
+    the sweep, or with vds_v its value at that VDS."""
     device = fit.device(corner, "nmos")
-    return (w1_um / l1_um * device.mu_cox(l1_um, fitted_width(device, w1_um))
-            - w2_um / l2_um * device.mu_cox(l2_um, fitted_width(device, w2_um)))
+
+    def mu_cox(l_um, w_um):
+        width = fitted_width(device, w_um)
+        return device.mu_cox(l_um, width) if vds_v is None else device.mu_cox_at(l_um, width, vds_v)
+
+    return w1_um / l1_um * mu_cox(l1_um, w1_um) - w2_um / l2_um * mu_cox(l2_um, w2_um)
 
 
 def vds_for(fit, corner, start, gm_s):
+    """VDS for a Gm by eqn 2a with the mean muCox of the sweep, the start point's own rule."""
     slope = gm_per_volt(fit, corner, start.n, start.l1_um, start.finger1_um, start.finger2_um, start.l2_um)
     return gm_s / (slope * start.units)
+
+
+# the VDS of a Gm settles to 1 nV within a few steps, because gm/VDS moves slowly with VDS
+VDS_STEPS = 50
+VDS_SETTLED_V = 1e-9
+
+
+def tuned_vds(fit, corner, start, gm_s):
+    """VDS for a Gm with the fitted gm/VDS of each length at that VDS, by fixed-point steps from vds_for; the
+    prediction's tuning voltage, which at a low common mode lies several % from the mean muCox's."""
+    args = (fit, corner, start.n, start.l1_um, start.finger1_um, start.finger2_um, start.l2_um)
+    vds = vds_for(fit, corner, start, gm_s)
+    for _ in range(VDS_STEPS):
+        following = gm_s / (gm_per_volt(*args, vds_v=vds) * start.units)
+        if abs(following - vds) < VDS_SETTLED_V:
+            return following
+        vds = following
+    raise StartError(f"the VDS for {gm_s * 1e6:g} uS at {corner} did not settle in {VDS_STEPS} steps")
 
 
 def check_request(n, l1_um, units):
@@ -181,7 +205,7 @@ def write_start(out, fit_path=None, n=START_N, l1_um=START_L1_UM, units=2, comma
     if cell not in ("tq_integrator", "tq_quad"):
         raise StartError(f"cell {cell!r} has no start point; the cells are tq_integrator and tq_quad")
     check_request(n, l1_um, units)
-    fit = read_fit(fit_path) if fit_path else read_fit()
+    fit = read_fit(fit_path or START_FIT)
     start = start_point(fit, locked_corners(), n, l1_um, units)
     shown = Path(fit.path)
     try:
@@ -193,6 +217,6 @@ def write_start(out, fit_path=None, n=START_N, l1_um=START_L1_UM, units=2, comma
     else:
         from trodequad.sizing.cell_start import integrator_text
 
-        text = integrator_text(start, shown, command)
+        text = integrator_text(start, shown, command, fit.vgs_v["nmos"])
     Path(out).write_text(text)
     return start

@@ -10,17 +10,19 @@ lays them out with the kit's PCells, and signs them off.
 The first cell is the quad itself, `tq_quad` (see doc/quad.rst). The hand
 equations of the quad and of the cell are in trodequad/equations.py (see
 doc/equations.rst), and take their device parameters from a fit of the kit's
-lv devices at every corner (doc/calibration.md). The start point comes from
-the fit and the equations at the plan's first operating point (n = 3, vcm =
-0.6 V), and the predicted Gm, 1-degree frequency and noise of the quad and of
-the cell are held to ngspice (doc/prediction.md). The integrator
+lv devices at every corner, one fit for each common mode of the quad's gates
+(doc/calibration.md). The start point comes from the fit and the equations at
+the plan's first operating point (n = 3, vcm = 0.6 V), and the predicted Gm,
+1-degree frequency and noise of the quad and of the cell are held to ngspice
+(doc/prediction.md). The integrator
 `tq_integrator` (doc/integrator.rst) is drawn as a schematic around the quad,
 with boosted cascodes, cascoded loads biased by a replica, a common-mode loop,
 a bias network and its capacitors, and its open-output benches (gm, supply,
-noise, tune) and closed-integrator benches (thd, integrator, loop, offset). It has no layout yet. The sizing flow (doc/sizing.rst) runs an Optuna search for the least
-noise under every binding row, beside a pymoo NSGA-II front; the committed sizes are still the
-start point. What is not met
-stands in signoff/pending.
+noise, tune) and closed-integrator benches (thd, integrator, loop, offset). It
+has no layout yet. The sizing flow (doc/sizing.rst) runs an Optuna search for
+the least noise under every binding row, beside a pymoo NSGA-II front; the
+committed sizes are its chosen point, at n = 3.05 and vcm = 0.5 V. What is not
+met stands in signoff/pending.
 
 ## Set-up and use
 
@@ -61,14 +63,14 @@ files are what `size --start` writes.
 
 | command | writes |
 |---|---|
-| `calibrate` | design/sg13g2_lv_fit.toml, the device fit at every corner, with spot checks |
-| `size --start` | design/tq_integrator.start.sizes.toml, the integrator's starting point with its quad at n = 3 and L1 = 3 um; `--cell tq_quad` writes a quad's sizes file alone |
+| `calibrate --vcm V` | design/sg13g2_lv_fit_vcmV.toml, the device fit at every corner with the nmos at \|VGS\| = V, with spot checks; the committed fits are at 0.5, 0.6 and 0.7 V, and V defaults to the committed design's vcm |
+| `size --start` | design/tq_integrator.start.sizes.toml, the integrator's starting point with its quad at n = 3 and L1 = 3 um, at the common mode of its fit (0.6 V); `--cell tq_quad` writes a quad's sizes file alone |
 | `size --start --n 2 --l1 4 --cell tq_quad --out tests/cases/tq_quad_off_optimum.sizes.toml` | the off-optimum case, the quad of the first plan |
-| `size --optuna`, `size --nsga2` | the sizing flow of doc/sizing.rst from the start point: the Optuna search writes its best feasible point into design/tq_integrator.sizes.toml, and both write a report into runs/; `make size` runs both with the counts of the full search |
+| `size --optuna`, `size --nsga2` | the sizing flow of doc/sizing.rst from the start point: the Optuna search writes its best feasible point into design/tq_integrator.sizes.toml, and both write a report into runs/; `make size` runs both with the counts of the full search; the committed sizes are trial 282 of runs/optuna-1-320, for the reason given in doc/sizing.rst |
 | `netlist --cell CELL` | build/cells/CELL.spice (tq_quad by default, or tq_integrator) from design/tq_integrator.sizes.toml |
 | `benches` | build/benches/quad.sp and the integrator's gm, supply, noise, tune, thd, integrator, loop and offset benches from templates/benches and the common mode and reference current of design/tq_integrator.sizes.toml |
 | `predict` | the prediction check of doc/prediction.md, on standard output; exits 1 when a comparison misses; `--extracted build/extracted/tq_quad.spice` adds the extracted quad, which `signoff extract signoff/tq_integrator.toml tq_quad` writes |
-| `predict --sizes FILE` | the predicted VDS, 1-degree frequency, residual Cgd1 - Cgd2 and noise of any quad at Gm = 20 uS, at every corner or one (`--corner`), for extracted devices with `--post-layout` and their wiring with `--wiring NETLIST` |
+| `predict --sizes FILE` | the predicted VDS, 1-degree frequency, residual Cgd1 - Cgd2 and noise of any quad at Gm = 20 uS, at every corner or one (`--corner`), for extracted devices with `--post-layout` and their wiring with `--wiring NETLIST`; at the common mode of an integrator's sizes file, or for a quad's alone at `--vcm` (default: the committed design's) |
 | `predict --cell` | the integrator's predicted vtune, 1-degree frequency, noise and supply current at every corner; `--simulate` runs the gm, noise and supply benches on the cell of the sizes file and compares, exiting 1 beyond 30 % |
 | `reproduce` | the letter's Table 2 on its level-3 card (doc/letter_reproduction.md) |
 | `deck FILE` | the figures of a study deck at one process, temperature and supply |
