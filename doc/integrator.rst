@@ -10,9 +10,13 @@ difference. A common-mode loop holds the output mean at ``vcm``. The cell
 holds only sg13_lv_nmos, sg13_lv_pmos and cap_cmim devices, and every
 multiple device is drawn as repeated instances.
 
-The committed sizes are the start point. The sizing flow (doc/sizing.rst)
-has chosen a point at vcm = 0.5 V with less noise, which is not committed yet
-for the reason given there.
+The committed sizes are the sizing flow's chosen point, trial 282 at n =
+3.05 and vcm = 0.5 V (doc/sizing.rst), which replaced the start point
+(design/tq_integrator.start.sizes.toml, n = 3 and vcm = 0.6 V). The cell was
+designed and first measured at the start point, and the sections of this
+document keep the start point's figures, each saying so; the sized cell's
+figures on sign-off are in doc/sizing.rst, and the sections Corner crossings,
+Noise and Faults below give the sized cell's, measured again on 2026-12-25.
 
 Ports
 -----
@@ -36,7 +40,7 @@ Ports
      - VDS of the quad, 10 to 250 mV, gate load only
    * - vcm
      - input
-     - common-mode reference, 0.6 V, gate load only
+     - common-mode reference, 0.5 V at the sized point (0.6 V at the start point), gate load only
    * - ibias
      - input
      - 5 uA reference current sunk by the cell
@@ -98,8 +102,9 @@ plates to ``vss`` with the top plate on the output.
 Sizes
 -----
 
-The sizes are in design/tq_integrator.sizes.toml, which ``trodequad size
---start`` writes, and ``trodequad netlist --cell tq_integrator`` writes
+The sizes are in design/tq_integrator.sizes.toml, which the sizing flow
+wrote (the start point, which ``trodequad size --start`` writes, is in
+design/tq_integrator.start.sizes.toml), and ``trodequad netlist --cell tq_integrator`` writes
 cells/tq_integrator.spice from it through templates/tq_integrator.spice.j2.
 ``trodequad netlist --cell tq_quad`` writes the quad, which the integrator
 instantiates, from the ``[quad]`` table of the same file (doc/quad.rst). The
@@ -108,7 +113,8 @@ integrating capacitors from C = Gm/(2π·1 MHz) at 20 uS, less the 66 fF that
 the rest of an output node holds (cascode and load-cascode drains, CMFB
 gates). The other devices are the first design of the cell, kept as rules in
 trodequad/sizing/cell_start.py, which the reader checks like every other
-size. The common mode ``vcm_v`` is 0.6 V and ``ibias_ua`` 5 uA.
+size. The start point's common mode ``vcm_v`` is 0.6 V, the sized point's 0.5
+V, and ``ibias_ua`` is 5 uA in both.
 
 Every device table gives ``w_um`` over all units, ``l_um``, ``ng`` (fingers a
 unit, 1 by default) and ``units`` (repeated instances, 1 by default). The
@@ -190,7 +196,7 @@ Results on the schematic
 ------------------------
 
 The figures below are from ``signoff run signoff/tq_integrator.toml`` of
-2026-12-25 on the committed cell, at Gm = 20 uS with ``vtune`` tuned by the
+2026-12-25 on the start point's cell, then committed, at Gm = 20 uS with ``vtune`` tuned by the
 benches' secant search. The cell has no layout yet, so every row is met on
 the schematic only and stays on the pending list.
 
@@ -238,7 +244,7 @@ the schematic only and stays on the pending list.
      - 48.2 uS
      - 116.5 uS
 
-The supply current at tt splits as below, read on 2026-12-25 with the
+The start point's supply current at tt splits as below, read on 2026-12-25 with the
 branch split of tests/test_integrator_benches.py (a 0 V source in each branch
 from ``vdd`` in the operating point of the supply bench), run once outside the
 test to print the branches. The branches add to the bench's 86.85 uA. The loads carry 1.5
@@ -277,7 +283,7 @@ uS, the systematic offset under 1 mV at every point, and the output ``g``
 inside the range where the booster's output cascodes stay saturated (above
 ``fold_x`` plus the VDSSAT of the NMOS cascode, below ``top_x`` less that of
 the PMOS cascode). A gm·ro estimate from the operating point agrees with the
-simulated gain to within 10 %. The figures are from that deck, run on
+simulated gain to within 10 %. The figures, of the start point's cell, are from that deck, run on
 2026-12-25.
 
 .. list-table::
@@ -353,7 +359,7 @@ gm bench at three corners on 2026-12-25:
      - 2 mV
      - 160 mV
      - 2.91 MHz
-   * - 1/0.5 um (committed)
+   * - 1/0.5 um (the start point's)
      - 64 mV
      - 86 mV
      - 3.78 MHz
@@ -414,7 +420,8 @@ Closed integrator
 -----------------
 
 Four more benches judge the cell as a tile uses it. Their figures are from
-``signoff sim signoff/tq_integrator.toml BENCH --schematic`` of 2026-12-25.
+``signoff sim signoff/tq_integrator.toml BENCH --schematic`` of 2026-12-25 on
+the start point's cell; the sized cell's are in doc/sizing.rst.
 
 .. list-table::
    :header-rows: 1
@@ -504,7 +511,7 @@ replica sets most of the load current, so its peaking stays near 0 dB. The
 loop bench escapes because the replica that biases the loads follows the input
 common mode of its cell.
 
-Over 40 mismatch samples at tt the offset runs from -13.7 to +10.7 mV
+Over 40 mismatch samples at tt the start point's offset runs from -13.7 to +10.7 mV
 (sigma 5.9 mV), a 3-sigma range of -17.9 to +17.4 mV against the 10 mV stretch
 row, which stays open. A sensitivity estimate over the devices, run outside
 the repository on the same day and weighted with
@@ -517,10 +524,15 @@ Faults
 ------
 
 tests/faults/booster_gain_collapsed.patch shrinks the booster input pair of
-the sizes file from 80/0.3 um in 8 fingers to one finger of 0.3/10 um. The
-booster study then reads 3.0 to 8.2 dB of gain at tt, 7.3 to 8.7 dB at ff and
--20 dB at ss, where the booster output is pinned at 0.16 V. The patched cell
-on the schematic, in runs made outside the repository on 2026-12-25:
+the sized cell's sizes file from 79.44/0.35 um in 8 fingers to one finger of
+0.3/10 um. The booster study (studies/booster.sp at the sized cell's vcm and
+cascode, its loop-gain part left out) then reads 6.5 to 9.0 dB of gain at tt,
+8.4 to 9.4 dB at ff and -14 to -17 dB at ss, where the booster output is
+pinned near 0.18 V, at vtune of 33.5 to 196 mV. The patched cell on the
+schematic, from ``signoff run signoff/tq_integrator.toml --only spec`` in a copy
+of the repository with the patch applied and ``make netlist-update`` run, on
+2026-12-25 (the study and this run outside the repository, by commands that
+were not kept as a script):
 
 .. list-table::
    :header-rows: 1
@@ -532,29 +544,31 @@ on the schematic, in runs made outside the repository on 2026-12-25:
      - drain error
      - THD
    * - tt, 27 C
-     - 14.65 uS, not converged
-     - 250 mV, its bound
-     - 0.12 MHz
-     - 188 mV
-     - -75.2 dB
+     - 20.00 uS
+     - 197.9 mV
+     - 0.17 MHz
+     - 120 mV
+     - -60.5 dB
    * - ss, 85 C
-     - 0.0045 uS, not converged
+     - 0.035 uS, not converged
      - 250 mV, its bound
-     - 1.45 MHz
-     - 249 mV
-     - -50.8 dB
+     - 1.07 MHz
+     - 248 mV
+     - -48.7 dB
    * - ff, -40 C
      - 20.00 uS
-     - 115.6 mV
-     - 0.13 MHz
-     - 62 mV
-     - -79.1 dB
+     - 81.2 mV
+     - 0.15 MHz
+     - 31 mV
+     - -62.4 dB
 
 The drain-error row catches the fault at every corner, as do f1deg and the Gm
-rows. The THD row does not, as the design review expected (R4), and a sweep
-of the pair length from 0.3 to 10 um at one finger kept THD at -50.8 dB or
-below at every length. Both fault entries build the layout, so they stay on
-the pending list until the integrator is laid out.
+rows at ss. The THD row does not, as the design review expected (R4). At the
+start point the same patch gave 188, 249 and 62 mV of drain error and THD of
+-75.2, -50.8 and -79.1 dB, and a sweep of the pair length from 0.3 to 10 um at
+one finger kept THD at -50.8 dB or below at every length; the sweep was not
+repeated at the sized point. Both fault entries build the layout, so they
+stay on the pending list until the integrator is laid out.
 
 Corner crossings
 ----------------
@@ -562,15 +576,18 @@ Corner crossings
 ``build/venv/bin/python studies/crossings.py`` runs the gm, thd, loop and
 integrator benches once on the committed cell at ss -40 C, ff 85 C, and with
 cap_cmim at its cap_bcs and cap_wcs corners against ss 85 C and ff -40 C
-transistors, all at 1.2 V. It is not part of CI. Its run of 2026-12-25 (36
-runs, 60 s on three workers) met every row but one. At ff 85 C the DC gain at
-10 uS reads 91.1 against 100, and 266 and 125.5 at 20 and 40 uS.
-studies/booster.sp, run outside CI at that corner and its vtune on the same
-day with a script that was not kept, puts the booster output at 319 mV for 10
-uS, below the 354 mV floor of its output cascode, where the booster gain falls
-to 33.4 dB.
-The crossing stays on the pending list. The capacitor corners move only the
-AC figures: f1deg by up to 7 %, the escape time and the peaking a little.
+transistors, all at 1.2 V. It is not part of CI. Its run of 2026-12-25 on the
+sized cell (36 runs) met every row but one. At ff 85 C the DC gain at 10 uS
+reads 65.2 against 100, and 570.9 and 587.8 at 20 and 40 uS. The start point,
+run the same way on the same day, read 91.1 there, and studies/booster.sp,
+run at that corner and its vtune with a script that was not kept, put its
+booster output at 319 mV for 10 uS, below the 354 mV floor of its output
+cascode, where the booster gain falls to 33.4 dB; the booster output of the
+sized cell was not read there, so whether its lower common mode leaves less
+room under the cascode gates was not checked. The crossing is not among the corners that the sizing flow
+evaluates, and it stays on the pending list. The capacitor corners move only
+the AC figures: f1deg by up to 7 % from its figure with typical capacitors in
+the sign-off run, the escape time and the peaking a little.
 
 .. list-table::
    :header-rows: 1
@@ -582,50 +599,52 @@ AC figures: f1deg by up to 7 %, the escape time and the peaking a little.
      - DC gain at 10, 20, 40 uS
      - escape
    * - ss -40 C, cap_typ
-     - 4.30 MHz
-     - 0.09 mV
-     - -61.1 dB
-     - 938, 1502, 1673
-     - 0.56 us
+     - 6.43 MHz
+     - 0.03 mV
+     - -54.5 dB
+     - 1929, 3647, 6702
+     - 0.81 us
    * - ff 85 C, cap_typ
-     - 3.55 MHz
-     - 0.55 mV
-     - -70.0 dB
-     - 91.1, 266, 125.5
-     - 0.62 us
+     - 4.30 MHz
+     - 1.04 mV
+     - -64.8 dB
+     - 65.17, 570.9, 587.8
+     - 0.64 us
    * - ss 85 C, cap_bcs
-     - 4.85 MHz
-     - 0.20 mV
-     - -65.9 dB
-     - 748, 862, 400
-     - 0.77 us
+     - 6.74 MHz
+     - 0.00 mV
+     - -59.7 dB
+     - 1189, 2431, 3245
+     - 0.75 us
    * - ss 85 C, cap_wcs
-     - 4.24 MHz
-     - 0.20 mV
-     - -65.9 dB
-     - 748, 862, 400
-     - 0.94 us
+     - 5.94 MHz
+     - 0.00 mV
+     - -59.7 dB
+     - 1189, 2431, 3245
+     - 0.90 us
    * - ff -40 C, cap_bcs
-     - 4.07 MHz
-     - 0.20 mV
-     - -65.6 dB
-     - 666, 940, 707
-     - 0.39 us
+     - 5.19 MHz
+     - 0.27 mV
+     - -59.8 dB
+     - 1097, 1877, 2549
+     - 0.49 us
    * - ff -40 C, cap_wcs
-     - 3.52 MHz
-     - 0.20 mV
-     - -65.6 dB
-     - 666, 940, 707
-     - 0.48 us
+     - 4.53 MHz
+     - 0.27 mV
+     - -59.8 dB
+     - 1097, 1877, 2549
+     - 0.60 us
 
 Noise
 -----
 
-Noise at ff, -40 C is the binding figure, 234.5 nV/sqrt(Hz) against 250. The
-table gives the input-referred noise of each group of devices from ngspice's
-own output-noise contributions (``trodequad.breakdown``, which runs the noise
-bench with one summary point and adds the devices in power), run on
-2026-12-25. The groups add to the bench figure within 0.1 %.
+Noise at ff, -40 C is the binding figure of the sized cell, 172.5
+nV/sqrt(Hz) against 250 (234.5 at the start point). The table gives the
+input-referred noise of each group of devices from ngspice's own output-noise
+contributions (``trodequad.breakdown``, which runs the noise bench with one
+summary point and adds the devices in power), run on 2026-12-25 on the
+committed sized cell, with the start point's figures of the same day beside
+them. The groups add to the bench figure within 0.1 %.
 
 .. list-table::
    :header-rows: 1
@@ -634,49 +653,61 @@ bench with one summary point and adds the devices in power), run on
      - tt, 27 C
      - ss, 85 C
      - ff, -40 C
+     - start point, ff, -40 C
    * - quad
-     - 100.9
-     - 89.4
+     - 83.6
+     - 73.5
+     - 94.7
      - 113.7
    * - boosters
-     - 138.4
-     - 98.3
+     - 87.3
+     - 57.4
+     - 124.5
      - 188.9
    * - loads
-     - 83.1
-     - 84.4
+     - 75.9
+     - 77.1
+     - 72.7
      - 79.8
    * - bias
-     - 4.4
-     - 3.3
+     - 2.9
+     - 2.0
+     - 3.7
      - 5.5
    * - cascodes
-     - 0.6
-     - 0.6
+     - 0.4
+     - 0.3
+     - 0.4
      - 0.7
    * - CMFB
      - 0.2
-     - 0.3
+     - 0.2
+     - 0.2
      - 0.2
    * - replica and load bias, capacitors
      - below 0.1
      - below 0.1
      - below 0.1
+     - below 0.1
    * - total
-     - 190.4
-     - 157.4
+     - 142.8
+     - 121.0
+     - 172.5
      - 234.5
 
 All figures are in nV/sqrt(Hz). The booster noise reaches the output through
 the drain conductance of its side, with the noise gain g_side/Gm, which is
-largest where VDS is smallest, at ff and -40 C. The replica, the load-bias
-follower and the CMFB act in common mode and cancel in the differential
-output. tests/test_breakdown.py holds the quad's share within 5 % of the
-input noise of the bare quad at the same Gm.
+largest where VDS is smallest, at ff and -40 C. The sized point's lower common
+mode needs a larger VDS for the same Gm, which lowers that gain, and the
+boosters' share at ff and -40 C falls from 189 to 125 nV/sqrt(Hz). The
+replica, the load-bias follower and the CMFB act in common mode and cancel in
+the differential output. tests/test_breakdown.py holds the quad's share within
+5 % of the input noise of the bare quad at the same Gm.
 
-The equation module's split of the same noise, from ``trodequad predict
---cell`` of 2026-12-25 (doc/prediction.md), counts the bias lines of the
-booster sinks as bias, where ngspice's table counts them with the boosters.
+The equation module's split of the same noise, from ``trodequad predict --cell
+--simulate`` of 2026-12-25 on the sized cell (doc/prediction.md), counts the
+bias lines of the booster sinks as bias, where ngspice's table counts them
+with the boosters.
 
 .. list-table::
    :header-rows: 1
@@ -686,30 +717,30 @@ booster sinks as bias, where ngspice's table counts them with the boosters.
      - ss, 85 C
      - ff, -40 C
    * - quad
-     - 101.8
-     - 89.9
-     - 114.4
+     - 84.1
+     - 73.5
+     - 95.5
    * - boosters
-     - 148.5
-     - 102.1
-     - 214.5
+     - 94.1
+     - 59.4
+     - 142.9
    * - loads
-     - 79.7
-     - 81.5
-     - 75.5
+     - 71.6
+     - 73.2
+     - 67.7
    * - bias, the booster bias lines included
-     - 36.8
-     - 24.8
-     - 53.8
+     - 26.3
+     - 16.2
+     - 40.3
    * - CMFB
      - 0
      - 0
      - 0
    * - total
-     - 200.3
-     - 160.5
-     - 260.2
+     - 147.5
+     - 120.6
+     - 189.1
 
-The boosters and their bias lines together give 153.0, 105.1 and 221.1
-nV/sqrt(Hz) against ngspice's 138.5, 98.4 and 189.0 (boosters and bias), and the equation module
-reads the total 5 %, 2 % and 11 % high.
+The boosters and their bias lines together give 97.7, 61.6 and 148.5
+nV/sqrt(Hz) against ngspice's 87.4, 57.4 and 124.5 (boosters and bias), and
+the equation module reads the total 3 % high, 0.3 % low and 10 % high.

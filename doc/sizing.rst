@@ -344,9 +344,11 @@ is what the noise is traded against, while f1deg can be had nearly for free.
 The chosen point on sign-off
 ----------------------------
 
-``signoff run signoff/tq_integrator.toml`` of 2026-12-25, in the working tree
-with trial 282's sizes in design/tq_integrator.sizes.toml and the netlists,
-benches and quad layout built from them, ended in SIGNOFF OPEN: every row of
+``signoff run signoff/tq_integrator.toml`` of 2026-12-25, first in the working
+tree with trial 282's sizes in design/tq_integrator.sizes.toml and the
+netlists, benches and quad layout built from them, and again in the
+``.ci/run`` of a clean clone once they were committed (the same figures in
+both), ended in SIGNOFF OPEN: every row of
 the specification and of the project is met on the schematic, and the rows
 stay pending only because the integrator has no layout yet. The stretch rows
 of noise and offset stay unmet.
@@ -416,7 +418,9 @@ is still the binding figure, with a margin of 31 % against the 3 % of the
 plan's probe, and the stretch row of 150 nV/sqrt(Hz) is met at tt and ss but
 not at ff. The extracted quad's 1-degree frequency falls from the start
 point's 42.6 MHz to 30.8 MHz. The flow's prediction, which leaves out the
-extracted wiring, put it at 35.5 MHz at worst.
+extracted wiring, put it at 35.5 MHz at worst with the fit at 0.6 V, the only
+one then; the prediction check with the fit at 0.5 V puts the extracted quad at
+30.8 MHz with its wiring (doc/prediction.md).
 
 The chosen point committed
 --------------------------
