@@ -36,7 +36,7 @@ build/cells/%.spice: $(SIZES) templates/%.spice.j2 trodequad/cell.py trodequad/s
 
 benches: $(BUILT_BENCHES)
 
-build/benches/%.sp: $(SIZES) templates/benches/%.sp.j2 templates/benches/cell.j2 templates/benches/search.j2 trodequad/benches.py $(VENV)/installed
+build/benches/%.sp: $(SIZES) templates/benches/%.sp.j2 templates/benches/cell.j2 templates/benches/search.j2 templates/benches/grid.j2 trodequad/benches.py $(VENV)/installed
 	$(PY) -m trodequad benches --sizes $< --out build/benches
 
 # the committed netlists and benches are what signoff reads; signoff compares them with the built ones

@@ -156,12 +156,19 @@ with one line.
      - supply bench at 40 uS
      - at most 100 uA
    * - drain_error, drain_error_low, drain_error_high
-     - both drains against vtune at 20, 10 and 40 uS
+     - both drains against vtune at 20 uS and at the grid points of the two
+       tuning ends below
      - at most 2 mV
    * - following_low, following_high
-     - the drains follow an AC step on vtune at 10 and 40 uS, the tune
-       bench's test of a working point
+     - the drains follow an AC step on vtune, the tune bench's test of a
+       working point, at the bench's grid point at or below the 10 uS vtune
+       and at or above the 40 uS one
      - within 1 %
+   * - grid_gm_low, grid_gm_high
+     - Gm at those two grid points, where the tune bench reads the ends of the
+       range
+     - at most 9.8 uS and at least 40.8 uS, the rows' 10 and 40 uS with the
+       flow's own margin of 2 %
    * - dc_gain
      - integrator bench at 10 uS, outputs free
      - at least 100
@@ -257,12 +264,11 @@ binds:
      - 173.5 nV/sqrt(Hz)
      - 7.72, 40.57 uS
 
-Trial 282 is the chosen point, the trial of least noise that leaves both
-tuning ends more than 2 % inside their rows. trodequad.sizing.write, which
-``size --optuna`` calls for the best trial, wrote it into
-runs/optuna-1-320/trial-282.sizes.toml. The flow's check of the tuning end is
-a weakness: it should test the tune bench's own grid points, and until it
-does, its best point must be run on the tune bench before it is used.
+Trial 282 became the chosen point, the trial of least noise that leaves both
+tuning ends more than 2 % inside their rows, and trodequad.sizing.write wrote
+it into runs/optuna-1-320/trial-282.sizes.toml. The flow's check of the
+tuning ends was then mended (see The tuning ends below), and ``size
+--rescore`` chose the same trial from the run.
 
 .. list-table::
    :header-rows: 1
@@ -450,12 +456,56 @@ residual linearly in vcm between the fits at 0.5, 0.6 and 0.7 V, so a
 candidate at a common mode between them is predicted from both. The chosen
 point sits at 0.5 V, on a fit.
 
-Trial 282 was then copied from runs/optuna-1-320/trial-282.sizes.toml, which
+Trial 282 was first copied from runs/optuna-1-320/trial-282.sizes.toml, which
 trodequad.sizing.write had written, into design/tq_integrator.sizes.toml, and
-``make netlist-update`` wrote the netlists and benches from it. The prediction
+``make netlist-update`` wrote the netlists and benches from it; ``size
+--rescore`` then wrote the same sizes under its own header (The tuning ends). The prediction
 check of doc/prediction.md and the cell's prediction hold it within their
 limits at every corner (tests/test_prediction.py,
 tests/test_cell_prediction.py, run on 2026-12-25).
+
+The tuning ends
+---------------
+
+The tune bench sweeps vtune over 25 points from 10 to 250 mV, spaced evenly in
+log, and reads the lowest and highest Gm at which both drains hold within 2 mV
+and follow vtune within 1 %. The flow first tested the ends at the vtune of 10
+and 40 uS itself, which the bench never visits, so a point that works at 10
+uS but not at the bench's grid point below it passed the flow and missed the
+bench. That is how trial 199 passed the flow and read 10.13 uS on the tune
+bench. The flow now tests the grid point at or below the 10 uS vtune and the
+one at or above the 40 uS vtune (templates/sizing/point.j2, with the grid of
+templates/benches/grid.j2, which the tune bench includes as well), and holds
+the Gm there to the rows with a margin of 2 %: 9.8 and 40.8 uS. The margin is
+the flow's own and tighter than the specification's rows; it is the margin by
+which trial 282 was chosen. tests/test_evaluate.py holds the grid points, their
+Gm and their verdict to the tune bench's own points at tt, and on the
+committed cell at ss 85 C the flow reads 8.854 and 40.879 uS at the grid
+points, the sign-off tune bench 8.8538 and 40.8786 uS.
+
+``python -m trodequad size --rescore runs/optuna-1-320 --top 10`` evaluates the
+ten feasible trials of least noise of that run again with the mended flow, in
+order of noise, and writes the first that is still feasible into
+design/tq_integrator.sizes.toml. Its run of 2026-12-25 (52 s on six workers,
+report runs/optuna-1-320/rescore.md) found trials 199, 262, 281, 264, 1 and 290
+infeasible, each by a tuning end, and wrote trial 282, whose sizes are those
+committed before. Trial 262, at the same noise as 199, reads 9.82 and 40.29 uS
+at ss 85 C on the tune bench and so meets the specification's rows, but not
+the flow's margin.
+
+The full Optuna search was then run again with the mended flow, ``python -m
+trodequad size --optuna --trials 320 --seed 1 --workers 8 --runs /tmp/runs
+--out /tmp/optuna_best.toml`` on 2026-12-25, alone on the machine's eight
+cores, and its report copied into runs/grid/optuna-1-320. It took 13.3 minutes (0.402 candidates a second; 13:17 wall time by
+``/usr/bin/time``), found 20 feasible trials, and its best is again trial 282,
+at 172.4 nV/sqrt(Hz), with the same sizes as the committed point except the
+PMOS load finger, 5.20 um against 5.24 um (report
+runs/grid/optuna-1-320/report.md; the sizes it wrote were not kept). Seed and
+sampler are the same; the two runs draw the same candidates for their first
+32 trials and part after that, where the new rows change the constraint
+values that the sampler sees, and still reach at trial 282 points that differ
+in that one finger. The committed point stays the rescored one, which differs from the new best by
+that finger and 0.1 nV/sqrt(Hz) and whose figures this document gives.
 
 Speed
 -----
@@ -498,4 +548,5 @@ both runs at once on the eight cores, four workers each, so neither reached
 the plan's 30 minutes with the whole machine to itself; ``make size``, which
 runs them one after the other on eight workers, was not run as one. The
 first runs, with eight workers each and without the quad_f1deg row, took 13.1
-and 12.5 minutes.
+and 12.5 minutes, and the Optuna search with the mended tuning ends, alone on
+eight workers, 13.3 minutes (The tuning ends), inside the plan's 30 minutes.

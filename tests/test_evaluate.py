@@ -150,7 +150,7 @@ def test_length_beyond_the_model_is_a_violation_without_a_run(tmp_path):
 
 
 def test_garbled_template_stops_with_one_line(tmp_path, monkeypatch):
-    garbled_templates(tmp_path, monkeypatch, "{%- macro point() -%}", "{%- macro point( -%}")
+    garbled_templates(tmp_path, monkeypatch, "{%- macro point(side, gm) -%}", "{%- macro point(side, -%}")
     with pytest.raises(EvaluateError, match=r"templates/sizing/point\.j2:\d+: ") as error:
         evaluate.evaluate([{}], [TT], folder=tmp_path / "runs")
     one_line(error)
@@ -163,15 +163,15 @@ def test_unknown_kit_stops_with_one_line(tmp_path):
 
 
 def test_ngspice_exit_stops_with_one_line(tmp_path, monkeypatch):
-    garbled_templates(tmp_path, monkeypatch, "{%- macro point() -%}\n", "{%- macro point() -%}\nquit 3\n")
+    garbled_templates(tmp_path, monkeypatch, "{%- macro point(side, gm) -%}\n", "{%- macro point(side, gm) -%}\nquit 3\n")
     with pytest.raises(EvaluateError, match="ngspice exited with 3") as error:
         evaluate.evaluate([{}], [TT], workers=2, folder=tmp_path / "runs")
     one_line(error)
 
 
 def test_unreadable_figure_stops_with_one_line(tmp_path, monkeypatch):
-    garbled_templates(tmp_path, monkeypatch, "{%- macro point() -%}\n",
-                      "{%- macro point() -%}\necho follow_percent = abc\n")
+    garbled_templates(tmp_path, monkeypatch, "{%- macro point(side, gm) -%}\n",
+                      "{%- macro point(side, gm) -%}\necho follow_percent = abc\n")
     with pytest.raises(EvaluateError, match="cannot read 'abc'") as error:
         evaluate.evaluate([{}], [TT], workers=2, folder=tmp_path / "runs")
     one_line(error)
@@ -284,3 +284,45 @@ def test_quad_f1deg_between_two_fits_interpolates_gm_and_residual():
     # at a fitted common mode it is that fit's own prediction
     at_fit = evaluate.quad_f1deg_mhz(found, sizes, fits, tt, 0.07, 0.5)
     assert at_fit == pytest.approx(ends[0]["f1deg_hz"] / 1e6, rel=1e-9)
+
+
+# the tuning ends at the tune bench's grid points
+
+def test_tuning_ends_are_read_at_the_tune_benchs_grid_points(batched_and_single, tmp_path):
+    """The grid points that the flow tests against the same points of the tune bench at tt: the vtune is one of
+    the bench's, and its gm and its verdict are the bench's."""
+    from trodequad.spice import deck_text, run_log
+
+    figures = batched_and_single[0][0].corners["tt"].figures
+    title, body = (ROOT / "benches" / "tune.sp").read_text().split("\n", 1)
+    include = cells_include(tmp_path, [(CELLS / "tq_quad.spice").read_text(), (CELLS / "tq_integrator.spice").read_text()])
+    log = run_log(deck_text(title, body, "tt", 27.0, 1.2, include=include), tmp_path / "tune", "tune")
+    points = {round(float(vtune) * 1e3, 3): (float(gm), int(float(held)) * int(float(following)))
+              for vtune, gm, held, following in re.findall(
+                  r"point: vtune (\S+) V, gm (\S+) uS, held (\S+), following (\S+)", log)}
+    assert len(points) == 25
+    for part, side in (("point_10", -1), ("point_40", 1)):
+        grid = round(figures[f"{part}.grid_vtune_mv"], 3)
+        assert grid in points, f"{part}: {grid} mV is not a point of the tune bench"
+        # at or below the 10 uS vtune, at or above the 40 uS one, and the next grid point is past it
+        assert side * (grid - figures[f"{part}.vtune_mv"]) >= -1e-6
+        gm, works = points[grid]
+        assert figures[f"{part}.grid_gm_us"] == pytest.approx(gm, rel=1e-4)
+        flow_works = figures[f"{part}.drain_error_mv"] <= 2 and figures[f"{part}.follow_percent"] <= 1
+        assert flow_works == bool(works)
+    others = sorted(point for point in points if point < figures["point_10.vtune_mv"])
+    assert others[-1] == pytest.approx(figures["point_10.grid_vtune_mv"], abs=1e-3)
+
+
+def test_grid_rows_take_the_flows_margin_past_the_specification():
+    row_limits = evaluate.limits()
+    assert row_limits["grid_gm_low"] == pytest.approx(10 * 0.98, rel=1e-12)
+    assert row_limits["grid_gm_high"] == pytest.approx(40 * 1.02, rel=1e-12)
+    rows = {row.name: row for row in ROWS}
+    short = evaluate._shortfall
+    assert short(rows["grid_gm_low"], 9.8, {"point_10.grid_gm_us": 9.81}) == pytest.approx(0.01, rel=1e-9)
+    assert short(rows["grid_gm_low"], 9.8, {"point_10.grid_gm_us": 9.79}) <= 0
+    assert short(rows["grid_gm_high"], 40.8, {"point_40.grid_gm_us": 40.79}) == pytest.approx(0.01, rel=1e-9)
+    assert short(rows["grid_gm_high"], 40.8, {"point_40.grid_gm_us": 40.81}) <= 0
+    # a grid point that was never read falls short by its limit
+    assert short(rows["grid_gm_low"], 9.8, {}) == pytest.approx(9.8)

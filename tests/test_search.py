@@ -262,7 +262,7 @@ def test_short_nsga2_run_at_one_corner(tmp_path):
 # tool errors stop the search
 
 def test_garbled_template_stops_the_search_with_one_line(tmp_path, monkeypatch, capsys):
-    garbled_templates(tmp_path, monkeypatch, "{%- macro point() -%}", "{%- macro point( -%}")
+    garbled_templates(tmp_path, monkeypatch, "{%- macro point(side, gm) -%}", "{%- macro point(side, -%}")
     monkeypatch.setattr(search, "SCRATCH", tmp_path / "scratch")
     argv = ["size", "--optuna", "--trials", "2", "--corner", "tt", "--runs", str(tmp_path / "runs"),
             "--out", str(tmp_path / "sized.sizes.toml")]
@@ -281,7 +281,7 @@ def test_missing_kit_stops_the_search_with_one_line(tmp_path):
 
 
 def test_ngspice_crash_stops_the_search_with_one_line(tmp_path, monkeypatch):
-    garbled_templates(tmp_path, monkeypatch, "{%- macro point() -%}\n", "{%- macro point() -%}\nquit 3\n")
+    garbled_templates(tmp_path, monkeypatch, "{%- macro point(side, gm) -%}\n", "{%- macro point(side, gm) -%}\nquit 3\n")
     with pytest.raises(EvaluateError, match="ngspice exited with 3") as error:
         search.run_nsga2(4, 2, 1, 4, [TT], tmp_path / "runs", folder=tmp_path / "scratch", progress=quiet)
     one_line(str(error.value))
@@ -306,7 +306,7 @@ def test_ngspice_crash_stops_the_search_with_one_line(tmp_path, monkeypatch):
     (["--start", "--trials", "8"], "--trials belongs to --optuna or --nsga2, not to --start"),
     (["--optuna", "--n", "2"], "--n belongs to --start"),
     (["--optuna", "--start"], "not allowed with argument"),
-    ([], "one of the arguments --start --optuna --nsga2 is required"),
+    ([], "one of the arguments --start --optuna --rescore --nsga2 is required"),
 ])
 def test_bad_search_options_are_refused_in_one_line(tmp_path, capsys, options, phrase):
     assert main(["size", *options, "--runs", str(tmp_path / "runs")]) == 1
@@ -314,3 +314,94 @@ def test_bad_search_options_are_refused_in_one_line(tmp_path, capsys, options, p
     assert phrase in one_line(err)
     assert out == ""
     assert not (tmp_path / "runs").exists()
+
+
+# a run's trials evaluated again
+
+def trials_file(folder, rows):
+    """A trials.csv of (number, feasible, noise) rows, every candidate the committed one."""
+    names = ["number", "feasible", "noise_nv"] + [variable.name for variable in evaluate.VARIABLES]
+    candidate = committed_candidate()
+    lines = [",".join(names)]
+    for number, feasible, noise in rows:
+        lines.append(",".join([str(number), str(feasible), str(noise)] + [f"{candidate[name]:g}" for name in names[3:]]))
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "trials.csv").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+@pytest.mark.parametrize("noises, order", [((180.0, 170.0), [9, 5]), ((170.0, 180.0), [5, 9])])
+def test_rescore_takes_the_feasible_trials_by_least_noise(tmp_path, noises, order):
+    folder = trials_file(tmp_path / "run", [(5, 1, noises[0]), (7, 0, 100.0), (9, 1, noises[1])])
+    listed = search.read_trials(folder / "trials.csv")
+    assert [trial.number for trial in listed] == [5, 9]
+    ranked = sorted(listed, key=lambda trial: (trial.noise_nv, trial.number))
+    assert [trial.number for trial in ranked] == order
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot be read"),
+    ("number,feasible\n1,1\n", "no column 'noise_nv'"),
+    ("", "no trial"),
+])
+def test_trials_table_that_cannot_be_read_stops(tmp_path, text, message):
+    path = tmp_path / "trials.csv"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(search.SearchError, match=re.escape(message)):
+        search.read_trials(path)
+
+
+def test_garbled_trial_row_stops_with_its_line(tmp_path):
+    folder = trials_file(tmp_path / "run", [(5, 1, 170.0), (9, 1, 180.0)])
+    path = folder / "trials.csv"
+    lines = path.read_text().splitlines()
+    lines[2] = lines[2].replace("9,1,180", "9,yes,180", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(search.SearchError, match=r"trials.csv: line 3 cannot be read \(feasible = 'yes'\)"):
+        search.read_trials(path)
+
+
+def stub_evaluations(monkeypatch, feasible):
+    """evaluate() that finds the candidates feasible or not in the order given, without ngspice."""
+    from types import SimpleNamespace
+
+    def run(candidates, corners=None, workers=1, batched=True, sizes=None, kit=None, folder=None):
+        assert len(candidates) == len(feasible)
+        return [SimpleNamespace(feasible=flag, noise_nv=170.0 + index, looped=flag,
+                                violations={"following_low": 0.0 if flag else 0.1, "gm_loop": 0.0 if flag else 20.0})
+                for index, flag in enumerate(feasible)]
+
+    monkeypatch.setattr(search, "evaluate", run)
+
+
+def test_rescore_writes_the_first_trial_that_is_feasible_now(tmp_path, monkeypatch):
+    folder = trials_file(tmp_path / "run", [(5, 1, 170.0), (9, 1, 171.0), (11, 1, 172.0)])
+    stub_evaluations(monkeypatch, [False, True, True])
+    out = tmp_path / "sizes.toml"
+    trial, evaluation = search.write_rescored(folder, out, 3, 1, "test rescore")
+    assert trial.number == 9 and evaluation.noise_nv == 171.0
+    text = out.read_text()
+    assert text.startswith("# written by test rescore on ")
+    assert "trial 9 of run run, the first of its 3 feasible trials of least noise" in text
+    report = (folder / "rescore.md").read_text()
+    assert "| 5 | 170.0 | 170.0 | no | following_low by 0.1, loop bench not run |" in report
+    assert "| 9 | 171.0 | 171.0 | yes | - |" in report
+
+
+def test_rescore_with_no_trial_feasible_now_stops(tmp_path, monkeypatch):
+    folder = trials_file(tmp_path / "run", [(5, 1, 170.0), (9, 1, 171.0)])
+    stub_evaluations(monkeypatch, [False, False])
+    out = tmp_path / "sizes.toml"
+    with pytest.raises(search.SearchError, match="none of the 2 trials of least noise of run is feasible now"):
+        search.write_rescored(folder, out, 2, 1, "test rescore")
+    assert not out.exists()
+
+
+def test_rescore_options_that_do_not_fit_refused(tmp_path, capsys):
+    for argv, phrase in ((["size", "--rescore", str(tmp_path / "absent")], "is not a run folder"),
+                         (["size", "--start", "--top", "3"], "--top belongs to --rescore"),
+                         (["size", "--rescore", str(tmp_path), "--trials", "4"], "not to --rescore")):
+        assert main(argv) == 1
+        error = capsys.readouterr().err
+        assert phrase in error and error.count("\n") == 1

@@ -211,6 +211,10 @@ def _calibrate(args):
 
 
 def _size(args):
+    if args.rescore is not None:
+        return _rescore(args)
+    if args.top is not None:
+        raise UsageError("--top belongs to --rescore")
     if args.optuna or args.nsga2:
         return _search(args)
     for option in SEARCH_OPTIONS:
@@ -235,6 +239,9 @@ def _size(args):
 
 # the noise gain falls with vcm first (architecture, Budgets), so the search tries the start point at lower vcm early
 START_VCM_STEPS = ({"vcm_v": 0.5}, {"vcm_v": 0.55})
+
+# feasible trials of least noise that --rescore evaluates again
+RESCORE_TOP = 10
 
 # counts of the full search, which `make size` runs
 SEARCH_DEFAULTS = {"trials": 320, "batch": 16, "population": 24, "generations": 12, "seed": 1}
@@ -300,6 +307,34 @@ def _search(args):
         return
     write_best(run, out, START)
     print(f"wrote {out}: {summary(run.best)}; report {report}")
+
+
+def _rescore(args):
+    from trodequad.sizing.search import write_rescored
+
+    for option in ("n", "l1", "units", "cell", "fit"):
+        if getattr(args, option) != SIZE_START_DEFAULTS[option]:
+            raise UsageError(f"--{option} belongs to --start")
+    for option in SEARCH_OPTIONS:
+        if option != "workers" and getattr(args, option) is not None:
+            raise UsageError(f"--{option} belongs to --optuna or --nsga2, not to --rescore")
+    folder = Path(args.rescore)
+    if not folder.is_dir():
+        raise UsageError(f"{folder} is not a run folder of the sizing flow")
+    top = args.top if args.top is not None else RESCORE_TOP
+    workers = args.workers if args.workers is not None else default_workers()
+    if workers < 1:
+        raise UsageError(f"--workers {workers} must be at least 1")
+    out = output_file(args.out or SIZES)
+    shown = folder.resolve()
+    try:
+        shown = shown.relative_to(ROOT)
+    except ValueError:
+        pass
+    command = f"python -m trodequad size --rescore {shown} --top {top}"
+    trial, evaluation = write_rescored(folder, out, top, workers, command, sizes=START)
+    print(f"wrote {out}: trial {trial.number} of {folder.name}, {evaluation.noise_nv:.1f} nV/sqrt(Hz) at its worst "
+          f"corner; report {folder / 'rescore.md'}")
 
 
 def _predict(args):
@@ -479,6 +514,10 @@ def parser():
     method.add_argument("--optuna", action="store_true",
                         help="search with Optuna's TPE for the least noise at 1 MHz at the worst corner, every row "
                              "of the evaluation a constraint at every corner, and write the best feasible point")
+    method.add_argument("--rescore", type=Path, metavar="RUN",
+                        help="evaluate the feasible trials of least noise of a run folder again with the current "
+                             "evaluator, in that order, and write the first that is still feasible; the report goes "
+                             "to RUN/rescore.md")
     method.add_argument("--nsga2", action="store_true",
                         help="search with pymoo's NSGA-II for the front of worst noise, f1deg and supply current; "
                              "with --out, write its point of least noise")
@@ -490,6 +529,8 @@ def parser():
                       help=f"with --nsga2, candidates a generation, at least 4 (default: {SEARCH_DEFAULTS['population']})")
     size.add_argument("--generations", type=int,
                       help=f"with --nsga2, generations, the first one included (default: {SEARCH_DEFAULTS['generations']})")
+    size.add_argument("--top", type=int,
+                      help=f"with --rescore, how many trials to evaluate again (default: {RESCORE_TOP})")
     size.add_argument("--seed", type=int, help=f"seed of the sampler (default: {SEARCH_DEFAULTS['seed']})")
     size.add_argument("--workers", type=int,
                       help="ngspice processes at once, up to the cores (default: the cores, at most 8)")

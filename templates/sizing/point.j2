@@ -1,6 +1,37 @@
-{#- the tune bench's test of one point, at the vtune that the search left: both drains within the drain-error
-    row of vtune, and following vtune in ac; leaves the ac drive as the cell bench has it #}
-{%- macro point() -%}
+{#- the tune bench's test of one end of the tuning range. The tune bench judges the ends on its own vtune grid,
+    so the point is the grid point at or below the vtune that the search left for the low end, and at or above it
+    for the high end (the grid's first or last point when there is none): both drains within the drain-error row of
+    vtune, following vtune in ac, and the gm there. A low end without a grid point at or below the search's vtune
+    reads the gm of the grid's first point, above its target, and so falls short. The ac drive is left as the cell
+    bench has it and vtune at the search's value. -#}
+{%- from "benches/grid.j2" import values -%}
+{%- macro point(side, gm) -%}
+compose grid_values values{{ values() }}
+let x_tuned = $x1
+let grid_count = length(grid_values)
+{%- if side == "below" %}
+let grid_index = 0
+let step = 0
+while step lt grid_count
+  if grid_values[step] le x_tuned * 1.000001
+    let grid_index = step
+  end
+  let step = step + 1
+end
+{%- else %}
+let grid_index = grid_count - 1
+let step = grid_count - 1
+while step ge 0
+  if grid_values[step] ge x_tuned * 0.999999
+    let grid_index = step
+  end
+  let step = step - 1
+end
+{%- endif %}
+let grid_vtune = grid_values[grid_index]
+set grid_text = "$&grid_vtune"
+alter vtuning dc = $grid_text
+
 op
 let error_a = abs(v(xdut.xa) - v(vtune))
 let error_b = abs(v(xdut.xb) - v(vtune))
@@ -18,6 +49,10 @@ set follow_text = "$&follow"
 alter vtuning acmag=0
 alter vinp acmag=0.5
 alter vinn acmag=0.5
+ac lin 1 10k 10k
+let grid_gm = {{ gm }} * 1e6
+set grid_gm_text = "$&grid_gm"
+alter vtuning dc = $x1
 
 * the search's last reading is the gm at the vtune it left
 let gm_us = $g1 * 1e6
@@ -25,5 +60,7 @@ let converged = $converged
 let vtune_mv = $x1 * 1000
 let drain_error_mv = $drain_text
 let follow_percent = $follow_text
-print gm_us converged vtune_mv drain_error_mv follow_percent
+let grid_vtune_mv = $grid_text * 1000
+let grid_gm_us = $grid_gm_text
+print gm_us converged vtune_mv drain_error_mv follow_percent grid_vtune_mv grid_gm_us
 {%- endmacro %}

@@ -437,7 +437,8 @@ def circuits(sizes):
         chosen = tuple(part for part in PARTS if part.circuit == circuit)
         for index, part in enumerate(chosen):
             if part.bench == "point":
-                measure = _macro("sizing/point.j2", "point")
+                # the tune bench's grid point at or above the 40 uS vtune, and at or below the 10 uS one
+                measure = _macro("sizing/point.j2", "point", "above" if part.target_us > GM_TARGET_S * 1e6 else "below", GM)
             else:
                 if not _lines(benches[part.bench][0]) <= _lines(text):
                     raise EvaluateError(f"templates/benches/{part.bench}.sp.j2: its circuit is not part of the "
@@ -466,7 +467,13 @@ class Row:
     sense: str
     unit: str
     spec: str = ""
+    margin: float = 0.0
 
+
+# the flow's own margin on the tuning ends, tighter than the specification's rows: the tune bench judges the
+# ends at its grid points, and a point that sits within a step's fraction of 10 or 40 uS there has nothing left
+# for the layout or mismatch
+TUNE_MARGIN = 0.02
 
 ROWS = (
     Row("gm_target", "gm_20.gm_us", "target", "uS"),
@@ -480,6 +487,8 @@ ROWS = (
     Row("drain_error_high", "point_40.drain_error_mv", "max", "mV", "drain_error"),
     Row("following_low", "point_10.follow_percent", "max", "%"),
     Row("following_high", "point_40.follow_percent", "max", "%"),
+    Row("grid_gm_low", "point_10.grid_gm_us", "max", "uS", "gm_tune_low", TUNE_MARGIN),
+    Row("grid_gm_high", "point_40.grid_gm_us", "min", "uS", "gm_tune_high", TUNE_MARGIN),
     Row("dc_gain", "integrator_10.dc_gain", "min", "", "dc_gain"),
     Row("cmfb_peaking", "integrator_10.cmfb_peaking_db", "max", "dB", "cmfb_peaking"),
     Row("booster_peaking", "integrator_10.booster_peaking_db", "max", "dB", "booster_peaking"),
@@ -511,7 +520,8 @@ def spec_rows(path=SIGNOFF):
 
 
 def limits(path=SIGNOFF):
-    """The limit of every row: a spec's min or max, a search's target, the tune bench's 1 % and 0 um."""
+    """The limit of every row: a spec's min or max, tightened by the row's margin, a search's target, the tune
+    bench's 1 % and 0 um."""
     specs = spec_rows(path)
     found = {}
     for row in ROWS:
@@ -520,7 +530,8 @@ def limits(path=SIGNOFF):
         elif row.spec:
             if row.spec not in specs or row.sense not in specs[row.spec]:
                 raise EvaluateError(f"{path}: no {row.sense} of spec {row.spec!r}, which row {row.name} needs")
-            found[row.name] = float(specs[row.spec][row.sense])
+            value = float(specs[row.spec][row.sense])
+            found[row.name] = value * (1 - row.margin) if row.sense == "max" else value * (1 + row.margin)
         elif row.name.startswith("following"):
             found[row.name] = FOLLOW_LIMIT_PERCENT
         else:

@@ -557,3 +557,96 @@ def write_best(run, out, sizes=None):
         f"run {run.name}, {summary(best)}",
     ]
     return write_candidate(best.candidate, out, comments, sizes)
+
+
+# a run's trials evaluated again, after the evaluator changed
+
+@dataclass(frozen=True)
+class Listed:
+    number: int
+    noise_nv: float
+    candidate: dict
+
+
+def read_trials(path):
+    """The feasible trials of a run's trials.csv, each with its noise and candidate; a garbled row stops."""
+    path = Path(path)
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as error:
+        raise SearchError(f"{path}: cannot be read ({error.strerror or error})") from None
+    except (csv.Error, UnicodeDecodeError) as error:
+        raise SearchError(f"{path}: not a trials table ({error})") from None
+    needed = ["number", "feasible", "noise_nv"] + [variable.name for variable in VARIABLES]
+    if not rows:
+        raise SearchError(f"{path}: no trial")
+    missing = [name for name in needed if name not in rows[0]]
+    if missing:
+        raise SearchError(f"{path}: no column {missing[0]!r}")
+    found = []
+    for index, row in enumerate(rows, start=2):
+        try:
+            if row["feasible"] not in ("0", "1"):
+                raise ValueError(f"feasible = {row['feasible']!r}")
+            number = int(row["number"])
+            noise = float(row["noise_nv"])
+            candidate = {variable.name: float(row[variable.name]) for variable in VARIABLES}
+        except (TypeError, ValueError) as error:
+            raise SearchError(f"{path}: line {index} cannot be read ({error})") from None
+        if row["feasible"] == "1":
+            found.append(Listed(number, noise, candidate))
+    return found
+
+
+def rescore(folder, top, workers=1, corners=None, sizes=None, scratch=None):
+    """The `top` feasible trials of least noise of a run, in that order, each with its evaluation by the current
+    evaluator at every corner."""
+    folder = Path(folder)
+    if top < 1:
+        raise SearchError(f"--top {top} must be at least 1")
+    listed = sorted(read_trials(folder / "trials.csv"), key=lambda trial: (trial.noise_nv, trial.number))[:top]
+    if not listed:
+        raise SearchError(f"{folder / 'trials.csv'}: no feasible trial to evaluate again")
+    evaluations = evaluate([trial.candidate for trial in listed], corners, workers, True, sizes,
+                           folder=scratch or SCRATCH / f"rescore-{folder.name}")
+    return list(zip(listed, evaluations))
+
+
+def rescore_report(folder, scored, command):
+    """Markdown of a rescoring: each trial's noise then and now, and the rows that it misses now."""
+    lines = [f"# Trials of {Path(folder).name} evaluated again", "", f"Written by `{command}` on "
+             f"{datetime.date.today().isoformat()}: the feasible trials of least noise of trials.csv, in that "
+             "order, each evaluated again at every corner by the current evaluator.", ""]
+    rows = []
+    for trial, evaluation in scored:
+        # the loop bench runs only on a candidate that meets every other row, so its rows were not measured
+        missed = [f"{name} by {value:.4g}" for name, value in evaluation.violations.items()
+                  if value > 0 and (evaluation.looped or name not in LOOP_ROWS)]
+        if not evaluation.looped:
+            missed.append("loop bench not run")
+        noise = f"{evaluation.noise_nv:.1f}" if math.isfinite(evaluation.noise_nv) else "-"
+        rows.append((trial.number, f"{trial.noise_nv:.1f}", noise, "yes" if evaluation.feasible else "no",
+                     ", ".join(missed) or "-"))
+    lines.append(_table(("trial", "noise then", "noise now", "feasible now", "rows missed now, by"), rows))
+    return "\n".join(lines) + "\n"
+
+
+def write_rescored(folder, out, top, workers, command, corners=None, sizes=None, scratch=None):
+    """Evaluate a run's best trials again and write the first one that is feasible now; its report goes to
+    FOLDER/rescore.md. Returns the trial and its evaluation."""
+    folder = Path(folder)
+    scored = rescore(folder, top, workers, corners, sizes, scratch)
+    (folder / "rescore.md").write_text(rescore_report(folder, scored, command))
+    chosen = next(((trial, evaluation) for trial, evaluation in scored if evaluation.feasible), None)
+    if chosen is None:
+        raise SearchError(f"none of the {len(scored)} trials of least noise of {folder.name} is feasible now "
+                          f"(report {folder / 'rescore.md'})")
+    trial, evaluation = chosen
+    comments = [
+        f"written by {command} on {datetime.date.today().isoformat()}; regenerate it rather than edit it",
+        f"trial {trial.number} of run {folder.name}, the first of its {len(scored)} feasible trials of least noise "
+        f"that the current evaluator finds feasible: {evaluation.noise_nv:.1f} nV/sqrt(Hz) at its worst corner",
+    ]
+    write_candidate(trial.candidate, out, comments, sizes)
+    return trial, evaluation

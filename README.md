@@ -66,7 +66,7 @@ files are what `size --start` writes.
 | `calibrate --vcm V` | design/sg13g2_lv_fit_vcmV.toml, the device fit at every corner with the nmos at \|VGS\| = V, with spot checks; the committed fits are at 0.5, 0.6 and 0.7 V, and V defaults to the committed design's vcm |
 | `size --start` | design/tq_integrator.start.sizes.toml, the integrator's starting point with its quad at n = 3 and L1 = 3 um, at the common mode of its fit (0.6 V); `--cell tq_quad` writes a quad's sizes file alone |
 | `size --start --n 2 --l1 4 --cell tq_quad --out tests/cases/tq_quad_off_optimum.sizes.toml` | the off-optimum case, the quad of the first plan |
-| `size --optuna`, `size --nsga2` | the sizing flow of doc/sizing.rst from the start point: the Optuna search writes its best feasible point into design/tq_integrator.sizes.toml, and both write a report into runs/; `make size` runs both with the counts of the full search; the committed sizes are trial 282 of runs/optuna-1-320, for the reason given in doc/sizing.rst |
+| `size --optuna`, `size --nsga2` | the sizing flow of doc/sizing.rst from the start point: the Optuna search writes its best feasible point into design/tq_integrator.sizes.toml, and both write a report into runs/; `make size` runs both with the counts of the full search; `size --rescore RUN` evaluates a run's best feasible trials again with the current flow and writes the first still feasible, which is how trial 282 of runs/optuna-1-320 became the committed sizes (doc/sizing.rst) |
 | `netlist --cell CELL` | build/cells/CELL.spice (tq_quad by default, or tq_integrator) from design/tq_integrator.sizes.toml |
 | `benches` | build/benches/quad.sp and the integrator's gm, supply, noise, tune, thd, integrator, loop and offset benches from templates/benches and the common mode and reference current of design/tq_integrator.sizes.toml |
 | `predict` | the prediction check of doc/prediction.md, on standard output; exits 1 when a comparison misses; `--extracted build/extracted/tq_quad.spice` adds the extracted quad, which `signoff extract signoff/tq_integrator.toml tq_quad` writes |
