@@ -582,9 +582,12 @@ reads 65.2 against 100, and 570.9 and 587.8 at 20 and 40 uS. The start point,
 run the same way on the same day, read 91.1 there, and studies/booster.sp,
 run at that corner and its vtune with a script that was not kept, put its
 booster output at 319 mV for 10 uS, below the 354 mV floor of its output
-cascode, where the booster gain falls to 33.4 dB; the booster output of the
-sized cell was not read there, so whether its lower common mode leaves less
-room under the cascode gates was not checked. The crossing is not among the corners that the sizing flow
+cascode, where the booster gain falls to 33.4 dB. For the sized cell the same
+study, run the same way at ff 85 C at the gm bench's vtune for 10 uS (42.1
+mV, where that bench reads 6.07 mV of drain error), puts the booster output at
+0.290 V, 66 mV below the 0.356 V floor of its output cascode, and the booster
+gain at 27.7 dB; at 20 uS (91.4 mV) the output sits at 0.382 V, above its
+floor, with 45.0 dB. The crossing is not among the corners that the sizing flow
 evaluates, and it stays on the pending list. The capacitor corners move only
 the AC figures: f1deg by up to 7 % from its figure with typical capacitors in
 the sign-off run, the escape time and the peaking a little.

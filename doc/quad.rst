@@ -40,7 +40,11 @@ device fit at 0.6 V and the equations (doc/prediction.md tells how). The
 starting point takes n = 3 and L1 = 3 um, the quad of the plan's first
 operating point, and the narrowest fingers on the 10 nm grid, with M1 n times
 as wide as M2, that still reach 40 uS below VDS = 200 mV and below VDSSAT at
-the weakest corner (ss, 85 C). It replaces the probe's M1 of 2 x 1.15/3 um.
+the weakest corner (ss, 85 C). Where that would take a finger over 10 um, the
+fingers are sized for 40 uS at 250 mV, the top of the tuning range, instead,
+and a quad that cannot reach 40 uS below 250 mV and VDSSAT with fingers of 10
+um or less is refused with the finger it would need (tests/test_integrator.py
+holds both sides of each step). It replaces the probe's M1 of 2 x 1.15/3 um.
 The plan moved from n = 2 and vcm = 0.75 V to n = 3 and vcm = 0.6 V because
 its probe of the whole cell found no point at n = 2 and 0.75 V that meets the
 binding rows at 20 uS, and the lower overdrive and the larger n cut the noise

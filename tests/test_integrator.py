@@ -495,8 +495,20 @@ class FlatFit:
 
 
 def test_quad_finger_past_10_um_refused_and_10_um_accepted():
+    from trodequad.sizing.start import VDS_LIMIT_V
+
     flat = [Corner("flat", "tt", 1.2, 27.0)]
-    # 9.995 um goes up to 10 um; 10.015 um goes up to 10.02 um, the next step that keeps M2 = M1/2 on the grid
+    # 9.995 um at 200 mV goes up to 10 um
     assert start_point(FlatFit(9.995), flat, n=2.0, l1_um=4.0).finger1_um == 10.0
-    with pytest.raises(StartError, match=re.escape("finger width 10.02 um is above 10.0 um")):
-        start_point(FlatFit(10.015), flat, n=2.0, l1_um=4.0)
+    # 10.015 um at 200 mV passes the range, so 40 uS is sized at 250 mV instead: 10.015 x 0.8 = 8.012 um goes up
+    # to 8.02 um, and 40 uS then needs 0.2 V x 10.015 / 8.02 = 249.8 mV
+    start = start_point(FlatFit(10.015), flat, n=2.0, l1_um=4.0)
+    assert start.finger1_um == 8.02
+    assert start.vds_v["flat"][GM_HIGH_S] == pytest.approx(0.2 * 10.015 / 8.02, rel=1e-9)
+    assert start.vds_v["flat"][GM_HIGH_S] <= VDS_LIMIT_V
+    # 12.49 um at 200 mV is 9.992 um at 250 mV, which goes up to 10 um; 12.51 um is 10.008 um, which goes up to
+    # 10.01 um and, to keep M2 = M1/2 on the grid, to 10.02 um
+    assert start_point(FlatFit(12.49), flat, n=2.0, l1_um=4.0).finger1_um == 10.0
+    with pytest.raises(StartError, match=re.escape("finger width 10.02 um is above 10.0 um, although 40 uS is sized "
+                                                   "at 250 mV (12.52 um at 200 mV)")):
+        start_point(FlatFit(12.51), flat, n=2.0, l1_um=4.0)

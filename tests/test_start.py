@@ -273,3 +273,4 @@ def test_tuned_vds_meets_its_gm_with_mu_cox_at_that_vds(fit):
         assert slope * start.units * vds == pytest.approx(GM_TARGET_S, rel=1e-6)
         assert vds == pytest.approx(vds_for(fit, corner.name, start, GM_TARGET_S), rel=0.05)
     assert isinstance(start, Start)
+

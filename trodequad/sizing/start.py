@@ -14,6 +14,9 @@ GM_HIGH_S = 40e-6
 # tuning input range, and the VDS that the NMOS stack can give up at 1.2 V
 VDS_LOW_V = 0.010
 VDS_HIGH_V = 0.200
+# the top of the tuning input range: the start point sizes for 40 uS at VDS_HIGH_V, and only a quad whose finger
+# would then pass the lv model's range is sized for 40 uS here instead; one that cannot reach it is refused
+VDS_LIMIT_V = 0.250
 
 # the plan's quad at vcm = 0.6 V
 START_N = 3.0
@@ -116,26 +119,15 @@ def check_request(n, l1_um, units):
     return l2_um
 
 
-def start_point(fit, corners, n=START_N, l1_um=START_L1_UM, units=2):
-    """Quad sizes for Gm = 20 uS with 10 to 40 uS inside the VDS range and triode at every corner.
-
-    The smallest W1/L1 that reaches 40 uS at the weakest corner is taken, because a larger
-    VDS at the same Gm lowers the noise gain of the boosters.
-    """
-    l2_um = check_request(n, l1_um, units)
-
-    names = [corner.name for corner in corners]
-    if not names:
-        raise StartError("no corner to size for")
-
-    # width that reaches 40 uS at VDS_HIGH_V (or VDSSAT) at every corner
+def _fingers(fit, names, n, l1_um, l2_um, units, vds_v):
+    """M1 and M2 fingers on the grid that reach 40 uS at vds_v (or VDSSAT) at every corner."""
     finger1 = 2.0 * n
     for _ in range(20):
         finger2 = finger1 / n
         needed = {}
         for name in names:
             device = fit.device(name, "nmos")
-            ceiling = min(VDS_HIGH_V, device.vdssat(l1_um, fitted_width(device, finger1)),
+            ceiling = min(vds_v, device.vdssat(l1_um, fitted_width(device, finger1)),
                           device.vdssat(l2_um, fitted_width(device, finger2)))
             slope = gm_per_volt(fit, name, n, l1_um, finger1, finger2, l2_um) / finger1
             needed[name] = GM_HIGH_S / (units * slope * ceiling)
@@ -155,8 +147,30 @@ def start_point(fit, corners, n=START_N, l1_um=START_L1_UM, units=2):
         # an n off the grid ratio leaves M1 between steps, so M1 goes up a step and M2 to the nearest
         finger1 = _grid_up(finger1)
         finger2 = _grid_nearest(finger1 / n)
+    return finger1, finger2
+
+
+def start_point(fit, corners, n=START_N, l1_um=START_L1_UM, units=2):
+    """Quad sizes for Gm = 20 uS with 10 to 40 uS inside the VDS range and triode at every corner.
+
+    The smallest W1/L1 that reaches 40 uS at the weakest corner is taken, because a larger
+    VDS at the same Gm lowers the noise gain of the boosters.
+    """
+    l2_um = check_request(n, l1_um, units)
+
+    names = [corner.name for corner in corners]
+    if not names:
+        raise StartError("no corner to size for")
+
+    # width that reaches 40 uS at VDS_HIGH_V (or VDSSAT) at every corner, or at VDS_LIMIT_V when that width
+    # passes the lv model's range
+    finger1, finger2 = _fingers(fit, names, n, l1_um, l2_um, units, VDS_HIGH_V)
     if finger1 > MAX_SIZE_UM:
-        raise StartError(f"finger width {finger1} um is above {MAX_SIZE_UM} um")
+        wider = finger1
+        finger1, finger2 = _fingers(fit, names, n, l1_um, l2_um, units, VDS_LIMIT_V)
+        if finger1 > MAX_SIZE_UM:
+            raise StartError(f"finger width {finger1} um is above {MAX_SIZE_UM} um, although 40 uS is sized at "
+                             f"{VDS_LIMIT_V * 1e3:.0f} mV ({wider} um at {VDS_HIGH_V * 1e3:.0f} mV)")
 
     start = Start(n, l1_um, l2_um, units, finger1, finger2, {})
     vds = {name: {gm: vds_for(fit, name, start, gm) for gm in (GM_LOW_S, GM_TARGET_S, GM_HIGH_S)} for name in names}
@@ -164,7 +178,7 @@ def start_point(fit, corners, n=START_N, l1_um=START_L1_UM, units=2):
         if points[GM_LOW_S] < VDS_LOW_V:
             raise StartError(f"{name}: 10 uS needs VDS = {points[GM_LOW_S] * 1e3:.1f} mV, below the tuning range")
         device = fit.device(name, "nmos")
-        ceiling = min(VDS_HIGH_V, device.vdssat(l1_um, fitted_width(device, finger1)))
+        ceiling = min(VDS_LIMIT_V, device.vdssat(l1_um, fitted_width(device, finger1)))
         if points[GM_HIGH_S] > ceiling * (1 + 1e-9):
             raise StartError(f"{name}: 40 uS needs VDS = {points[GM_HIGH_S] * 1e3:.1f} mV, above {ceiling * 1e3:.1f} mV")
     return Start(n, l1_um, l2_um, units, finger1, finger2, vds)
