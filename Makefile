@@ -45,8 +45,8 @@ netlist-update: $(NETLISTS) $(BUILT_BENCHES)
 	cp $(BUILT_BENCHES) benches/
 
 # the full sizing search: the nsga2 front and its plot, then the optuna point as the committed sizes, both
-# started from the start point; the two took 13.1 and 12.5 minutes on 8 workers in their first runs, and the
-# point must pass the tune bench, signoff run and the tests before it is committed (doc/sizing.rst)
+# started from the start point; the optuna search took 13.3 minutes on 8 workers (doc/sizing.rst), and its
+# point must pass signoff run and the tests before it is committed
 SIZE_WORKERS ?= 8
 SIZE_SEED := 1
 SIZE_TRIALS := 320

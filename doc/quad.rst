@@ -155,7 +155,7 @@ and every ``vss`` track ends on it. tests/test_layout.py checks the ring on
 the built GDS of the committed sizes and of two start points (4 units at n =
 3, 8 units at n = 2): it must be closed, enclose every device, and hold
 contacts of the kit size at a 0.40 um pitch inside its Activ and Metal1. The
-committed ring holds 328 contacts (316 at the start point's sizes).
+committed ring holds 328 contacts (316 at the start point's sizes), as tests/test_layout.py counts them on the GDS built from the sizes.
 
 The extracted wiring below is from ``signoff extract
 signoff/tq_integrator.toml tq_quad`` of 2026-12-25 on the sized quad, in a

@@ -2,10 +2,10 @@ Sizing flow
 ===========
 
 The sizing flow chooses the cell's sizes for the least input noise at 1 MHz
-at its worst corner, with every other binding figure held at every corner. It
+at its worst corner, with the rows of the table below held at every corner. It
 starts from the start point that ``trodequad size --start`` writes from the device fit and the equations,
 design/tq_integrator.start.sizes.toml, and measures every candidate with the
-control code of the sign-off benches.
+control code of the sign-off benches. The command ::
 
     make size
 
@@ -191,7 +191,9 @@ quad's phase. It is predicted from the fit and the equations at the tuned
 vtune of each corner, for the schematic's devices and for the extracted ones
 with the kit's post-layout flag, and the lower of the two counts. The first
 full runs had no such row, and their best points shortened L2 to 0.84·n·L1,
-which the prediction put at 5.8 to 6.9 MHz against 20.
+which the prediction put at 5.8 to 6.9 MHz against 20 (those runs' reports
+are not kept). Between the fitted common modes of 0.5, 0.6 and 0.7 V, Gm and
+the residual are interpolated linearly in vcm.
 
 Result
 ------
@@ -235,9 +237,10 @@ The search's best point, trial 199 at 171.3 nV/sqrt(Hz), missed the tuning
 row on ``signoff run``: at ss 85 C the tune bench found its lowest working
 point at 10.13 uS against 10, because the flow checks the tuning end at 10 uS
 itself (0.90 % of following against 1 %) while the tune bench steps by 14 %
-and its next point down, 8.89 uS, no longer followed. The ten feasible trials
-of least noise were then run on the tune bench at ss 85 C, where the low end
-binds:
+and its next point down, 8.89 uS, no longer followed. Feasible trials of least
+noise were then run on the tune bench at ss 85 C, where the low end binds, in
+runs made outside the repository whose script was not kept. The table holds
+six of them:
 
 .. list-table::
    :header-rows: 1
@@ -308,7 +311,11 @@ tuning ends was then mended (see The tuning ends below), and ``size
      - 7.62 um
 
 The flow's figures of the two points, from ``trodequad.sizing.evaluate`` on
-2026-12-25, at tt 27 C, ss 85 C and ff -40 C:
+2026-12-25 before the fits by common mode, at tt 27 C, ss 85 C and ff -40 C.
+Only the quad_f1deg row is predicted from the fit, here the one fit at 0.6 V
+of that day; with the fit at 0.5 V the flow reads 30.2, 29.8 and 30.2 MHz for
+the chosen point (runs/grid/optuna-1-320/report.md, whose trial 282 differs
+by one load finger):
 
 .. list-table::
    :header-rows: 1
@@ -335,7 +342,8 @@ The flow's figures of the two points, from ``trodequad.sizing.evaluate`` on
      - 41.3, 42.3, 40.6 MHz
      - 37.4, 39.5, 35.5 MHz
 
-The NSGA-II front (doc/sizing_front.png, drawn by ``python -m
+The NSGA-II front comes from the flow before the fits by common mode and the
+mended tuning ends, and was not run again. The front (doc/sizing_front.png, drawn by ``python -m
 trodequad.sizing.plot runs/nsga2-1-24x12 --out doc/sizing_front.png``) holds 22
 points from 192.8 to 208.0 nV/sqrt(Hz), with f1deg from 3.3 to 7.9 MHz and
 96.0 to 99.1 uA at 40 uS, all at vcm 0.54 or 0.56 V. It started from the start
@@ -479,9 +487,10 @@ templates/benches/grid.j2, which the tune bench includes as well), and holds
 the Gm there to the rows with a margin of 2 %: 9.8 and 40.8 uS. The margin is
 the flow's own and tighter than the specification's rows; it is the margin by
 which trial 282 was chosen. tests/test_evaluate.py holds the grid points, their
-Gm and their verdict to the tune bench's own points at tt, and on the
-committed cell at ss 85 C the flow reads 8.854 and 40.879 uS at the grid
-points, the sign-off tune bench 8.8538 and 40.8786 uS.
+Gm and their verdict to the tune bench's own points at tt. On the committed
+cell at ss 85 C, in a run of ``trodequad.sizing.evaluate`` of 2026-12-25 not
+kept as a script, the flow read 8.854 and 40.879 uS at the grid points, and
+the sign-off tune bench reads 8.8538 and 40.8786 uS.
 
 ``python -m trodequad size --rescore runs/optuna-1-320 --top 10`` evaluates the
 ten feasible trials of least noise of that run again with the mended flow, in
@@ -491,7 +500,7 @@ report runs/optuna-1-320/rescore.md) found trials 199, 262, 281, 264, 1 and 290
 infeasible, each by a tuning end, and wrote trial 282, whose sizes are those
 committed before. Trial 262, at the same noise as 199, reads 9.82 and 40.29 uS
 at ss 85 C on the tune bench and so meets the specification's rows, but not
-the flow's margin.
+the flow's margin. The run took 52 s on six workers by the shell's ``time``.
 
 The full Optuna search was then run again with the mended flow, ``python -m
 trodequad size --optuna --trials 320 --seed 1 --workers 8 --runs /tmp/runs
@@ -505,14 +514,16 @@ sampler are the same; the two runs draw the same candidates for their first
 32 trials and part after that, where the new rows change the constraint
 values that the sampler sees, and still reach at trial 282 points that differ
 in that one finger. The committed point stays the rescored one, which differs from the new best by
-that finger and 0.1 nV/sqrt(Hz) and whose figures this document gives.
+that finger and 0.1 nV/sqrt(Hz) and whose figures this document gives. So
+``make size``, which writes the search's best, would write the 5.20 um finger
+today rather than the committed point.
 
 Speed
 -----
 
 ``trodequad.sizing.evaluate.measure_speed`` runs the same candidates at one
 corner once batched and once with one ngspice process a candidate, and
-compares the figures, which agree exactly. Run on 2026-12-25 with 16
+tests/test_evaluate.py holds the two sets of figures equal. Run on 2026-12-25 with 16
 candidates on the full cell at tt, before the searches and not in the same run
 as them:
 
@@ -534,7 +545,8 @@ as them:
 
 The plan's goal of five times is missed, and the case stays as the listed miss
 trodequad:miss:sizing_batch_speedup of tests/test_evaluate.py. A candidate's
-own analyses dominate its cost. Every operating point of the cell needs gmin
+own analyses dominate its cost. In timing runs of 2026-12-25 that were not
+kept as a script, every operating point of the cell needed gmin
 stepping, about 490 Newton iterations and 0.12 to 0.3 s, and a ``reset``
 expands the kit's device subcircuits again, which costs 0.13 s, about as much
 as loading them in a new process. A new process costs only 0.46 s more than a
@@ -543,10 +555,10 @@ one. Against the sign-off benches run one process each, the evaluator is
 about 3.7 times faster, because it shares one search among the measurements of
 a target and steps vtune without a reset.
 
-The full search ran in 30.5 minutes (Optuna) and 30.8 minutes (NSGA-II) with
+The full searches of runs/optuna-1-320 and runs/nsga2-1-24x12 ran in 30.5 and 30.8 minutes with
 both runs at once on the eight cores, four workers each, so neither reached
 the plan's 30 minutes with the whole machine to itself; ``make size``, which
 runs them one after the other on eight workers, was not run as one. The
 first runs, with eight workers each and without the quad_f1deg row, took 13.1
-and 12.5 minutes, and the Optuna search with the mended tuning ends, alone on
+and 12.5 minutes (their reports are not kept), and the Optuna search with the mended tuning ends, alone on
 eight workers, 13.3 minutes (The tuning ends), inside the plan's 30 minutes.

@@ -176,7 +176,7 @@ def test_noise_factor_from_strong_to_weak_inversion():
 
 
 @pytest.mark.parametrize("vcm, above", [(0.6, 1.0), (0.7, 1.0), (0.5, 1.05)])
-def test_saturation_flicker_below_the_fit_at_200_mv(vcm, above):
+def test_saturation_flicker_near_or_below_the_fit_at_200_mv(vcm, above):
     # at 0.6 and 0.7 V the saturated device's flicker lies below the triode fit's at 200 mV; at 0.5 V
     # 200 mV lies close to VDSSAT, and the nmos at tt reads 1.8 % above it in the test run of 2026-12-25
     from trodequad.fit import fit_file

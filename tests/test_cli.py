@@ -307,7 +307,8 @@ def test_predict_options_that_do_not_fit_refused(capsys, options, phrase):
 
 
 # values_quad.csv is spec/values.csv of `signoff run signoff/tq_integrator.toml` of 2026-12-25 on the
-# started sizes, then the committed design, and each other values_quad_*.csv changes one row of it; a CSV has no comment line
+# start point's sizes, committed at the time, and each other values_quad_*.csv changes one row of it; a CSV has no
+# comment line
 def against(capsys, values):
     argv = ["predict", "--sizes", str(START), "--post-layout", "--wiring", str(CASES / "extracted_quad_wiring.spice"),
             "--against", str(CASES / values)]
@@ -331,3 +332,18 @@ def test_predict_against_signoff_that_misses_or_is_garbled_exits_1(capsys, value
     status, captured = against(capsys, values)
     assert status == 1
     assert phrase in captured.err and captured.err.count("\n") == 1
+
+
+@pytest.mark.parametrize("options, phrase", [
+    (["--cell", "--vcm", "0.5"], "--vcm belongs to the quad's prediction"),
+    (["--vcm", "0.5"], "--vcm needs --sizes"),
+    (["--sizes", str(START), "--vcm", "0.6"], "--vcm belongs to a quad's sizes file"),
+])
+def test_predict_vcm_where_it_does_not_fit_refused(capsys, options, phrase):
+    refused(capsys, ["predict", *options], phrase)
+
+
+def test_calibrate_vcm_that_is_not_a_number_refused(capsys, tmp_path):
+    assert main(["calibrate", "--vcm", "half", "--out", str(tmp_path / "fit.toml")]) == 1
+    error = capsys.readouterr().err
+    assert "'half' is not a number" in error and error.count("\n") == 1

@@ -15,7 +15,7 @@ from trodequad.spice import cells_include
 CELLS = ROOT / "cells"
 CORNERS = {corner.name: corner for corner in corners()}
 TT = CORNERS["tt"]
-# the committed sizes and two neighbours, one with a wider quad and one with a longer booster pair and less tail
+# the committed sizes and two neighbours, one with a wider quad and one with less booster tail and a higher vcm
 THREE = ({}, {"w1_over_l1": 0.86, "cascode_finger_um": 1.2},
          {"booster_pair_l_um": 0.35, "booster_tail_finger_um": 0.45, "vcm_v": 0.62})
 PARAMETER = re.compile(r"\{(\w+)\*1e-6\}")
@@ -220,7 +220,7 @@ def test_speed_of_batched_and_single_runs(tmp_path):
     assert speed.batched_per_s > 0 and speed.single_per_s > 0
     for one, other in zip(speed.batched, speed.single):
         assert one.corners["tt"].figures == other.corners["tt"].figures
-    # the plan asks batching to evaluate at least 5 times as many candidates a second
+    # batching should evaluate at least 5 times as many candidates a second
     check("sizing_batch_speedup", speed.ratio >= 5,
           f"batched {speed.batched_per_s:.3f} against single {speed.single_per_s:.3f} candidates/s at tt on 4 workers, "
           f"{speed.ratio:.2f} times")

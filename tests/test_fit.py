@@ -536,3 +536,20 @@ def test_mu_cox_at_a_vds_is_the_mean_times_its_table(fit):
 
     low = read_fit(fit_file(0.5), vcm_v=0.5).device("tt", "nmos")["mu_cox_ratio"][device.lengths_um.index(1.0)]
     assert low[0] > 1.05 > 0.95 > low[-1]
+
+
+def test_fit_without_its_nmos_vgs_fails():
+    text, count = re.subn(r"^nmos_vgs_v = .*\n", "", TEXT, count=1, flags=re.MULTILINE)
+    assert count == 1
+    with pytest.raises(FitError, match="^fit: missing field 'nmos_vgs_v'$"):
+        parse_fit(text)
+
+
+@pytest.mark.parametrize("field, shape", [("gds_ratio", r"\(5, 10\)"), ("mu_cox_ratio", r"\(5, 9\)")])
+def test_vds_table_with_a_length_row_missing_fails(field, shape):
+    # the tt nmos table loses its first row, one length of six
+    start, end = device_block(TEXT, "tt", "nmos")
+    block, count = re.subn(rf"(^{field} = \[\n)  \[[^\n]*\],\n", r"\1", TEXT[start:end], count=1, flags=re.MULTILINE)
+    assert count == 1
+    with pytest.raises(FitError, match=rf"\[corner.tt.nmos\]: {field} has shape {shape}, expected \({6}, "):
+        parse_fit(TEXT[:start] + block + TEXT[end:])

@@ -137,7 +137,7 @@ def test_predicted_tuning_voltage_meets_the_bench(results, fit, quad):
 
 def test_residual_parts_sum_and_the_narrow_gate_carries_the_lead(results):
     """At the sized point the overlap that the wider M1 keeps nearly cancels the area term, and the fringe of
-    the 0.42 um gate of M2 carries most of the lead that the simulation shows."""
+    the 0.42 um gate of M2 carries more than 60 % of the predicted lead, a lead as in the simulation."""
     _, predicted, simulated = results[("sized", "tt")]
     parts = predicted["parts_f"]
     assert sum(parts.values()) == pytest.approx(predicted["delta_cgd_f"], rel=1e-9, abs=0)

@@ -19,7 +19,7 @@ CORNERS = {corner.name: corner for corner in corners()}
 TT, SS_HOT = CORNERS["tt"], CORNERS["ss_hot"]
 LIMITS = limits()
 BY_ROW = {row.name: row for row in ROWS}
-# n = 2 and W1/L1 = 0.40 reach 19.6 uS at the 250 mV bound at ss and 85 C
+# n = 2 and W1/L1 = 0.47 fall short of 20 uS by less than 1 uS at the 250 mV bound at ss and 85 C
 NARROW = {"n": 2.0, "w1_over_l1": 0.47}
 
 
@@ -235,7 +235,7 @@ def test_narrow_quad_is_infeasible_by_its_shortfall_and_the_search_goes_on(tmp_p
 def test_short_optuna_run_without_a_feasible_point_exits_with_its_worst_row(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(search, "SCRATCH", tmp_path / "scratch")
     out = tmp_path / "sized.sizes.toml"
-    # the first trial is the start point, which misses idd at 40 uS at tt; the lower vcm steps follow it
+    # the one trial is the start point, which misses idd at 40 uS at tt
     argv = ["size", "--optuna", "--trials", "1", "--corner", "tt", "--workers", "4", "--out", str(out),
             "--runs", str(tmp_path / "runs")]
     assert main(argv) == 1
@@ -405,3 +405,19 @@ def test_rescore_options_that_do_not_fit_refused(tmp_path, capsys):
         assert main(argv) == 1
         error = capsys.readouterr().err
         assert phrase in error and error.count("\n") == 1
+
+
+def test_rescore_evaluates_in_its_own_order_of_noise(tmp_path, monkeypatch):
+    folder = trials_file(tmp_path / "run", [(5, 1, 172.0), (9, 1, 171.0), (11, 1, 171.0)])
+    seen = []
+
+    def run(candidates, corners=None, workers=1, batched=True, sizes=None, kit=None, folder=None):
+        seen.append(len(candidates))
+        return [None] * len(candidates)
+
+    monkeypatch.setattr(search, "evaluate", run)
+    scored = search.rescore(folder, 2, scratch=tmp_path / "scratch")
+    # equal noise goes by trial number, and the top two are kept
+    assert [trial.number for trial, _ in scored] == [9, 11] and seen == [2]
+    with pytest.raises(search.SearchError, match="--top 0 must be at least 1"):
+        search.rescore(folder, 0, scratch=tmp_path / "scratch")

@@ -9,9 +9,9 @@ from trodequad.sizes import SizesError, read_sizes
 TEMPLATES = ROOT / "templates"
 
 
-def _environment():
+def _environment(folder=TEMPLATES):
     return jinja2.Environment(
-        loader=jinja2.FileSystemLoader(TEMPLATES),
+        loader=jinja2.FileSystemLoader(folder),
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
     )

@@ -12,13 +12,14 @@ from trodequad.corners import CornerError
 from trodequad.equations import EquationError
 from trodequad.extracted import ExtractedError
 from trodequad.fit import START_FIT, FitError
+from trodequad.integrator import DESIGN
 from trodequad.predict import PredictionError
 from trodequad.sizes import SizesError
 from trodequad.sizing.start import START_L1_UM, START_N, StartError
 from trodequad.spice import SpiceError, deck_text, run
 
 ERRORS = (ExtractedError, SizesError, SpiceError, EquationError, CalibrationError, FitError, PredictionError, CornerError, StartError)
-SIZES = ROOT / "design" / "tq_integrator.sizes.toml"
+SIZES = DESIGN
 START = ROOT / "design" / "tq_integrator.start.sizes.toml"
 RUNS = ROOT / "runs"
 PREDICT_RUNS = ROOT / "build" / "runs" / "predict"
@@ -548,6 +549,7 @@ def parser():
                            f"({in_repository(START_FIT)})")
     size.add_argument("--out", type=Path,
                       help=f"sizes file to write (default: {START.relative_to(ROOT)} in the repository for --start, "
+                           f"{SIZES.relative_to(ROOT)} for --start --cell tq_quad, "
                            f"{SIZES.relative_to(ROOT)} for --optuna, none for --nsga2); the searches start from "
                            f"{START.relative_to(ROOT)}")
     size.set_defaults(run=_size)

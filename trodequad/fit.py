@@ -7,6 +7,7 @@ from scipy.interpolate import RegularGridInterpolator
 
 from trodequad import ROOT, equations, read
 from trodequad.corners import corners as locked_corners
+from trodequad.integrator import VCM_RANGE_V
 from trodequad.sizes import KITS, MAX_SIZE_UM
 
 POLARITIES = ("nmos", "pmos")
@@ -20,7 +21,7 @@ POINT_VDS_MV = 100.0
 # because at 0.6 V it is near weak inversion at ss and 85 C and its flicker noise no longer shows
 # above the white level at 1 kHz, so the noise split fails
 PMOS_VGS_V = 0.75
-NMOS_VGS_RANGE_V = (0.4, 0.8)
+NMOS_VGS_RANGE_V = VCM_RANGE_V
 START_VCM_V = 0.6
 CONDITIONS = (
     ("pmos_vgs_v", PMOS_VGS_V),

@@ -1,9 +1,5 @@
-{#- the tune bench's test of one end of the tuning range. The tune bench judges the ends on its own vtune grid,
-    so the point is the grid point at or below the vtune that the search left for the low end, and at or above it
-    for the high end (the grid's first or last point when there is none): both drains within the drain-error row of
-    vtune, following vtune in ac, and the gm there. A low end without a grid point at or below the search's vtune
-    reads the gm of the grid's first point, above its target, and so falls short. The ac drive is left as the cell
-    bench has it and vtune at the search's value. -#}
+{#- the tune bench judges the ends of the range at its own grid points, so each end is tested at the grid point
+    beyond the vtune of its search; the ac drive and vtune are left as the search had them -#}
 {%- from "benches/grid.j2" import values -%}
 {%- macro point(side, gm) -%}
 compose grid_values values{{ values() }}

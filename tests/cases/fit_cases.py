@@ -6,7 +6,7 @@ import re
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-FIT = ROOT / "design" / "sg13g2_lv_fit_vcm0.6.toml"
+FIT = ROOT / "design" / "sg13g2_lv_fit_vcm0.6.toml"  # the start point's fit
 CASES = ROOT / "tests" / "cases"
 
 

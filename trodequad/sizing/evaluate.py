@@ -14,7 +14,7 @@ from pathlib import Path
 import jinja2
 
 from trodequad import ROOT, spice
-from trodequad.cell import _format
+from trodequad.cell import _environment as cell_environment, _format
 from trodequad.corners import corners as locked_corners
 from trodequad.fit import FitError, read_fit
 from trodequad.integrator import IntegratorSizes, read_integrator, replica_cascode_um, source_name
@@ -282,11 +282,7 @@ def size_excess_um(found, sizes):
 # templates
 
 def _environment():
-    return jinja2.Environment(
-        loader=jinja2.FileSystemLoader(TEMPLATES),
-        undefined=jinja2.StrictUndefined,
-        keep_trailing_newline=True,
-    )
+    return cell_environment(TEMPLATES)
 
 
 def _template_error(error, name):
@@ -609,10 +605,6 @@ def _corner_result(figures, failures, row_limits, bounds_mv, looped=True):
         if not math.isfinite(value):
             failures.append(f"{name} is {value}")
             measured = False
-    # the short form of the tune bench: the ends of the range that the 10 and 40 uS searches reach
-    for name, part in (("tune.gm_min_us", "point_10"), ("tune.gm_max_us", "point_40")):
-        if f"{part}.gm_us" in figures:
-            figures[name] = figures[f"{part}.gm_us"]
     searches = [search_status(figures, part, bounds_mv) for part in SEARCHES if looped or part != "loop_20"]
     if not measured or "failed" in searches:
         status = "failed"

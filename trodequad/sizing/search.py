@@ -140,8 +140,7 @@ def violation_text(evaluation, row_limits):
     if row.name == "sizes":
         return f"has a finger or length {value:.3g} um outside the lv model"
     unit = f" {row.unit}" if row.unit else ""
-    kind = "target" if row.sense == "target" else row.sense
-    return f"misses {row.name} by {value:.3g}{unit} against its {kind} of {row_limits[row.name]:g}{unit}"
+    return f"misses {row.name} by {value:.3g}{unit} against its {row.sense} of {row_limits[row.name]:g}{unit}"
 
 
 def pareto(points):

@@ -88,7 +88,7 @@ VDS_SETTLED_V = 1e-9
 
 def tuned_vds(fit, corner, start, gm_s):
     """VDS for a Gm with the fitted gm/VDS of each length at that VDS, by fixed-point steps from vds_for; the
-    prediction's tuning voltage, which at a low common mode lies several % from the mean muCox's."""
+    prediction's tuning voltage, which at a low common mode lies a few % from that of the mean muCox."""
     args = (fit, corner, start.n, start.l1_um, start.finger1_um, start.finger2_um, start.l2_um)
     vds = vds_for(fit, corner, start, gm_s)
     for _ in range(VDS_STEPS):

@@ -40,11 +40,11 @@ it through `trodequad.fit`.
 A committed fit must hold every corner, so the command refuses a partial
 corner list (`--corner tt`) unless `--out` names another file. The three fits
 in the repository were written by `python -m trodequad calibrate --vcm 0.5`,
-`--vcm 0.6` and `--vcm 0.7` on 2026-12-25, in 10 to 12 s each by their first
-lines, with three processes. Before the VDS sweep was refined (below), the
-same code at 0.6 V wrote the file of the former single fit again apart from
-its first line, which showed that the common mode's move into the sweep left
-the calibration as it was. The tables and figures below are read from the
+`--vcm 0.6` and `--vcm 0.7` on 2026-12-25, in 9, 9 and 10 s by their first
+lines, with three processes. Before the VDS sweep was refined (below), a run of
+`calibrate --vcm 0.6 --out /tmp/cal/v06.toml` of the same day wrote the file
+of the former single fit again apart from its first line, which showed that
+the common mode's move into the sweep left the calibration as it was. The tables and figures below are read from the
 committed files, unless they name another run. The time in one process
 (`--jobs 1`) was not measured.
 
@@ -71,9 +71,10 @@ point, where they ended at 250 mV before, and step by 25 mV above 50 mV. At
 |VGS| = 0.6 V the NMOS VDSSAT is 0.29 to 0.35 V over the lengths and corners,
 so the sweep stays at least 88 mV inside triode. At 0.5 V it is 0.22 to 0.29
 V, so the top of the sweep lies as little as 20 mV below VDSSAT at L = 1 um.
-The 25 mV step came with the fit at 0.5 V: with the former step of 50 mV
-between 50 and 200 mV, its spot checks at 120 mV read gds 5.3 to 6.0 % and
-the noise factor 6.9 % off, past their 5 %. The noise point in saturation of
+The 25 mV step came with the fit at 0.5 V. With the former step of 50 mV
+between 50 and 200 mV, the run of `calibrate --vcm 0.5` of 2026-12-25 read
+its spot checks at 120 mV with gds 5.3 to 6.0 % and the noise factor 6.9 %
+off, past their 5 %, and wrote no fit. The noise point in saturation of
 each length and corner is placed 150 mV above the VDSSAT that the triode sweep
 gives at VDS = 100 mV, which puts it at 0.37 to 0.44 V (0.5 V fit), 0.44 to
 0.50 V (0.6 V) and 0.51 to 0.57 V (0.7 V) for the NMOS and 0.48 to 0.49 V for
@@ -181,8 +182,8 @@ less the operating-point cdg, and the total junction check is the AC drain
 capacitance less cdd and cgdol against the fit for the kit's default drain (AD
 = 0.34 um·W, PD = 2·(W + 0.34 um)). Every tolerance rejects a fit off by a
 factor of 2. The tests in tests/test_calibrate.py repeat the tt checks against
-the committed fit. The table is read from the committed fit (its spot
-records), and the calibration run of 2026-12-25 printed the same figures. The
+the fit at 0.6 V. The tables are read from the committed fits (their spot
+records), and the calibration runs of 2026-12-25 printed the same figures. The
 Cgd rows hold the fit's gate-drain capacitance with its table, the second with
 the post-layout flag on both sides. The closest check is the NMOS noise factor
 at ff and -40 C, at 78 % of its tolerance, in the fit at 0.5 V; at 0.6 V it is
@@ -233,6 +234,9 @@ range at all three corners (0.875 against 0.856 at 100 mV, tt).
 
 ## Where the equations and the model part
 
+The figures of this section are those of the fit at 0.6 V, the start point's,
+unless they name another.
+
 Eqn 2b with the model's VDSSAT matches the gate-charge capacitance cgd of the
 NMOS within 11.6 % at tt for L of 2 um and more (18.9 % at 1 um, and up to
 15.6 % and 23.5 % at ss and 85 C). At |VGS| = 0.75 V it was within 4.1 % at
@@ -246,7 +250,8 @@ departure of each length (`cdg_model_vdssat_residual`). The figures per VDS
 come from the ngspice log of the triode sweep of the calibration run of
 2026-12-25, held against eqn 2b with the fit's Cox, ΔL and VDSSAT at every
 point, which reproduces the fit's largest departures. The fit therefore
-carries `vdssat_cdg_v` (0.50 to 0.62 V for the NMOS at tt), which brings eqn
+carries `vdssat_cdg_v` (0.51 to 0.63 V for the NMOS at tt in the fit at 0.6 V,
+0.34 to 0.42 V at 0.5 V), which brings eqn
 2b within 2.7 % of cdg for the NMOS and 3.8 % for the PMOS. Phase predictions
 of the quad should use it, while the triode limit stays the model's VDSSAT.
 
@@ -254,14 +259,16 @@ Even with `vdssat_cdg_v`, eqn 2b leaves errors that differ with length and VDS
 by a few tenths of a percent, which is tens of aF on the residual Cgd1 - Cgd2
 of a compensated quad, a few hundred aF of about 50 fF. The fit therefore
 keeps the kit model's cdg + cgdol over the eqn 2b form as a table
-(`cgd_ratio`, 0.972 to 1.023 for the NMOS at tt), and `DeviceFit.cgd_f`
+(`cgd_ratio`, 0.972 to 1.021 for the NMOS at tt in the fit at 0.6 V, 0.965 to
+1.032 at 0.5 V), and `DeviceFit.cgd_f`
 multiplies the form by it, trilinear in 1/W, 1/L and VDS. The grid is dense
 enough that interpolation between its points stays near 0.1 %. The same table
-with the kit's post-layout flag (`cgd_ratio_post`, 0.937 to 1.010) gives the
+with the kit's post-layout flag (`cgd_ratio_post`, 0.937 to 1.008 and 0.933
+to 1.020) gives the
 Cgd of extracted devices, from which the flag removes about 0.24 fF per um of
-width at tt (doc/quad.rst). On the quads of the prediction check the table
-brings the error of the residual from up to 64 aF to 21 aF or less
-(doc/prediction.md).
+width at tt (doc/quad.rst). On the quads of the prediction check at 0.5 V the
+kit model's part of the residual reaches 115 aF, and with the table the error
+of the residual is 12.2 aF or less (doc/prediction.md).
 
 The triode gds falls with a slope m of 1.12 to 1.17 (NMOS) and 1.24 to 1.33
 (PMOS) times (W/L)·µCox rather than 1, the body factor of the charge model.
@@ -283,17 +290,22 @@ their one point (W = 5 um) only.
 
 Gate capacitance per area rises as the gate narrows: the NMOS Cox read from
 Cgg at VDS = 0 and L = 4 um is 12.17 fF/um² at W = 0.3 um, 11.82 at 1 um and
-11.75 at 2 um (tt, the committed fit), the fringe along the gate's edges.
-Above 2 um it is flat within 0.2 % (11.74 at 4.4 um and 11.76 at 10 um). The
+11.75 at 2 um (tt, the fit at 0.6 V), the fringe along the gate's edges.
+Above 2 um it is flat within 0.2 % (11.74 at 4.4 um and 11.76 at 10 um). In
+the fit at 0.5 V it is 11.80, 11.42 and 11.36 fF/um² at 0.3, 1 and 2 um. The
 quad's M2 is the narrower device, so this term carries most of the lead of the
-started quad (doc/prediction.md). `DeviceFit.cox` corrects Cox for W from the
+sized quad (doc/prediction.md). `DeviceFit.cox` corrects Cox for W from the
 width table, and both `cgd_f` and `cgg_zero_f` use it.
-tests/test_prediction.py compares `cgd_f` at W = 0.41 um, L = 9 um with the
-cdg + cgdol that ngspice reports for that finger in the started quad (a width,
+tests/test_prediction.py compares `cgd_f` at W = 0.42 um, L = 9.55 um with the
+cdg + cgdol that ngspice reports for that finger in the sized quad (a width,
 length and VDS the tables do not hold) within 1 %. In the operating point of
-the run of `trodequad predict --extracted build/extracted/tq_quad.spice` of
-2026-12-25 at tt, the fit is 0.02 % high and without the width term 2.5 % low,
-and the test requires it to be more than 2 % off.
+the quad bench at tt (`trodequad.predict.simulate_quad` on
+cells/tq_quad.spice, run on 2026-12-25, VDS = 66.9 mV), the fit at 0.5 V is
+0.04 % high and without the width term 2.6 % low, and the test requires it to
+be more than 2 % off. For the start point's 0.41/9 um finger at 0.6 V the same
+figures were 0.02 % and 2.5 %, in the run of `trodequad predict --extracted
+build/extracted/tq_quad.spice` of 2026-12-25 when the start point was
+committed.
 
 The kit's PMOS card sets its thermal-noise coefficient to 1.85 (1.0 for the
 NMOS), so the PMOS white noise near VDS = 0 is 1.86 times 4kT·gds0 instead of

@@ -44,7 +44,7 @@ boosters (TrodeQuadSizer architecture, First operating point and Budgets).
 The near-balanced quads take the letter's rule with L2 shortened by
 `l2_ratio`. The near_ quads were balanced at vcm = 0.75 V and the near06_
 quads at 0.6 V, the common modes of earlier plans, and are kept as they were;
-at 0.5 V they hold residuals of 100 to 590 aF. The two near05_ quads were
+at 0.5 V their residuals lie between 22 and 597 aF in size (table below). The two near05_ quads were
 balanced at 0.5 V by tests/cases/near_balance.py, which steps `l2_ratio`
 along the 10 nm grid of L2 and keeps the step of the least residual at the
 worst corner (0.975 and 0.95875), and tests/test_prediction.py holds them
@@ -188,12 +188,14 @@ units; a negative residual is a lead):
   side, less that to the gate of M2.
 
 At the sized point the overlap (+1.08 fF at tt) and the area term (-1.08 fF)
-cancel to within 4 aF. The narrow-gate term of the 0.42 um M2 (-0.99 fF) and
-the alpha term (-0.36 fF) are left, and the narrow gate carries 69 % of the
-lead. At 0.5 V the alpha term is about twice that of the start point at 0.6 V
+cancel to within 4 aF. The width term (-0.99 fF), set by the narrow 0.42 um
+gate of M2 less the smaller rise of the wider M1, and the alpha term (-0.36
+fF) are left, and the width term carries 69 % of the lead at tt (47 % at
+ss_hot, where alpha carries 41 %). At 0.5 V the alpha term is about twice that of the start point at 0.6 V
 (-0.18 fF), because VDS lies nearer VDSSAT. The start point's quad (n = 3,
 1.23/3 um) held -0.94 fF at 0.6 V, and the quad of the first plan (n = 2,
-1.96/4 um) 0.4 % of its side's Cgd at 0.75 V. The near-balanced quads reach
+1.96/4 um) 0.4 % of its side's Cgd at 0.75 V, both in the runs of this check
+of 2026-12-25 and 2026-12-24 when each was committed. The near-balanced quads reach
 balance with an L2 0.5 to 3 % short of n·L1, and a prediction within 30 % of
 such a residual needs each side's Cgd to about 0.1 %.
 
